@@ -1,0 +1,46 @@
+# autosync-clockgen
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIM = build/signoff/clockgen.sim
+
+.PHONY: all loop vco plots model test pytest signoff isf prescaler-sweep pump-sweep crossings clean
+
+all: plots
+
+# behavioural models
+model:
+	$(MAKE) -C model
+
+# closed loop at typical, and the tuning curves
+loop: model
+	$(SIGNOFF) sim signoff/clockgen.toml loop --corner tt
+
+vco:
+	$(SIGNOFF) sim signoff/clockgen.toml vco --corner tt
+
+plots: loop vco
+	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/tt doc/lock.png
+	$(PYTHON) tools/plot_tuning.py $(SIM).vco/spec/vco/tt doc/tuning.png
+
+# tests, then the sign-off of every configuration
+test: model pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "pending rows (signoff/pending):"
+	@sed 's/^/  /' signoff/pending
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+
+# runs outside CI, with recorded results
+isf:
+	$(PYTHON) benches/isf_ring.py
+
+pump-sweep:
+	$(PYTHON) benches/pump_sweep.py
+
+clean:
+	rm -rf build
