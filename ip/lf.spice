@@ -1,0 +1,20 @@
+.subckt lf VCP VTUNE VSS
+
+* zero at 1.6 MHz
+xr1 VCP n1 VSS rppd w=2u l=69.16u
+* C1 is two devices because one MIM may not exceed 5625 um2
+xc1a n1 VSS cap_cmim w=60.7u l=60.7u
+xc1b n1 VSS cap_cmim w=60.7u l=60.7u
+
+* second pole
+* C2 is cut to 0.19 pF in all to win back the phase that the R3 C3 section costs.
+* The drawn part is 0.16 pF because the resistors' own capacitance and the wire add the rest.
+xc2 VCP VSS cap_cmim w=10.41u l=10.41u
+cw1 VCP VSS 10f $ wire
+
+* third pole at 128 MHz, with about 0.1 pF of the VCO's varactor gates on VTUNE
+xr3 VCP VTUNE VSS rppd w=2u l=47.84u
+xc3 VTUNE VSS cap_cmim w=7.66u l=7.66u
+cw2 VTUNE VSS 5f $ wire
+
+.ends lf

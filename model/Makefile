@@ -1,0 +1,4 @@
+PYTHON ?= python3
+
+all:
+	$(PYTHON) loop.py build

@@ -1,0 +1,61 @@
+# Behavioural loop
+
+The behavioural PLL is an ngspice deck that `model/loop.py` writes and runs. The oscillator, the charge pump and the loop filter are Verilog-A modules compiled by OpenVAF and loaded as OSDI devices. The phase detector and the feedback divider are XSPICE digital models, because OpenVAF gives wrong results for `cross`, `timer`, `transition`, `idtmod` and `absdelay`, so the Verilog-A modules use continuous-time constructs only.
+
+Build command (writes `build/model/*.osdi`, which are never committed):
+
+    python3 model/loop.py build
+
+`make -C model` runs the same command, and `run()` also compiles a module whose source is newer than its OSDI file.
+
+## Blocks
+
+| block | element | behaviour |
+|---|---|---|
+| reference | pulse source and `adc_bridge` | f_ref with 1 ps edges, delayed so that the first FB edge arrives the requested error after the first REF edge |
+| phase detector | two `d_dff` with D high, `d_and` reset | tri-state, reset after `reset_delay` (150 ps), so UP and DN are both on for about 170 ps each cycle |
+| pump | `pump_model` (`pump.va`) | Icp switched by UP and DN through tanh steps at 0.6 V, DN scaled by 1 + mismatch, soft compliance at 0.1 V and 1.1 V |
+| filter | `lf_model` (`lf.va`) or `ip/lf.spice` | R1 C1 in parallel with C2, then R3 C3 |
+| oscillator | `vco_model` (`vco.va`) | phase integrator at f0 + Kvco (VTUNE − V0), tanh-shaped differential output of 0.6 V peak-to-peak around 2.45 V, 0.1 pF of varactor load on VTUNE |
+| divider | `adc_bridge` and `d_fdiv` | ÷N with the path delay as its output delay |
+
+The filter values default to those of `tools/filter_design.py`. With `filter="lf"` the deck uses the drawn filter and the kit models at the corner of `benches/spice.py`. The filter nodes start at the initial VTUNE through leaks of seconds' time constant in the operating point, and the oscillator's phase node through `.ic`, so the run needs no `uic`.
+
+## Parameters of run(params, folder)
+
+| key | default | meaning |
+|---|---|---|
+| f_ref | 400 MHz | reference frequency |
+| n | 31 | division ratio |
+| kvco | 450 MHz/V | VCO gain |
+| f0, v0 | 12.4 GHz, 0.575 V | VCO frequency at the reference VTUNE |
+| icp, mismatch | 400 µA, 0 | pump current and relative DN excess |
+| filter | design values | dict of r1, c1, c2, r3, c3, or "lf" |
+| load | 0.1 pF | VCO's capacitance on VTUNE |
+| path_delay | 0.4 ns | divider delay |
+| reset_delay | 150 ps | PFD reset delay |
+| vtune | 0.575 V | initial VTUNE |
+| error | 100 ps | initial FB minus REF time |
+| stop | 300 ns | stop time |
+| steps_per_cycle | 50 | maximum time step as a share of the VCO period |
+
+`run()` returns the REF and FB edge times, the REF time and phase error of each FB edge, the VCO cycle count between FB edges, the time points and VTUNE. Edges are taken at 0.6 V from the outputs of one `dac_bridge` that both PFD inputs pass through, so the error is the one that the PFD sees.
+
+## Lock transient
+
+Both runs start from a 100 ps initial error at N = 31 with the designed filter and the default parameters. The figures come from the model, not from a schematic.
+
+| run | start error | within 5 ps after | undershoot | mean of last 20 cycles | counts | locked |
+|---|---|---|---|---|---|---|
+| `run({}, folder)`, 50 steps a cycle | 101.6 ps | 160 ns | −15.1 ps | −1.3 ps | all 31 | 1 |
+| `run({"steps_per_cycle": 200}, folder)` | 100.5 ps | 155 ns | −14.5 ps | −1.1 ps | all 31 | 1 |
+
+`python3 model/loop.py lock FOLDER` prints the figures of the first row.
+
+`linear_error()` gives the response of the continuous-time loop with the sampling taken as half a reference period of delay. The behavioural response differs from it by at most 11% of the start error, and the undershoot of the linear loop is −15.5 ps. The model runs about one reference cycle ahead of the linear loop at the start because its first correction acts at once rather than after the averaged sampling delay. The run with the drawn filter follows the Verilog-A filter to within 2 ps.
+
+## Limits
+
+The `adc_bridge` reports a crossing at the first time point after it, so REF and FB edges move in steps of up to one time step (1.6 ps at 50 steps a cycle). Use 200 steps a cycle where the error must be known better than that.
+
+`benches/loop.py` also takes the module name `loop`. Import the model as `from model import loop` with the repository root on `sys.path`, or load it from its path.
