@@ -17,7 +17,7 @@ import filter_design  # noqa: E402
 import phase  # noqa: E402
 import spice  # noqa: E402
 
-MODULES = ("vco", "pump", "lf")
+MODULES = ("vco", "pump", "lf", "vcodiv")
 
 DEFAULTS = {
     "f_ref": 400e6, "n": 31, "kvco": 450e6, "f0": 12.4e9, "v0": 0.575, "icp": 400e-6,

@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "tools"))
+
+import lockcheck  # noqa: E402
+import spice  # noqa: E402
+
+GRID = (11.1, 11.4, 11.7, 12.2, 12.7, 13.0, 13.3)
+TARGET = 12.2
+CODES = range(8)
+# steps are counted on the divide-by-2 output, the fastest signal that the judgement reads,
+# which leaves 25 a cycle for the input sine
+STEPS = 50
+OUTPUT_RATIO = 2
+TANK_PEAK = 0.4
+FREE_NS = 4.0
+STATIC_NS = 10.0
+FRAMES = 20
+FRAME_OUTPUTS = 15
+FRAME_INPUTS = 31
+SETTLE_FRAMES = 4
+RAMP_NS = 1
+# a swallow run with the counters costs about six CPU minutes, so that case is run
+# inside the specification window only and its edges never read wider than 11.7 to 12.7 GHz
+SWALLOW_GRID = (11.7, 12.2, 12.7)
+JOBS = 2
+
+
+def levels():
+    c = spice.corner()
+    return c, c["vdd33"] - 0.85, c["vdd33"] - 1.15
+
+
+def unit_tail_vbn(folder):
+    """VBN at which one unit tail (npn13G2 over 500 ohm rppd) sinks 0.5 mA."""
+    c = spice.corner()
+    text = f"""* unit tail
+{spice.header()}
+vdd33 VDD33 0 {c['vdd33']}
+vbn VBN 0 1.1
+vc VDD33 col 1.1
+xq col VBN e 0 npn13G2 Nx=1
+xr e 0 0 rppd w=1u l=1.7u
+.control
+set wr_singlescale
+set wr_vecnames
+dc vbn 0.8 1.4 0.5m
+let current = abs(i(vc))
+wrdata unit.txt current
+.endc
+.end
+"""
+    spice.run(text, folder)
+    data = spice.table(Path(folder) / "unit.txt")
+    sweep, current = data[next(iter(data))], data["current"]
+    if not current.min() < 0.5e-3 < current.max():
+        raise spice.SimulationError(f"{folder}: unit tail never reaches 0.5 mA")
+    return float(np.interp(0.5e-3, current, sweep))
+
+
+def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False):
+    """One transient of the prescaler behind a copy of the vco follower."""
+    c, high, low = levels()
+    vdd33 = c["vdd33"]
+    bits = [c["vdd"] if (code >> k) & 1 else 0.0 for k in range(3)]
+    step = OUTPUT_RATIO / (STEPS * (fin or TARGET * 1e9))
+    names = ["prescaler", "pcount", "scount"] if swallow else ["prescaler"]
+
+    # the operating point of these decks fails at some corners and codes (the counters at slow,
+    # the prescaler alone at fast), so every supply and level ramps from zero and the run starts without one
+    def level(value):
+        return f"pwl(0 0 {RAMP_NS}n {value})"
+
+    lines = [
+        f"* prescaler, divide by {divide}, ptrim {code}, input {fin or 0:.4g} Hz",
+        spice.header(),
+        spice.cells(names),
+        "",
+        "* supplies and codes",
+        f"vdd33 VDD33 0 {level(vdd33)}",
+        "vps VDD33 VDD33PS 0",
+        f"vdd VDD 0 {level(c['vdd'])}",
+        f"vbn VBN 0 {level(f'{vbn:.5f}')}",
+        f"vpt0 PT0 0 {level(bits[0])}",
+        f"vpt1 PT1 0 {level(bits[1])}",
+        f"vpt2 PT2 0 {level(bits[2])}",
+        "",
+        "* vco follower copy, driven by the tank",
+        f"vtank tank 0 {level(vdd33)}",
+    ]
+    for side, sign in (("p", 1), ("n", -1)):
+        swing = f"sin(0 {sign * TANK_PEAK} {fin:.6g} 0 0 0)" if fin else "0"
+        lines += [
+            f"vtank{side} tank{side} tank {swing}",
+            f"rtank{side} tank{side} base{side} 50",
+            f"xqf{side} VDD33 base{side} IN{side.upper()} 0 npn13G2 Nx=1",
+            f"xqt{side} IN{side.upper()} VBN et{side} 0 npn13G2 Nx=2",
+            f"xrt{side} et{side} 0 0 rppd w=2u l=1.7u",
+            f"cwin{side} IN{side.upper()} 0 8f $ wire",
+        ]
+    lines += ["", "xps INP INN MCP MCN PT0 PT1 PT2 OUTP OUTN VBN VDD33PS VDD 0 prescaler",
+              "cwoutp OUTP 0 10f $ wire", "cwoutn OUTN 0 10f $ wire", ""]
+
+    if swallow:
+        lines += [
+            "* counters in the swallow mode",
+            "xpc OUTP OUTN FBP FBN FRP FRN VBN VDD33 0 pcount",
+            "xsc OUTP OUTN FRP FRN VDD MCP MCN VBN VDD33 VDD 0 scount",
+            "cwmcp MCP 0 5f $ wire",
+            "cwmcn MCN 0 5f $ wire",
+            "cwfrp FRP 0 5f $ wire",
+            "cwfrn FRN 0 5f $ wire",
+        ]
+    else:
+        mcp, mcn = (high, low) if divide == 3 else (low, high)
+        lines += [
+            "* modulus level and the counters' clock inputs",
+            f"vmcp MCP 0 {level(f'{mcp:.4f}')}",
+            f"vmcn MCN 0 {level(f'{mcn:.4f}')}",
+        ]
+        # the pcount clock buffer and the two scount retiming clock pairs
+        for k in range(3):
+            lines += [
+                f"xrl{k}p VDD33 l{k}p 0 rppd w=1u l=2.07u",
+                f"xrl{k}n VDD33 l{k}n 0 rppd w=1u l=2.07u",
+                f"xql{k}p l{k}n OUTP t{k} 0 npn13G2 Nx=1",
+                f"xql{k}n l{k}p OUTN t{k} 0 npn13G2 Nx=1",
+                f"xqt{k} t{k} VBN b{k} 0 npn13G2 Nx=1",
+                f"xrb{k} b{k} 0 0 rppd w=1u l=1.7u",
+            ]
+
+    lines += [
+        "",
+        "* a start from the ring's balanced point would wait on numerical noise",
+        ".ic v(xps.ap)=0.2 v(xps.an)=0",
+        ".save v(INP) v(INN) v(OUTP) v(OUTN) i(vps)",
+        ".options method=trap",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
+        "let input = v(INP) - v(INN)",
+        "let output = v(OUTP) - v(OUTN)",
+        "let supply = abs(i(vps))",
+        "wrdata wave.txt input output supply",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(name, text):
+    folder = spice.folder(f"prescaler_bench/{name}")
+    spice.run(text, folder)
+    return spice.table(folder / "wave.txt")
+
+
+def free_running(vbn, code, divide):
+    """Free-running output frequency in GHz and mean supply current in A, with the follower at DC."""
+    stop = FREE_NS * 1e-9
+    data = simulate(f"free{divide}_code{code}", deck(vbn, code, divide, stop=stop))
+    time_axis = data[next(iter(data))]
+    edges = lockcheck.rising_edges(time_axis, data["output"])
+    edges = edges[edges > stop / 2]
+    if edges.size < 4:
+        raise spice.SimulationError(f"ring at code {code}, divide by {divide}, does not oscillate")
+    late = time_axis > stop / 2
+    return (edges.size - 1) / (edges[-1] - edges[0]) / 1e9, float(np.mean(data["supply"][late]))
+
+
+def static_lock(vbn, code, divide, fin_ghz):
+    data = simulate(f"div{divide}_{fin_ghz:.1f}", deck(vbn, code, divide, fin_ghz * 1e9, STATIC_NS * 1e-9))
+    time_axis = data[next(iter(data))]
+    return lockcheck.judge(time_axis, data["input"], data["output"], divide)["locked"]
+
+
+def swallow_lock(vbn, code, fin_ghz):
+    stop = FRAMES * FRAME_INPUTS / (fin_ghz * 1e9)
+    data = simulate(f"swallow_{fin_ghz:.1f}", deck(vbn, code, 2, fin_ghz * 1e9, stop, swallow=True))
+    time_axis = data[next(iter(data))]
+    verdict = lockcheck.judge(time_axis, data["input"], data["output"], FRAME_INPUTS, period=FRAME_OUTPUTS,
+                              start=SETTLE_FRAMES / FRAMES)
+    return verdict["locked"]
+
+
+def search(check, grid, pool=None):
+    """Lock on a grid, outward from the target, stopping each way at the first unlocked point."""
+    centre = grid.index(TARGET)
+    locked = [False] * len(grid)
+    locked[centre] = check(grid[centre])
+    if not locked[centre]:
+        return locked
+    sides = [list(range(centre - 1, -1, -1)), list(range(centre + 1, len(grid)))]
+    mapper = pool.map if pool else map
+    while any(sides):
+        batch = [side.pop(0) for side in sides if side]
+        for i, result in zip(batch, mapper(lambda i: check(grid[i]), batch)):
+            locked[i] = result
+            if not result:
+                sides[0 if i < centre else 1].clear()
+    return locked
+
+
+def pick_code(free):
+    """Code whose doubled free-running divide-by-2 frequency is nearest the target."""
+    return min(free, key=lambda code: (abs(2 * free[code] - TARGET), code))
+
+
+def isf_error(code, measured):
+    """Worse of the divide-by-2 and divide-by-3 edge errors of the ISF prediction, in percent."""
+    import isf
+    worst = 0.0
+    for divide in (2, 3):
+        if measured[divide] is None:
+            raise ValueError(f"divide-by-{divide} has no simulated range to compare")
+        predicted = isf.predict_prescaler(code, divide, spice.header(), spice.cells(["prescaler"]),
+                                          spice.folder(f"prescaler_bench/isf{divide}"))
+        print(f"isf_div{divide}_low_ghz = {predicted[0]:.4f}")
+        print(f"isf_div{divide}_high_ghz = {predicted[1]:.4f}")
+        worst = max(worst, lockcheck.edge_error_pct(predicted, measured[divide], GRID))
+    return worst
+
+
+def main():
+    start = time.process_time()
+    vbn = unit_tail_vbn(spice.folder("prescaler_bench/vbn"))
+    print(f"vbn_v = {vbn:.4f}")
+
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        # trim code by the sequencer's rule
+        runs = dict(zip(CODES, pool.map(lambda code: free_running(vbn, code, 2), CODES)))
+        free = {code: runs[code][0] for code in CODES}
+        for code in CODES:
+            print(f"free_ghz_code{code} = {free[code]:.4f}")
+        code = pick_code(free)
+        print(f"ptrim = {code}")
+        free3, _ = free_running(vbn, code, 3)
+        print(f"free_ghz_div3 = {free3:.4f}")
+        print(f"power_mw = {runs[code][1] * spice.corner()['vdd33'] * 1e3:.3f}")
+
+        # lock on the grid, the two static cases side by side
+        static = {
+            "div2": pool.submit(search, lambda f: static_lock(vbn, code, 2, f), GRID),
+            "div3": pool.submit(search, lambda f: static_lock(vbn, code, 3, f), GRID),
+        }
+        grids = {"div2": GRID, "div3": GRID, "swallow": SWALLOW_GRID}
+        locks = {case: future.result() for case, future in static.items()}
+        locks["swallow"] = search(lambda f: swallow_lock(vbn, code, f), SWALLOW_GRID, pool)
+
+    ranges = {}
+    for case, locked in locks.items():
+        ranges[case] = lockcheck.locked_run(grids[case], locked, TARGET)
+        marks = " ".join(f"{f}:{'locked' if ok else 'not'}" for f, ok in zip(grids[case], locked))
+        print(f"{case} {marks}", file=sys.stderr)
+        if ranges[case]:
+            print(f"lock{case}_low_ghz = {ranges[case][0]:.2f}")
+            print(f"lock{case}_high_ghz = {ranges[case][1]:.2f}")
+        else:
+            print(f"{case}: not locked at {TARGET} GHz", file=sys.stderr)
+
+    worst = lockcheck.worst_edges(ranges.values())
+    if worst:
+        print(f"lock_low_ghz = {worst[0]:.2f}")
+        print(f"lock_high_ghz = {worst[1]:.2f}")
+
+    # the kicked ring runs behind the prediction take far longer than the lock runs, so they are asked for
+    if "--isf" in sys.argv[1:]:
+        try:
+            print(f"isf_error_pct = {isf_error(code, {2: ranges['div2'], 3: ranges['div3']}):.2f}")
+        except ValueError as error:
+            print(f"isf_error_pct left out: {error}", file=sys.stderr)
+
+    print(f"bench_cpu_s = {time.process_time() - start + children_cpu():.0f}")
+    return 0
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except spice.SimulationError as error:
+        print(f"prescaler bench: {error}", file=sys.stderr)
+        sys.exit(1)

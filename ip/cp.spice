@@ -1,0 +1,165 @@
+.subckt cp UP UPB DN DNB I0 I1 I2 I3 PRESET VMID IBCP OUT VDD33 VDD VSS
+* reference from IBCP
+xra IBCP vcn VSS rppd w=1e-6 l=13.5e-6 $ with xrb, puts the n1c gate 0.33 V above n0
+xrb vcn vbr VSS rppd w=1e-6 l=11e-6 $ 3 kohm, sets the drain voltage of the down sources
+xn0 vbr vbr VSS VSS sg13_lv_nmos w=8u l=2u ad=2.32p as=2.32p pd=16.58u ps=16.58u m=15
+xn1 n1d vbr VSS VSS sg13_lv_nmos w=8u l=2u ad=2.32p as=2.32p pd=16.58u ps=16.58u m=15
+xn1c vcp IBCP n1d VSS sg13_lv_nmos w=8u l=2u ad=2.32p as=2.32p pd=16.58u ps=16.58u m=15 $ holds n1 at the drain voltage of n0
+xpd pdc vbp VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=15 $ 3.3 uA a finger, the density of the up sources
+xpdc vbp vcp pdc VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=15 $ holds the reference at the drain voltage of the up sources
+xrp vbp vcp VSS rppd w=1e-6 l=11e-6
+
+* code and preset inverters
+xni0 i0b I0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xpi0 i0b I0 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xni1 i1b I1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xpi1 i1b I1 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xni2 i2b I2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xpi2 i2b I2 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xni3 i3b I3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xpi3 i3b I3 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xnpr presetb PRESET VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xppr presetb PRESET VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* code switches on the source gates
+xng0 gn0 I0 vbn VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xnz0 gn0 i0b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xnpg0 gp0 I0 vbp VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xppg0 gp0 i0b vbp VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xpz0 gp0 I0 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xng1 gn1 I1 vbn VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xnz1 gn1 i1b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xnpg1 gp1 I1 vbp VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xppg1 gp1 i1b vbp VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xpz1 gp1 I1 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xng2 gn2 I2 vbn VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xnz2 gn2 i2b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xnpg2 gp2 I2 vbp VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xppg2 gp2 i2b vbp VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xpz2 gp2 I2 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xng3 gn3 I3 vbn VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xnz3 gn3 i3b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xnpg3 gp3 I3 vbp VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xppg3 gp3 i3b vbp VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xpz3 gp3 I3 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* steering commands
+* The OUT switch closes before the dump switch opens and opens after it closes, so the source
+* drains never float. The overlap comes from the two-inverter delay of a0d and c0d.
+xna0a a0 UP a0_0 VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xna0b a0_0 presetb VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xpa0a a0 UP VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xpa0b a0 presetb VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xna1 a1 a0 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xpa1 a1 a0 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xna2 a0d a1 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xpa2 a0d a1 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xnaxa ax a0 ax_0 VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xnaxb ax_0 a0d VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xpaxa ax a0 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xpaxb ax a0d VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xnax sa ax VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xpax sa ax VDD VDD sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+xnbxa bx a0 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xnbxb bx a0d VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xpbxa bx a0 bx_s VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xpbxb bx_s a0d VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xnby by bx VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xpby by bx VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xnbz sb by VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xpbz sb by VDD VDD sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+xnc0a c0 DNB VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xnc0b c0 PRESET VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xpc0a c0 DNB c0_s VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xpc0b c0_s PRESET VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xnc1 c1 c0 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xpc1 c1 c0 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xnc2 c0d c1 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xpc2 c0d c1 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xncxa cx c0 VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xncxb cx c0d VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xpcxa cx c0 cx_s VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xpcxb cx_s c0d VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xncx sc cx VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ weak, so the down switch opens as late as the up switch
+xpcx sc cx VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xndxa dx c0 dx_0 VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xndxb dx_0 c0d VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xpdxa dx c0 VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xpdxb dx c0d VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xndy dy dx VSS VSS sg13_lv_nmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xpdy dy dx VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xndz sd dy VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xpdz sd dy VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+
+* preset switch
+xnmid OUT PRESET VMID VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xpmid OUT presetb VMID VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+
+* up path
+xpsb pc vbp VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=60
+xps0 pc gp0 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=8
+xps1 pc gp1 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=16
+xps2 pc gp2 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=32
+xps3 pc gp3 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=64
+xpwa pa sa pc VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=15
+xpka OUT vcp pa VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=60
+xpwb pb sb pc VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=15
+xpkb dmp vcp pb VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=60
+
+* down path
+xnka OUT vcn na VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=60
+xnwa na sc nc VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=15
+xnkb dmp vcn nb VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=60
+xnwb nb sd nc VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=15
+xnsb nc vbn VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=60
+xns0 nc gn0 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=8
+xns1 nc gn1 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=16
+xns2 nc gn2 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=32
+xns3 nc gn3 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=64
+
+* replica up path
+xrpsb rpc vbp VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=60
+xrps0 rpc gp0 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=8
+xrps1 rpc gp1 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=16
+xrps2 rpc gp2 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=32
+xrps3 rpc gp3 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=64
+xrpw rpa VSS rpc VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=15
+xrpk rep vcp rpa VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=60
+
+* replica down path
+xrnk rep vcn rna VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=60
+xrnw rna VDD rnc VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=15
+xrnsb rnc vbn VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=60
+xrns0 rnc gn0 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=8
+xrns1 rnc gn1 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=16
+xrns2 rnc gn2 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=32
+xrns3 rnc gn3 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=64
+
+* replica amplifier on 3.3 V
+xnt t1 vbr VSS VSS sg13_lv_nmos w=8u l=2u ad=2.32p as=2.32p pd=16.58u ps=16.58u m=3
+xht t2 VDD t1 VSS sg13_hv_nmos w=2u l=0.45u ad=0.8p as=0.8p pd=4.8u ps=4.8u $ keeps the lv mirror drain below VDD
+xhd t2 t2 VDD33 VDD33 sg13_hv_pmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u
+xhtl tail t2 VDD33 VDD33 sg13_hv_pmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u m=4
+xhi1 ya rep tail VDD33 sg13_hv_pmos w=8u l=1u ad=3.2p as=3.2p pd=16.8u ps=16.8u
+xhi2 vbn OUT tail VDD33 sg13_hv_pmos w=8u l=1u ad=3.2p as=3.2p pd=16.8u ps=16.8u
+xhl1 ya ya VSS VSS sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u $ lv load, so that both drains sit near the output level
+xhl2 vbn ya VSS VSS sg13_lv_nmos w=2u l=2u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xcc rep vbn cap_cmim w=26e-6 l=26e-6
+xcr rep VSS cap_cmim w=18e-6 l=18e-6
+xclamp VSS vbr vbn vbn sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ holds vbn below about 1.1 V
+
+* dump buffer on 3.3 V
+xhtd taild t2 VDD33 VDD33 sg13_hv_pmos w=4u l=2u ad=1.6p as=1.6p pd=8.8u ps=8.8u m=8
+xhj1 yd OUT taild VDD33 sg13_hv_pmos w=16u l=1u ad=6.4p as=6.4p pd=32.8u ps=32.8u
+xhj2 dmp dmp taild VDD33 sg13_hv_pmos w=16u l=1u ad=6.4p as=6.4p pd=32.8u ps=32.8u
+xhm1 yd yd VSS VSS sg13_lv_nmos w=4u l=2u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xhm2 dmp yd VSS VSS sg13_lv_nmos w=4u l=2u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xcd dmp VSS cap_cmim w=32e-6 l=32e-6
+xclampd VSS vcn dmp dmp sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u $ holds the dump node inside the 1.2 V domain
+
+cw1 OUT VSS 20f $ wire
+cw2 rep VSS 10f $ wire
+cw3 dmp VSS 10f $ wire
+cw4 vbn VSS 20f $ wire
+cw5 vbp VSS 20f $ wire
+.ends cp

@@ -1,0 +1,184 @@
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import spice  # noqa: E402
+from model import settle  # noqa: E402
+
+VDD = 1.2
+PERIOD = 2.5e-9
+N = 31
+
+
+def square(t, rising, high=0.6, edge=20e-12):
+    """CMOS clock with linear edges that rises at the given times."""
+    v = np.zeros_like(t)
+    for start in rising:
+        up = np.clip((t - start + edge / 2) / edge, 0, 1)
+        down = np.clip((t - start - high * PERIOD + edge / 2) / edge, 0, 1)
+        v += VDD * (up - down)
+    return v
+
+
+def synthetic(lag, extra_cycles=0.0, cycles=26):
+    """Waveforms of a run with FB a fixed lag behind REF and a VCO phase that may slip.
+
+    REF and FB differ in duty cycle, so that timing on the wrong edge would show.
+    """
+    t = np.arange(0, cycles * PERIOD, 1e-12)
+    ref = 0.9e-9 + PERIOD * np.arange(cycles - 1)
+    return {
+        "time": t,
+        "v(refck)": square(t, ref, high=0.5),
+        "v(fbck)": square(t, ref + lag),
+        "v(vtune)": np.full_like(t, 0.6),
+        "v(phase)": extra_cycles * t / PERIOD,
+    }
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+# measurement on known waveforms
+
+def test_lagging_feedback_gives_positive_error():
+    result = settle.measure(synthetic(30e-12), settle.settings({}), 3.3, VDD)
+    assert result["error"] == pytest.approx(np.full(25, 30e-12), abs=0.1e-12)
+    assert np.all(result["counts"] == N)
+    assert result["locked"] == 1
+
+
+def test_leading_feedback_gives_negative_error():
+    result = settle.measure(synthetic(-45e-12), settle.settings({}), 3.3, VDD)
+    assert result["error"] == pytest.approx(np.full(25, -45e-12), abs=0.1e-12)
+    assert result["locked"] == 1
+
+
+def test_extra_vco_cycle_breaks_the_count():
+    result = settle.measure(synthetic(30e-12, extra_cycles=1.0), settle.settings({}), 3.3, VDD)
+    assert np.all(result["counts"] == N + 1)
+    assert result["locked"] == 0
+
+
+def test_drifting_error_is_not_locked():
+    waves = synthetic(0.0)
+    fb = 0.9e-9 + (PERIOD + 1e-12) * np.arange(25)
+    waves["v(fbck)"] = square(waves["time"], fb)
+    result = settle.measure(waves, settle.settings({}), 3.3, VDD)
+    assert result["error"][-1] == pytest.approx(24e-12, abs=0.1e-12)
+    assert result["locked"] == 0
+
+
+# waveform files
+
+def test_missing_waveform_raises(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        settle.read(tmp_path / "waves.txt")
+
+
+def test_garbled_waveform_raises(tmp_path):
+    path = write(tmp_path / "waves.txt", " time v(refck) v(fbck) v(vtune) v(phase)\n"
+                 " 0 0 0 0.575 0\n 1e-12 0.1 0.2\n 2e-12 0.2 0.3 0.575 0\n")
+    with pytest.raises((spice.SimulationError, ValueError)):
+        settle.read(path)
+
+
+def test_missing_column_raises(tmp_path):
+    path = write(tmp_path / "waves.txt", " time v(refck) v(fbck) v(vtune)\n"
+                 " 0 0 0 0.575\n 1e-12 0.1 0.2 0.575\n 2e-12 0.2 0.3 0.575\n")
+    with pytest.raises(spice.SimulationError):
+        settle.read(path)
+
+
+def test_not_a_number_raises(tmp_path):
+    path = write(tmp_path / "waves.txt", " time v(refck) v(fbck) v(vtune) v(phase)\n"
+                 " 0 0 0 0.575 0\n 1e-12 0.1 0.2 nan 0\n 2e-12 0.2 0.3 0.575 0\n")
+    with pytest.raises(spice.SimulationError):
+        settle.read(path)
+
+
+def fake_ngspice(monkeypatch, message):
+    """Stand-in for spice.run that fails its first deck with message and passes the next."""
+    decks = []
+
+    def run(deck, path, minutes=30, name="deck.sp"):
+        decks.append(deck)
+        path = Path(path)
+        path.mkdir(parents=True, exist_ok=True)
+        if len(decks) == 1:
+            (path / (name + ".log")).write_text(message)
+            raise spice.SimulationError("ngspice failed")
+        (path / "waves.txt").write_text(" time v(refck) v(fbck) v(vtune) v(phase)\n"
+                                        " 0 0 0 0.575 0\n 1e-12 0 0 0.575 0\n")
+        return ""
+
+    monkeypatch.setattr(settle.spice, "run", run)
+    return decks
+
+
+def test_failed_operating_point_retries_with_klu(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, "Error: no convergence in DC operating point\n")
+    settle.simulate(settle.settings({}), "vcodiv.osdi", 24.6, 3e-9, tmp_path, 0.21)
+    assert len(decks) == 2
+    assert settle.ROBUST not in decks[0]
+    assert settle.ROBUST in decks[1]
+
+
+def test_other_failure_is_not_retried(monkeypatch, tmp_path):
+    decks = fake_ngspice(monkeypatch, "Error: timestep too small\n")
+    with pytest.raises(spice.SimulationError):
+        settle.simulate(settle.settings({}), "vcodiv.osdi", 24.6, 3e-9, tmp_path, 0.21)
+    assert len(decks) == 1
+
+
+@pytest.mark.parametrize("params", [
+    {"error": 100e-12}, {"error": -120e-12}, {"icp_code": 16}, {"icp_code": 2.0},
+    {"n": 3}, {"max_step": 0.0}, {"kvco": float("nan")}, {"tune": 0.6},
+])
+def test_bad_parameters_raise(params):
+    with pytest.raises(ValueError):
+        settle.settings(params)
+
+
+# short settling runs, both signs of the VCO gain at once
+
+SHORT = {"stop": 52e-9, "max_step": 20e-12, "error": 50e-12}
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    base = tmp_path_factory.mktemp("settle")
+    cases = {"right": 600e6, "swapped": -600e6}
+    with ThreadPoolExecutor(2) as pool:
+        futures = {name: pool.submit(settle.run, dict(SHORT, kvco=kvco), base / name)
+                   for name, kvco in cases.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def test_lagging_start_pulls_vtune_up_and_corrects(runs):
+    result = runs["right"]
+    errors = result["error"]
+    assert errors[0] == pytest.approx(50e-12, abs=2e-12)
+    assert errors.max() < errors[0] + 2e-12
+    assert errors[8] < errors[0] - 10e-12
+    assert errors.min() > -50e-12
+    assert result["vtune"].max() > settle.DEFAULTS["vtune"] + 0.01
+    assert np.all(result["counts"] == N)
+
+
+def test_swapped_gain_runs_away(runs):
+    result = runs["swapped"]
+    errors = result["error"]
+    assert errors[0] == pytest.approx(50e-12, abs=2e-12)
+    assert errors[-1] > 2 * errors[0]
+    assert result["vtune"].max() > settle.DEFAULTS["vtune"] + 0.01
+    assert result["locked"] == 0
