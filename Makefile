@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/clockgen.sim
 
-.PHONY: all loop vco plots model test pytest signoff isf prescaler-sweep pump-sweep crossings clean
+.PHONY: all loop vco plots model test pytest signoff isf pump-sweep loop-full clean
 
 all: plots
 
@@ -22,7 +22,7 @@ vco:
 
 plots: loop vco
 	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/tt doc/lock.png
-	$(PYTHON) tools/plot_tuning.py $(SIM).vco/spec/vco/tt doc/tuning.png
+	$(PYTHON) tools/plot_tuning.py $(SIM).vco/spec/vco/tt/vco/tuning.csv doc/tuning.png
 
 # tests, then the sign-off of every configuration
 test: model pytest signoff
@@ -41,6 +41,9 @@ isf:
 
 pump-sweep:
 	$(PYTHON) benches/pump_sweep.py
+
+loop-full: model
+	$(PYTHON) benches/loop_full.py
 
 clean:
 	rm -rf build

@@ -70,3 +70,38 @@ First review
      - minor
      - Typical range 11.2 to 13.3 GHz.
      - vco bench ``cover_low_ghz`` and ``cover_high_ghz`` at every corner.
+
+Second review
+-------------
+
+A second reading of the plan gave four more cases. Each was checked with the shortest run that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or state
+     - covering test or run
+   * - S1
+     - PTRIM is picked at one temperature and held while the die warms or cools, and 8 codes about 11% apart leave the ring up to 6% off target before the drift, so a ring calibrated at −40 °C may lose injection lock at 125 °C.
+     - serious
+     - Not simulated yet. The prescaler bench picks PTRIM at each corner's own temperature, so its rows do not show this case. Open and listed.
+     - The prescaler bench must also pick PTRIM at each temperature end and hold it at the other, reporting the worst edges in the existing rows and handing them to the model's temperature ramp.
+   * - S2
+     - The Gray count of FB100 changes later than the Johnson bits wrap, so a CLK100 sample between the two reads four FBCK cycles low, which refuses lock or forces recalibration of a good loop.
+     - serious
+     - The logic is not built. The rule (increment half an FB100 period away from the wrap, carry from the sampled Johnson state) is written into the logic's description in ``doc/logic.md``.
+     - Logic bench with the skew at all four relative divider phases, not built yet, listed.
+   * - S3
+     - The register bus is synchronous to CLK100, which the user cannot see, so on some power-ups a write lands on the capturing edge.
+     - serious
+     - CLK100 is a port of the top level ``ip/clockgen.spice``. The bus timing against it belongs to the logic and its flow, not built yet.
+     - Flow constraints for the bus against CLK100, listed.
+   * - S4
+     - The pump is trimmed once per band, but the varactor's slope varies over the tuning window, so the bandwidth falls below 6 MHz once drift moves VTUNE to the flat end while the row still reads 8 MHz at the centre.
+     - serious
+     - The case holds for this VCO. Across band 8 at tt the slope falls from about 800 to about 300 MHz/V (vco bench, schematic). With the pump trimmed at the preset (code 3, 275 µA for 614 MHz/V) ``tools/filter_design.py`` gives a crossover of 7.7 MHz at the preset and 4.0 MHz where the slope is 298 MHz/V (model arithmetic, not a loop simulation). The fix belongs to the VCO (a flatter varactor, centred by VBVAR near 1.15 V) and to the model bench, which must judge bandwidth and margin from the local Kvco across the whole window.
+     - Model bench over the window for every band that serves 11.90 to 12.50 GHz, not built yet, listed.

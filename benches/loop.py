@@ -1,0 +1,343 @@
+"""Closed loop on transistors at one corner, beside the behavioural loop (bench loop)."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import spice  # noqa: E402
+import phase  # noqa: E402
+from model import settle  # noqa: E402
+
+BLOCKS = ["refbuf", "pfd", "cp", "lf", "vco", "prescaler", "pcount", "scount",
+          "cml2cmos", "div4", "bias", "drv"]
+F_REF = 400e6
+N = 31
+SWALLOW = 1
+STOP = 300e-9
+MAX_STEP = 1.6e-12
+WINDOW = 20
+
+# block supplies of the top level, as (port, domain)
+SUPPLIES = [
+    ("VDD33_VCO", "vdd33"), ("VDD33_PS", "vdd33"), ("VDD33_PC", "vdd33"), ("VDD33_SC", "vdd33"),
+    ("VDD33_C2C", "vdd33"), ("VDD33_DRV", "vdd33"), ("VDD33_BIAS", "vdd33"), ("VDD33_CP", "vdd33"),
+    ("VDD_VCO", "vdd"), ("VDD_PS", "vdd"), ("VDD_SC", "vdd"), ("VDD_C2C", "vdd"), ("VDD_REF", "vdd"),
+    ("VDD_PFD", "vdd"), ("VDD_CP", "vdd"), ("VDD_D4R", "vdd"), ("VDD_D4F", "vdd"), ("VDD_BIAS", "vdd"),
+]
+
+
+# The default sparse solver loses its pivots on this deck and the operating point fails. KLU with
+# a 100 Mohm shunt on every node converges, but not for every revision of the blocks, so a run
+# that fails its operating point is repeated with the next set.
+OPTIONS = [
+    "klu rshunt=1e8 gmin=1e-10 itl1=1000 srcsteps=100",
+    "klu rshunt=1e9 gmin=1e-11 itl1=500",
+    "klu",
+]
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def deck(corner, cells, codes, vtune, ref_delay, ref_bias, stop, max_step, save, options=0):
+    """The whole transistor deck: top level, coil, reference source, supplies and loads."""
+    vdd, vdd33 = corner["vdd"], corner["vdd33"]
+    top = (spice.ROOT / "ip" / "clockgen.spice").read_text()
+    coil = (spice.ROOT / "ip" / "coil.spice").read_text()
+    band, icp, ptrim = bits(codes["band"], 4), bits(codes["icp"], 4), bits(codes["ptrim"], 3)
+
+    lines = ["* clockgen closed loop", spice.header(), cells, coil, top]
+
+    # supplies, one ammeter a block
+    for port, domain in SUPPLIES:
+        lines.append(f"v{port.lower()} {port} 0 {vdd33 if domain == 'vdd33' else vdd}")
+
+    # codes
+    level = {0: 0.0, 1: vdd}
+    code_nodes = {"S": SWALLOW, "VCO_EN": 1, "PRESET": 0}
+    code_nodes.update({f"B{k}": b for k, b in enumerate(band)})
+    code_nodes.update({f"I{k}": b for k, b in enumerate(icp)})
+    code_nodes.update({f"PT{k}": b for k, b in enumerate(ptrim)})
+    for node, value in code_nodes.items():
+        lines.append(f"vc{node.lower()} {node} 0 {level[value]}")
+
+    # reference from 50 ohm, held at its minimum until ref_delay, where refbuf was warmed up
+    lines.append(f"vref refsrc 0 sin(0 0.4 {F_REF:g} {ref_delay:.6e} 0 {settle.REF_PHASE})")
+    lines.append("rref refsrc REFIN 50")
+
+    # loads: 100 ohm differential with pad capacitance, logic inputs on the divided clocks
+    lines += [
+        "rload CKOUTP CKOUTN 100",
+        "cpadp CKOUTP 0 150f",
+        "cpadn CKOUTN 0 150f",
+        "cl100 CLK100 0 5f",
+        "clq0 FBQ0 0 5f",
+        "clq1 FBQ1 0 5f",
+    ]
+
+    ports = ("REFIN CKOUTP CKOUTN S B0 B1 B2 B3 VCO_EN I0 I1 I2 I3 PT0 PT1 PT2 PRESET CLK100 FBQ0 FBQ1 "
+             + " ".join(port for port, _ in SUPPLIES) + " 0")
+    lines.append(f"xdut {ports} clockgen")
+
+    # start near lock: tuning nodes preset, and the varactor's coupled nodes held apart in the
+    # operating point, which kicks the tank when they are released (the coil shorts the tank at dc)
+    lines.append(f".ic v(xdut.vcp)={vtune:.4f} v(xdut.vtune)={vtune:.4f} "
+                 "v(xdut.xvco.vp)=1.15 v(xdut.xvco.vn)=0.85")
+    lines.append(f".ic v(xdut.xrefbuf.a)={ref_bias:.6f} " + settle.pfd_reset(vdd).replace("v(xpfd.", "v(xdut.xpfd."))
+    lines.append(".options method=trap " + OPTIONS[options])
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"tran 1p {stop:.6e} 0 {max_step:.6e}",
+        f"wrdata loop.txt {' '.join(save)}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def preset_band(target):
+    """Band nearest the target at VMID by the sequencer's binary search and a neighbour count,
+    then VTUNE for the target and the local gain from three points of that band."""
+    import vco
+
+    mid = 0.575
+    found = {}
+
+    def at_mid(band):
+        if band not in found:
+            found[band] = vco.measure(band, [mid], name=f"loop_vco_band{band}")[0][0] * 1e9
+        return found[band]
+
+    band = 0
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        if at_mid(trial) <= target:
+            band = trial
+    if band < 15:
+        at_mid(band + 1)
+    band = min(found, key=lambda b: abs(found[b] - target))
+
+    points = [mid - 0.125, mid, mid + 0.125]
+    freqs = np.array(vco.measure(band, points, name="loop_vco_curve")[0]) * 1e9
+    slope = np.polyfit(points, freqs, 2)
+    roots = [r.real for r in np.roots(slope - np.array([0, 0, target]))
+             if abs(r.imag) < 1e-9 and 0.2 < r.real < 0.95]
+    if not roots:
+        raise spice.SimulationError(f"band {band} cannot reach {target / 1e9:.3f} GHz in the window")
+    vtune = min(roots, key=lambda r: abs(r - mid))
+    kvco = float(np.polyval(np.polyder(slope), vtune))
+    return band, float(vtune), kvco, float(slope[0])
+
+
+def pump_code(kvco, icp_nominal=400e-6, kvco_nominal=450e6):
+    """ICP code that holds Icp times Kvco at its nominal product."""
+    wanted = icp_nominal * kvco_nominal / kvco
+    code = round(15 * (wanted / icp_nominal - 0.5))
+    return int(min(15, max(0, code)))
+
+
+def ptrim_rule():
+    """PTRIM by the sequencer's rule, from the free-running ring at every code."""
+    import prescaler
+
+    vbn = prescaler.unit_tail_vbn(spice.folder("loop_vbn"))
+    free = {code: prescaler.free_running(vbn, code, 2)[0] for code in range(8)}
+    return prescaler.pick_code(free)
+
+
+def pump_current(corner, code, vout):
+    """Up and down currents of the pump, fed from the bias block, with OUT held at vout."""
+    vdd, vdd33 = corner["vdd"], corner["vdd33"]
+    icp = bits(code, 4)
+    found = {}
+    for name, up, down in (("up", 1, 0), ("down", 0, 1)):
+        lines = ["* pump current", spice.header(), spice.cells(["cp", "bias"]),
+                 f"vdd33 vdd33 0 {vdd33}", f"vdd vdd 0 {vdd}",
+                 f"vup UP 0 {vdd * up}", f"vupb UPB 0 {vdd * (1 - up)}",
+                 f"vdn DN 0 {vdd * down}", f"vdnb DNB 0 {vdd * (1 - down)}",
+                 "vpre PRESET 0 0", f"vout OUT 0 {vout}"]
+        lines += [f"vi{k} I{k} 0 {vdd * b}" for k, b in enumerate(icp)]
+        lines += ["xbias VBN IBCP VMID VBVAR vdd33 vdd 0 bias",
+                  "xcp UP UPB DN DNB I0 I1 I2 I3 PRESET VMID IBCP OUT vdd33 vdd 0 cp",
+                  ".control", "op", "let iout = i(vout)", 'echo "iout = $&iout"', ".endc", ".end", ""]
+        log = spice.run("\n".join(lines), spice.folder(f"loop_pump_{name}"))
+        found[name] = abs(spice.figures(log)["iout"])
+    return found["up"], found["down"]
+
+
+SAVE = ["v(xdut.refck)", "v(xdut.fbck)", "v(xdut.tankp)", "v(xdut.tankn)", "v(xdut.vtune)",
+        "v(ckoutp)", "v(ckoutn)"] + [f"i(v{port.lower()})" for port, _ in SUPPLIES]
+
+
+def transistor_run(corner, cells, codes, vtune, reference, stop, name):
+    """One run of the whole transistor deck; returns its waveforms."""
+    path = spice.folder(name)
+    ref_delay, ref_bias = reference
+    for options in range(len(OPTIONS)):
+        try:
+            spice.run(deck(corner, cells, codes, vtune, ref_delay, ref_bias, stop, MAX_STEP, SAVE, options), path,
+                      minutes=40)
+            break
+        except spice.SimulationError:
+            if options == len(OPTIONS) - 1 or "op failed" not in (path / "deck.sp.log").read_text():
+                raise
+    return spice.table(path / "loop.txt")
+
+
+def loop_edges(waves, corner):
+    t = waves["time"]
+    half = corner["vdd"] / 2
+    ref = phase.edges(t, waves["v(xdut.refck)"], half)
+    fb = phase.edges(t, waves["v(xdut.fbck)"], half)
+    vco = phase.edges(t, waves["v(xdut.tankp)"] - waves["v(xdut.tankn)"], 0.0)
+    if ref.size < 2 or fb.size < 2 or vco.size < 2 * N:
+        raise spice.SimulationError("the transistor loop gave too few REF, FB or VCO edges")
+    return ref, fb, vco
+
+
+def first_valid(fb, vco):
+    """Index of the first FB edge that ends a count of N, and the counts from the first edge on."""
+    fb = fb[fb > vco[0]]
+    counts = phase.cycle_counts(fb, vco)
+    good = np.nonzero(counts == N)[0]
+    return (int(good[0]) + 1 if good.size else None), fb, counts
+
+
+def block_power(waves, corner, start):
+    """Mean supply power of each block from start to the end of the run, in mW."""
+    t = waves["time"]
+    keep = t >= start
+    power = {}
+    for port, domain in SUPPLIES:
+        current = -waves[f"i(v{port.lower()})"][keep]
+        mean = np.trapezoid(current, t[keep]) / (t[keep][-1] - t[keep][0])
+        power[port] = 1e3 * corner[domain] * mean
+    return power
+
+
+def behavioural(kvco, vtune_start, target, icp, start_error, stop, folder):
+    from model import loop as model
+
+    result = model.run({
+        "f_ref": F_REF, "n": N, "kvco": kvco, "f0": target, "v0": vtune_start, "vtune": vtune_start,
+        "icp": icp, "filter": "lf", "error": start_error, "stop": stop,
+    }, folder)
+    return result["time"], result["error"]
+
+
+def start_error(waves, corner):
+    """Edges of a transistor run from its first valid FB edge on, with the error there."""
+    ref, fb, vco = loop_edges(waves, corner)
+    index, fb, counts = first_valid(fb, vco)
+    if index is None:
+        raise spice.SimulationError("the transistor loop never gave a count of N")
+    times, errors = phase.phase_error(ref, fb[index:])
+    return times, errors, counts[index:], fb[index]
+
+
+def transistor_loop(corner, cells, codes, vtune, target=50e-12, cycles=10, tries=3):
+    """Ten reference cycles of the whole transistor deck from a small phase error.
+
+    refbuf is warmed up alone first, so that its edges are steady from the first cycle. Short
+    runs up to the first valid FB edge then move the reference's start until that edge lands
+    target after its REF edge, and the last one is repeated long enough for the cycles."""
+    period = 1 / F_REF
+    ref_bias, ref_edge = settle.warm_up({"f_ref": F_REF, "max_step": MAX_STEP}, spice.folder("loop_refbuf_warm"))
+    ref_delay, stop = 0.0, 6e-9
+    for attempt in range(tries):
+        waves = transistor_run(corner, cells, codes, vtune, (ref_delay, ref_bias), stop,
+                               f"loop_transistor_probe{attempt}")
+        times, errors, _, first = start_error(waves, corner)
+        stop = first + 0.3e-9
+        if abs(errors[0] - target) < 15e-12:
+            break
+        ref_delay = (ref_delay + errors[0] - target) % period
+    waves = transistor_run(corner, cells, codes, vtune, (ref_delay, ref_bias), first + (cycles + 0.5) * period,
+                           "loop_transistor")
+    times, errors, counts, _ = start_error(waves, corner)
+    return waves, times, errors, counts
+
+
+def main():
+    corner = spice.corner()
+    cells = spice.cells(BLOCKS)
+    target = N * F_REF
+    period = 1 / F_REF
+
+    # codes and preset from block runs at this corner
+    band, vtune, kvco, kvco2 = preset_band(target)
+    icp_code = pump_code(kvco)
+    up, down = pump_current(corner, icp_code, vtune)
+    ptrim = ptrim_rule()
+    codes = {"band": band, "icp": icp_code, "ptrim": ptrim}
+
+    # ten cycles on transistors, started in lock with a small error
+    waves, times, errors, counts = transistor_loop(corner, cells, codes, vtune)
+    start = float(errors[0])
+    vt = waves["v(xdut.vtune)"]
+    vtune_start = float(np.interp(times[0], waves["time"], vt))
+    count_ok = int(np.all(counts == N) and counts.size >= 10)
+    # the first correction moves the error towards zero, and the error ends smaller than it began
+    right_sign = int(np.sign(errors[1] - errors[0]) == -np.sign(start) and abs(errors[-1]) < abs(start))
+    power = block_power(waves, corner, waves["time"][-1] - 5 * period)
+
+    # settling run, transistor front end with behavioural oscillator and dividers
+    from model import settle
+    settled = settle.run({
+        "f_ref": F_REF, "n": N, "kvco": kvco, "kvco2": kvco2, "f0": target, "v0": vtune, "icp_code": icp_code,
+        "vtune": vtune, "error": start, "stop": STOP,
+    }, spice.folder("loop_settling"))
+    tail = settled["error"][-WINDOW:]
+
+    # behavioural loop from the transistor run's first valid edge
+    model_times, model_errors = behavioural(kvco, vtune_start, target, (up + down) / 2, start,
+                                            times[-1] - times[0] + 3 * period, spice.folder("loop_model"))
+    agreement = phase.agreement_pct(times - times[0], errors, model_times - model_times[0], model_errors, start)
+    is_locked = int(settled["locked"] and count_ok and right_sign)
+
+    path = spice.folder("loop")
+    for name, t, e in (("transistor", times, errors), ("model", model_times, model_errors),
+                       ("settling", settled["time"], settled["error"])):
+        np.savetxt(path / f"{name}.csv", np.column_stack([t, e]), delimiter=",", header="time_s,error_s",
+                   comments="")
+
+    print("figures from the schematic netlist of every block, no layout")
+    print(f"band = {band}")
+    print(f"icp_code = {icp_code}")
+    print(f"ptrim = {ptrim}")
+    print(f"vtune_preset_v = {vtune:.4f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"icp_up_ua = {up * 1e6:.1f}")
+    print(f"icp_down_ua = {down * 1e6:.1f}")
+    print("run loop_transistor: every block as transistors, ten reference cycles from a small error")
+    print(f"transistor_start_error_ps = {start * 1e12:.2f}")
+    print(f"transistor_end_error_ps = {errors[-1] * 1e12:.2f}")
+    print(f"transistor_cycles = {counts.size}")
+    print(f"transistor_count_ok = {count_ok}")
+    print(f"transistor_right_sign = {right_sign}")
+    print("run loop_settling: transistor front end, behavioural oscillator and dividers, 300 ns")
+    print(f"settling_locked = {int(settled['locked'])}")
+    print(f"settling_final_error_ps = {tail.mean() * 1e12:.2f}")
+    print(f"settling_error_spread_ps = {np.ptp(tail) * 1e12:.2f}")
+    print(f"locked = {is_locked}")
+    for port, _ in SUPPLIES:
+        print(f"power_{port.lower()}_mw = {power[port]:.3f}")
+    print(f"power_mw = {sum(power.values()):.2f}")
+    print("run loop_model: behavioural loop against loop_transistor")
+    print(f"agreement_pct = {agreement:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, RuntimeError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -59,3 +59,7 @@ Both runs start from a 100 ps initial error at N = 31 with the designed filter a
 The `adc_bridge` reports a crossing at the first time point after it, so REF and FB edges move in steps of up to one time step (1.6 ps at 50 steps a cycle). Use 200 steps a cycle where the error must be known better than that.
 
 `benches/loop.py` also takes the module name `loop`. Import the model as `from model import loop` with the repository root on `sys.path`, or load it from its path.
+
+## Settling run
+
+`model/settle.py` runs the loop with refbuf, pfd, cp, lf and bias as transistors at the corner that signoff sets, and with the oscillator and its whole divider chain as one Verilog-A module (`vcodiv.va`). The module integrates the VCO's phase from f0 + Kvco (VTUNE − V0) + Kvco2 (VTUNE − V0)², divides it by N and drives FBCK with 30 ps edges, high for 60% of the period, through 200 Ω into the PFD. No 12 GHz waveform exists in the deck, so the step is 10 ps and 300 ns take about 5 CPU minutes at tt. The loop bench uses it as the settling run that the specification allows where the transistor loop would take over 30 minutes a corner.
