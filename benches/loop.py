@@ -44,7 +44,7 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def deck(corner, cells, codes, vtune, ref_delay, ref_bias, stop, max_step, save, options=0):
+def deck(corner, cells, codes, vtune, ref_delay, ref_bias, stop, max_step, save, options=0, fb_high=False):
     """The whole transistor deck: top level, coil, reference source, supplies and loads."""
     vdd, vdd33 = corner["vdd"], corner["vdd33"]
     top = (spice.ROOT / "ip" / "clockgen.spice").read_text()
@@ -88,7 +88,7 @@ def deck(corner, cells, codes, vtune, ref_delay, ref_bias, stop, max_step, save,
     # operating point, which kicks the tank when they are released (the coil shorts the tank at dc)
     lines.append(f".ic v(xdut.vcp)={vtune:.4f} v(xdut.vtune)={vtune:.4f} "
                  "v(xdut.xvco.vp)=1.15 v(xdut.xvco.vn)=0.85")
-    lines.append(f".ic v(xdut.xrefbuf.a)={ref_bias:.6f} " + settle.pfd_reset(vdd).replace("v(xpfd.", "v(xdut.xpfd."))
+    lines.append(f".ic v(xdut.xrefbuf.a)={ref_bias:.6f} " + pfd_clear(vdd, fb_high))
     lines.append(".options method=trap " + OPTIONS[options])
     lines += [
         ".control",
@@ -101,6 +101,19 @@ def deck(corner, cells, codes, vtune, ref_delay, ref_bias, stop, max_step, save,
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def pfd_clear(vdd, fb_high):
+    """Initial conditions of both PFD flip-flops cleared, with REF low and FB at its starting level.
+
+    A flip-flop cleared while its clock is high holds other inner levels than one cleared while
+    it is low, and a mismatch sets it at the first time step."""
+    nodes = {}
+    for name, high in (("u", False), ("d", fb_high)):
+        inner = (0, vdd, 0, vdd) if high else (vdd, vdd, vdd, 0)
+        nodes.update({f"{name}n{k + 1}": level for k, level in enumerate(inner)})
+        nodes.update({f"q{name}": 0, f"q{name}b": vdd})
+    return " ".join(f"v(xdut.xpfd.{node})={level}" for node, level in nodes.items())
 
 
 def preset_band(target):
@@ -177,14 +190,14 @@ SAVE = ["v(xdut.refck)", "v(xdut.fbck)", "v(xdut.tankp)", "v(xdut.tankn)", "v(xd
         "v(ckoutp)", "v(ckoutn)"] + [f"i(v{port.lower()})" for port, _ in SUPPLIES]
 
 
-def transistor_run(corner, cells, codes, vtune, reference, stop, name):
+def transistor_run(corner, cells, codes, vtune, reference, stop, name, fb_high=False):
     """One run of the whole transistor deck; returns its waveforms."""
     path = spice.folder(name)
     ref_delay, ref_bias = reference
     for options in range(len(OPTIONS)):
         try:
-            spice.run(deck(corner, cells, codes, vtune, ref_delay, ref_bias, stop, MAX_STEP, SAVE, options), path,
-                      minutes=40)
+            spice.run(deck(corner, cells, codes, vtune, ref_delay, ref_bias, stop, MAX_STEP, SAVE, options, fb_high),
+                      path, minutes=40)
             break
         except spice.SimulationError:
             if options == len(OPTIONS) - 1 or "op failed" not in (path / "deck.sp.log").read_text():
@@ -198,7 +211,7 @@ def loop_edges(waves, corner):
     ref = phase.edges(t, waves["v(xdut.refck)"], half)
     fb = phase.edges(t, waves["v(xdut.fbck)"], half)
     vco = phase.edges(t, waves["v(xdut.tankp)"] - waves["v(xdut.tankn)"], 0.0)
-    if ref.size < 2 or fb.size < 2 or vco.size < 2 * N:
+    if ref.size < 2 or fb.size < 2 or vco.size < N + 1:
         raise spice.SimulationError("the transistor loop gave too few REF, FB or VCO edges")
     return ref, fb, vco
 
@@ -209,6 +222,13 @@ def first_valid(fb, vco):
     counts = phase.cycle_counts(fb, vco)
     good = np.nonzero(counts == N)[0]
     return (int(good[0]) + 1 if good.size else None), fb, counts
+
+
+def cycle_mean(t, v, start, stop):
+    keep = (t >= start) & (t <= stop)
+    if keep.sum() < 2:
+        raise spice.SimulationError("too few points in a reference cycle")
+    return float(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
 
 
 def block_power(waves, corner, start):
@@ -223,12 +243,17 @@ def block_power(waves, corner, start):
     return power
 
 
-def behavioural(kvco, vtune_start, target, icp, start_error, stop, folder):
+# overlap of UP and DN in the behavioural PFD: a DN excess of 6.5% settles it at -14.8 ps
+MODEL_OVERLAP = 227e-12
+
+
+def behavioural(kvco, vtune_start, f_start, icp, start_error, offset, stop, folder):
+    """Behavioural loop from the same start, with the front end's static offset as pump mismatch."""
     from model import loop as model
 
     result = model.run({
-        "f_ref": F_REF, "n": N, "kvco": kvco, "f0": target, "v0": vtune_start, "vtune": vtune_start,
-        "icp": icp, "filter": "lf", "error": start_error, "stop": stop,
+        "f_ref": F_REF, "n": N, "kvco": kvco, "f0": f_start, "v0": vtune_start, "vtune": vtune_start,
+        "icp": icp, "filter": "lf", "error": start_error, "stop": stop, "mismatch": offset / MODEL_OVERLAP,
     }, folder)
     return result["time"], result["error"]
 
@@ -243,7 +268,7 @@ def start_error(waves, corner):
     return times, errors, counts[index:], fb[index]
 
 
-def transistor_loop(corner, cells, codes, vtune, target=50e-12, cycles=10, tries=3):
+def transistor_loop(corner, cells, codes, vtune, target=50e-12, cycles=10, tries=4):
     """Ten reference cycles of the whole transistor deck from a small phase error.
 
     refbuf is warmed up alone first, so that its edges are steady from the first cycle. Short
@@ -251,17 +276,19 @@ def transistor_loop(corner, cells, codes, vtune, target=50e-12, cycles=10, tries
     target after its REF edge, and the last one is repeated long enough for the cycles."""
     period = 1 / F_REF
     ref_bias, ref_edge = settle.warm_up({"f_ref": F_REF, "max_step": MAX_STEP}, spice.folder("loop_refbuf_warm"))
-    ref_delay, stop = 0.0, 6e-9
+    ref_delay, stop, fb_high = 0.0, 6e-9, None
     for attempt in range(tries):
         waves = transistor_run(corner, cells, codes, vtune, (ref_delay, ref_bias), stop,
-                               f"loop_transistor_probe{attempt}")
+                               f"loop_transistor_probe{attempt}", bool(fb_high))
         times, errors, _, first = start_error(waves, corner)
-        stop = first + 0.3e-9
-        if abs(errors[0] - target) < 15e-12:
+        stop = first + 0.6e-9
+        starts_high = bool(waves["v(xdut.fbck)"][0] > corner["vdd"] / 2)
+        if fb_high == starts_high and abs(errors[0] - target) < 15e-12:
             break
+        fb_high = starts_high
         ref_delay = (ref_delay + errors[0] - target) % period
     waves = transistor_run(corner, cells, codes, vtune, (ref_delay, ref_bias), first + (cycles + 0.5) * period,
-                           "loop_transistor")
+                           "loop_transistor", bool(fb_high))
     times, errors, counts, _ = start_error(waves, corner)
     return waves, times, errors, counts
 
@@ -281,12 +308,15 @@ def main():
 
     # ten cycles on transistors, started in lock with a small error
     waves, times, errors, counts = transistor_loop(corner, cells, codes, vtune)
+    vco = loop_edges(waves, corner)[2]
     start = float(errors[0])
     vt = waves["v(xdut.vtune)"]
-    vtune_start = float(np.interp(times[0], waves["time"], vt))
     count_ok = int(np.all(counts == N) and counts.size >= 10)
-    # the first correction moves the error towards zero, and the error ends smaller than it began
-    right_sign = int(np.sign(errors[1] - errors[0]) == -np.sign(start) and abs(errors[-1]) < abs(start))
+    # fb lagging ref must pump VTUNE up with a positive gain: compare its mean over the first
+    # and the last reference cycle after the first valid edge with the mean error between
+    first_mean = cycle_mean(waves["time"], vt, times[0], times[1])
+    last_mean = cycle_mean(waves["time"], vt, times[-2], times[-1])
+    right_sign = int(np.sign(last_mean - first_mean) == np.sign(errors.mean()) * np.sign(kvco))
     power = block_power(waves, corner, waves["time"][-1] - 5 * period)
 
     # settling run, transistor front end with behavioural oscillator and dividers
@@ -298,7 +328,13 @@ def main():
     tail = settled["error"][-WINDOW:]
 
     # behavioural loop from the transistor run's first valid edge
-    model_times, model_errors = behavioural(kvco, vtune_start, target, (up + down) / 2, start,
+    # the oscillator's frequency in the whole deck, over the first cycle, where the prescaler and
+    # driver load it; the block run sees capacitors in their place
+    offset = float(tail.mean())
+    first_cycle = (vco >= times[0]) & (vco <= times[1])
+    f_start = (first_cycle.sum() - 1) / (vco[first_cycle][-1] - vco[first_cycle][0])
+    vtune_start = cycle_mean(waves["time"], vt, times[0], times[1])
+    model_times, model_errors = behavioural(kvco, vtune_start, f_start, (up + down) / 2, start, offset,
                                             times[-1] - times[0] + 3 * period, spice.folder("loop_model"))
     agreement = phase.agreement_pct(times - times[0], errors, model_times - model_times[0], model_errors, start)
     is_locked = int(settled["locked"] and count_ok and right_sign)
@@ -332,6 +368,8 @@ def main():
         print(f"power_{port.lower()}_mw = {power[port]:.3f}")
     print(f"power_mw = {sum(power.values()):.2f}")
     print("run loop_model: behavioural loop against loop_transistor")
+    print(f"model_mismatch_pct = {100 * offset / MODEL_OVERLAP:.2f}")
+    print(f"model_start_ghz = {f_start / 1e9:.4f}")
     print(f"agreement_pct = {agreement:.2f}")
 
 

@@ -19,7 +19,33 @@ autosync-clockgen is a 12 GHz integer-N charge-pump LC PLL on IHP SG13G2 that cl
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic netlists of the blocks with estimated wire loads; nothing is drawn or extracted yet. Figures marked *signoff* come from `signoff run signoff/clockgen.toml` on the working tree before the last change to the loop bench, which CI repeats. Unmet rows are on the pending list.
+
+| row | limit | tt | slow | fast | run |
+|---|---|---|---|---|---|
+| range_low | ≤ 11.90 GHz | 11.146 | 10.588 | 11.728 | vco bench, *signoff* |
+| range_high | ≥ 12.50 GHz | 13.363 | 12.739 | 13.913 | vco bench, *signoff* |
+| band_overlap | ≥ 30% of a step | 118.4 | 117.2 | 126.5 | vco bench, *signoff* |
+| prescaler_low | ≤ 11.7 GHz | 11.7 | 11.7 | 11.7 | prescaler bench, *signoff*, PTRIM 4, 1, 6 |
+| prescaler_high | ≥ 12.7 GHz | 12.7 | 12.2 (unmet) | 12.7 | prescaler bench, *signoff*: the swallow pattern fails at 12.7 GHz at slow |
+| static_phase_error | ≤ 20 ps | 29.1 (unmet) | not run | not run | `benches/pump.py` at tt without mismatch, outside signoff |
+| lock_typical | locked | see CI | | | loop bench |
+| power | ≤ 140 mW | 107.5 | | | loop bench, `signoff sim ... loop --corner tt`, earlier revision of the bench |
+| ref_spur, jitter, phase_margin, bandwidth, lock_time, lock_error, logic and flow rows | | not built | | | pending |
+
+The prescaler's lock range predicted from its ISF is set beside the simulated one below. The prediction uses the ISF measured at every injected node and the current that a copy of the VCO's follower drives into each injection network (`benches/isf_ring.py`, tt, PTRIM 4, schematic). The simulated edges lie beyond the prescaler bench's grid, so only its ends are known, and `isf_error_pct` is not computed in CI because the kicked runs take about 45 CPU minutes.
+
+| ratio | predicted from the ISF | simulated (prescaler bench, tt) |
+|---|---|---|
+| ÷2 | 8.51 to 15.56 GHz | locked over the whole grid, 11.1 to 13.3 GHz |
+| ÷3 | 10.96 to 14.12 GHz | locked over the whole grid, 11.1 to 13.3 GHz |
+| swallow pattern | not predicted | 11.7 to 12.7 GHz (only that window is run) |
+
+The filter was designed for an 8 MHz crossover with the zero at fc/5 and poles at 6 fc and 16 fc. `tools/filter_design.py` gives 59.0° to 61.7° of phase margin over 0.8 to 1.25 times the loop gain with 1.25 ns of sampling delay and 0.4 ns of path delay (model arithmetic). Across the tuning window the VCO's slope falls from about 800 to about 300 MHz/V, so with the pump trimmed at the preset the crossover drops to about 4 MHz at the flat end (second review, case S4, open).
+
+The loop bench measures the band, the preset VTUNE and the local Kvco with short VCO runs, trims the pump to hold Icp·Kvco, picks PTRIM from the free-running ring, and then makes two runs, because the whole PLL as transistors simulates at about 3 ns a CPU minute. Ten reference cycles with every block as transistors, started within 100 ps of lock, must give a count of 31 in every cycle and move VTUNE with the sign of the phase error. The settling run, with refbuf, pfd, cp, lf and bias as transistors and a behavioural oscillator and divider fitted to the VCO runs, must lock in 300 ns. In a development run at tt the settling run locked with a static error of −11.4 ps (spread 0.2 ps over the last 20 cycles). The closed loop with every block as transistors for 300 ns (`make loop-full`) was started but not run to its end.
+
+Power at tt by block, from the same loop run (mW): VCO 22.9, prescaler 11.3, pcount 25.2, scount 5.7, cml2cmos 3.3, driver 34.5, bias 2.7, pump 0.4 on 3.3 V and about 1 on 1.2 V for refbuf, pfd, pump and the two div4.
 
 ## Sign-off
 
@@ -42,7 +68,7 @@ Runs outside CI, with their results recorded here when they are made:
 |---|---|
 | `make isf` | the prescaler's ISF at every candidate injection node, with the predicted lock range |
 | `make pump-sweep` | the pump's DC sweep over the tuning window at typical and at 1.14 V, ss, −40 °C |
-| `make loop-full` | the closed loop with every block as transistors for 300 ns at typical |
+| `make loop-full` | the closed loop with every block as transistors for 300 ns at typical, about 100 CPU minutes |
 
 ## Layout of the repository
 
