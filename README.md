@@ -19,7 +19,7 @@ autosync-clockgen is a 12 GHz integer-N charge-pump LC PLL on IHP SG13G2 that cl
 
 ## Results
 
-Every figure comes from the schematic netlists of the blocks with estimated wire loads; nothing is drawn or extracted yet. Figures marked *signoff* come from `signoff run signoff/clockgen.toml` on the working tree before the last change to the loop bench, which CI repeats. Unmet rows are on the pending list.
+Every figure comes from the schematic netlists of the blocks with estimated wire loads; nothing is drawn or extracted yet. Figures marked *signoff* come from `signoff run signoff/clockgen.toml` in the CI run of this revision on a clean clone (1532 s of wall time on 8 cores). Unmet rows are on the pending list.
 
 | row | limit | tt | slow | fast | run |
 |---|---|---|---|---|---|
@@ -29,8 +29,9 @@ Every figure comes from the schematic netlists of the blocks with estimated wire
 | prescaler_low | ≤ 11.7 GHz | 11.7 | 11.7 | 11.7 | prescaler bench, *signoff*, PTRIM 4, 1, 6 |
 | prescaler_high | ≥ 12.7 GHz | 12.7 | 12.2 (unmet) | 12.7 | prescaler bench, *signoff*: the swallow pattern fails at 12.7 GHz at slow |
 | static_phase_error | ≤ 20 ps | 29.1 (unmet) | not run | not run | `benches/pump.py` at tt without mismatch, outside signoff |
-| lock_typical | locked | see CI | | | loop bench |
-| power | ≤ 140 mW | 107.5 | | | loop bench, `signoff sim ... loop --corner tt`, earlier revision of the bench |
+| lock_typical, lock_corners | locked | 1 | no count of 31 | no operating point | loop bench, *signoff* |
+| agreement | ≤ 20% | 71.2 (unmet) | no figure | no figure | loop bench, *signoff* |
+| power | ≤ 140 mW | 107.6 | | | loop bench, *signoff* |
 | ref_spur, jitter, phase_margin, bandwidth, lock_time, lock_error, logic and flow rows | | not built | | | pending |
 
 The prescaler's lock range predicted from its ISF is set beside the simulated one below. The prediction uses the ISF measured at every injected node and the current that a copy of the VCO's follower drives into each injection network (`benches/isf_ring.py`, tt, PTRIM 4, schematic). The simulated edges lie beyond the prescaler bench's grid, so only its ends are known, and `isf_error_pct` is not computed in CI because the kicked runs take about 45 CPU minutes.
@@ -43,9 +44,13 @@ The prescaler's lock range predicted from its ISF is set beside the simulated on
 
 The filter was designed for an 8 MHz crossover with the zero at fc/5 and poles at 6 fc and 16 fc. `tools/filter_design.py` gives 59.0° to 61.7° of phase margin over 0.8 to 1.25 times the loop gain with 1.25 ns of sampling delay and 0.4 ns of path delay (model arithmetic). Across the tuning window the VCO's slope falls from about 800 to about 300 MHz/V, so with the pump trimmed at the preset the crossover drops to about 4 MHz at the flat end (second review, case S4, open).
 
-The loop bench measures the band, the preset VTUNE and the local Kvco with short VCO runs, trims the pump to hold Icp·Kvco, picks PTRIM from the free-running ring, and then makes two runs, because the whole PLL as transistors simulates at about 3 ns a CPU minute. Ten reference cycles with every block as transistors, started within 100 ps of lock, must give a count of 31 in every cycle and move VTUNE with the sign of the phase error. The settling run, with refbuf, pfd, cp, lf and bias as transistors and a behavioural oscillator and divider fitted to the VCO runs, must lock in 300 ns. In a development run at tt the settling run locked with a static error of −11.4 ps (spread 0.2 ps over the last 20 cycles). The closed loop with every block as transistors for 300 ns (`make loop-full`) was started but not run to its end.
+The loop bench measures the band, the preset VTUNE and the local Kvco with short VCO runs, trims the pump to hold Icp·Kvco, picks PTRIM from the free-running ring, and then makes two runs, because the whole PLL as transistors simulates at about 3 ns a CPU minute. Ten reference cycles with every block as transistors, started within 100 ps of lock, must give a count of 31 in every cycle and move VTUNE with the sign of the phase error. The settling run, with refbuf, pfd, cp, lf and bias as transistors and a behavioural oscillator and divider fitted to the VCO runs, must lock in 300 ns. In the CI run at tt the band is 9, the preset VTUNE 0.572 V, the local Kvco 614 MHz/V, the pump code 3 (275 µA) and PTRIM 4. The ten transistor cycles start at +38.5 ps, count 31 in every cycle, move VTUNE up as the error asks, and end at −16.3 ps. The settling run locks at −12.4 ps with a spread of 0.5 ps over the last 20 cycles. The closed loop with every block as transistors for 300 ns (`make loop-full`) was started but not run to its end.
 
-Power at tt by block, from the same loop run (mW): VCO 22.9, prescaler 11.3, pcount 25.2, scount 5.7, cml2cmos 3.3, driver 34.5, bias 2.7, pump 0.4 on 3.3 V and about 1 on 1.2 V for refbuf, pfd, pump and the two div4.
+![lock transient at tt](doc/lock.png) ![tuning curves at tt](doc/tuning.png)
+
+Both plots are generated by `make` (`tools/plot_lock.py` and `tools/plot_tuning.py`); the committed ones were drawn from the CI run's loop and vco benches at tt.
+
+Power at tt by block, over the last five cycles of the transistor run in CI (mW): VCO 22.9, prescaler 11.2, pcount 25.2, scount 5.7, cml2cmos 3.3, driver 34.5, bias 2.7, pump 0.5 on 3.3 V, and 1.5 on 1.2 V for refbuf, pfd, pump and the two div4, 107.6 in all.
 
 ## Sign-off
 
