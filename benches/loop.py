@@ -88,7 +88,7 @@ def deck(corner, cells, codes, vtune, ref_delay, ref_bias, stop, max_step, save,
     # operating point, which kicks the tank when they are released (the coil shorts the tank at dc)
     lines.append(f".ic v(xdut.vcp)={vtune:.4f} v(xdut.vtune)={vtune:.4f} "
                  "v(xdut.xvco.vp)=1.15 v(xdut.xvco.vn)=0.85")
-    lines.append(f".ic v(xdut.xrefbuf.a)={ref_bias:.6f} " + pfd_clear(vdd, fb_high))
+    lines.append(f".ic v(xdut.xrefbuf.a)={ref_bias:.6f} " + settle.pfd_reset(vdd, fb_high, "xdut.xpfd"))
     lines.append(".options method=trap " + OPTIONS[options])
     lines += [
         ".control",
@@ -101,19 +101,6 @@ def deck(corner, cells, codes, vtune, ref_delay, ref_bias, stop, max_step, save,
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def pfd_clear(vdd, fb_high):
-    """Initial conditions of both PFD flip-flops cleared, with REF low and FB at its starting level.
-
-    A flip-flop cleared while its clock is high holds other inner levels than one cleared while
-    it is low, and a mismatch sets it at the first time step."""
-    nodes = {}
-    for name, high in (("u", False), ("d", fb_high)):
-        inner = (0, vdd, 0, vdd) if high else (vdd, vdd, vdd, 0)
-        nodes.update({f"{name}n{k + 1}": level for k, level in enumerate(inner)})
-        nodes.update({f"q{name}": 0, f"q{name}b": vdd})
-    return " ".join(f"v(xdut.xpfd.{node})={level}" for node, level in nodes.items())
 
 
 def preset_band(target):

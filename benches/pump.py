@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import phase  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,23 +21,10 @@ MEASURE_FROM = 28e-9
 QUIET = 0.8e-9
 
 
-def crossings(t, v, level, rising=True):
-    """Times where v crosses level in one direction, interpolated linearly."""
-    t = np.asarray(t, float)
-    v = np.asarray(v, float) - level
-    if t.shape != v.shape or t.size < 2 or not np.all(np.isfinite(v)):
-        raise ValueError("waveform is missing or garbled")
-    if rising:
-        hits = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
-    else:
-        hits = np.where((v[:-1] > 0) & (v[1:] <= 0))[0]
-    return t[hits] - v[hits] * (t[hits + 1] - t[hits]) / (v[hits + 1] - v[hits])
-
-
 def measure(t, ref, fb, out, vdd, start=MEASURE_FROM):
     """Mean REF to FB offset at the PFD and the change of OUT per cycle, after start."""
-    edges_ref = crossings(t, ref, vdd / 2)
-    edges_fb = crossings(t, fb, vdd / 2)
+    edges_ref = phase.edges(t, ref, vdd / 2)
+    edges_fb = phase.edges(t, fb, vdd / 2)
     edges_ref = edges_ref[edges_ref > start]
     if edges_ref.size < 3 or edges_fb.size < 3:
         raise ValueError("too few clock edges in the measured window")

@@ -87,12 +87,18 @@ def start_frequency(p):
     return p["f0"] + p["kvco"] * dv + p["kvco2"] * dv * dv
 
 
-def pfd_reset(vdd):
-    """Initial conditions that start both PFD flip-flops cleared with REF and FB low."""
+def pfd_reset(vdd, fb_high=False, instance="xpfd"):
+    """Initial conditions that start both PFD flip-flops cleared, with REF low and FB at its level.
+
+    A flip-flop cleared while its clock is high holds other inner levels than one cleared while
+    it is low, and a mismatch sets it at the first time step."""
     # the op otherwise tends to land with UP set, which pumps VTUNE away before the first edge
-    held = {"un1": vdd, "un2": vdd, "un3": vdd, "un4": 0, "dn1": vdd, "dn2": vdd, "dn3": vdd,
-            "dn4": 0, "qu": 0, "qub": vdd, "qd": 0, "qdb": vdd}
-    return " ".join(f"v(xpfd.{node})={value}" for node, value in held.items())
+    held = {}
+    for name, high in (("u", False), ("d", fb_high)):
+        inner = (0, vdd, 0, vdd) if high else (vdd, vdd, vdd, 0)
+        held.update({f"{name}n{k + 1}": level for k, level in enumerate(inner)})
+        held.update({f"q{name}": 0, f"q{name}b": vdd})
+    return " ".join(f"v({instance}.{node})={value}" for node, value in held.items())
 
 
 CLOCK_INPUT = """.subckt clock_input CK VDD VSS

@@ -25,25 +25,6 @@ def bench_waves(lag, step, cycles=10):
     return t, ref, fb, out
 
 
-def test_crossings_of_a_sine():
-    t = np.linspace(0, 10e-9, 20001)
-    v = 0.6 + 0.5 * np.sin(2 * np.pi * 400e6 * t)
-    rising = pump.crossings(t, v, 0.6)
-    falling = pump.crossings(t, v, 0.6, rising=False)
-    assert np.allclose(np.diff(rising), PERIOD, atol=1e-14)
-    assert falling[0] == pytest.approx(PERIOD / 2, abs=1e-14)
-
-
-def test_crossings_reject_garbled_input():
-    t = np.linspace(0, 1e-9, 11)
-    with pytest.raises(ValueError):
-        pump.crossings(t, np.full(11, np.nan), 0.6)
-    with pytest.raises(ValueError):
-        pump.crossings(t, np.zeros(5), 0.6)
-    with pytest.raises(ValueError):
-        pump.crossings([], [], 0.6)
-
-
 def test_measure_lag_and_charge():
     offset, step = pump.measure(*bench_waves(30e-12, 1e-3), vdd=1.2, start=5e-9)
     assert offset == pytest.approx(30e-12, abs=0.5e-12)
