@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/clockgen.sim
 
-.PHONY: all loop vco plots model test pytest signoff isf pump-sweep loop-full clean
+.PHONY: all benches loop vco plots model test pytest signoff isf pump-sweep loop-full clean
 
 all: plots
 
@@ -13,16 +13,23 @@ all: plots
 model:
 	$(MAKE) -C model
 
-# closed loop at typical, and the tuning curves
+# closed loop at typical and the tuning curves, side by side
+# A missed row does not stop the main job, since signoff sim prints it and its table lists it. A bench
+# that could not run leaves no waveforms in its emptied folder, so its plot below fails.
+benches:
+	$(MAKE) -j2 loop vco
+
 loop: model
-	$(SIGNOFF) sim signoff/clockgen.toml loop --corner tt
+	-$(SIGNOFF) sim signoff/clockgen.toml loop --corner tt
 
 vco:
-	$(SIGNOFF) sim signoff/clockgen.toml vco --corner tt
+	-$(SIGNOFF) sim signoff/clockgen.toml vco --corner tt
 
-plots: loop vco
+plots: benches
 	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/tt doc/lock.png
 	$(PYTHON) tools/plot_tuning.py $(SIM).vco/spec/vco/tt/vco/tuning.csv doc/tuning.png
+	@echo "rows at tt, schematic:"
+	@cat $(SIM).loop/spec/table.md $(SIM).vco/spec/table.md
 
 # tests, then the sign-off of every configuration
 test: model pytest signoff
