@@ -1,0 +1,6 @@
+module logic_pass;
+  initial begin
+    $display("failures = 2");
+    $finish;
+  end
+endmodule
