@@ -27,6 +27,38 @@ def rising_edges(time, signal, level=0.0):
     return t0 - v0 * (t1 - t0) / (v1 - v0)
 
 
+def crossings(time, signal, level=0.0):
+    """Times where signal crosses level in either direction, in order."""
+    rising = rising_edges(time, signal, level)
+    falling = rising_edges(time, -np.asarray(signal, dtype=float), -level)
+    return np.sort(np.concatenate([rising, falling]))
+
+
+def select_margins(time, select, inputs, begin=None, end=None):
+    """Time from every select crossing inside begin to end to the nearest crossing of any input.
+
+    inputs are the differential mux inputs. Each of them must cross on both sides of every
+    judged select crossing, because a flat input is a broken ring, not a wide margin.
+    """
+    moves = crossings(time, select)
+    first = time[0] if begin is None else begin
+    last = time[-1] if end is None else end
+    moves = moves[(moves >= first) & (moves <= last)]
+    if moves.size == 0:
+        raise WaveformError("select never crosses inside the judged span")
+    if not inputs:
+        raise WaveformError("no mux inputs")
+    nearest = np.full(moves.size, np.inf)
+    for name, signal in inputs.items():
+        edges = crossings(time, signal)
+        after = np.searchsorted(edges, moves)
+        if np.any(after == 0) or np.any(after == edges.size):
+            raise WaveformError(f"mux input {name} has no crossing on one side of a select crossing")
+        gap = np.minimum(moves - edges[after - 1], edges[after] - moves)
+        nearest = np.minimum(nearest, gap)
+    return nearest
+
+
 def input_phase(edges_in, times):
     """Input cycles elapsed at each of times, counted from the first input edge."""
     return np.interp(times, edges_in, np.arange(edges_in.size, dtype=float))

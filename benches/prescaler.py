@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import re
 import resource
 import sys
 import time
@@ -25,15 +26,16 @@ OUTPUT_RATIO = 2
 TANK_PEAK = 0.4
 FREE_NS = 4.0
 STATIC_NS = 10.0
-FRAMES = 20
+FRAMES = 6
 FRAME_OUTPUTS = 15
 FRAME_INPUTS = 31
-SETTLE_FRAMES = 4
+SETTLE_FRAMES = 2
 RAMP_NS = 1
-# a swallow run with the counters costs about six CPU minutes, so that case is run
-# inside the specification window only and its edges never read wider than 11.7 to 12.7 GHz
-SWALLOW_GRID = (11.7, 12.2, 12.7)
-JOBS = 2
+# the swallow pattern is judged inside the specification window only, so its edges never read wider than 11.7 to 12.7 GHz
+SWALLOW_GRID = tuple(round(11.7 + 0.1 * k, 1) for k in range(11))
+# a code picked at one end of the temperature range is held at the corner's own temperature
+HOLD_PICK_TEMP = {"slow": -40.0, "fast": 125.0}
+JOBS = 3
 
 
 def levels():
@@ -41,11 +43,22 @@ def levels():
     return c, c["vdd33"] - 0.85, c["vdd33"] - 1.15
 
 
-def unit_tail_vbn(folder):
+def header(temp=None):
+    """The corner's model lines, at another temperature if one is given."""
+    text = spice.header()
+    if temp is None:
+        return text
+    line = f".temp {temp:g}"
+    if re.search(r"^\.temp\b.*$", text, re.I | re.M):
+        return re.sub(r"^\.temp\b.*$", line, text, flags=re.I | re.M)
+    return text.rstrip("\n") + "\n" + line + "\n"
+
+
+def unit_tail_vbn(folder, temp=None):
     """VBN at which one unit tail (npn13G2 over 500 ohm rppd) sinks 0.5 mA."""
     c = spice.corner()
     text = f"""* unit tail
-{spice.header()}
+{header(temp)}
 vdd33 VDD33 0 {c['vdd33']}
 vbn VBN 0 1.1
 vc VDD33 col 1.1
@@ -68,12 +81,15 @@ wrdata unit.txt current
     return float(np.interp(0.5e-3, current, sweep))
 
 
-def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False):
+def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False, temp=None):
     """One transient of the prescaler behind a copy of the vco follower."""
     c, high, low = levels()
     vdd33 = c["vdd33"]
     bits = [c["vdd"] if (code >> k) & 1 else 0.0 for k in range(3)]
-    step = OUTPUT_RATIO / (STEPS * (fin or TARGET * 1e9))
+    step = float(f"{OUTPUT_RATIO / (STEPS * (fin or TARGET * 1e9)):.4e}")
+    # a stop time that falls just past a whole step leaves a last step of almost nothing, which ngspice
+    # can refuse with a timestep too small at the very end, so the stop is moved to half a step past one
+    stop = (np.ceil(stop / step) + 0.5) * step
     names = ["prescaler", "pcount", "scount"] if swallow else ["prescaler"]
 
     # the operating point of these decks fails at some corners and codes (the counters at slow,
@@ -83,7 +99,7 @@ def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False):
 
     lines = [
         f"* prescaler, divide by {divide}, ptrim {code}, input {fin or 0:.4g} Hz",
-        spice.header(),
+        header(temp),
         spice.cells(names),
         "",
         "* supplies and codes",
@@ -139,20 +155,33 @@ def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False):
                 f"xrb{k} b{k} 0 0 rppd w=1u l=1.7u",
             ]
 
+    saved = "v(INP) v(INN) v(OUTP) v(OUTN) i(vps)"
+    vectors = "input output supply"
+    if swallow:
+        saved += " v(MCP) v(MCN) v(xps.dp) v(xps.dn) v(xps.fp) v(xps.fn)"
+        vectors += " select mux_d mux_f"
     lines += [
         "",
         "* a start from the ring's balanced point would wait on numerical noise",
         ".ic v(xps.ap)=0.2 v(xps.an)=0",
-        ".save v(INP) v(INN) v(OUTP) v(OUTN) i(vps)",
+        f".save {saved}",
         ".options method=trap",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {step:.4e} {stop:.4e} 0 {step:.4e} uic",
+        f"tran {step:.4e} {stop:.6e} 0 {step:.4e} uic",
         "let input = v(INP) - v(INN)",
         "let output = v(OUTP) - v(OUTN)",
         "let supply = abs(i(vps))",
-        "wrdata wave.txt input output supply",
+    ]
+    if swallow:
+        lines += [
+            "let select = v(MCP) - v(MCN)",
+            "let mux_d = v(xps.dp) - v(xps.dn)",
+            "let mux_f = v(xps.fp) - v(xps.fn)",
+        ]
+    lines += [
+        f"wrdata wave.txt {vectors}",
         ".endc",
         ".end",
     ]
@@ -162,13 +191,24 @@ def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False):
 def simulate(name, text):
     folder = spice.folder(f"prescaler_bench/{name}")
     spice.run(text, folder)
-    return spice.table(folder / "wave.txt")
+    return drop_repeats(spice.table(folder / "wave.txt"))
 
 
-def free_running(vbn, code, divide):
+def drop_repeats(data):
+    """The columns without samples that repeat the previous time point.
+
+    ngspice can write the stop time twice. A time that goes backwards is kept, so the lock check still fails on it.
+    """
+    time_axis = data[next(iter(data))]
+    keep = np.concatenate([[True], np.diff(time_axis) != 0])
+    return {name: column[keep] for name, column in data.items()}
+
+
+def free_running(vbn, code, divide, temp=None):
     """Free-running output frequency in GHz and mean supply current in A, with the follower at DC."""
     stop = FREE_NS * 1e-9
-    data = simulate(f"free{divide}_code{code}", deck(vbn, code, divide, stop=stop))
+    name = f"free{divide}_code{code}" + ("" if temp is None else f"_{temp:g}c")
+    data = simulate(name, deck(vbn, code, divide, stop=stop, temp=temp))
     time_axis = data[next(iter(data))]
     edges = lockcheck.rising_edges(time_axis, data["output"])
     edges = edges[edges > stop / 2]
@@ -178,19 +218,35 @@ def free_running(vbn, code, divide):
     return (edges.size - 1) / (edges[-1] - edges[0]) / 1e9, float(np.mean(data["supply"][late]))
 
 
-def static_lock(vbn, code, divide, fin_ghz):
-    data = simulate(f"div{divide}_{fin_ghz:.1f}", deck(vbn, code, divide, fin_ghz * 1e9, STATIC_NS * 1e-9))
+def static_lock(vbn, code, divide, fin_ghz, tag=""):
+    data = simulate(f"div{divide}{tag}_{fin_ghz:.1f}", deck(vbn, code, divide, fin_ghz * 1e9, STATIC_NS * 1e-9))
     time_axis = data[next(iter(data))]
     return lockcheck.judge(time_axis, data["input"], data["output"], divide)["locked"]
 
 
-def swallow_lock(vbn, code, fin_ghz):
+def swallow_run(vbn, code, fin_ghz):
+    """Lock of the swallow pattern and the least select margin in seconds, over the frames after settling."""
     stop = FRAMES * FRAME_INPUTS / (fin_ghz * 1e9)
     data = simulate(f"swallow_{fin_ghz:.1f}", deck(vbn, code, 2, fin_ghz * 1e9, stop, swallow=True))
+    return swallow_verdict(data)
+
+
+def swallow_verdict(data):
     time_axis = data[next(iter(data))]
+    start = SETTLE_FRAMES / FRAMES
     verdict = lockcheck.judge(time_axis, data["input"], data["output"], FRAME_INPUTS, period=FRAME_OUTPUTS,
-                              start=SETTLE_FRAMES / FRAMES)
-    return verdict["locked"]
+                              start=start)
+    begin = time_axis[0] + start * (time_axis[-1] - time_axis[0])
+    # a select crossing in the last output cycles may have no ring edge after it before the run stops
+    period = np.mean(np.diff(lockcheck.rising_edges(time_axis, data["input"])))
+    end = time_axis[-1] - 2 * OUTPUT_RATIO * period
+    margins = lockcheck.select_margins(time_axis, data["select"], {"d": data["mux_d"], "f": data["mux_f"]},
+                                       begin=begin, end=end)
+    return verdict["locked"], float(margins.min())
+
+
+def point_name(fin_ghz):
+    return f"{fin_ghz:.1f}".replace(".", "p")
 
 
 def search(check, grid, pool=None):
@@ -231,10 +287,20 @@ def isf_error(code, measured):
     return worst
 
 
+def held_code(pool, temp):
+    """Code that the sequencer's rule picks with the die at temp."""
+    vbn = unit_tail_vbn(spice.folder(f"prescaler_bench/vbn_{temp:g}c"), temp)
+    free = dict(zip(CODES, pool.map(lambda code: free_running(vbn, code, 2, temp)[0], CODES)))
+    for code in CODES:
+        print(f"held_free_ghz_code{code} = {free[code]:.4f}")
+    return pick_code(free)
+
+
 def main():
     start = time.process_time()
     vbn = unit_tail_vbn(spice.folder("prescaler_bench/vbn"))
     print(f"vbn_v = {vbn:.4f}")
+    pick_temp = HOLD_PICK_TEMP.get(spice.corner()["corner"])
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         # trim code by the sequencer's rule
@@ -248,14 +314,31 @@ def main():
         print(f"free_ghz_div3 = {free3:.4f}")
         print(f"power_mw = {runs[code][1] * spice.corner()['vdd33'] * 1e3:.3f}")
 
-        # lock on the grid, the two static cases side by side
+        # code picked at the other end of the temperature range
+        held = None
+        if pick_temp is not None:
+            held = held_code(pool, pick_temp)
+            print(f"ptrim_held = {held}")
+            print(f"ptrim_held_pick_temp_c = {pick_temp:g}")
+
+        # static cases searched outward from the target, every swallow point run
         static = {
             "div2": pool.submit(search, lambda f: static_lock(vbn, code, 2, f), GRID),
             "div3": pool.submit(search, lambda f: static_lock(vbn, code, 3, f), GRID),
         }
-        grids = {"div2": GRID, "div3": GRID, "swallow": SWALLOW_GRID}
+        if held is not None:
+            static["div2_held"] = pool.submit(search, lambda f: static_lock(vbn, held, 2, f, "_held"), GRID)
+            static["div3_held"] = pool.submit(search, lambda f: static_lock(vbn, held, 3, f, "_held"), GRID)
+        points = [pool.submit(swallow_run, vbn, code, f) for f in SWALLOW_GRID]
         locks = {case: future.result() for case, future in static.items()}
-        locks["swallow"] = search(lambda f: swallow_lock(vbn, code, f), SWALLOW_GRID, pool)
+        swallow = [future.result() for future in points]
+
+    grids = {case: GRID for case in locks}
+    grids["swallow"] = SWALLOW_GRID
+    locks["swallow"] = [locked for locked, _ in swallow]
+    for fin, (_, margin) in zip(SWALLOW_GRID, swallow):
+        print(f"swallow_margin_ps_{point_name(fin)} = {margin * 1e12:.1f}")
+    print(f"swallow_margin_ps = {min(margin for _, margin in swallow) * 1e12:.1f}")
 
     ranges = {}
     for case, locked in locks.items():
@@ -292,6 +375,6 @@ def children_cpu():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except spice.SimulationError as error:
+    except (spice.SimulationError, lockcheck.WaveformError) as error:
         print(f"prescaler bench: {error}", file=sys.stderr)
         sys.exit(1)

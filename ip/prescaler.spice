@@ -104,10 +104,12 @@ xc3dp INN i3dp cap_cmim w=2.5u l=2.5u
 xr3dp i3dp dp VSS rppd w=1u l=3.6u
 xc3dn INP i3dn cap_cmim w=2.5u l=2.5u
 xr3dn i3dn dn VSS rppd w=1u l=3.6u
-xc3fp INP i3fp cap_cmim w=2.5u l=2.5u
-xr3fp i3fp fp VSS rppd w=1u l=3.6u
-xc3fn INN i3fn cap_cmim w=2.5u l=2.5u
-xr3fn i3fn fn VSS rppd w=1u l=3.6u
+* f gets twice the injection of b and d, so that its edges follow the input more than the delay through e and f
+* with more than about 20 fF static divide-by-3 no longer locks at the fast corner
+xc3fp INP i3fp cap_cmim w=3.5u l=3.5u $ 19 fF
+xr3fp i3fp fp VSS rppd w=1u l=1.8u $ 540 ohm
+xc3fn INN i3fn cap_cmim w=3.5u l=3.5u
+xr3fn i3fn fn VSS rppd w=1u l=1.8u
 
 * output buffer from b
 * the tap sets when the retimed modulus control reaches the mux, and c left it on a ring edge at the slow corner
