@@ -1,0 +1,98 @@
+"""Static phase error from the charge per cycle that benches/pump.sp prints at each offset."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+POINT = re.compile(rf"^pump_charge\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*$")
+# ngspice's "rusage cputime" prints the CPU time since its previous call under this label
+CPU = re.compile(rf"^elapsed time since last call \(seconds\)\s*=\s*({NUMBER})", re.M)
+LEVELS = (0.30, 0.575, 0.85)
+OFFSETS = 4
+
+
+def points(log):
+    """Offsets and charges per tuning voltage, in the order printed."""
+    if re.search(r"(?im)^\s*error\b|simulation interrupted|timestep too small", log):
+        raise ValueError("the deck reported an ngspice error")
+    found = {}
+    for line in log.splitlines():
+        match = POINT.match(line.strip())
+        if match:
+            level, lag, charge = (float(text) for text in match.groups())
+            found.setdefault(round(level, 4), []).append((lag, charge))
+    if sorted(found) != sorted(round(level, 4) for level in LEVELS):
+        raise ValueError(f"expected charges at VTUNE {LEVELS}, found {sorted(found)}")
+    for level, runs in found.items():
+        if len(runs) != OFFSETS:
+            raise ValueError(f"VTUNE {level}: {len(runs)} offsets, expected {OFFSETS}")
+    return found
+
+
+def zero_lag(runs, reach=2.0):
+    """Offset of zero net charge on the rising branch, where the loop can lock.
+
+    The zero is interpolated within the adjacent pair that brackets it. Where no pair does, it is
+    extrapolated from the end pair on the side of the zero, at most reach times their spacing."""
+    runs = sorted(runs)
+    lags = [lag for lag, _ in runs]
+    charges = [charge for _, charge in runs]
+    if len(runs) < 2 or len(set(lags)) != len(lags):
+        raise ValueError("need two or more runs at distinct offsets")
+    for k in range(len(runs) - 1):
+        if charges[k] <= 0 <= charges[k + 1] and charges[k] < charges[k + 1]:
+            return lags[k] - charges[k] * (lags[k + 1] - lags[k]) / (charges[k + 1] - charges[k])
+    if all(charge > 0 for charge in charges):
+        (lag0, charge0), (lag1, charge1) = runs[0], runs[1]
+    elif all(charge < 0 for charge in charges):
+        (lag0, charge0), (lag1, charge1) = runs[-2], runs[-1]
+    else:
+        raise ValueError("the net charge falls through zero as the feedback lags more")
+    if charge1 <= charge0:
+        raise ValueError("the net charge does not rise with the offset near the zero")
+    root = lag0 - charge0 * (lag1 - lag0) / (charge1 - charge0)
+    if min(abs(root - lag0), abs(root - lag1)) > reach * (lag1 - lag0):
+        raise ValueError(f"the zero lies {root * 1e12:.0f} ps out, beyond the runs' reach")
+    return root
+
+
+def worst(values):
+    """The value of largest magnitude."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    return max(values, key=abs)
+
+
+def cpu_seconds(log):
+    times = [float(text) for text in CPU.findall(log)]
+    if len(times) != len(LEVELS) + 1:
+        raise ValueError("expected one CPU time for each VTUNE in the log")
+    return sum(times)
+
+
+def report(log):
+    found = points(log)
+    errors = []
+    lines = []
+    for level in LEVELS:
+        error = zero_lag(found[round(level, 4)])
+        errors.append(error)
+        lines.append(f"static_error_ps_{int(round(level * 1000))}mv = {error * 1e12:.2f}")
+    lines.append(f"static_error_ps = {abs(worst(errors)) * 1e12:.2f}")
+    lines.append(f"pump_cpu_s = {cpu_seconds(log):.1f}")
+    return lines
+
+
+def main():
+    if len(sys.argv) > 1:
+        path = Path(sys.argv[1])
+    else:
+        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    print("\n".join(report(path.read_text())))
+
+
+if __name__ == "__main__":
+    main()

@@ -5,3 +5,5 @@ With a 9.6 pF capacitor on OUT the pump bench finds the zero-charge offset at +1
 The down switch also opened about 15 ps before the up switch at the end of a pulse. With the NMOS of its driver (xncx) cut to w=1u, the bench gives +29, 0 and -25 ps with the loop filter and +45, +24 and +7 ps with the capacitor (tt, schematic, no mismatch, the capacitor case with PRESET released at 2 ns). The version in ip/ keeps the weaker driver, because the loop filter is what the loop sees. The spread of about 54 ps across the window stays, so no single timing trim brings every point inside 20 ps.
 
 This is not fixed. The candidates are a dump buffer with more current and a smaller overlap between the OUT and dump commands, a reference branch that copies the switch, and a C2 that counts the pump's own output capacitance (the drains of two 60-finger cascodes, the preset switch and both amplifier inputs), which was not extracted. Before the trim, the search at 0.85 V bracketed the zero only between -211 and -44 ps, because the up path runs out of headroom when OUT ramps above the window during the search.
+
+The switches have since moved to the cascode drains, as the note on the floating cascode source describes.
