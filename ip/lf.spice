@@ -8,8 +8,8 @@ xc1b n1 VSS cap_cmim w=60.7u l=60.7u
 
 * second pole
 * C2 is cut to 0.19 pF in all to win back the phase that the R3 C3 section costs.
-* The drawn part is 0.16 pF because the resistors' own capacitance and the wire add the rest.
-xc2 VCP VSS cap_cmim w=10.41u l=10.41u
+* The drawn part is 0.10 pF because the pump's output, the resistors' own capacitance and the wire add the rest.
+xc2 VCP VSS cap_cmim w=8.23u l=8.23u
 cw1 VCP VSS 10f $ wire
 
 * third pole at 128 MHz, with about 0.1 pF of the VCO's varactor gates on VTUNE
