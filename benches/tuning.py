@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 LOW, MID, HIGH = 0.30, 0.575, 0.85
+OUTPUT = (11.90, 12.50)
 
 
 def frequency(time, signal, cycles=5):
@@ -83,6 +84,47 @@ def kvco(curve):
     vtune, freq = (np.asarray(x, dtype=float) for x in curve)
     i = int(np.argmin(np.abs(vtune - MID)))
     return float((freq[i + 1] - freq[i - 1]) / (vtune[i + 1] - vtune[i - 1]))
+
+
+def slopes(curve):
+    """Local gain at every point inside the window, from the parabola through each point and its neighbours."""
+    vtune, freq = (np.asarray(x, dtype=float) for x in curve)
+    if vtune.size < 3 or vtune.shape != freq.shape or np.any(np.diff(vtune) <= 0):
+        raise ValueError("need at least three points with rising vtune")
+    inside = (vtune >= LOW - 1e-9) & (vtune <= HIGH + 1e-9)
+    return vtune[inside], np.gradient(freq, vtune, edge_order=2)[inside]
+
+
+def local_kvco(curve, points=(LOW, MID, HIGH)):
+    """Local gain at the given VTUNE values, each of which must be a sampled point."""
+    vtune, slope = slopes(curve)
+    result = []
+    for v in points:
+        match = np.isclose(vtune, v)
+        if not np.any(match):
+            raise ValueError(f"no point at {v} V")
+        result.append(float(slope[match][0]))
+    return result
+
+
+def kvco_ratio(curve):
+    """Largest over smallest local gain across the window; the band must rise everywhere."""
+    _, slope = slopes(curve)
+    if np.any(slope <= 0):
+        raise ValueError("the band does not rise with VTUNE over the whole window")
+    return float(slope.max() / slope.min())
+
+
+def serving(curves, output=OUTPUT):
+    """Bands whose reach over the window meets the output range."""
+    return [band for band, curve in enumerate(curves)
+            if edges(curve)[0] <= output[1] and edges(curve)[1] >= output[0]]
+
+
+def nearest(curves, target):
+    """Band nearest the target at VMID, as the band search picks it."""
+    check(curves)
+    return min(range(len(curves)), key=lambda band: abs(at(curves[band], MID) - target))
 
 
 def steps(curves):

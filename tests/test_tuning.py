@@ -169,3 +169,87 @@ def test_vtune_for_target():
 def test_vtune_for_out_of_reach_fails(freq, target):
     with pytest.raises(ValueError):
         tuning.vtune_for((WINDOW, freq), target)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+FINE = [0.30 + 0.06875 * k for k in range(9)]
+
+
+def integrated(slope_at, points=FINE, start=12.0):
+    """A band whose local gain in GHz/V is slope_at(vtune), integrated on a fine grid."""
+    fine = np.linspace(points[0], points[-1], 20001)
+    steps = 0.5 * (slope_at(fine[1:]) + slope_at(fine[:-1])) * np.diff(fine)
+    freq = start + np.concatenate(([0], np.cumsum(steps)))
+    return list(points), list(np.interp(points, fine, freq))
+
+
+# local gain
+
+def test_local_gain_of_a_parabola():
+    # f = 12 + 0.5 v + 0.2 v^2, so the slope is 0.5 + 0.4 v
+    band = (FINE, [12 + 0.5 * v + 0.2 * v * v for v in FINE])
+    low, mid, high = tuning.local_kvco(band)
+    assert low == pytest.approx(0.62, rel=1e-6)
+    assert mid == pytest.approx(0.73, rel=1e-6)
+    assert high == pytest.approx(0.84, rel=1e-6)
+
+
+def test_ratio_is_the_same_for_a_slope_that_rises_or_falls():
+    rising = integrated(lambda v: 0.3 + 0.4 * (v - 0.30) / 0.55)
+    falling = integrated(lambda v: 0.7 - 0.4 * (v - 0.30) / 0.55)
+    assert tuning.kvco_ratio(rising) == pytest.approx(0.7 / 0.3, rel=1e-3)
+    assert tuning.kvco_ratio(falling) == pytest.approx(0.7 / 0.3, rel=1e-3)
+
+
+def test_ratio_of_a_straight_band_is_one():
+    assert tuning.kvco_ratio((FINE, [11 + 0.45 * v for v in FINE])) == pytest.approx(1.0)
+
+
+def test_ratio_fails_where_the_band_turns_over():
+    band = (FINE, [12 + 0.4 * v - 0.6 * v * v for v in FINE])
+    with pytest.raises(ValueError):
+        tuning.kvco_ratio(band)
+
+
+def test_local_gain_needs_the_point():
+    band = ([0.30, 0.50, 0.85], [11.8, 11.9, 12.1])
+    with pytest.raises(ValueError):
+        tuning.local_kvco(band)
+
+
+# band choice
+
+def test_serving_bands_meet_the_output_range():
+    bands = [([0.30, 0.575, 0.85], [f0, f0 + 0.15, f0 + 0.3]) for f0 in (11.3, 11.6, 11.95, 12.3, 12.6)]
+    assert tuning.serving(bands) == [1, 2, 3]
+
+
+def test_nearest_band_at_vmid_in_both_orders():
+    low = ([0.30, 0.575, 0.85], [11.8, 11.95, 12.1])
+    high = ([0.30, 0.575, 0.85], [11.9, 12.08, 12.2])
+    assert tuning.nearest([low, high], 12.0) == 0
+    assert tuning.nearest([low, high], 12.05) == 1
+    assert tuning.nearest([high, low], 12.0) == 1
+
+
+# coverage and file
+
+def test_coverage_and_overlap_of_two_bands():
+    bands = tuning.read(CASES / "tuning_two_bands.csv")
+    assert tuning.coverage(bands) == pytest.approx((11.80, 12.25))
+    assert tuning.overlaps(bands) == pytest.approx([1.0])
+
+
+def test_garbled_file_fails():
+    with pytest.raises(ValueError):
+        tuning.read(CASES / "tuning_garbled.csv")
+
+
+def test_file_without_vmid_fails():
+    with pytest.raises(ValueError):
+        tuning.read(CASES / "tuning_no_mid.csv")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ValueError):
+        tuning.read(tmp_path / "tuning.csv")

@@ -1,0 +1,9 @@
+# VCO gain fell by a factor of four across the tuning window
+
+With one PMOS varactor on VBVAR at 1.0 V, the local Kvco of band 0 at tt fell from about 750 MHz/V at VTUNE 0.30 V to about 170 MHz/V at 0.85 V, and band 8 from about 800 to 300 MHz/V (vco bench, schematic). The pump is trimmed to the gain at the preset point, so a loop that drifts across the window after calibration would see its crossover move between about 4 and 10 MHz.
+
+The coupled node swings about 0.3 V peak around its bias, and the effective capacitance of the varactor is its small-signal C-V curve averaged over that swing. Its step is therefore about 0.6 V wide, which is close to the whole window, and with the bias at 1.0 V the step was centred near VTUNE 0.4 V. Moving the single device to the centre of the window would still leave a slope ratio of about 2.5 between the middle and the ends.
+
+The varactor was split into four AC-coupled segments of sg13_hv_pmos whose coupled nodes sit on taps at 1/2, 2/3, 5/6 and 1 times VBVAR. VBVAR was raised to about 1.5 V, so the taps are 0.25 V apart and the four steps spread over the window. The fixed tank capacitor went from 11.5 to 11.2 um a side to restore the range. In a development run with ideal tap sources and estimated loads, band 8 had a ratio of 1.17 between its largest and smallest 50 mV secant slope over 0.30 to 0.85 V, against 3.5 for the single device. Three segments 0.25 V apart gave 1.41 to 1.60, and four segments 0.2 V apart gave 1.31 to 1.46.
+
+With segments of 10, 8, 8 and 10 um a side the vco bench gave a worst slope ratio of 1.27 at tt and 1.35 at slow over the bands that serve the output range, but bands 7 and 11 spanned only 1.96 and 2.00 steps at slow, and every band's slope was lowest at 0.85 V. The outer segments were raised to 11 and 13 um a side. With those sizes the vco bench gives a worst ratio of 1.14 at tt, 1.27 at slow and 1.18 at fast, and every band spans at least 2.11 steps at every corner (schematic).
