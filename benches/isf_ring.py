@@ -20,12 +20,14 @@ TAILS = ["eb", "ec", "ed", "ee", "ef"]
 LOADS = ["ap", "bp", "cp", "dp", "ep", "fp"]
 STAGES = {2: "abcd", 3: "abcdef"}
 TARGET = 12.2e9
-KICKS = 30
+KICKS = 20
 SPACING = 6.618
-START_CYCLES = 30
+START_CYCLES = 16
 CHARGE = 0.02
 STEPS = 200
 FEMTO = 1e-15
+# the prescaler bench's tank swing, so that the prediction and the simulated edges see the same drive
+TANK_PEAK = 0.4
 VBN = {}
 
 
@@ -139,10 +141,8 @@ def deck(header, cells_text, divide, ptrim, nodes, stop, step, kick=None, drive=
             f"vtank{side} tank{side} 0 {source}",
             f"rtank{side} tank{side} base{side} 50",
             f"xqf{side} VDD33 base{side} IN{side.upper()} 0 npn13G2 Nx=1",
-            f"xqt{side}1 IN{side.upper()} VBN et{side}1 0 npn13G2 Nx=1",
-            f"xrt{side}1 et{side}1 0 0 rppd w=1u l=1.7u",
-            f"xqt{side}2 IN{side.upper()} VBN et{side}2 0 npn13G2 Nx=1",
-            f"xrt{side}2 et{side}2 0 0 rppd w=1u l=1.7u",
+            f"xqt{side} IN{side.upper()} VBN et{side} 0 npn13G2 Nx=2",
+            f"xrt{side} et{side} 0 0 rppd w=2u l=1.7u",
             f"cwin{side} IN{side.upper()} 0 8f $ wire",
         ]
     lines += [
@@ -254,7 +254,7 @@ def kicked(header, cells_text, divide, ptrim, folder, nodes, node, f0, charge):
     return phases, values
 
 
-def injection(header, cells_text, divide, ptrim, folder, nodes, f0, sites, amplitude=0.15, periods=12):
+def injection(header, cells_text, divide, ptrim, folder, nodes, f0, sites, amplitude=TANK_PEAK, periods=12):
     """Current into each injection node, folded over one input period, with the ring driven at divide times f0."""
     f_in = divide * f0
     saves = [f"@r.xps.{cap}.r1[i]" for cap, _ in sites.values()]
@@ -309,7 +309,7 @@ def isf_at(node, measured):
     return np.mod(phases + np.pi, 2 * np.pi), values
 
 
-def predict_sites(header, cells_text, divide, ptrim, folder, jobs=1, extra=()):
+def predict_sites(header, cells_text, divide, ptrim, folder, jobs=1, extra=(), amplitude=TANK_PEAK):
     """Kicks at every injection node of the ring (and extra nodes), then the predicted input edges."""
     folder = Path(folder)
     sites = sites_for(cells_text, divide)
@@ -326,8 +326,10 @@ def predict_sites(header, cells_text, divide, ptrim, folder, jobs=1, extra=()):
                             charge)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
+        driven = pool.submit(injection, header, cells_text, divide, ptrim, folder / f"inject{divide}", nodes, f0,
+                             sites, amplitude)
         measured = dict(pool.map(work, kick_nodes))
-    waveforms = injection(header, cells_text, divide, ptrim, folder / f"inject{divide}", nodes, f0, sites)
+        waveforms = driven.result()
     chosen = []
     for node in sites:
         phases, values = isf_at(node, measured)
@@ -338,8 +340,8 @@ def predict_sites(header, cells_text, divide, ptrim, folder, jobs=1, extra=()):
             "sites": sorted(sites), "low": low, "high": high}
 
 
-def predict(ptrim, divide, header_text, cells_text, folder, jobs=1):
-    result = predict_sites(header_text, cells_text, divide, ptrim, folder, jobs=jobs)
+def predict(ptrim, divide, header_text, cells_text, folder, jobs=1, amplitude=TANK_PEAK):
+    result = predict_sites(header_text, cells_text, divide, ptrim, folder, jobs=jobs, amplitude=amplitude)
     return result["low"] / 1e9, result["high"] / 1e9
 
 
@@ -347,7 +349,9 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ptrim", type=int, help="trim code, picked by the sequencer's rule when omitted")
     parser.add_argument("--divide", type=int, choices=(2, 3), action="append")
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--all-nodes", action="store_true", help="kick every candidate node, not only injected ones")
+    parser.add_argument("--amplitude", type=float, default=TANK_PEAK, help="tank swing in V peak a side")
     options = parser.parse_args()
 
     header = spice.header()
@@ -361,10 +365,11 @@ def main():
     else:
         ptrim = options.ptrim
     print(f"ptrim = {ptrim}")
+    print(f"tank_peak_v = {options.amplitude:g}")
 
     for divide in options.divide or (2, 3):
         result = predict_sites(header, cells_text, divide, ptrim, folder, jobs=options.jobs,
-                               extra=candidates(divide))
+                               extra=candidates(divide) if options.all_nodes else (), amplitude=options.amplitude)
         print(f"div{divide}_f0_ghz = {result['f0'] / 1e9:.4f}")
         print(f"div{divide}_kick_charge_fc = {result['charge'] / FEMTO:.4f}")
         for node, (phases, values) in sorted(result["isf"].items()):

@@ -36,6 +36,7 @@ SWALLOW_GRID = tuple(round(11.7 + 0.1 * k, 1) for k in range(11))
 # a code picked at one end of the temperature range is held at the corner's own temperature
 HOLD_PICK_TEMP = {"slow": -40.0, "fast": 125.0}
 JOBS = 3
+EDGE_RUNS = 12
 
 
 def levels():
@@ -272,19 +273,38 @@ def pick_code(free):
     return min(free, key=lambda code: (abs(2 * free[code] - TARGET), code))
 
 
-def isf_error(code, measured):
-    """Worse of the divide-by-2 and divide-by-3 edge errors of the ISF prediction, in percent."""
+def isf_error(vbn, code, ranges):
+    """Worst edge error of the ISF prediction against static edges bisected outward from the grid's locked ends."""
     import isf
-    worst = 0.0
+    import prescaler_edges
+
+    # the grid locks out to its ends at tt, so the simulated edges are bisected beyond them before any comparison
+    simulated = {}
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        searches = {}
+        for divide in (2, 3):
+            if ranges[f"div{divide}"] is None:
+                raise ValueError(f"divide-by-{divide} has no simulated range to compare")
+            check = prescaler_edges.static_check(vbn, code, divide, "prescaler_bench/edges")
+            for side, direction, inside in zip(("low", "high"), (-1, 1), ranges[f"div{divide}"]):
+                searches[divide, side] = pool.submit(prescaler_edges.find_edge, check, inside, direction,
+                                                     max_runs=EDGE_RUNS)
+        for (divide, side), search in sorted(searches.items()):
+            locked, unlocked, _ = search.result()
+            if unlocked is None:
+                raise ValueError(f"divide-by-{divide} still locks at the search bound {locked} GHz")
+            print(f"edge_div{divide}_{side}_ghz = {locked:.3f}")
+            simulated.setdefault(divide, {})[side] = locked
+    simulated = {divide: (edges["low"], edges["high"]) for divide, edges in simulated.items()}
+
+    predicted = {}
     for divide in (2, 3):
-        if measured[divide] is None:
-            raise ValueError(f"divide-by-{divide} has no simulated range to compare")
-        predicted = isf.predict_prescaler(code, divide, spice.header(), spice.cells(["prescaler"]),
-                                          spice.folder(f"prescaler_bench/isf{divide}"))
-        print(f"isf_div{divide}_low_ghz = {predicted[0]:.4f}")
-        print(f"isf_div{divide}_high_ghz = {predicted[1]:.4f}")
-        worst = max(worst, lockcheck.edge_error_pct(predicted, measured[divide], GRID))
-    return worst
+        predicted[divide] = isf.predict_prescaler(code, divide, spice.header(), spice.cells(["prescaler"]),
+                                                  spice.folder(f"prescaler_bench/isf{divide}"), jobs=JOBS,
+                                                  amplitude=TANK_PEAK)
+        print(f"isf_div{divide}_low_ghz = {predicted[divide][0]:.2f}")
+        print(f"isf_div{divide}_high_ghz = {predicted[divide][1]:.2f}")
+    return isf.worst_error_pct(predicted, simulated)
 
 
 def held_code(pool, temp):
@@ -356,15 +376,18 @@ def main():
         print(f"lock_low_ghz = {worst[0]:.2f}")
         print(f"lock_high_ghz = {worst[1]:.2f}")
 
-    # the kicked ring runs behind the prediction take far longer than the lock runs, so they are asked for
-    if "--isf" in sys.argv[1:]:
+    # the ISF comparison runs at tt only, because signoff judges its stretch row at every corner where it is printed
+    status = 0
+    if spice.corner()["corner"] == "tt":
+        print("isf_error_pct: ISF prediction against the static edges bisected to 50 MHz at tt", file=sys.stderr)
         try:
-            print(f"isf_error_pct = {isf_error(code, {2: ranges['div2'], 3: ranges['div3']}):.2f}")
-        except ValueError as error:
-            print(f"isf_error_pct left out: {error}", file=sys.stderr)
+            print(f"isf_error_pct = {isf_error(vbn, code, ranges):.1f}")
+        except (ValueError, RuntimeError) as error:
+            print(f"prescaler bench: isf_error_pct not measured: {error}", file=sys.stderr)
+            status = 1
 
     print(f"bench_cpu_s = {time.process_time() - start + children_cpu():.0f}")
-    return 0
+    return status
 
 
 def children_cpu():

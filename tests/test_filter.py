@@ -124,6 +124,8 @@ def test_drawn_filter_matches_its_values(tmp_path):
     deck = "* lf impedance\n" + spice.header() + spice.cells(["lf"]) + f"""
 iin 0 vcp dc 0 ac 1
 xlf vcp vtune 0 lf
+* the pump's switch drains, which the drawn C2 leaves room for
+cpump vcp 0 61f
 cload vtune 0 {fd.PLAN["load"]}
 .ac dec 10 1e5 1e9
 .control

@@ -203,3 +203,44 @@ def test_command_fails_on_bad_file(capsys):
                      "--site", str(CASES / "isf_garbled.txt"), str(CASES / "isf_garbled.txt"), "1", "1"])
     assert code != 0
     assert "isf_garbled.txt" in capsys.readouterr().err
+
+
+def test_range_error_known_answer():
+    assert isf.range_error_pct((10.0, 15.0), (9.0, 14.0)) == pytest.approx(20.0)
+    assert isf.range_error_pct((9.0, 14.0), (9.0, 14.0)) == 0.0
+
+
+@pytest.mark.parametrize("predicted, expected", [
+    ((8.0, 14.5), 20.0),
+    ((9.5, 16.0), 40.0),
+])
+def test_range_error_takes_worse_edge(predicted, expected):
+    assert isf.range_error_pct(predicted, (9.0, 14.0)) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("worse", [2, 3])
+def test_worst_error_over_ratios(worse):
+    simulated = {2: (9.0, 14.0), 3: (10.0, 14.0)}
+    predicted = {2: (9.0, 14.0), 3: (10.0, 14.0)}
+    predicted[worse] = (simulated[worse][0] - 1.0, simulated[worse][1])
+    expected = 100 / (simulated[worse][1] - simulated[worse][0])
+    assert isf.worst_error_pct(predicted, simulated) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("predicted, simulated, message", [
+    ((9.0, 14.0), (14.0, 9.0), "simulated range"),
+    ((14.0, 9.0), (9.0, 14.0), "predicted range"),
+    ((9.0, float("nan")), (9.0, 14.0), "finite"),
+    (("nine", 14.0), (9.0, 14.0), "pair of numbers"),
+    ((9.0,), (9.0, 14.0), "pair of numbers"),
+])
+def test_range_error_bad_input(predicted, simulated, message):
+    with pytest.raises(isf.IsfError, match=message):
+        isf.range_error_pct(predicted, simulated)
+
+
+def test_worst_error_missing_ratio():
+    with pytest.raises(isf.IsfError, match="ratio 3"):
+        isf.worst_error_pct({2: (9.0, 14.0), 3: (10.0, 14.0)}, {2: (9.0, 14.0)})
+    with pytest.raises(isf.IsfError, match="no predicted"):
+        isf.worst_error_pct({}, {2: (9.0, 14.0)})

@@ -195,6 +195,32 @@ def lock_range(f0, n, isf_phases=None, isf=None, injection_phases=None, injectio
     return low, high
 
 
+def range_error_pct(predicted, simulated):
+    """Larger edge difference of a predicted (low, high) range from a simulated one, in percent of the simulated range."""
+    try:
+        low, high = (float(x) for x in predicted)
+        sim_low, sim_high = (float(x) for x in simulated)
+    except (TypeError, ValueError):
+        raise IsfError("a lock range must be a pair of numbers") from None
+    if not np.all(np.isfinite([low, high, sim_low, sim_high])):
+        raise IsfError("lock edges must be finite")
+    if low >= high:
+        raise IsfError(f"predicted range {low:g} to {high:g} is empty")
+    if sim_low >= sim_high:
+        raise IsfError(f"simulated range {sim_low:g} to {sim_high:g} is empty")
+    return 100.0 * max(abs(low - sim_low), abs(high - sim_high)) / (sim_high - sim_low)
+
+
+def worst_error_pct(predicted, simulated):
+    """Worst range error over the ratios of a {ratio: (low, high)} prediction, every one of them simulated."""
+    if not predicted:
+        raise IsfError("no predicted range")
+    missing = sorted(set(predicted) - set(simulated))
+    if missing:
+        raise IsfError(f"no simulated range for ratio {missing[0]}")
+    return max(range_error_pct(predicted[key], simulated[key]) for key in predicted)
+
+
 def read_table(path, columns=2):
     """Numeric columns of a waveform file (ngspice wrdata, optionally with a name line), checked."""
     path = Path(path)
@@ -255,11 +281,13 @@ def read_isf(path):
     return data[:, 0], data[:, 1]
 
 
-def predict_prescaler(ptrim, divide, header_text, cells_text, folder):
+def predict_prescaler(ptrim, divide, header_text, cells_text, folder, jobs=1, amplitude=None):
     """Predicted (low, high) input lock edges in GHz of the prescaler at a PTRIM code and ratio, from kicked ring runs."""
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
     import isf_ring
-    return isf_ring.predict(ptrim, divide, header_text, cells_text, folder)
+    if amplitude is None:
+        amplitude = isf_ring.TANK_PEAK
+    return isf_ring.predict(ptrim, divide, header_text, cells_text, folder, jobs=jobs, amplitude=amplitude)
 
 
 def _command(arguments=None):

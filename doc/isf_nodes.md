@@ -1,54 +1,53 @@
 # Prescaler ISF at the injection nodes
 
-The impulse sensitivity function (ISF) of the prescaler ring is measured at every node where injection can enter: the stage tails (eb to ef) and the positive load nodes (ap to fp). The negative load nodes are taken as the positive ones half a cycle later, which holds for a balanced differential ring. Stage a has its tail inside the input mux and is not measured.
+The prescaler is injection-locked at the nodes that its input networks feed. In the 4-stage ring (a to d, divide by 2) these are the tails of b and d (eb, ed) and the loads of b and d (bp, bn, dp, dn), because the divide-by-3 networks of b and d stay connected. In the 6-stage ring (a to f, divide by 3) the loads of f (fp, fn) are added. The impulse sensitivity function (ISF) is measured at each of these nodes at the trim code that the sequencer's rule picks at typical (PTRIM 4). A negative load node is taken as its positive node half a cycle later, which holds for a balanced differential ring, so the kicked nodes are eb, ed, bp and dp for divide by 2 and eb, ed, bp, dp and fp for divide by 3.
 
-Each node gets one free-running transient of the ring with 30 charge kicks of equal size, 6.618 cycles apart, so that they land evenly over the cycle. The phase shift of each kick is read from the rising crossings of OUTP − OUTN before and after it, and the ISF is that shift per injected charge (Hong, Periodically Disturbed Oscillators, Section 4.2). The inputs INP and INN sit at their common mode behind a transistor copy of the VCO's followers, so the injection networks load the ring as on chip. Every node of one ratio gets the same kick, 2% of the largest load-node charge swing, and the largest phase shift of any run is 0.020 rad.
+Each kicked node gets one free-running transient of the ring with 20 charge kicks of equal size, 6.618 cycles apart from cycle 16, so that they land evenly over the cycle. The phase shift of each kick is read from the rising crossings of OUTP − OUTN before and after it, and the ISF is that shift per injected charge (Hong, Periodically Disturbed Oscillators, Section 4.2). The kicked runs of one ratio run side by side, one folder each. Every node of one ratio gets the same kick, 2% of the largest load-node charge swing, and the largest phase shift of any run is 12.5 mrad.
 
-The lock range is predicted from the ISF and the current that the follower copy drives through each injection network with the ring at N times its free-running frequency. The lock characteristics of all injection networks inside the ring are summed (Hong, Periodically Disturbed Oscillators, Sections 4.3, 6.1 and 6.7). The tools are `tools/isf.py` and `benches/isf_ring.py`.
+The inputs INP and INN are driven by the prescaler bench's copy of the VCO's followers (a 50 Ω source, an npn13G2 follower with a 1 mA tail, 0.4 V peak a side), so that the prediction and the simulated lock range see the same drive. The current that each injection network carries is folded over one input period with the follower driven at N times the ring's free-running frequency. The lock characteristics of all injected nodes are summed and the lock range is read from their extremes (Hong, Periodically Disturbed Oscillators, Sections 4.3, 6.7 and 8.4). The tools are `tools/isf.py` and `benches/isf_ring.py`.
 
 ## Harmonics
 
-Harmonics are given per femtocoulomb of injected charge, in Hong's convention ISF = Γ0/2 + Σ |Γn| cos(nx + ∠Γn). The normalized harmonics follow by multiplying with the node's charge swing, which is its small-signal capacitance at three times the ring frequency times half its peak-to-peak swing. The tails are low-impedance emitter nodes whose capacitance is a rough figure (ef shows none), so their harmonics are better compared per femtocoulomb.
+Harmonics are given per femtocoulomb of injected charge, in Hong's convention ISF = Γ0/2 + Σ |Γn| cos(nx + ∠Γn). The normalized harmonics follow by multiplying with the node's charge swing, which is its small-signal capacitance at three times the ring frequency times half its peak-to-peak swing. The tails are low-impedance emitter nodes whose capacitance is a rough figure, so their harmonics are better compared per femtocoulomb.
 
-Divide by 2, PTRIM 4, free-running 6.025 GHz, kick 0.083 fC:
-
-| node | Γ1 (rad/fC) | Γ2 (rad/fC) | Γ3 (rad/fC) | Γ4 (rad/fC) | charge swing (fC) |
-|---|---|---|---|---|---|
-| ap | 0.1316 | 0.0268 | 0.0248 | 0.0063 | 3.63 |
-| bp | 0.1184 | 0.0086 | 0.0319 | 0.0035 | 4.12 |
-| cp | 0.1140 | 0.0275 | 0.0226 | 0.0083 | 3.76 |
-| dp | 0.1146 | 0.0021 | 0.0330 | 0.0012 | 4.14 |
-| eb | 0.0013 | 0.0853 | 0.0012 | 0.0232 | 0.55 |
-| ec | 0.0006 | 0.0640 | 0.0006 | 0.0262 | 0.46 |
-| ed | 0.0004 | 0.0830 | 0.0009 | 0.0266 | 0.59 |
-
-Divide by 3, PTRIM 4, free-running 4.186 GHz, kick 0.159 fC:
+Divide by 2, PTRIM 4, free-running 6.034 GHz, kick 0.082 fC:
 
 | node | Γ1 (rad/fC) | Γ2 (rad/fC) | Γ3 (rad/fC) | Γ4 (rad/fC) | charge swing (fC) |
 |---|---|---|---|---|---|
-| ap | 0.0620 | 0.0113 | 0.0211 | 0.0054 | 7.95 |
-| bp | 0.0524 | 0.0048 | 0.0235 | 0.0027 | 6.79 |
-| cp | 0.0633 | 0.0117 | 0.0178 | 0.0066 | 7.65 |
-| dp | 0.0576 | 0.0027 | 0.0274 | 0.0035 | 7.00 |
-| ep | 0.0462 | 0.0086 | 0.0285 | 0.0106 | 3.92 |
-| fp | 0.0383 | 0.0030 | 0.0226 | 0.0041 | 4.15 |
-| eb | 0.0007 | 0.0376 | 0.0020 | 0.0230 | 0.78 |
-| ec | 0.0005 | 0.0435 | 0.0003 | 0.0228 | 0.44 |
-| ed | 0.0003 | 0.0423 | 0.0006 | 0.0247 | 0.79 |
-| ee | 0.0009 | 0.0269 | 0.0040 | 0.0223 | 0.23 |
-| ef | 0.0008 | 0.0300 | 0.0030 | 0.0228 | |
+| eb | 0.0013 | 0.0856 | 0.0013 | 0.0236 | 0.55 |
+| ed | 0.0003 | 0.0832 | 0.0003 | 0.0260 | 0.59 |
+| bp | 0.1186 | 0.0082 | 0.0321 | 0.0025 | 4.11 |
+| dp | 0.1153 | 0.0015 | 0.0337 | 0.0010 | 4.10 |
 
-The tails carry only even harmonics, as expected for a node that repeats twice a cycle, so tail injection serves division by 2 alone. In the 4-stage ring the injected tails b and d have a Γ2 of 0.083 to 0.085 rad/fC against 0.064 at c. The load nodes carry a third harmonic of 0.018 to 0.029 rad/fC in the 6-stage ring. In the 6-stage ring the injected loads b, d and f have about the same Γ3 as the others, so their choice by phase costs little.
+Divide by 3, PTRIM 4, free-running 3.822 GHz, kick 0.149 fC:
 
-## Predicted lock range
-
-| ratio | PTRIM | free-running (GHz) | injected nodes | predicted low (GHz) | predicted high (GHz) |
+| node | Γ1 (rad/fC) | Γ2 (rad/fC) | Γ3 (rad/fC) | Γ4 (rad/fC) | charge swing (fC) |
 |---|---|---|---|---|---|
-| 2 | 4 | 6.025 | eb, ed, bp, bn, dp, dn | 8.51 | 15.56 |
-| 3 | 4 | 4.186 | eb, ed, bp, bn, dp, dn, fp, fn | 10.96 | 14.12 |
+| eb | 0.0012 | 0.0350 | 0.0008 | 0.0214 | 0.71 |
+| ed | 0.0017 | 0.0366 | 0.0011 | 0.0216 | 0.67 |
+| bp | 0.0492 | 0.0044 | 0.0207 | 0.0011 | 7.38 |
+| dp | 0.0481 | 0.0015 | 0.0193 | 0.0023 | 7.45 |
+| fp | 0.0485 | 0.0022 | 0.0198 | 0.0018 | 6.44 |
 
-The prediction assumes weak injection, where the phase responds linearly to the injected current. The follower copy drives about 0.13 mA amplitude into each injected tail and about 0.05 mA into each injected load, which is not small against the stage currents, so the predicted edges must be set against the simulated ones of the prescaler bench.
+The tails carry only even harmonics, because a tail node repeats twice a cycle, so in the 6-stage ring eb and ed add almost nothing at the third harmonic. The load nodes of b, d and f carry about the same Γ3 in the 6-stage ring.
+
+## Predicted and simulated lock range
+
+The simulated edges are the static lock edges at PTRIM 4, found by bisection to 50 MHz with the prescaler bench's own deck and lock judgement (10 ns runs, judged over their second half). The edge given is the last input frequency that locked, and the run next to it, at most 50 MHz further out, did not lock. The error is the larger of the two edge differences as a share of the simulated range.
+
+| ratio | free-running ring (GHz) | predicted (GHz) | simulated, `make prescaler-edges` (GHz) | simulated, prescaler bench (GHz) | error against the bench (%) |
+|---|---|---|---|---|---|
+| 2 | 6.034 | 4.78 to 19.30 | 6.575 to 15.606 | 6.569 to 15.456 | 43.3 |
+| 3 | 3.822 | 6.43 to 16.50 | 8.481 to 14.825 | 8.475 to 14.706 | 32.8 |
+
+The free-running frequency is that of the kicked runs' deck. The prescaler bench's own 4 ns run gives 6.170 GHz at the same code, and this difference, which moves the predicted divide-by-2 range by about 0.27 GHz, has not been traced.
+
+The two bisections agree on the low edges but not on the high ones, because the lock is not contiguous there. At divide by 2, 15.4875 and 15.55 GHz do not lock while 15.575 GHz does, in 20 ns runs as well, and 15.606 GHz passes the 10 ns judgement but slips in a 20 ns run. At divide by 3, 14.7375 and 14.8 GHz do not lock while 14.825 GHz does in a 20 ns run. A bisection therefore ends anywhere in about 0.15 GHz below the last locked island, depending on where it starts. The prescaler bench starts from the ends of its grid.
+
+The prediction is wider than the simulation at both ends, by far more than the uncertainty of the high edges. It assumes weak injection, where the ring keeps the waveform and ISF of the free-running ring. With 0.4 V a side on the followers the tails of b and d take about 0.28 mA amplitude against a stage tail of about 0.3 mA, and each injected load takes 0.15 to 0.29 mA, so the injection is strong. At 0.15 V a side the same ISF predicts 8.53 to 15.57 GHz for divide by 2, against static edges of 9.387 to 15.544 GHz, an error of 14.0%. The tools therefore hold at a weaker drive, and the miss at the bench's drive is the limit of the linear model. Note that the simulated high edge hardly moves between the two drives, while the low edge moves from 9.39 to 6.57 GHz.
 
 ## Runs
 
-All figures come from the schematic at tt (typical models, 3.3 V and 1.2 V, 27 °C), from `python3 benches/isf_ring.py --ptrim 4 --divide 2` and `python3 benches/isf_ring.py --ptrim 4 --divide 3`, whose files are under build/runs/isf_ring. The netlist changed between the two runs, so the ratios describe two revisions of ip/prescaler.spice. The divide-by-2 figures come from the revision with the output buffer on stage b, the divide-by-3 figures from an earlier one, before the load switches, the trim decode and the output tap were changed. The divide-by-3 run took VBN from a diode-connected unit tail fed with 0.5 mA, and the divide-by-2 run from a fixed level found for the same current. PTRIM 4 is the code that the sequencer's rule picked for 12.2 GHz on an earlier revision, where the 4-stage ring ran at 6.27 GHz, and it was not picked again. Both ratios must be rerun together once the ring is settled.
+All figures come from the schematic at tt (typical models, 3.3 V and 1.2 V, 27 °C) with ip/prescaler.spice as it stands with the 19 fF and 540 Ω divide-by-3 injection into f. The ISF tables and the predicted ranges come from `python3 benches/isf_ring.py --ptrim 4` (872 CPU seconds for both ratios on two workers, files under build/runs/isf_ring). The first simulated column comes from `python3 benches/prescaler_edges.py --ptrim 4` (40 runs, 356 CPU seconds, files under build/runs/prescaler_edges). Without `--ptrim`, as `make isf` and `make prescaler-edges` run them, both scripts pick the code themselves. The rule of the prescaler bench, which `benches/prescaler_edges.py` uses, picked PTRIM 4 in the bench's run at tt. The weak-drive figures come from `python3 benches/isf_ring.py --ptrim 4 --divide 2 --amplitude 0.15` and `python3 benches/prescaler_edges.py --ptrim 4 --divide 2 --peak 0.15`. The second simulated column and the errors come from `signoff sim signoff/clockgen.toml prescaler --corner tt`. The 20 ns runs were made once, outside any make target, with the bench's deck and judgement and a longer stop time.
+
+The prescaler bench prints `isf_error_pct` at tt only. There it bisects the static divide-by-2 and divide-by-3 edges outward from the ends of its grid (at most 12 runs an edge), predicts both ratios from the kicked runs on three workers, and prints the worse of the two errors. The row is a stretch row, which signoff judges at every corner where its figure is printed, so the comparison is made once, at typical. A search that reaches no unlocked point fails the figure. At tt the whole bench took 1753 CPU seconds, of which the kicked runs and the injection runs take about 870.
