@@ -50,7 +50,6 @@ xunit tc vbn tue 0 npn13G2 Nx=1
 xrunit tue 0 0 rppd w=1u l=1.7u
 vbank bc 0 {level(collector, ramp_ns)}
 {bank}cwvbn vbn 0 3p $ wire
-xvar vbvar 0 0 rppd w=0.5u l=120u $ the vco's tap string
 vpump ibcp pg 0
 xpump pg pg 0 0 sg13_lv_nmos w=5u l=1u ad=1.7p as=1.7p pd=10.7u ps=10.7u
 imid 0 vmid 0

@@ -17,12 +17,13 @@ import spice  # noqa: E402
 def main():
     corner = spice.corner()
     cells = spice.cells(loop.BLOCKS)
-    band, vtune, kvco, _ = loop.preset_band(loop.N * loop.F_REF)
-    codes = {"band": band, "icp": loop.pump_code(kvco), "ptrim": loop.ptrim_rule()}
+    blocks = loop.block_runs(corner)
+    band, vtune = blocks["band"], blocks["vtune"]
+    codes = {"band": band, "icp": blocks["icp"], "ptrim": blocks["ptrim"]}
 
     # the whole run from the first valid edge, about 115 reference cycles
     cycles = int(loop.STOP * loop.F_REF) - 5
-    waves, times, errors, counts = loop.transistor_loop(corner, cells, codes, vtune, cycles=cycles)
+    waves, times, errors, counts, _ = loop.transistor_loop(corner, cells, codes, vtune, cycles=cycles)
     locked = phase.locked(errors, counts, loop.N, loop.WINDOW, 5e-12)
     tail = errors[-loop.WINDOW:]
     power = loop.block_power(waves, corner, waves["time"][-1] - loop.WINDOW / loop.F_REF)

@@ -88,20 +88,85 @@ A second reading of the plan gave four more cases. Each was checked with the sho
    * - S1
      - PTRIM is picked at one temperature and held while the die warms or cools, and 8 codes about 11% apart leave the ring up to 6% off target before the drift, so a ring calibrated at −40 °C may lose injection lock at 125 °C.
      - serious
-     - Not simulated yet. The prescaler bench picks PTRIM at each corner's own temperature, so its rows do not show this case. Open and listed.
-     - The prescaler bench must also pick PTRIM at each temperature end and hold it at the other, reporting the worst edges in the existing rows and handing them to the model's temperature ramp.
+     - The case holds at slow. PTRIM 3, picked from the free-running ring at −40 °C and held at 125 °C, locks static ÷3 only from 11.1 to 12.2 GHz. At fast, code 5 picked at 125 °C and held at −40 °C locks the whole grid. No fix is made yet (a trim that follows temperature, or a new PTRIM search on loss of lock). The model's ramp holds the codes and moves the ring and VCO with temperature, but takes its drift from stand-ins until the model bench measures them.
+     - prescaler bench ``div2_held`` and ``div3_held`` at slow and fast, counted in ``lock_low_ghz`` and ``lock_high_ghz``. Listed as open.
    * - S2
      - The Gray count of FB100 changes later than the Johnson bits wrap, so a CLK100 sample between the two reads four FBCK cycles low, which refuses lock or forces recalibration of a good loop.
      - serious
-     - The logic is not built. The rule (increment half an FB100 period away from the wrap, carry from the sampled Johnson state) is written into the logic's description in ``doc/logic.md``.
-     - Logic bench with the skew at all four relative divider phases, not built yet, listed.
+     - A copy of the Gray count's lowest bit is taken on the falling edge of FB100, and the carry in the Johnson quarters 1 and 2 is taken from it. The rule as first written (carry from the Johnson state alone) failed the phase-3 case, as ``doc/failures/logic-count-carry.md`` records.
+     - Logic bench cases ``count_skew_phase0`` to ``count_skew_phase3``, with FB100 0.8 ns behind FBQ and up to 0.4 ns of jitter.
    * - S3
      - The register bus is synchronous to CLK100, which the user cannot see, so on some power-ups a write lands on the capturing edge.
      - serious
-     - CLK100 is a port of the top level ``ip/clockgen.spice``. The bus timing against it belongs to the logic and its flow, not built yet.
-     - Flow constraints for the bus against CLK100, listed.
+     - CLK100 is a port of the top level ``ip/clockgen.spice``, and the bus is registered on it. The input and output delays against CLK100 belong to the flow's constraints, not built yet.
+     - Logic bench cases ``bus_phase0`` to ``bus_phase3`` (writes and reads at every phase of the user's CLK100). The flow's constraints are listed as open.
    * - S4
      - The pump is trimmed once per band, but the varactor's slope varies over the tuning window, so the bandwidth falls below 6 MHz once drift moves VTUNE to the flat end while the row still reads 8 MHz at the centre.
      - serious
-     - The case holds for this VCO. Across band 8 at tt the slope falls from about 800 to about 300 MHz/V (vco bench, schematic). With the pump trimmed at the preset (code 3, 275 µA for 614 MHz/V) ``tools/filter_design.py`` gives a crossover of 7.7 MHz at the preset and 4.0 MHz where the slope is 298 MHz/V (model arithmetic, not a loop simulation). The fix belongs to the VCO (a flatter varactor, centred by VBVAR near 1.15 V) and to the model bench, which must judge bandwidth and margin from the local Kvco across the whole window.
-     - Model bench over the window for every band that serves 11.90 to 12.50 GHz, not built yet, listed.
+     - The case held for the first VCO (band 8 at tt fell from about 800 to about 300 MHz/V). The varactor is now four AC-coupled segments on taps at 1/2, 2/3, 5/6 and 1 times VBVAR (about 1.5 V), whose slopes add to a nearly flat sum, and VBVAR comes from two diode-connected copies of the varactor device.
+     - vco bench ``kvco_ratio`` over VTUNE 0.30 to 0.85 V for every band that serves the output range, and the model bench's ``pm_deg`` and ``bw_mhz`` as the worst over that window after the per-band pump trim.
+
+Review of the first loop
+------------------------
+
+The first loop, which locked at typical, was reviewed from its block netlists, its benches and a clean-clone CI run, with the swallow pattern also run between the CI grid's points. Each finding has the run that shows it mended, or stays open on the pending list with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or state
+     - covering test or run
+   * - L1
+     - The swallow pattern has no designed timing margin. It misses 12.7 GHz at slow and fast, and between the CI grid's points it is unlocked at 12.4 GHz (the N = 31 operating point) at slow and fast while 12.2 GHz locks.
+     - serious
+     - A select retimed by ring phase a was built and rejected, because it lost lock at 12.4 GHz at tt although its margin grew to 17 to 24 ps. The runs point instead to the two edges that pass through e and f while the select is high, whose extra delay sits at b's switching threshold at slow. The ÷3 injection into f was raised to 19 fF and 540 Ω a side. tt and fast now lock at every point from 11.7 to 12.7 GHz, while slow locks from 11.7 to 12.2 GHz only. The least printed margin at tt fell to 1.0 ps, because f now has small injection-driven crossings near the select. Open.
+     - prescaler bench, swallow pattern on the 0.1 GHz grid from 11.7 to 12.7 GHz with ``swallow_margin_ps`` at every point, at tt, slow and fast.
+   * - L2
+     - The whole transistor deck finds no operating point at fast with any of the loop bench's solver settings.
+     - serious
+     - See the loop bench's start below.
+     - loop bench at fast.
+   * - L3
+     - Agreement is measured on an unsettled start (71% at tt), with the model's pump mismatch fitted to a loop result.
+     - serious
+     - See the loop bench's comparison below.
+     - loop bench ``agreement_pct``.
+   * - L4
+     - The static phase error is 29.1 ps at tt with no mismatch, and the bench takes 11 CPU minutes a sample, so the row's 10 samples cannot run.
+     - serious
+     - The pump switched between its current sources and cascodes, so the cascode sources floated between pulses and leaked about 12 µA into OUT. Steering moved to the cascode drains, with overlapping switch pairs, equal drivers and wider PFD gates. The bench is a plain deck of about 30 CPU seconds a sample, with the bias block feeding the pump. At the low end of the window the NMOS steering pair is in triode, and the changeover charge at its shared drain cancels much of the pump's gain, so mismatch still costs tens of picoseconds there. Open.
+     - pump bench at tt, slow and fast with 10 mismatch samples.
+   * - L5
+     - The VCO's gain collapses across the window (band 0 at tt from about 750 to 170 MHz/V), so the crossover leaves 6 to 10 MHz once drift moves VTUNE.
+     - serious
+     - Varactor in four segments on staggered taps of VBVAR (case S4).
+     - vco bench ``kvco_ratio``, and the model bench's ``pm_deg`` and ``bw_mhz`` over the whole window for every serving band.
+   * - L6
+     - The predicted and simulated prescaler ranges are not set side by side: the ISF tables come from two revisions of the ring, and the simulated edges lie beyond the grid.
+     - minor
+     - See the ISF section of the README.
+     - ``make isf``, ``make prescaler-edges`` and the prescaler bench's ``isf_error_pct`` at tt.
+   * - L7
+     - PTRIM picked at one temperature and held at the other (case S1) is not simulated.
+     - serious
+     - Simulated in the prescaler bench, and the case holds at slow (case S1). Open.
+     - prescaler bench ``div2_held`` and ``div3_held``.
+   * - L8
+     - The VCO bench loads PS and DR with estimated capacitors, so the loop finds the loaded tank 8.8 MHz below the block run.
+     - minor
+     - The prescaler (PTRIM 4, ÷2, with the counters' clock inputs) and the driver into 100 Ω with its pads are in the VCO bench as transistors. A point costs about 10 CPU seconds instead of 2, so the bench takes 9 to 16 CPU minutes a corner against the plan's 4.
+     - vco bench at every corner, and the loop bench's preset through the same runs.
+   * - L9
+     - ``make``, the main job, stops on a fresh clone because ``signoff sim`` exits non-zero on a missed row, so the plots are never drawn.
+     - serious
+     - The main job runs the loop and VCO benches side by side, carries on past a missed row, prints the table of rows, and fails only where a bench left no waveforms to plot.
+     - ``make`` on a clean clone.
+   * - L10
+     - The filter design left out the drain capacitance of the pump's switches on VCP, so the simulated filter gave 54.75° of phase margin at slow, about 4° below the design.
+     - serious
+     - The drawn C2 was cut from 0.16 to 0.10 pF.
+     - model bench ``pm_deg`` at every corner.

@@ -1,13 +1,13 @@
 .subckt cp UP UPB DN DNB I0 I1 I2 I3 PRESET VMID IBCP OUT VDD33 VDD VSS
 * reference from IBCP
 xra IBCP vcn VSS rppd w=1e-6 l=13.5e-6 $ with xrb, lifts the n1c gate above n0
-xrb vcn vbr VSS rppd w=1e-6 l=16e-6 $ 4.4 kohm, holds the down sources near 0.07 V so the cascode keeps its headroom at 0.30 V
+xrb vcn vbr VSS rppd w=1e-6 l=16e-6 $ 4.4 kohm
 xn0 vbr vbr VSS VSS sg13_lv_nmos w=8u l=2u ad=2.32p as=2.32p pd=16.58u ps=16.58u m=15
 xn1 n1d vbr VSS VSS sg13_lv_nmos w=8u l=2u ad=2.32p as=2.32p pd=16.58u ps=16.58u m=15
 xn1c vcp IBCP n1d VSS sg13_lv_nmos w=8u l=2u ad=2.32p as=2.32p pd=16.58u ps=16.58u m=15 $ holds n1 at the drain voltage of n0
 xpd pdc vbp VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=15 $ 3.3 uA a finger, the density of the up sources
 xpdc vbp vcp pdc VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=15 $ holds the reference at the drain voltage of the up sources
-xrp vbp vcp VSS rppd w=1e-6 l=16e-6 $ as xrb for the up sources
+xrp vbp vcp VSS rppd w=1e-6 l=16e-6 $ as xrb
 
 * code and preset inverters
 xni0 i0b I0 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.145p as=0.145p pd=1.58u ps=1.58u
@@ -44,9 +44,9 @@ xppg3 gp3 i3b vbp VDD sg13_lv_pmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.
 xpz3 gp3 I3 VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * steering commands
-* The OUT switch closes before the dump switch opens and opens after it closes, so the cascode
-* drains never float. The overlap comes from the two-inverter delay of a0d and c0d.
-* Every gate here is twice its first width, which cut the mismatch spread of the static error.
+* Each OUT command is held for the two-inverter delay of a0d or c0d after its pulse, and the dump
+* command is its complement one inverter later. The last stage of each command swings between a
+* supply and a steering level, not rail to rail, so the switch pairs stay in saturation.
 xna0a a0 UP a0_0 VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xna0b a0_0 presetb VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xpa0a a0 UP VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
@@ -59,20 +59,16 @@ xnaxa ax a0 ax_0 VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.5
 xnaxb ax_0 a0d VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xpaxa ax a0 VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xpaxb ax a0d VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xnax sa ax VSS VSS sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+xnax sa ax vlp VSS sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 xpax sa ax VDD VDD sg13_lv_pmos w=16u l=0.13u ad=4.64p as=4.64p pd=32.58u ps=32.58u
-xnbxa bx a0 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xnbxb bx a0d VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xpbxa bx a0 bx_s VDD sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
-xpbxb bx_s a0d VDD VDD sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
-xnby by bx VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpby by bx VDD VDD sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
-xnbz sb by VSS VSS sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+xnby by ax VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xpby by ax VDD VDD sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+xnbz sb by vlp VSS sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 xpbz sb by VDD VDD sg13_lv_pmos w=16u l=0.13u ad=4.64p as=4.64p pd=32.58u ps=32.58u
 xnc0a c0 DNB VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xnc0b c0 PRESET VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xpc0a c0 DNB c0_s VDD sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
-xpc0b c0_s PRESET VDD VDD sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
+xpc0a c0 DNB c0_s VDD sg13_lv_pmos w=9.5u l=0.13u ad=2.755p as=2.755p pd=19.58u ps=19.58u $ sets the down command's delay equal to the up command's at tt, about 7 ps of static error a micrometre
+xpc0b c0_s PRESET VDD VDD sg13_lv_pmos w=9.5u l=0.13u ad=2.755p as=2.755p pd=19.58u ps=19.58u
 xnc1 c1 c0 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xpc1 c1 c0 VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xnc2 c0d c1 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -82,37 +78,47 @@ xncxb cx c0d VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.5
 xpcxa cx c0 cx_s VDD sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 xpcxb cx_s c0d VDD VDD sg13_lv_pmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
 xncx sc cx VSS VSS sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
-xpcx sc cx VDD VDD sg13_lv_pmos w=16u l=0.13u ad=4.64p as=4.64p pd=32.58u ps=32.58u
-xndxa dx c0 dx_0 VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xndxb dx_0 c0d VSS VSS sg13_lv_nmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpdxa dx c0 VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xpdxb dx c0d VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xndy dy dx VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xpdy dy dx VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xpcx sc cx vhn vhn sg13_lv_pmos w=16u l=0.13u ad=4.64p as=4.64p pd=32.58u ps=32.58u
+xndy dy cx VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xpdy dy cx VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xndz sd dy VSS VSS sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.58u
-xpdz sd dy VDD VDD sg13_lv_pmos w=16u l=0.13u ad=4.64p as=4.64p pd=32.58u ps=32.58u
+xpdz sd dy vhn vhn sg13_lv_pmos w=16u l=0.13u ad=4.64p as=4.64p pd=32.58u ps=32.58u
+
+* down steering level
+* vhn sits one switch gate-source voltage above the drop across xhnr, and the down sources get that
+* drop as their headroom. With 0.16 V across each rail resistor the static error moved by 11 ps
+* across the window at tt and by 30 ps at slow.
+xhns vhn vbp VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=120 $ 400 uA
+xhnd vhn vhn hns VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=10 $ the current density of the down switches
+xhnr hns VSS VSS rppd w=4e-6 l=8.2e-6 $ about 0.23 V
+xchn vhn VSS cap_cmim w=40e-6 l=40e-6
+
+* up steering level
+xhpr VDD hps VSS rppd w=4e-6 l=10e-6 $ about 0.28 V
+xhpd vlp vlp hps VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8 $ the current density of the up switches
+xhps vlp vbn VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=120 $ 400 uA
+xchp vlp VSS cap_cmim w=40e-6 l=40e-6
 
 * preset switch
 xnmid OUT PRESET VMID VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xpmid OUT presetb VMID VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
 * up path
-* The switches steer the cascode drain between OUT and the dump node. Placed between the sources
-* and the cascodes they left the cascode source floating after each pulse, and it leaked about
-* 12 uA into OUT for the rest of the cycle.
+* Each switch pair is the cascode of its sources. With both gates driven from the steering level the
+* shared source node stays put when the current changes over, so no charge is carried between OUT
+* and the dump node. Rail-to-rail gates put the pair in triode at one end of the window, where its
+* source node followed OUT and halved the pump's gain.
 xpsb pc vbp VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=60
 xps0 pc gp0 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=8
 xps1 pc gp1 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=16
 xps2 pc gp2 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=32
 xps3 pc gp3 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=64
-xpk pk vcp pc VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=60
-xpwa OUT sa pk VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
-xpwb dmp sb pk VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
+xpwa OUT sa pc VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
+xpwb dmp sb pc VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
 
 * down path
-xnwa OUT sc nk VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=11 $ the count with the least spread of the static error over the window at tt
-xnwb dmp sd nk VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=11
-xnk nk vcn nc VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=60
+xnwa OUT sc nc VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=11
+xnwb dmp sd nc VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=11
 xnsb nc vbn VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=60
 xns0 nc gn0 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=8
 xns1 nc gn1 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=16
@@ -125,12 +131,10 @@ xrps0 rpc gp0 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.5
 xrps1 rpc gp1 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=16
 xrps2 rpc gp2 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=32
 xrps3 rpc gp3 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=64
-xrpw rep VSS rpk VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
-xrpk rpk vcp rpc VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=60
+xrpw rep vlp rpc VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
 
 * replica down path
-xrnk rnk vcn rnc VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=60
-xrnw rep VDD rnk VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=8 $ as the up replica switch, since matching the main switch raised the static error at tt
+xrnw rep vhn rnc VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=11
 xrnsb rnc vbn VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=60
 xrns0 rnc gn0 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=8
 xrns1 rnc gn1 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=16
@@ -164,4 +168,6 @@ cw2 rep VSS 10f $ wire
 cw3 dmp VSS 10f $ wire
 cw4 vbn VSS 20f $ wire
 cw5 vbp VSS 20f $ wire
+cw6 vhn VSS 20f $ wire
+cw7 vlp VSS 20f $ wire
 .ends cp

@@ -182,3 +182,129 @@ def test_swapped_gain_runs_away(runs):
     assert errors[-1] > 2 * errors[0]
     assert result["vtune"].max() > settle.DEFAULTS["vtune"] + 0.01
     assert result["locked"] == 0
+
+
+# node voltages of the whole deck, as wrnodev writes them
+
+WRNODEV = """* Intermediate Transient Solution
+* Circuit: * clockgen closed loop
+* Recorded at simulation time: 0
+.ic v(vdd33_vco) = 3.3
+.ic v(xdut.xvco.vp) = 1.49126
+.ic v(xdut.xvco.vn) = 1.49126
+.ic v(xdut.vbn) = 1.09370
+"""
+
+
+def test_node_voltages_known_answer():
+    import loop
+    found = loop.node_voltages(WRNODEV)
+    assert found == {"vdd33_vco": 3.3, "xdut.xvco.vp": 1.49126, "xdut.xvco.vn": 1.49126, "xdut.vbn": 1.0937}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "* only a comment\n",
+    ".ic v(xdut.vbn) = nan\n",
+    ".ic v(xdut.vbn) = 1.1 extra\n",
+    ".nodeset v(xdut.vbn) = 1.1\n",
+    ".ic v(xdut.vbn) =\n",
+])
+def test_node_voltages_garbled_input_fails(text):
+    import loop
+    with pytest.raises(ValueError):
+        loop.node_voltages(text)
+
+
+def test_missing_node_voltage_file_fails(tmp_path):
+    import loop
+    with pytest.raises(spice.SimulationError):
+        loop.read_state(tmp_path / "core.txt")
+
+
+def test_presets_kick_the_varactor_apart_around_its_own_bias():
+    import loop
+    core = loop.node_voltages(WRNODEV)
+    held = loop.presets({"vdd": VDD}, 0.572, 0.2137, False, core)
+    assert held["xdut.xvco.vp"] == pytest.approx(1.49126 + loop.KICK)
+    assert held["xdut.xvco.vn"] == pytest.approx(1.49126 - loop.KICK)
+    assert held["xdut.vtune"] == held["xdut.vcp"] == 0.572
+    assert held["xdut.xrefbuf.a"] == 0.2137
+    assert held["xdut.xpfd.qu"] == 0 and held["xdut.xpfd.qub"] == VDD
+
+
+def test_presets_without_the_varactor_nodes_fail():
+    import loop
+    core = loop.node_voltages(".ic v(xdut.vbn) = 1.1\n")
+    with pytest.raises(spice.SimulationError):
+        loop.presets({"vdd": VDD}, 0.572, 0.2137, False, core)
+
+
+def test_core_level_keeps_the_analog_core_only():
+    import loop
+    text = loop.core_level(VDD)
+    instances = {line.split()[0] for line in text.splitlines() if line[:1].lower() == "x"}
+    assert instances == set(loop.CORE)
+    assert f"vhold_dnb DNB VSS {VDD}" in text
+    assert text.index("vhold_up ") < text.index(".ends")
+
+
+def failing_loop_deck(monkeypatch, folder, message):
+    """Stand-in for spice.run that fails every whole-deck run with message."""
+    import loop
+    decks = []
+
+    def run(deck, path, minutes=30, name="deck.sp"):
+        decks.append(deck)
+        path = Path(path)
+        path.mkdir(parents=True, exist_ok=True)
+        (path / (name + ".log")).write_text(message)
+        raise spice.SimulationError("ngspice failed")
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    monkeypatch.setattr(loop.spice, "folder", lambda name: folder / name)
+    return decks
+
+
+def loop_arguments():
+    import loop
+    core = loop.node_voltages(WRNODEV)
+    held = loop.presets({"vdd": VDD}, 0.572, 0.2137, False, core)
+    corner = dict(spice.TYPICAL)
+    return corner, "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, held
+
+
+def test_no_operating_point_with_any_option_set(monkeypatch, tmp_path):
+    import loop
+    decks = failing_loop_deck(monkeypatch, tmp_path, "Warning: source stepping failed\n")
+    corner, cells, codes, held = loop_arguments()
+    with pytest.raises(loop.OperatingPointError):
+        loop.transistor_run(corner, cells, codes, held, 0.0, 6e-9, "probe")
+    assert len(decks) == len(loop.OPTIONS)
+    for deck, options in zip(decks, loop.OPTIONS):
+        assert f".options method=trap {options}\n" in deck
+        assert " uic" not in deck
+
+
+def test_other_loop_failure_is_not_an_operating_point(monkeypatch, tmp_path):
+    import loop
+    decks = failing_loop_deck(monkeypatch, tmp_path, "doAnalyses: TRAN:  Timestep too small\n")
+    corner, cells, codes, held = loop_arguments()
+    with pytest.raises(spice.SimulationError) as caught:
+        loop.transistor_run(corner, cells, codes, held, 0.0, 6e-9, "probe")
+    assert not isinstance(caught.value, loop.OperatingPointError)
+    assert len(decks) == 1
+
+
+def test_ramped_deck_starts_from_zero_with_the_filter_preset():
+    import loop
+    core = loop.node_voltages(WRNODEV + ".ic v(xdut.xlf.n1) = 0.3\n.ic v(xdut.xlf.xr1.dt) = 0\n")
+    corner = dict(spice.TYPICAL)
+    deck = loop.ramped_deck(corner, "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, 0.572, core, 91e-9,
+                            loop.MAX_STEP, ["v(xdut.vtune)"])
+    assert "vvdd33_vco VDD33_VCO 0 pwl(0 0 1.000e-09 3.3)" in deck
+    assert "vcvco_en VCO_EN 0 pwl(0 0 1.000e-09 1.2)" in deck
+    assert ".ic v(xdut.xlf.n1)=0.572\n" in deck
+    assert "xlf.xr1.dt" not in deck
+    assert "xdut.xvco.vp" not in deck
+    assert deck.count(" uic\n") == 1

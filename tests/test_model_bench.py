@@ -1,0 +1,144 @@
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model_bench  # noqa: E402
+import spice  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# search replica
+
+def test_search_settles_on_the_nearer_neighbour():
+    chosen, visited = model_bench.search(lambda c: 100 * c, 8, 4, 15, 430)
+    assert visited == [8, 4, 6, 5, 4]
+    assert chosen == 4
+
+
+def test_search_keeps_the_tested_code_when_it_is_nearer():
+    chosen, visited = model_bench.search(lambda c: 100 * c, 8, 4, 15, 480)
+    assert visited == [8, 4, 6, 5, 4]
+    assert chosen == 5
+
+
+def test_search_at_the_top_steps_down():
+    chosen, visited = model_bench.search(lambda c: 100 * c, 4, 2, 7, 2000)
+    assert visited == [4, 6, 7, 6]
+    assert chosen == 7
+
+
+# window counts
+
+def test_ring_count_at_the_aimed_frequency():
+    assert model_bench.ring_count(6.1e9) == pytest.approx(1041.07, abs=0.01)
+
+
+def test_band_count_inside_the_edges_follows_the_ratio():
+    edges = (11.1e9, 13.3e9, 6.1e9)
+    assert model_bench.band_count(12.4e9, 31, edges, 6.1e9) == pytest.approx(1024, abs=0.01)
+    assert model_bench.band_count(12.0e9, 30, edges, 6.1e9) == pytest.approx(1024, abs=0.01)
+
+
+def test_band_count_outside_the_edges_is_pulled_in():
+    edges = (11.7e9, 12.7e9, 6.1e9)
+    above = model_bench.band_count(13.5e9, 31, edges, 6.1e9)
+    below = model_bench.band_count(11.0e9, 31, edges, 6.1e9)
+    assert 1024 * 12.2 / 12.4 < above < 1024 * 13.5 / 12.4
+    assert 1024 * 11.0 / 12.4 < below < 1024 * 12.2 / 12.4
+
+
+# stand-ins
+
+def test_fill_extends_the_line_through_the_measured_codes():
+    filled = model_bench.fill({3: 6.4e9, 5: 5.8e9}, range(8))
+    assert sorted(filled) == [0, 1, 2, 4, 6, 7]
+    assert filled[4] == pytest.approx(6.1e9)
+    assert filled[0] == pytest.approx(7.3e9)
+
+
+def test_fill_from_one_code_fails():
+    with pytest.raises(ValueError, match="two"):
+        model_bench.fill({4: 6.1e9}, range(8))
+
+
+@pytest.mark.parametrize("temp, far", [(27.0, 125.0), (125.0, -40.0), (-40.0, 125.0)])
+def test_drift_is_measured_at_the_far_end(temp, far):
+    assert model_bench.far_temperature(temp) == far
+
+
+# codes that the logic counted
+
+def test_held_values_leave_out_glitches_and_unknowns():
+    times = [0.0, 2e-6, 2.005e-6, 4e-6, 6e-6]
+    values = [8, 12, 10, np.nan, 9]
+    assert model_bench.held_values(times, values, 8e-6) == {8, 10, 9}
+
+
+def test_held_values_of_nothing_fail():
+    with pytest.raises(ValueError):
+        model_bench.held_values([], [], 1e-6)
+
+
+def test_counted_codes_from_a_listing(tmp_path):
+    shutil.copy(CASES / "coldstart_codes.txt", tmp_path / "codes.txt")
+    bands, ptrims = model_bench.counted_codes(tmp_path, 20e-6)
+    assert bands == {8, 12, 10}
+    assert ptrims == {3, 5, 4}
+
+
+def listing(tmp_path):
+    run = tmp_path / "n30"
+    run.mkdir()
+    shutil.copy(CASES / "coldstart_codes.txt", run / "codes.txt")
+    (run / "end.txt").write_text("run_end = 2.000000e-05\n")
+    return {"runs": {30: {"band": 10}}}
+
+
+def test_counted_codes_that_were_measured_pass(tmp_path):
+    result = listing(tmp_path)
+    model_bench.check_counted(result, tmp_path, {8, 10, 12}, {3, 4, 5}, {9, 10})
+
+
+def test_counted_band_that_stands_in_fails(tmp_path):
+    result = listing(tmp_path)
+    with pytest.raises(spice.SimulationError, match=r"bands \[12\]"):
+        model_bench.check_counted(result, tmp_path, {8, 10}, {3, 4, 5}, {9, 10})
+
+
+def test_counted_ring_code_that_stands_in_fails(tmp_path):
+    result = listing(tmp_path)
+    with pytest.raises(spice.SimulationError, match=r"codes \[5\]"):
+        model_bench.check_counted(result, tmp_path, {8, 10, 12}, {3, 4}, {9, 10})
+
+
+def test_lock_outside_the_serving_bands_fails(tmp_path):
+    result = listing(tmp_path)
+    with pytest.raises(spice.SimulationError, match="band 10"):
+        model_bench.check_counted(result, tmp_path, {8, 10, 12}, {3, 4, 5}, {8, 9})
+
+
+def test_missing_listing_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        model_bench.counted_codes(tmp_path, 20e-6)
+
+
+# lock edge check points
+
+def test_edge_checks_reach_out_to_what_the_ramp_needs():
+    low, high = model_bench.edge_checks(10.93, 13.91)
+    assert low == [10.9, 11.1, 11.7]
+    assert high == [14.0, 13.3, 12.7]
+
+
+def test_edge_checks_inside_the_grid_stop_at_its_ends():
+    low, high = model_bench.edge_checks(11.5, 12.9)
+    assert low == [11.1, 11.7]
+    assert high == [13.3, 12.7]
