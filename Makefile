@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/clockgen.sim
 
-.PHONY: all benches loop vco plots model test pytest signoff isf pump-sweep loop-full clean
+.PHONY: all benches loop vco model-bench plots model test pytest signoff isf prescaler-edges crossings pump-sweep loop-full clean
 
 all: plots
 
@@ -13,11 +13,11 @@ all: plots
 model:
 	$(MAKE) -C model
 
-# closed loop at typical and the tuning curves, side by side
+# closed loop at typical, the tuning curves and the noise budget, side by side
 # A missed row does not stop the main job, since signoff sim prints it and its table lists it. A bench
 # that could not run leaves no waveforms in its emptied folder, so its plot below fails.
 benches:
-	$(MAKE) -j2 loop vco
+	$(MAKE) -j3 loop vco model-bench
 
 loop: model
 	-$(SIGNOFF) sim signoff/clockgen.toml loop --corner tt
@@ -25,11 +25,15 @@ loop: model
 vco:
 	-$(SIGNOFF) sim signoff/clockgen.toml vco --corner tt
 
+model-bench: model
+	-$(SIGNOFF) sim signoff/clockgen.toml model --corner tt
+
 plots: benches
 	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/tt doc/lock.png
 	$(PYTHON) tools/plot_tuning.py $(SIM).vco/spec/vco/tt/vco/tuning.csv doc/tuning.png
+	$(PYTHON) model/noise.py plot $(SIM).model/spec/model/tt/model/noise/phase_noise.csv doc/phase_noise.png
 	@echo "rows at tt, schematic:"
-	@cat $(SIM).loop/spec/table.md $(SIM).vco/spec/table.md
+	@cat $(SIM).loop/spec/table.md $(SIM).vco/spec/table.md $(SIM).model/spec/table.md
 
 # tests, then the sign-off of every configuration
 test: model pytest signoff
@@ -45,6 +49,16 @@ signoff:
 # runs outside CI, with recorded results
 isf:
 	$(PYTHON) benches/isf_ring.py
+
+prescaler-edges:
+	$(PYTHON) benches/prescaler_edges.py
+
+# crossings of the specification's ranges, one corner at a time
+CROSSINGS = slow_cold fast_hot_low ff_wcs ss_bcs
+crossings:
+	for corner in $(CROSSINGS); do \
+		$(SIGNOFF) sim benches/crossings.toml vco prescaler pump drv --corner $$corner --samples 0 --out build/crossings/$$corner; \
+	done
 
 pump-sweep:
 	$(PYTHON) benches/pump_sweep.py

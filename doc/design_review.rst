@@ -103,7 +103,7 @@ A second reading of the plan gave four more cases. Each was checked with the sho
    * - S4
      - The pump is trimmed once per band, but the varactor's slope varies over the tuning window, so the bandwidth falls below 6 MHz once drift moves VTUNE to the flat end while the row still reads 8 MHz at the centre.
      - serious
-     - The case held for the first VCO (band 8 at tt fell from about 800 to about 300 MHz/V). The varactor is now four AC-coupled segments on taps at 1/2, 2/3, 5/6 and 1 times VBVAR (about 1.5 V), whose slopes add to a nearly flat sum, and VBVAR comes from two diode-connected copies of the varactor device.
+     - The case holds for this VCO (band 8 at tt falls from about 800 to about 300 MHz/V). A varactor in four AC-coupled segments on staggered taps of VBVAR flattened the slope, but was backed out because the whole transistor deck then lost its operating point (case L5). Open.
      - vco bench ``kvco_ratio`` over VTUNE 0.30 to 0.85 V for every band that serves the output range, and the model bench's ``pm_deg`` and ``bw_mhz`` as the worst over that window after the per-band pump trim.
 
 Review of the first loop
@@ -128,27 +128,27 @@ The first loop, which locked at typical, was reviewed from its block netlists, i
    * - L2
      - The whole transistor deck finds no operating point at fast with any of the loop bench's solver settings.
      - serious
-     - See the loop bench's start below.
-     - loop bench at fast.
+     - Every option set, optran, nodesets from the tt operating point and from a ramped run, and a start from saved node voltages were tried and failed (``doc/failures/loop-corner-start.md``). Where no operating point is found, the loop bench now starts from zero with every supply and code ramped over 1 ns and counts its cycles after 60 ns, but at slow the count is 29 or 30 (case L1) and at fast the loop pulls in and then miscounts from 46 ns. A deck with each new block swapped in alone showed that the segmented varactor of case L5 also cost the operating point at tt, where the single varactor converges. Open.
+     - loop bench at tt, slow and fast (``transistor_ramped_start`` names the path taken).
    * - L3
      - Agreement is measured on an unsettled start (71% at tt), with the model's pump mismatch fitted to a loop result.
      - serious
-     - See the loop bench's comparison below.
+     - The phase-step comparison (a delay step of the reference source behind its 50 Ω, applied once the tank has settled, with the model started from the transistor deck's state) is not built yet. Open.
      - loop bench ``agreement_pct``.
    * - L4
      - The static phase error is 29.1 ps at tt with no mismatch, and the bench takes 11 CPU minutes a sample, so the row's 10 samples cannot run.
      - serious
-     - The pump switched between its current sources and cascodes, so the cascode sources floated between pulses and leaked about 12 µA into OUT. Steering moved to the cascode drains, with overlapping switch pairs, equal drivers and wider PFD gates. The bench is a plain deck of about 30 CPU seconds a sample, with the bias block feeding the pump. At the low end of the window the NMOS steering pair is in triode, and the changeover charge at its shared drain cancels much of the pump's gain, so mismatch still costs tens of picoseconds there. Open.
-     - pump bench at tt, slow and fast with 10 mismatch samples.
+     - The pump switched between its current sources and cascodes, so the cascode sources floated between pulses and leaked about 12 µA into OUT. Steering moved to the cascode drains, and then the switch pairs became the cascodes, driven between a supply and a steering level so that they stay in saturation from 0.30 to 0.85 V. The error without mismatch is 3.3, 11.7 and 7.7 ps at tt, slow and fast. The bench is a plain deck of about 30 CPU seconds a sample, with the bias block feeding the pump. The spread over mismatch samples (worst 36.3, 44.4 and 25.4 ps) still exceeds the row, about half of it from the PFD, reference buffer and bias. Open.
+     - pump bench at tt, slow and fast with 10 mismatch samples, and ``make pump-sweep``.
    * - L5
      - The VCO's gain collapses across the window (band 0 at tt from about 750 to 170 MHz/V), so the crossover leaves 6 to 10 MHz once drift moves VTUNE.
      - serious
-     - Varactor in four segments on staggered taps of VBVAR (case S4).
+     - A varactor in four segments on staggered taps of a tracking VBVAR brought the ratio of the largest to the smallest local gain over the window to 1.14, 1.27 and 1.18 at tt, slow and fast in the serving bands (vco bench, schematic). With it the whole transistor deck found no operating point at tt, and lock at typical is a row once met, so the VCO and VBVAR are back to the single varactor until the deck starts with the segments. Open (``doc/failures/vco-gain-collapse.md``).
      - vco bench ``kvco_ratio``, and the model bench's ``pm_deg`` and ``bw_mhz`` over the whole window for every serving band.
    * - L6
      - The predicted and simulated prescaler ranges are not set side by side: the ISF tables come from two revisions of the ring, and the simulated edges lie beyond the grid.
      - minor
-     - See the ISF section of the README.
+     - The ISF was rerun on the present ring at PTRIM 4, at the injected nodes only, with the bench's drive of 0.4 V a side, and the static edges were bisected to 50 MHz (÷2 6.575 to 15.606 GHz, ÷3 8.481 to 14.825 GHz at tt). The prediction is too wide (43.3% for ÷2 in the bench at tt), because the injection is strong, and it agrees to 14.0% at 0.15 V drive. Open, on a stretch row.
      - ``make isf``, ``make prescaler-edges`` and the prescaler bench's ``isf_error_pct`` at tt.
    * - L7
      - PTRIM picked at one temperature and held at the other (case S1) is not simulated.

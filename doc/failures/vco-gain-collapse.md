@@ -7,3 +7,5 @@ The coupled node swings about 0.3 V peak around its bias, and the effective capa
 The varactor was split into four AC-coupled segments of sg13_hv_pmos whose coupled nodes sit on taps at 1/2, 2/3, 5/6 and 1 times VBVAR. VBVAR was raised to about 1.5 V, so the taps are 0.25 V apart and the four steps spread over the window. The fixed tank capacitor went from 11.5 to 11.2 um a side to restore the range. In a development run with ideal tap sources and estimated loads, band 8 had a ratio of 1.17 between its largest and smallest 50 mV secant slope over 0.30 to 0.85 V, against 3.5 for the single device. Three segments 0.25 V apart gave 1.41 to 1.60, and four segments 0.2 V apart gave 1.31 to 1.46.
 
 With segments of 10, 8, 8 and 10 um a side the vco bench gave a worst slope ratio of 1.27 at tt and 1.35 at slow over the bands that serve the output range, but bands 7 and 11 spanned only 1.96 and 2.00 steps at slow, and every band's slope was lowest at 0.85 V. The outer segments were raised to 11 and 13 um a side. With those sizes the vco bench gives a worst ratio of 1.14 at tt, 1.27 at slow and 1.18 at fast, and every band spans at least 2.11 steps at every corner (schematic).
+
+The segmented varactor was then backed out. With it, the whole transistor deck of the loop bench found no operating point at tt, although the analog core alone (bias, pump, filter, VCO and coil) converged at every corner. The first Newton iteration of the whole deck gave NaN at every node, and gmin stepping, source stepping and the transient operating point all failed after it. Decks that took every block from the present revision except one from the last revision that locked showed the VCO alone as the cause: the deck converges at tt with the single varactor and the present pump, filter, prescaler and PFD, with either bias block, and fails with the segmented varactor even when every node of the core is held at its own operating point. Lock at typical is a row that was met, so `ip/vco.spice` and the VBVAR source of `ip/bias.spice` are the single-varactor revision again until the deck starts with the segments. The segmented design and its bench figures above stay recorded here.
