@@ -63,3 +63,23 @@ The `adc_bridge` reports a crossing at the first time point after it, so REF and
 ## Settling run
 
 `model/settle.py` runs the loop with refbuf, pfd, cp, lf and bias as transistors at the corner that signoff sets, and with the oscillator and its whole divider chain as one Verilog-A module (`vcodiv.va`). The module integrates the VCO's phase from f0 + Kvco (VTUNE − V0) + Kvco2 (VTUNE − V0)², divides it by N and drives FBCK with 30 ps edges, high for 60% of the period, through 200 Ω into the PFD. No 12 GHz waveform exists in the deck, so the step is 10 ps and 300 ns take about 5 CPU minutes at tt. The loop bench uses it as the settling run that the specification allows where the transistor loop would take over 30 minutes a corner.
+
+## Cold start and temperature ramp
+
+`model/coldstart.py` runs the whole calibration of the loop from reset, with the logic of `rtl/` in Icarus through `d_cosim` (`simulation="ivlng"`) behind a wrapper with single-bit ports (`model/coldstart_logic.sv`). No 12 GHz waveform exists in the deck. An XSPICE `d_osc` integrates the feedback phase and delivers FBCK edges after the path delay, at a rate that `model/feedback.va` works out from the band's tuning curve, VCO_EN, S, the temperature and the prescaler's lock edges. With VCO_EN low the ring runs free and FBCK is the ring's frequency over 15 + S/2. Outside the lock edges the prescaler's output is that of an injection-pulled ring: it equals half the VCO frequency at the edge and tends to the middle of the lock range far outside it. The pump (`model/pumpcode.va`) looks up its current per ICP code from a table over VCP and holds VTUNE at VMID through 2 kΩ while PRESET is asserted. The filter is `ip/lf` on the kit models, and the PFD, the reference ÷4 for CLK100 and the Johnson ÷4 for FB100 and FBQ are XSPICE gates with every delay set.
+
+OpenVAF takes no array parameters, so the tuning curves, ring frequencies and pump currents are XSPICE `pwl` tables, each looked up by one key voltage. Each curve is held flat beyond its measured points, so VTUNE 0.30 to 0.85 V is the tuning limit of the model.
+
+Each ratio (N = 30 with S = 0, N = 31 with S = 1) runs as one deck. Once LOCK is asserted the deck holds for 2 µs, over which `lock_error_ps` is taken as the largest deviation of the REF to FB error from its mean, and then ramps the temperature at 20 °C/µs from the corner's own temperature to the far end of −40 to 125 °C and back to the other end. The VCO and the ring drift by `vco_tc` and `ring_tc` (fraction a degree), and the lock edges move with the ring. `ramp_locked` is 1 only when LOCK stays high and LOL low to the end of the ramp.
+
+| key of run(params, folder) | meaning |
+|---|---|
+| tuning | per band, VTUNE points and frequencies (Hz); every band needs VMID |
+| ring | per PTRIM code, the free-running ÷2 output (Hz) |
+| edges | low and high lock edge at the VCO input (Hz), and the code at which they were measured |
+| pump | per ICP code, VCP points and the up and down currents |
+| reset_pulse, path_delay | PFD reset pulse and divider delay (s) |
+| vco_tc, ring_tc | drift a degree |
+| temp, preset_resistance, ramp_rate, hold, max_step | optional |
+
+The model bench measures these at its corner, names every stand-in in its log, and prints the worse of the two ratios. The model has no noise source, so once it settles the feedback edges are exactly periodic and `lock_error_ps` reads close to zero. `python3 model/coldstart.py FOLDER` runs with plausible figures at tt that are not simulated.
