@@ -408,9 +408,16 @@ def transistor_loop(corner, cells, codes, vtune, target=50e-12, cycles=10, tries
             if attempt:
                 raise
             return ramped_loop(corner, cells, codes, vtune, core, cycles) + (True,)
-        times, errors, _, first = start_error(waves, corner)
-        stop = first + 0.6e-9
         starts_high = bool(waves["v(xdut.fbck)"][0] > corner["vdd"] / 2)
+        try:
+            times, errors, _, first = start_error(waves, corner)
+        except spice.SimulationError:
+            # a flip-flop cleared against its clock's level sets at the first step and pumps VTUNE away
+            if fb_high == starts_high:
+                raise
+            fb_high = starts_high
+            continue
+        stop = first + 0.6e-9
         if fb_high == starts_high and abs(errors[0] - target) < 15e-12:
             break
         fb_high = starts_high

@@ -62,7 +62,7 @@ The project is judged by `signoff`, a tool installed on the machine that the pro
 
 On a fresh machine with the tool image (ngspice 45, OpenVAF, signoff and the IHP SG13G2 kit under `$PDK_ROOT`), two commands do all the set-up:
 
-    make          # the closed loop at typical, with doc/lock.png and doc/tuning.png
+    make          # the loop, VCO and model benches at typical, with doc/lock.png, doc/tuning.png and doc/phase_noise.png
     make test     # the Python tests, then signoff run on every configuration in signoff/
 
 `.ci/run` installs scipy, matplotlib and pytest from PyPI into the interpreter and calls `make test`.
@@ -71,8 +71,10 @@ Runs outside CI, with their results recorded here when they are made:
 
 | target | what it runs |
 |---|---|
-| `make isf` | the prescaler's ISF at every candidate injection node, with the predicted lock range |
+| `make isf` | the prescaler's ISF at the injected nodes of both ratios, with the predicted lock range, about 15 CPU minutes |
+| `make prescaler-edges` | the prescaler's static ÷2 and ÷3 lock edges at typical, bisected to 50 MHz, about 6 CPU minutes |
 | `make pump-sweep` | the pump's DC sweep over the tuning window at typical and at 1.14 V, ss, −40 °C |
+| `make crossings` | the vco, prescaler, pump and driver benches at the crossings of the specification's ranges (`benches/crossings.toml`), not run yet |
 | `make loop-full` | the closed loop with every block as transistors for 300 ns at typical, about 100 CPU minutes |
 
 ## Layout of the repository
@@ -81,7 +83,8 @@ Runs outside CI, with their results recorded here when they are made:
 |---|---|
 | `ip/` | one SPICE subcircuit a block, the coil's pi model and the top level `clockgen.spice` |
 | `benches/` | the benches of `signoff/clockgen.toml` and development benches, in Python around ngspice decks |
-| `model/` | the behavioural loop (Verilog-A compiled by OpenVAF, XSPICE) and the settling run |
+| `rtl/` | the calibration logic in SystemVerilog (sequencer, count of the feedback clock, registers) |
+| `model/` | the behavioural loop (Verilog-A compiled by OpenVAF, XSPICE), the settling run, the cold start with the logic through d_cosim, the loop's transfer functions and the noise budget |
 | `tools/` | filter design, the ISF tool and plotting |
-| `tests/` | pytest tests, with inputs written here in `tests/cases/` |
+| `tests/` | pytest tests, the logic's testbenches in `tests/logic/`, planted faults in `tests/faults/`, and inputs written here in `tests/cases/` |
 | `doc/` | block ports, the design review, design failures and plots |
