@@ -399,7 +399,8 @@ def transistor_loop(corner, cells, codes, vtune, target=50e-12, cycles=10, tries
     period = 1 / F_REF
     ref_bias, _ = settle.warm_up({"f_ref": F_REF, "max_step": MAX_STEP}, spice.folder("loop_refbuf_warm"))
     core = core_point(corner, cells, codes, vtune, "loop_transistor_core")
-    ref_delay, stop, fb_high = 0.0, 6e-9, None
+    # the probe holds three FB edges, because the first frame after the start may miscount
+    ref_delay, stop, fb_high = 0.0, 6e-9 + period, None
     for attempt in range(tries):
         held = presets(corner, vtune, ref_bias, bool(fb_high), core)
         try:
