@@ -128,7 +128,7 @@ The first loop, which locked at typical, was reviewed from its block netlists, i
    * - L2
      - The whole transistor deck finds no operating point at fast with any of the loop bench's solver settings.
      - serious
-     - Every option set, optran, nodesets from the tt operating point and from a ramped run, and a start from saved node voltages were tried and failed (``doc/failures/loop-corner-start.md``). Where no operating point is found, the loop bench now starts from zero with every supply and code ramped over 1 ns and counts its cycles after 60 ns, but at slow the count is 29 or 30 (case L1) and at fast the loop pulls in and then miscounts from 46 ns. A deck with each new block swapped in alone showed that the segmented varactor of case L5 also cost the operating point at tt, where the single varactor converges. Open.
+     - Every option set, optran, nodesets from the tt operating point and from a ramped run, and a start from saved node voltages were tried and failed (``doc/failures/loop-corner-start.md``). Where no operating point is found, the loop bench now starts from zero with every supply and code ramped over 1 ns and counts its cycles after 60 ns, but at slow the count is 29 or 30 (case L1) and at fast the loop pulls in and then miscounts from 46 ns. A deck with each new block swapped in alone showed that the segmented varactor of case L5 also cost the operating point at tt, where the single varactor converges. At tt the bench's first probe cleared the PFD against the wrong FBCK level and stopped the run, which is mended (``doc/failures/loop-probe-clearing.md``). Open at slow and fast.
      - loop bench at tt, slow and fast (``transistor_ramped_start`` names the path taken).
    * - L3
      - Agreement is measured on an unsettled start (71% at tt), with the model's pump mismatch fitted to a loop result.
