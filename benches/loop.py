@@ -292,7 +292,7 @@ def block_runs(corner):
             "up": up, "down": down}
 
 
-SAVE = ["v(xdut.refck)", "v(xdut.fbck)", "v(xdut.tankp)", "v(xdut.tankn)", "v(xdut.vtune)",
+SAVE = ["v(xdut.refck)", "v(xdut.fbck)", "v(xdut.tankp)", "v(xdut.tankn)", "v(xdut.vtune)", "v(xdut.xlf.n1)",
         "v(ckoutp)", "v(ckoutn)"] + [f"i(v{port.lower()})" for port, _ in SUPPLIES]
 
 
@@ -454,10 +454,12 @@ def main():
     start = float(errors[0])
     vt = waves["v(xdut.vtune)"]
     count_ok = int(np.all(counts == N) and counts.size >= 10)
-    # fb lagging ref must pump VTUNE up with a positive gain: compare its mean over the first
-    # and the last reference cycle after the first valid edge with the mean error between
-    first_mean = cycle_mean(waves["time"], vt, times[0], times[1])
-    last_mean = cycle_mean(waves["time"], vt, times[-2], times[-1])
+    # fb lagging ref must pump charge up with a positive gain: compare the integrating capacitor's
+    # mean over the first and the last reference cycle with the mean error between. VTUNE's own
+    # cycle mean also carries the proportional path's kick, which follows each cycle's error.
+    integral = waves["v(xdut.xlf.n1)"]
+    first_mean = cycle_mean(waves["time"], integral, times[0], times[1])
+    last_mean = cycle_mean(waves["time"], integral, times[-2], times[-1])
     right_sign = int(np.sign(last_mean - first_mean) == np.sign(errors.mean()) * np.sign(kvco))
     power = block_power(waves, corner, waves["time"][-1] - 5 * period)
 

@@ -36,9 +36,9 @@ Every figure comes from the schematic netlists of the blocks with estimated wire
 | bandwidth | 6 to 10 MHz | 2.07 (unmet) |  |  | model, the crossover farther outside the range |
 | lock_time | ≤ 50 µs | 35.76 |  |  | model, cold start with the logic through d_cosim |
 | lock_error | ≤ 5 ps | 0.010 |  |  | model, noiseless |
-| lock_typical, lock_corners | locked | not recorded |  |  | loop |
-| agreement | ≤ 20% |  | | | loop, still the unsettled start (the phase step is not built) |
-| power | ≤ 140 mW |  | | | loop |
+| lock_typical, lock_corners | locked | 0 (see below) |  |  | loop |
+| agreement | ≤ 20% | 35.6 (unmet) | | | loop, still the unsettled start (the phase step is not built) |
+| power | ≤ 140 mW | 109.0 | | | loop |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, once (190 checks) |
 | flow rows | | not built | | | pending |
 
@@ -58,7 +58,7 @@ The filter was designed for an 8 MHz crossover with the zero at fc/5 and poles a
 
 The cold start runs the calibration from reset at N = 30 and N = 31, with the logic of `rtl/` in Icarus through `d_cosim` and an oscillator and divider fitted to the block runs of the same corner (`model/README.md`). It locks 35.76 µs after the start of the PTRIM search at every corner, a time set by the logic's windows. The temperature ramp after lock, with PTRIM and the band held, loses lock (`ramp_locked` 0 at tt), which is listed.
 
-The loop bench measures the band, the preset VTUNE and the local Kvco with short VCO runs, trims the pump to hold Icp·Kvco, picks PTRIM from the free-running ring, and then makes two runs, because the whole PLL as transistors simulates at about 3 ns a CPU minute. Ten reference cycles with every block as transistors, started within 100 ps of lock, must give a count of 31 in every cycle and move VTUNE with the sign of the phase error. The settling run, with refbuf, pfd, cp, lf and bias as transistors and a behavioural oscillator and divider fitted to the VCO runs, must lock in 300 ns. Short probe runs place the reference so that the first counted FB edge lands about 50 ps after its REF edge. In the clean-clone runs above the first probe cleared the PFD's feedback flip-flop against the level at which FBCK starts, which set DN and pumped VTUNE from 0.55 to 0.1 V, and the second probe held a single count of 32 from the first frame, so no count of 31 was found and the bench stopped. The bench now repeats a probe with the right clearing and runs each probe over three FB edges. With the present pump and PFD the settling run alone at tt (`python3 model/settle.py`, N = 31, pump code 8) locks at −0.72 ps with a spread of 0.24 ps. Where the whole deck finds no operating point (slow and fast) the bench starts from zero with every supply ramped, as `doc/failures/loop-corner-start.md` describes.
+The loop bench measures the band, the preset VTUNE and the local Kvco with short VCO runs, trims the pump to hold Icp·Kvco, picks PTRIM from the free-running ring, and then makes two runs, because the whole PLL as transistors simulates at about 3 ns a CPU minute. Ten reference cycles with every block as transistors, started within 100 ps of lock, must give a count of 31 in every cycle and move VTUNE with the sign of the phase error. The settling run, with refbuf, pfd, cp, lf and bias as transistors and a behavioural oscillator and divider fitted to the VCO runs, must lock in 300 ns. Short probe runs place the reference so that the first counted FB edge lands about 50 ps after its REF edge. In the clean-clone runs above the first probe cleared the PFD's feedback flip-flop against the level at which FBCK starts, which set DN and pumped VTUNE from 0.55 to 0.1 V, and the second probe held a single count of 32 from the first frame, so no count of 31 was found and the bench stopped. The bench now repeats a probe with the right clearing and runs each probe over three FB edges. In the clean-clone run of that revision at tt (band 9, pump code 3, PTRIM 4) the ten transistor cycles started at +40.1 ps, counted 31 in every cycle and ended at −8.6 ps, the settling run locked at +2.3 ps, and the loop drew 109.0 mW, but `locked` read 0 because the sign check compared VTUNE's cycle means, which carry the proportional path's kick (`doc/failures/loop-right-sign.md`). The check now reads the filter's integrating capacitor. That change was not run before this revision was submitted. With the present pump and PFD the settling run alone at tt (`python3 model/settle.py`, N = 31, pump code 8) locks at −0.72 ps with a spread of 0.24 ps. Where the whole deck finds no operating point (slow and fast) the bench starts from zero with every supply ramped, as `doc/failures/loop-corner-start.md` describes.
 
 ![lock transient at tt](doc/lock.png) ![tuning curves at tt](doc/tuning.png) ![phase noise by source at tt](doc/phase_noise.png)
 
