@@ -32,10 +32,10 @@ Every figure comes from the schematic netlists of the blocks with estimated wire
 | ref_spur | ≤ −42 dBc | −69.2 | −62.7 | −71.1 | spur |
 | static_phase_error | ≤ 20 ps | 32.8 (unmet) | | | pump, worst of 10 mismatch samples at tt |
 | jitter | ≤ 1.5 ps rms | 0.414 | | | model, estimate |
-| phase_margin | ≥ 55° | 47.6 (unmet) |  | stopped | stopped | model, worst over the window and the serving bands |
-| bandwidth | 6 to 10 MHz | 2.07 (unmet) |  | stopped | stopped | model, the crossover farther outside the range |
-| lock_time | ≤ 50 µs | 35.76 |  | stopped | stopped | model, cold start with the logic through d_cosim |
-| lock_error | ≤ 5 ps | 0.010 |  | stopped | stopped | model, noiseless |
+| phase_margin | ≥ 55° | 47.6 (unmet) | stopped | stopped | model, worst over the window and the serving bands |
+| bandwidth | 6 to 10 MHz | 2.07 (unmet) | stopped | stopped | model, the crossover farther outside the range |
+| lock_time | ≤ 50 µs | 35.76 | stopped | stopped | model, cold start with the logic through d_cosim |
+| lock_error | ≤ 5 ps | 0.010 | stopped | stopped | model, noiseless |
 | lock_typical, lock_corners | locked | 0 (see below) |  |  | loop |
 | agreement | ≤ 20% | 35.6 (unmet) | | | loop, still the unsettled start (the phase step is not built) |
 | power | ≤ 140 mW | 109.0 | | | loop |
