@@ -178,14 +178,19 @@ def presets(corner, vtune, ref_bias, fb_high, core):
 def deck(corner, cells, codes, held, ref_delay, stop, max_step, save, options=0):
     """The whole transistor deck, started from its operating point with the presets held."""
     lines = frame(corner, cells, codes, ref_delay, top_level())
-    lines += [f".ic v({node})={value:.9g}" for node, value in held.items()]
+    return finish(lines, held, OPTIONS[options], f"tran 1p {stop:.6e} 0 {max_step:.6e}", save)
+
+
+def finish(lines, held, options, tran, save):
+    """Held nodes, solver options and the transient that writes the saved waveforms."""
+    lines = lines + [f".ic v({node})={value:.9g}" for node, value in held.items()]
     lines += [
-        f".options method=trap {OPTIONS[options]}",
+        f".options method=trap {options}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=9",
-        f"tran 1p {stop:.6e} 0 {max_step:.6e}",
+        tran,
         f"wrdata loop.txt {' '.join(save)}",
         ".endc",
         ".end",
@@ -198,19 +203,7 @@ def ramped_deck(corner, cells, codes, vtune, core, stop, max_step, save):
     lines = frame(corner, cells, codes, 0.0, top_level(), ramp=True)
     held = {node: vtune for node in core if node.startswith("xdut.xlf.") and not node.endswith(".dt")}
     held.update({"xdut.vcp": vtune, "xdut.vtune": vtune})
-    lines += [f".ic v({node})={value:.9g}" for node, value in held.items()]
-    lines += [
-        f".options method=trap {OPTIONS[0]}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        f"tran 1p {stop:.6e} 0 {max_step:.6e} uic",
-        f"wrdata loop.txt {' '.join(save)}",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return finish(lines, held, OPTIONS[0], f"tran 1p {stop:.6e} 0 {max_step:.6e} uic", save)
 
 
 def preset_band(target):
