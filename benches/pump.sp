@@ -3,6 +3,7 @@
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
+.lib cornerHBT.lib hbt_typ
 .include ../ip/refbuf.spice
 .include ../ip/pfd.spice
 .include ../ip/cp.spice
