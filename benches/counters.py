@@ -372,7 +372,9 @@ def analyse(waves, corner, s, settle_frames=3, input_edges=None):
     out["mc_per_frame_min"] = mc_count.min()
     out["mc_per_frame_max"] = mc_count.max()
     if mc_count.max() > 0:
-        out["mc_clock_edges_min"], out["mc_clock_edges_max"] = pulse_cycles(t, mc, clock, marks)
+        # the select lasts half an output cycle, from a rising clock edge to the next falling one
+        falling = edges(t, waves["v(ckp)"] - waves["v(ckn)"], rising=False)
+        out["mc_clock_edges_min"], out["mc_clock_edges_max"] = pulse_cycles(t, mc, falling, marks)
         inside = mc_up[(mc_up > marks[0]) & (mc_up < marks[-1])]
         phase = [(u - clock[clock < u][-1]) / np.diff(clock[clock < u][-2:])[0] for u in inside]
         out["mc_rise_phase"] = float(np.mean(phase))

@@ -147,9 +147,9 @@ def deck(header, cells_text, divide, ptrim, nodes, stop, step, kick=None, drive=
         ]
     lines += [
         "",
-        "* next stages, copies of the pcount buffer and the two scount clock pairs",
+        "* next stages, copies of the pcount buffer and the three scount clock pairs",
     ]
-    for k in range(3):
+    for k in range(4):
         lines += [
             f"xrl{k}p VDD33 l{k}p 0 rppd w=1u l=2.07u",
             f"xrl{k}n VDD33 l{k}n 0 rppd w=1u l=2.07u",
@@ -209,6 +209,27 @@ def deck(header, cells_text, divide, ptrim, nodes, stop, step, kick=None, drive=
     return "\n".join(lines + control) + "\n"
 
 
+# the ring's balanced operating point sits at the edge of convergence, and which netlists reach it
+# changes with small edits. Decks start with a 1 Tohm shunt on every node, far below any conductance
+# that the ring sees at its frequency, and without the plain first Newton attempt, which gives NaN in
+# the HBT self-heating. The other sets are tried only where that operating point fails.
+OPERATING_POINT_AIDS = (".options rshunt=1e12 noopiter", "", ".options rshunt=1e12")
+OPERATING_POINT_FAILED = ("operating point could not be simulated", "transient op failed")
+
+
+def run(text, folder, minutes=30):
+    for aid in OPERATING_POINT_AIDS:
+        try:
+            aided = text.replace("\n.control\n", f"\n{aid}\n.control\n", 1) if aid else text
+            return spice.run(aided, folder, minutes=minutes)
+        except spice.SimulationError as error:
+            failure = error
+            log = Path(folder) / "deck.sp.log"
+            if not (log.exists() and any(mark in log.read_text().lower() for mark in OPERATING_POINT_FAILED)):
+                raise
+    raise failure
+
+
 def frequency(times, voltage, skip=0.5):
     crossings = isf.rising_crossings(times, voltage)
     crossings = crossings[crossings > skip * times[-1]]
@@ -223,7 +244,7 @@ def probe(header, cells_text, divide, ptrim, folder, nodes):
     stop = (START_CYCLES + 10) / guess
     ac = 3 * guess
     text = deck(header, cells_text, divide, ptrim, nodes, stop, 1 / (STEPS * guess), ac=ac)
-    log = spice.run(text, folder)
+    log = run(text, folder)
     data = spice.table(Path(folder) / "wave.txt")
     times = data[next(iter(data))]
     f0 = frequency(times, data["out"])
@@ -246,7 +267,7 @@ def kicked(header, cells_text, divide, ptrim, folder, nodes, node, f0, charge):
     stop = times[-1] + 12 * period
     kick = (node, times, period / 60, charge)
     text = deck(header, cells_text, divide, ptrim, nodes, stop, period / STEPS, kick=kick)
-    spice.run(text, folder, minutes=60)
+    run(text, folder, minutes=60)
     data = spice.table(Path(folder) / "wave.txt")
     scale = data[next(iter(data))]
     phases, values = isf.extract_isf(scale, data["out"], times, charge, FEMTO, settle=2)
@@ -261,7 +282,7 @@ def injection(header, cells_text, divide, ptrim, folder, nodes, f0, sites, ampli
     stop = (20 * divide + periods) / f_in
     text = deck(header, cells_text, divide, ptrim, nodes, stop, 1 / (STEPS * f_in / divide),
                 drive=(f_in, amplitude), saves=saves)
-    spice.run(text, folder)
+    run(text, folder)
     data = spice.table(Path(folder) / "wave.txt")
     scale = data[next(iter(data))]
     waveforms = {}

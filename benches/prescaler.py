@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import os
 import re
 import resource
 import sys
@@ -35,7 +36,8 @@ RAMP_NS = 1
 SWALLOW_GRID = tuple(round(11.7 + 0.1 * k, 1) for k in range(11))
 # a code picked at one end of the temperature range is held at the corner's own temperature
 HOLD_PICK_TEMP = {"slow": -40.0, "fast": 125.0}
-JOBS = 3
+# ngspice runs at once, fewer where the machine is shared
+JOBS = int(os.environ.get("PRESCALER_JOBS", "3"))
 EDGE_RUNS = 12
 
 
@@ -145,8 +147,8 @@ def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False, temp=None):
             f"vmcp MCP 0 {level(f'{mcp:.4f}')}",
             f"vmcn MCN 0 {level(f'{mcn:.4f}')}",
         ]
-        # the pcount clock buffer and the two scount retiming clock pairs
-        for k in range(3):
+        # the pcount clock buffer and the three scount clock pairs
+        for k in range(4):
             lines += [
                 f"xrl{k}p VDD33 l{k}p 0 rppd w=1u l=2.07u",
                 f"xrl{k}n VDD33 l{k}n 0 rppd w=1u l=2.07u",

@@ -76,9 +76,9 @@ xe dp dn ep en ee g0 g1 g2 s0 s1 s2 VBN VDD33 VSS prescaler_stage
 xf ep en fp fn ef g0 g1 g2 s0 s1 s2 VBN VDD33 VSS prescaler_stage
 
 * delay caps, smaller on e and f so that the two loops run near a 3:2 frequency ratio
-xcap ap VSS cap_cmim w=2.3u l=2.3u $ 8 fF sets the code-4 delay
-xcan an VSS cap_cmim w=2.3u l=2.3u
-xcbp bp VSS cap_cmim w=2.3u l=2.3u
+xcap ap VSS cap_cmim w=2.0u l=2.0u $ 6 fF, as the output buffer's input also loads a
+xcan an VSS cap_cmim w=2.0u l=2.0u
+xcbp bp VSS cap_cmim w=2.3u l=2.3u $ 8 fF sets the code-4 delay
 xcbn bn VSS cap_cmim w=2.3u l=2.3u
 xccp cp VSS cap_cmim w=2.3u l=2.3u
 xccn cn VSS cap_cmim w=2.3u l=2.3u
@@ -111,12 +111,13 @@ xr3fp i3fp fp VSS rppd w=1u l=1.8u $ 540 ohm
 xc3fn INN i3fn cap_cmim w=3.5u l=3.5u
 xr3fn i3fn fn VSS rppd w=1u l=1.8u
 
-* output buffer from b
-* the tap sets when the retimed modulus control reaches the mux, and c left it on a ring edge at the slow corner
+* output buffer from a
+* the tap sets when the select from scount reaches the mux. From a, with scount's half-cycle select,
+* both select edges fall midway between two edges of d.
 xlop bop VDD33 VSS rppd w=1u l=2.1u $ 600 ohm for 300 mV at one unit tail
 xlon bon VDD33 VSS rppd w=1u l=2.1u
-xqop bon bp eo VSS npn13G2 Nx=1
-xqon bop bn eo VSS npn13G2 Nx=1
+xqop bon ap eo VSS npn13G2 Nx=1
+xqon bop an eo VSS npn13G2 Nx=1
 xqot eo VBN eot VSS npn13G2 Nx=1
 xreot eot VSS VSS rppd w=1u l=1.7u
 xqfp VDD33 bop OUTP VSS npn13G2 Nx=1

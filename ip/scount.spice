@@ -43,9 +43,33 @@ cwgn gn VSS 2f $ wire
 xm gp gn CKN CKP mp mn VBN VDD33 VSS scount_latch
 xs mp mn CKP CKN op on VBN VDD33 VSS scount_latch
 
+* select cut to half an output cycle
+* MC rises after a rising output edge and falls after the next falling one, so exactly one ring edge
+* takes the path through e and f. A select held for a whole cycle sent two edges round it, and the
+* ring then had to drop half an input period again, which it did or not from one frequency to the next.
+xh op on CKN CKP hp hn VBN VDD33 VSS scount_latch
+xhfp VDD33 hp yp VSS npn13G2
+xhfn VDD33 hn yn VSS npn13G2
+xhtp yp VBN hbp VSS npn13G2
+xhtn yn VBN hbn VSS npn13G2
+xhrp hbp VSS VSS rppd w=1u l=3.63u
+xhrn hbn VSS VSS rppd w=1u l=3.63u
+cwyp yp VSS 2f $ wire
+cwyn yn VSS 2f $ wire
+xrcp VDD33 cp VSS rppd w=1u l=3.07u $ 860 ohm at 0.35 mA, as the latches
+xrcn VDD33 cn VSS rppd w=1u l=3.07u
+xqc1 cn op cupper VSS npn13G2
+xqc2 cp on cupper VSS npn13G2
+xqc3 cupper yn ctail VSS npn13G2
+xqc4 cp yp ctail VSS npn13G2
+xqc5 ctail VBN cbase VSS npn13G2
+xrce cbase VSS VSS rppd w=1u l=2.62u
+cwcp cp VSS 2f $ wire
+cwcn cn VSS 2f $ wire
+
 * output followers
-xfp VDD33 op MCP VSS npn13G2
-xfn VDD33 on MCN VSS npn13G2
+xfp VDD33 cp MCP VSS npn13G2
+xfn VDD33 cn MCN VSS npn13G2
 xtp MCP VBN bp VSS npn13G2
 xtn MCN VBN bn VSS npn13G2
 xrtp bp VSS VSS rppd w=1u l=3.63u

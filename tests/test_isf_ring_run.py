@@ -1,0 +1,58 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import isf_ring  # noqa: E402
+import spice  # noqa: E402
+
+DECK = "* ring\nr1 a 0 1k\n.control\ntran 1p 10p\n.endc\n.end\n"
+FAILED_OP = ("Error: The operating point could not be simulated successfully.", True)
+
+
+def fake_runs(monkeypatch, outcomes):
+    """spice.run that writes each outcome's log and fails where the outcome says so."""
+    decks = []
+
+    def run(text, folder, minutes=30):
+        log, fails = outcomes[len(decks)]
+        decks.append(text)
+        (Path(folder) / "deck.sp.log").write_text(log)
+        if fails:
+            raise spice.SimulationError("ngspice failed (exit 1): Error")
+        return log
+
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def test_first_run_has_the_shunt_and_no_plain_newton_attempt(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [("done", False)])
+    assert isf_ring.run(DECK, tmp_path) == "done"
+    assert decks == [DECK.replace("\n.control\n", "\n.options rshunt=1e12 noopiter\n.control\n")]
+
+
+def test_failed_operating_point_tries_the_other_sets_in_order(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [FAILED_OP, ("Error: Transient op failed, timestep too small", True),
+                                    ("done", False)])
+    assert isf_ring.run(DECK, tmp_path) == "done"
+    assert len(decks) == 3
+    assert decks[1] == DECK
+    assert "\n.options rshunt=1e12\n.control\n" in decks[2]
+
+
+def test_other_failure_is_not_retried(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [("Error: unknown subckt: xps", True), ("done", False)])
+    with pytest.raises(spice.SimulationError):
+        isf_ring.run(DECK, tmp_path)
+    assert len(decks) == 1
+
+
+def test_operating_point_that_no_set_finds_fails(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [FAILED_OP] * 3)
+    with pytest.raises(spice.SimulationError):
+        isf_ring.run(DECK, tmp_path)
+    assert len(decks) == 3
