@@ -5,8 +5,8 @@ xrb vcn vbr VSS rppd w=1e-6 l=16e-6 $ 4.4 kohm
 xn0 vbr vbr VSS VSS sg13_lv_nmos w=8u l=2u ad=2.32p as=2.32p pd=16.58u ps=16.58u m=15
 xn1 n1d vbr VSS VSS sg13_lv_nmos w=8u l=2u ad=2.32p as=2.32p pd=16.58u ps=16.58u m=15
 xn1c vcp IBCP n1d VSS sg13_lv_nmos w=8u l=2u ad=2.32p as=2.32p pd=16.58u ps=16.58u m=15 $ holds n1 at the drain voltage of n0
-xpd pdc vbp VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=15 $ 3.3 uA a finger, the density of the up sources
-xpdc vbp vcp pdc VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=15 $ holds the reference at the drain voltage of the up sources
+xpd pdc vbp VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=15 $ 3.3 uA a finger, the density of the up sources, l=0.6u to halve the length mismatch
+xpdc vbp vcp pdc VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=15 $ holds the reference at the drain voltage of the up sources
 xrp vbp vcp VSS rppd w=1e-6 l=16e-6 $ as xrb
 
 * code and preset inverters
@@ -67,8 +67,8 @@ xnbz sb by vlp VSS sg13_lv_nmos w=8u l=0.13u ad=2.32p as=2.32p pd=16.58u ps=16.5
 xpbz sb by VDD VDD sg13_lv_pmos w=16u l=0.13u ad=4.64p as=4.64p pd=32.58u ps=32.58u
 xnc0a c0 DNB VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xnc0b c0 PRESET VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xpc0a c0 DNB c0_s VDD sg13_lv_pmos w=9.5u l=0.13u ad=2.755p as=2.755p pd=19.58u ps=19.58u $ sets the down command's delay equal to the up command's at tt, about 7 ps of static error a micrometre
-xpc0b c0_s PRESET VDD VDD sg13_lv_pmos w=9.5u l=0.13u ad=2.755p as=2.755p pd=19.58u ps=19.58u
+xpc0a c0 DNB c0_s VDD sg13_lv_pmos w=10.5u l=0.13u ad=3.045p as=3.045p pd=21.58u ps=21.58u $ sets the down command's delay equal to the up command's at tt, about 8 ps of static error a micrometre
+xpc0b c0_s PRESET VDD VDD sg13_lv_pmos w=10.5u l=0.13u ad=3.045p as=3.045p pd=21.58u ps=21.58u
 xnc1 c1 c0 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xpc1 c1 c0 VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xnc2 c0d c1 VSS VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -88,7 +88,7 @@ xpdz sd dy vhn vhn sg13_lv_pmos w=16u l=0.13u ad=4.64p as=4.64p pd=32.58u ps=32.
 * vhn sits one switch gate-source voltage above the drop across xhnr, and the down sources get that
 * drop as their headroom. With 0.16 V across each rail resistor the static error moved by 11 ps
 * across the window at tt and by 30 ps at slow.
-xhns vhn vbp VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=120 $ 400 uA
+xhns vhn vbp VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=120 $ 400 uA
 xhnd vhn vhn hns VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=10 $ the current density of the down switches
 xhnr hns VSS VSS rppd w=4e-6 l=8.2e-6 $ about 0.23 V
 xchn vhn VSS cap_cmim w=40e-6 l=40e-6
@@ -96,7 +96,7 @@ xchn vhn VSS cap_cmim w=40e-6 l=40e-6
 * up steering level
 xhpr VDD hps VSS rppd w=4e-6 l=10e-6 $ about 0.28 V
 xhpd vlp vlp hps VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8 $ the current density of the up switches
-xhps vlp vbn VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=120 $ 400 uA
+xhps vlp vbn VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=120 $ 400 uA
 xchp vlp VSS cap_cmim w=40e-6 l=40e-6
 
 * preset switch
@@ -108,38 +108,38 @@ xpmid OUT presetb VMID VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u 
 * shared source node stays put when the current changes over, so no charge is carried between OUT
 * and the dump node. Rail-to-rail gates put the pair in triode at one end of the window, where its
 * source node followed OUT and halved the pump's gain.
-xpsb pc vbp VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=60
-xps0 pc gp0 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=8
-xps1 pc gp1 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=16
-xps2 pc gp2 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=32
-xps3 pc gp3 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=64
+xpsb pc vbp VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=60
+xps0 pc gp0 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=8
+xps1 pc gp1 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=16
+xps2 pc gp2 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=32
+xps3 pc gp3 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=64
 xpwa OUT sa pc VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
 xpwb dmp sb pc VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
 
 * down path
 xnwa OUT sc nc VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=11
 xnwb dmp sd nc VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=11
-xnsb nc vbn VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=60
-xns0 nc gn0 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=8
-xns1 nc gn1 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=16
-xns2 nc gn2 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=32
-xns3 nc gn3 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=64
+xnsb nc vbn VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=60
+xns0 nc gn0 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
+xns1 nc gn1 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=16
+xns2 nc gn2 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=32
+xns3 nc gn3 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=64
 
 * replica up path
-xrpsb rpc vbp VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=60
-xrps0 rpc gp0 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=8
-xrps1 rpc gp1 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=16
-xrps2 rpc gp2 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=32
-xrps3 rpc gp3 VDD VDD sg13_lv_pmos w=3u l=0.3u ad=0.87p as=0.87p pd=6.58u ps=6.58u m=64
+xrpsb rpc vbp VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=60
+xrps0 rpc gp0 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=8
+xrps1 rpc gp1 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=16
+xrps2 rpc gp2 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=32
+xrps3 rpc gp3 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=64
 xrpw rep vlp rpc VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
 
 * replica down path
 xrnw rep vhn rnc VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=11
-xrnsb rnc vbn VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=60
-xrns0 rnc gn0 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=8
-xrns1 rnc gn1 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=16
-xrns2 rnc gn2 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=32
-xrns3 rnc gn3 VSS VSS sg13_lv_nmos w=2u l=0.5u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=64
+xrnsb rnc vbn VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=60
+xrns0 rnc gn0 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
+xrns1 rnc gn1 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=16
+xrns2 rnc gn2 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=32
+xrns3 rnc gn3 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=64
 
 * replica amplifier on 3.3 V
 xnt t1 vbr VSS VSS sg13_lv_nmos w=8u l=2u ad=2.32p as=2.32p pd=16.58u ps=16.58u m=3

@@ -21,3 +21,5 @@ Raising the current of each level from 80 to 400 µA moved the error by 7 to 15 
 The resistor drop under each level is the headroom of the sources. With 0.16 V the sources were close to triode, and the error moved by 11 ps across the window at tt and by 30 ps at slow. At 0.23 V (down) and 0.28 V (up) it moves by 1.4 ps at tt and 13 ps at slow. The last three rows are the runs of `signoff sim signoff/clockgen.toml pump` with the pump as it is in ip/.
 
 With 10 mismatch samples the window no longer matters, and every sample finds its zero, but the spread between samples does. The worst sample gives 36.3 ps at tt, 44.4 ps at slow and 25.4 ps at fast (pump bench, schematic), and each sample's error is nearly the same at the three tuning voltages. In the worst tt sample, with the mismatch of the pump's lv devices switched off (mm_ok=0, a copy of the deck run by hand), the error fell from -34 to -17 ps. With only the devices from the steering levels onward switched off it was also -17 ps, so the steering commands add little. The remaining -17 ps comes from the PFD, the reference buffer, the bias block and the pump's hv devices (the amplifier input pairs), whose mismatch stayed on. This was one sample only. This is not fixed.
+
+Status: the spread is taken up in the note on the static error spread over mismatch samples.
