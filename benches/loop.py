@@ -1,5 +1,6 @@
 """Closed loop on transistors at one corner, beside the behavioural loop (bench loop)."""
 
+import json
 import math
 import re
 import resource
@@ -15,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import spice  # noqa: E402
 import phase  # noqa: E402
+import step  # noqa: E402
 from model import settle  # noqa: E402
 
 BLOCKS = ["refbuf", "pfd", "cp", "lf", "vco", "prescaler", "pcount", "scount",
@@ -26,6 +28,7 @@ STOP = 300e-9
 MAX_STEP = 1.6e-12
 WINDOW = 20
 JOBS = 2
+CYCLES = 12
 
 # block supplies of the top level, as (port, domain)
 SUPPLIES = [
@@ -46,25 +49,36 @@ OPTIONS = [
 ]
 OP_FAILED = re.compile(r"operating point could not|transient op failed|gmin stepping failed|source stepping failed", re.I)
 
+# Where no option set converges, the operating point is tried once more from a seed, the same deck
+# with self-heating off in every HBT, whose node voltages become nodesets of the real deck. The
+# electrothermal iterations from zero fail on the prescaler's balanced ring at some codes, and from
+# the seed they converge. The seed only guides the solver.
+HBT = re.compile(r"^(\s*x\S+(?:\s+\S+){4}\s+npn13g2\b[^$\n]*?)[ \t]*(\$[^\n]*)?$", re.I | re.M)
+seeds = {}
+
 # the varactor's coupled nodes are held this far apart in the operating point, which kicks the tank
 # when they are released (the coil shorts the tank at dc)
 KICK = 0.15
 CORE = ("xbias", "xcp", "xlf", "xvco", "xcoil")
 
-# Where no option set finds the operating point, the deck starts from zero instead: every supply
-# and code ramps up over RAMP with uic, the filter starts at the preset and the reference runs from
-# zero time, and the cycles are counted from the first valid FB edge after SETTLE, by which time the
-# bias block has settled and the loop has pulled in.
+# Where not even the seed gives an operating point, the deck starts from zero instead. Every supply
+# and code ramps up over RAMP with uic, and PRESET holds VCP at VMID, as the sequencer does, until
+# the bias block has settled at SETTLE. A probe run held to its end gives the FB edges, and the
+# reference is then moved so that the first FB edge after the release lands a target after its REF
+# edge. PRESET is released LAG after the FB edge before that one, once the PFD has reset.
 RAMP = 1e-9
 SETTLE = 60e-9
+LAG = 0.5e-9
+EDGE = 50e-12
 
 
 def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def frame(corner, cells, codes, ref_delay, top, ramp=False):
-    """Deck lines shared by every run: models, blocks, supplies, codes, reference and loads."""
+def frame(corner, cells, codes, ref_delay, top, ramp=False, release=None, delay_step=None):
+    """Deck lines shared by every run: models, blocks, supplies, codes, reference and loads.
+    With release, PRESET is held high from the start and falls at that time."""
     vdd, vdd33 = corner["vdd"], corner["vdd33"]
     coil = (spice.ROOT / "ip" / "coil.spice").read_text()
     band, icp, ptrim = bits(codes["band"], 4), bits(codes["icp"], 4), bits(codes["ptrim"], 3)
@@ -84,11 +98,19 @@ def frame(corner, cells, codes, ref_delay, top, ramp=False):
     code_nodes.update({f"I{k}": b for k, b in enumerate(icp)})
     code_nodes.update({f"PT{k}": b for k, b in enumerate(ptrim)})
     for node, value in code_nodes.items():
-        lines.append(f"vc{node.lower()} {node} 0 {level(vdd * value)}")
+        source = level(vdd * value)
+        if node == "PRESET" and release is not None:
+            source = f"pwl(0 0 {RAMP:.3e} {vdd} {release:.6e} {vdd} {release + EDGE:.6e} 0)"
+        lines.append(f"vc{node.lower()} {node} 0 {source}")
 
     # reference from 50 ohm, held at its minimum until ref_delay, where refbuf was warmed up
     lines.append(f"vref refsrc 0 sin(0 0.4 {F_REF:g} {ref_delay:.6e} 0 {settle.REF_PHASE})")
-    lines.append("rref refsrc REFIN 50")
+    if delay_step is None:
+        lines.append("rref refsrc REFIN 50")
+    else:
+        # a second sine in series delays the reference by the step from its time on
+        at, size = delay_step
+        lines += [step.source(ref_delay, at, size, F_REF, settle.REF_PHASE), "rref refstep REFIN 50"]
 
     # loads: 100 ohm differential with pad capacitance, logic inputs on the divided clocks
     lines += [
@@ -175,15 +197,37 @@ def presets(corner, vtune, ref_bias, fb_high, core):
     return held
 
 
-def deck(corner, cells, codes, held, ref_delay, stop, max_step, save, options=0):
+def deck(corner, cells, codes, held, ref_delay, stop, max_step, save, options=0, delay_step=None, seed=None):
     """The whole transistor deck, started from its operating point with the presets held."""
-    lines = frame(corner, cells, codes, ref_delay, top_level())
-    return finish(lines, held, OPTIONS[options], f"tran 1p {stop:.6e} 0 {max_step:.6e}", save)
+    lines = frame(corner, cells, codes, ref_delay, top_level(), delay_step=delay_step)
+    return finish(lines, held, OPTIONS[options], f"tran 1p {stop:.6e} 0 {max_step:.6e}", save, seed)
 
 
-def finish(lines, held, options, tran, save):
-    """Held nodes, solver options and the transient that writes the saved waveforms."""
+def cooled(cells):
+    """The blocks with self-heating off in every HBT, for the seed run only."""
+    return HBT.sub(lambda match: match.group(1) + " selft=0" + (" " + match.group(2) if match.group(2) else ""),
+                   cells)
+
+
+def seed_point(corner, cells, codes, held, ref_delay, name):
+    """Node voltages of the deck's operating point with self-heating off, as nodesets for the real deck."""
+    lines = frame(corner, cooled(cells), codes, ref_delay, top_level())
+    text = finish(lines, held, OPTIONS[0], "tran 1p 2p 0 1p", ["v(xdut.vtune)"])
+    text = text.replace("wrdata loop.txt v(xdut.vtune)", "wrnodev seed.txt")
+    path = spice.folder(name)
+    try:
+        spice.run(text, path, minutes=20)
+    except spice.SimulationError as error:
+        raise OperatingPointError(f"{error}: no operating point of the seed deck") from None
+    state = read_state(path / "seed.txt")
+    return {node: value for node, value in state.items()
+            if node.startswith("xdut.") and not node.endswith(".t") and node not in held}
+
+
+def finish(lines, held, options, tran, save, seed=None):
+    """Held nodes, nodesets, solver options and the transient that writes the saved waveforms."""
     lines = lines + [f".ic v({node})={value:.9g}" for node, value in held.items()]
+    lines += [f".nodeset v({node})={value:.9g}" for node, value in (seed or {}).items()]
     lines += [
         f".options method=trap {options}",
         ".control",
@@ -198,11 +242,15 @@ def finish(lines, held, options, tran, save):
     return "\n".join(lines) + "\n"
 
 
-def ramped_deck(corner, cells, codes, vtune, core, stop, max_step, save):
-    """The whole transistor deck from zero, with the filter's own nodes at the preset."""
-    lines = frame(corner, cells, codes, 0.0, top_level(), ramp=True)
-    held = {node: vtune for node in core if node.startswith("xdut.xlf.") and not node.endswith(".dt")}
-    held.update({"xdut.vcp": vtune, "xdut.vtune": vtune})
+def ramped_deck(corner, cells, codes, core, ref_delay, release, stop, max_step, save, delay_step=None):
+    """The whole transistor deck from zero with PRESET held until release, and the filter's own
+    nodes and VMID at the core's VMID, which PRESET ties them to."""
+    if "xdut.vmid" not in core:
+        raise spice.SimulationError("xdut.vmid missing from the analog core's operating point")
+    vmid = core["xdut.vmid"]
+    lines = frame(corner, cells, codes, ref_delay, top_level(), ramp=True, release=release, delay_step=delay_step)
+    held = {node: vmid for node in core if node.startswith("xdut.xlf.") and not node.endswith(".dt")}
+    held.update({"xdut.vcp": vmid, "xdut.vtune": vmid, "xdut.vmid": vmid})
     return finish(lines, held, OPTIONS[0], f"tran 1p {stop:.6e} 0 {max_step:.6e} uic", save)
 
 
@@ -286,37 +334,67 @@ def block_runs(corner):
 
 
 SAVE = ["v(xdut.refck)", "v(xdut.fbck)", "v(xdut.tankp)", "v(xdut.tankn)", "v(xdut.vtune)", "v(xdut.xlf.n1)",
-        "v(ckoutp)", "v(ckoutn)"] + [f"i(v{port.lower()})" for port, _ in SUPPLIES]
+        "v(xdut.vcp)", "v(ckoutp)", "v(ckoutn)"] + [f"i(v{port.lower()})" for port, _ in SUPPLIES]
 
 
 class OperatingPointError(spice.SimulationError):
     pass
 
 
-def transistor_run(corner, cells, codes, held, ref_delay, stop, name):
-    """One run of the whole transistor deck; returns its waveforms."""
+def transistor_run(corner, cells, codes, held, ref_delay, stop, name, delay_step=None):
+    """One run of the whole transistor deck; returns its waveforms. Once a seed was needed, the
+    later runs of the same deck start with it."""
     path = spice.folder(name)
-    for options in range(len(OPTIONS)):
+    key = (corner["corner"], tuple(sorted(codes.items())))
+    attempts = [(0, seeds[key])] if key in seeds else [(options, None) for options in range(len(OPTIONS))] + [None]
+    for attempt in attempts:
+        if attempt is None:
+            seeds[key] = seed_point(corner, cells, codes, held, ref_delay, name + "_seed")
+            attempt = (0, seeds[key])
         try:
-            spice.run(deck(corner, cells, codes, held, ref_delay, stop, MAX_STEP, SAVE, options), path, minutes=40)
-            break
+            spice.run(deck(corner, cells, codes, held, ref_delay, stop, MAX_STEP, SAVE, attempt[0], delay_step,
+                           attempt[1]), path, minutes=40)
+            return waveforms(path)
         except spice.SimulationError as error:
             log = path / "deck.sp.log"
             if not (log.exists() and OP_FAILED.search(log.read_text())):
                 raise
-            if options == len(OPTIONS) - 1:
-                raise OperatingPointError(f"{error}: no operating point with any option set") from None
-    return spice.table(path / "loop.txt")
+            failure = error
+    raise OperatingPointError(f"{failure}: no operating point with any option set or from the seed")
 
 
-def ramped_loop(corner, cells, codes, vtune, core, cycles):
-    """The cycles from a start at zero, counted from the first valid FB edge after SETTLE."""
-    stop = SETTLE + (cycles + 2.5) / F_REF
-    path = spice.folder("loop_transistor")
-    spice.run(ramped_deck(corner, cells, codes, vtune, core, stop, MAX_STEP, SAVE), path, minutes=90)
+def waveforms(path):
+    """The saved waveforms of a run. ngspice can write the last time point twice, so a repeated
+    time is dropped."""
     waves = spice.table(path / "loop.txt")
-    times, errors, counts, _ = start_error(waves, corner, SETTLE)
-    return waves, times, errors, counts
+    keep = np.concatenate([[True], np.diff(waves["time"]) > 0])
+    return {name: values[keep] for name, values in waves.items()}
+
+
+def ramped_loop(corner, cells, codes, vtune, core, cycles, target=50e-12):
+    """The cycles from a start at zero, counted from the first valid FB edge after the PRESET release.
+    The tuning nodes start at VMID, where PRESET holds them, and not at vtune."""
+    period = 1 / F_REF
+
+    # probe held to its end, for the FB edges around the release
+    path = spice.folder("loop_transistor_held")
+    probe = ["v(xdut.refck)", "v(xdut.fbck)", "v(xdut.tankp)", "v(xdut.tankn)"]
+    stop = SETTLE + 3.2 * period
+    spice.run(ramped_deck(corner, cells, codes, core, 0.0, stop + period, stop, MAX_STEP, probe), path, minutes=60)
+    waves = waveforms(path)
+    times, errors, _, first = start_error(waves, corner, SETTLE)
+    if times.size < 2:
+        raise spice.SimulationError("the held probe gave no FB edge after its first valid one")
+    release = first + LAG
+    ref_delay = (errors[1] - target) % period
+    at = step.placed(ref_delay, times[1] + errors[1] - target, F_REF)
+
+    path = spice.folder("loop_transistor")
+    spice.run(ramped_deck(corner, cells, codes, core, ref_delay, release, release + (cycles + 1.5) * period,
+                          MAX_STEP, SAVE, (at, step.SIZE)), path, minutes=90)
+    waves = waveforms(path)
+    times, errors, counts, _ = start_error(waves, corner, release)
+    return waves, times, errors, counts, at
 
 
 def loop_edges(waves, corner):
@@ -357,19 +435,18 @@ def block_power(waves, corner, start):
     return power
 
 
-# overlap of UP and DN in the behavioural PFD: a DN excess of 6.5% settles it at -14.8 ps
-MODEL_OVERLAP = 227e-12
-
-
-def behavioural(kvco, vtune_start, f_start, icp, start_error, offset, stop, folder):
-    """Behavioural loop from the same start, with the front end's static offset as pump mismatch."""
+def behavioural(waves, times, first, values, folder):
+    """Behavioural loop from the transistor run's filter state just ahead of its first valid pair of
+    edges, driven by the transistor run's own REF edges, which carry the step."""
     from model import loop as model
 
-    result = model.run({
-        "f_ref": F_REF, "n": N, "kvco": kvco, "f0": f_start, "v0": vtune_start, "vtune": vtune_start,
-        "icp": icp, "filter": "lf", "error": start_error, "stop": stop, "mismatch": offset / MODEL_OVERLAP,
-    }, folder)
-    return result["time"], result["error"]
+    # refbuf is outside the loop and its edges still drift after the start, so the model takes
+    # them as they reach the PFD rather than the source's timing
+    origin = min(times[0], first) - step.LEAD
+    params = dict(values, f_ref=F_REF, n=N, ref=list(times - origin), fb=first - origin,
+                  stop=times[-1] - origin + 0.3e-9, **step.state(waves, origin))
+    result = model.step_run(params, folder)
+    return result["time"] + origin, result["error"]
 
 
 def start_error(waves, corner, after=0.0):
@@ -401,7 +478,8 @@ def transistor_loop(corner, cells, codes, vtune, target=50e-12, cycles=10, tries
         except OperatingPointError:
             if attempt:
                 raise
-            return ramped_loop(corner, cells, codes, vtune, core, cycles) + (True,)
+            waves, times, errors, counts, at = ramped_loop(corner, cells, codes, vtune, core, cycles)
+            return waves, times, errors, counts, True, at
         starts_high = bool(waves["v(xdut.fbck)"][0] > corner["vdd"] / 2)
         try:
             times, errors, _, first = start_error(waves, corner)
@@ -417,9 +495,11 @@ def transistor_loop(corner, cells, codes, vtune, target=50e-12, cycles=10, tries
         fb_high = starts_high
         ref_delay = (ref_delay + errors[0] - target) % period
     held = presets(corner, vtune, ref_bias, bool(fb_high), core)
-    waves = transistor_run(corner, cells, codes, held, ref_delay, first + (cycles + 0.5) * period, "loop_transistor")
+    at = step.placed(ref_delay, first - target, F_REF)
+    waves = transistor_run(corner, cells, codes, held, ref_delay, first + (cycles + 0.5) * period, "loop_transistor",
+                           (at, step.SIZE))
     times, errors, counts, _ = start_error(waves, corner)
-    return waves, times, errors, counts, False
+    return waves, times, errors, counts, False, at
 
 
 def cpu_seconds():
@@ -441,11 +521,14 @@ def main():
     icp_code, ptrim, up, down = blocks["icp"], blocks["ptrim"], blocks["up"], blocks["down"]
     codes = {"band": band, "icp": icp_code, "ptrim": ptrim}
 
-    # ten cycles on transistors, started in lock with a small error
-    waves, times, errors, counts, ramped = transistor_loop(corner, cells, codes, vtune)
-    vco = loop_edges(waves, corner)[2]
+    # the model's own block runs go beside the transistor run, one process each
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        model_runs = pool.submit(step.model_values, corner, band, vtune, icp_code, up, down, F_REF)
+
+        # twelve cycles on transistors, started in lock with a small error, with the reference's step
+        waves, times, errors, counts, ramped, at = transistor_loop(corner, cells, codes, vtune, cycles=CYCLES)
+        values, pump_offset = model_runs.result()
     start = float(errors[0])
-    vt = waves["v(xdut.vtune)"]
     count_ok = int(np.all(counts == N) and counts.size >= 10)
     # fb lagging ref must pump charge up with a positive gain: compare the integrating capacitor's
     # mean over the first and the last reference cycle with the mean error between. VTUNE's own
@@ -464,16 +547,13 @@ def main():
     }, spice.folder("loop_settling"))
     tail = settled["error"][-WINDOW:]
 
-    # behavioural loop from the transistor run's first valid edge
-    # the oscillator's frequency in the whole deck, over the first cycle, where the prescaler and
-    # driver load it; the block run sees capacitors in their place
-    offset = float(tail.mean())
-    first_cycle = (vco >= times[0]) & (vco <= times[1])
-    f_start = (first_cycle.sum() - 1) / (vco[first_cycle][-1] - vco[first_cycle][0])
-    vtune_start = cycle_mean(waves["time"], vt, times[0], times[1])
-    model_times, model_errors = behavioural(kvco, vtune_start, f_start, (up + down) / 2, start, offset,
-                                            times[-1] - times[0] + 3 * period, spice.folder("loop_model"))
-    agreement = phase.agreement_pct(times - times[0], errors, model_times - model_times[0], model_errors, start)
+    # behavioural loop from the transistor run's state, with the same step
+    first = times[0] + errors[0]
+    model_times, model_errors = behavioural(waves, times, first, values, spice.folder("loop_model"))
+    agreement = step.agreement_pct((times, errors), (model_times, model_errors), at, step.SIZE, period)
+    before = (times < at) & (times <= model_times[-1])
+    start_gap = np.max(np.abs(errors[before] - np.interp(times[before], model_times, model_errors)))
+    ref_drift, fb_drift = step.start_drifts(times, errors, loop_edges(waves, corner)[2], step.SIZE, period)
     is_locked = int(settled["locked"] and count_ok and right_sign)
 
     path = spice.folder("loop")
@@ -481,6 +561,7 @@ def main():
                        ("settling", settled["time"], settled["error"])):
         np.savetxt(path / f"{name}.csv", np.column_stack([t, e]), delimiter=",", header="time_s,error_s",
                    comments="")
+    (path / "model.json").write_text(json.dumps(dict(values, step_at=at, step=step.SIZE), indent=1) + "\n")
 
     print("figures from the schematic netlist of every block, no layout")
     print(f"band = {band}")
@@ -491,10 +572,10 @@ def main():
     print(f"icp_up_ua = {up * 1e6:.1f}")
     print(f"icp_down_ua = {down * 1e6:.1f}")
     if ramped:
-        print(f"run loop_transistor: every block as transistors, started from zero, ten reference cycles from "
-              f"the first valid FB edge after {SETTLE * 1e9:.0f} ns")
+        print(f"run loop_transistor: every block as transistors, started from zero, {CYCLES} reference cycles from "
+              f"the first valid FB edge after PRESET, held for {SETTLE * 1e9:.0f} ns and more, is released")
     else:
-        print("run loop_transistor: every block as transistors, ten reference cycles from a small error")
+        print(f"run loop_transistor: every block as transistors, {CYCLES} reference cycles from a small error")
     print(f"transistor_ramped_start = {int(ramped)}")
     print(f"transistor_start_error_ps = {start * 1e12:.2f}")
     print(f"transistor_end_error_ps = {errors[-1] * 1e12:.2f}")
@@ -509,9 +590,18 @@ def main():
     for port, _ in SUPPLIES:
         print(f"power_{port.lower()}_mw = {power[port]:.3f}")
     print(f"power_mw = {sum(power.values()):.2f}")
-    print("run loop_model: behavioural loop against loop_transistor")
-    print(f"model_mismatch_pct = {100 * offset / MODEL_OVERLAP:.2f}")
-    print(f"model_start_ghz = {f_start / 1e9:.4f}")
+    print(f"run loop_model: behavioural loop from loop_transistor's state, reference delayed {step.SIZE * 1e12:.0f} ps "
+          f"at {at * 1e9:.3f} ns in both")
+    print(f"model_vco_ghz = {values['f0'] / 1e9:.5f}")
+    print(f"model_kvco_mhz_per_v = {values['kvco'] / 1e6:.1f}")
+    print(f"model_reset_ps = {values['reset'] * 1e12:.1f}")
+    print(f"model_pump_offset_ps = {pump_offset * 1e12:.2f}")
+    print(f"model_vcp_load_ff = {values['pump_load'] * 1e15:.1f}")
+    print(f"model_vtune_load_ff = {values['load'] * 1e15:.1f}")
+    print(f"model_path_delay_ps = {values['path_delay'] * 1e12:.0f}")
+    print(f"model_gap_before_step_ps = {start_gap * 1e12:.2f}")
+    print(f"refck_drift_ps = {ref_drift * 1e12:.2f}")
+    print(f"fb_delay_drift_ps = {fb_drift * 1e12:.2f}")
     print(f"agreement_pct = {agreement:.2f}")
     print(f"bench_cpu_s = {cpu_seconds():.0f}")
     print(f"bench_wall_s = {time.time() - start_clock:.0f}")

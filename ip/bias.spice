@@ -32,11 +32,18 @@ xmk O1 S VDD33 VDD33 sg13_hv_pmos w=4u l=1u ad=1.4p as=1.4p pd=8.7u ps=8.7u
 * pump reference, two units
 xmcp IBCP PG VDD33 VDD33 sg13_hv_pmos w=4u l=1u m=2 ad=1.4p as=1.4p pd=8.7u ps=8.7u
 
-* vmid and vbvar string, two units
-xmst VBVAR PG VDD33 VDD33 sg13_hv_pmos w=4u l=1u m=2 ad=1.4p as=1.4p pd=8.7u ps=8.7u
-xrs2 VBVAR VMID VSS rppd w=1u l=32.8u
+* vmid string, two units
+xmst ST PG VDD33 VDD33 sg13_hv_pmos w=4u l=1u m=2 ad=1.4p as=1.4p pd=8.7u ps=8.7u
+xrs2 ST VMID VSS rppd w=1u l=32.8u
 xrs3 VMID VSS VSS rppd w=1u l=44.47u $ 11.5k of the 20k string
 xcmid VMID VSS cap_cmim w=60u l=60u $ takes the filter charge when PRESET closes
+
+* varactor bias, two units
+* two diode-connected copies of the varactor device at low density set vbvar, so the vco's taps
+* follow its threshold over process and temperature. The vco's tap string takes half of the current.
+xmvb VBVAR PG VDD33 VDD33 sg13_hv_pmos w=4u l=1u m=2 ad=1.4p as=1.4p pd=8.7u ps=8.7u
+xmvr1 U U VBVAR VBVAR sg13_hv_pmos w=32u l=0.5u ng=8 ad=4.8p as=4.8p pd=34.4u ps=34.4u
+xmvr2 VSS VSS U U sg13_hv_pmos w=32u l=0.5u ng=8 ad=4.8p as=4.8p pd=34.4u ps=34.4u
 xcvar VBVAR VSS cap_cmim w=20u l=20u
 
 * tail replica, twenty units

@@ -75,25 +75,68 @@ xr43 sn3 B3 VSS rppd w=0.5u l=20u
 xm41 g3 B3 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
 xm42 g3 B3 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
-* varactor
-* gate on vtune, source and drain on the coupled side, so capacitance falls as vtune rises
-* 400 fF coupling, about four times the varactor at its largest
-xc50 TANKP vp cap_cmim w=16.3u l=16.3u
-xc51 TANKN vn cap_cmim w=16.3u l=16.3u
-* 2k settles the coupled node within a nanosecond of a swing change
-xr50 vp VBVAR VSS rppd w=0.5u l=4u
-xr51 vn VBVAR VSS rppd w=0.5u l=4u
-* the well sits on vbvar, so its junction to the substrate loads a quiet bias line and not the tank
-xm50 vp VTUNE vp VBVAR sg13_hv_pmos w=32u l=0.5u ng=16 ad=4.8p as=4.8p pd=36.8u ps=36.8u
-xm51 vn VTUNE vn VBVAR sg13_hv_pmos w=32u l=0.5u ng=16 ad=4.8p as=4.8p pd=36.8u ps=36.8u
+* varactor, four segments
+* each segment's coupled node sits on its own tap, 0.25 V apart, so the c-v steps spread over the window
+* and the slopes add to a nearly flat sum. The outer segments are wider because half of their step lies
+* outside the window, and the top one most, since the slope sagged towards 0.85 V with equal outer segments.
+* coupling caps of 12.5 fF a micron of gate, bias resistors scaled to hold about 1 ns on each coupled node
+* segment 0, half of vbvar
+xc50 TANKP vp0 cap_cmim w=9.57u l=9.57u
+xc51 TANKN vn0 cap_cmim w=9.57u l=9.57u
+xr50 vp0 vb0 VSS rppd w=0.5u l=11.6u
+xr51 vn0 vb0 VSS rppd w=0.5u l=11.6u
+xm50 vp0 VTUNE vp0 vb0 sg13_hv_pmos w=11u l=0.5u ng=5 ad=1.65p as=1.65p pd=12.5u ps=12.5u
+xm51 vn0 VTUNE vn0 vb0 sg13_hv_pmos w=11u l=0.5u ng=5 ad=1.65p as=1.65p pd=12.5u ps=12.5u
+
+* segment 1, two thirds of vbvar
+xc52 TANKP vp1 cap_cmim w=8.16u l=8.16u
+xc53 TANKN vn1 cap_cmim w=8.16u l=8.16u
+xr52 vp1 vb1 VSS rppd w=0.5u l=16u
+xr53 vn1 vb1 VSS rppd w=0.5u l=16u
+xm52 vp1 VTUNE vp1 vb1 sg13_hv_pmos w=8u l=0.5u ng=4 ad=1.2p as=1.2p pd=9.2u ps=9.2u
+xm53 vn1 VTUNE vn1 vb1 sg13_hv_pmos w=8u l=0.5u ng=4 ad=1.2p as=1.2p pd=9.2u ps=9.2u
+
+* segment 2, five sixths of vbvar
+xc54 TANKP vp2 cap_cmim w=8.16u l=8.16u
+xc55 TANKN vn2 cap_cmim w=8.16u l=8.16u
+xr54 vp2 vb2 VSS rppd w=0.5u l=16u
+xr55 vn2 vb2 VSS rppd w=0.5u l=16u
+xm54 vp2 VTUNE vp2 vb2 sg13_hv_pmos w=8u l=0.5u ng=4 ad=1.2p as=1.2p pd=9.2u ps=9.2u
+xm55 vn2 VTUNE vn2 vb2 sg13_hv_pmos w=8u l=0.5u ng=4 ad=1.2p as=1.2p pd=9.2u ps=9.2u
+
+* segment 3, on vbvar
+xc56 TANKP vp cap_cmim w=10.4u l=10.4u
+xc57 TANKN vn cap_cmim w=10.4u l=10.4u
+xr56 vp VBVAR VSS rppd w=0.5u l=9.8u
+xr57 vn VBVAR VSS rppd w=0.5u l=9.8u
+xm56 vp VTUNE vp VBVAR sg13_hv_pmos w=13u l=0.5u ng=6 ad=1.95p as=1.95p pd=14.8u ps=14.8u
+xm57 vn VTUNE vn VBVAR sg13_hv_pmos w=13u l=0.5u ng=6 ad=1.95p as=1.95p pd=14.8u ps=14.8u
+
+* tap string
+* six 10k units, 25 uA from vbvar, and 2 pF on each tap
+xr60 VBVAR vb2 VSS rppd w=0.5u l=20u
+xr61 vb2 vb1 VSS rppd w=0.5u l=20u
+xr62 vb1 vb0 VSS rppd w=0.5u l=20u
+xr63 vb0 s1 VSS rppd w=0.5u l=20u
+xr64 s1 s2 VSS rppd w=0.5u l=20u
+xr65 s2 VSS VSS rppd w=0.5u l=20u
+xc61 vb0 VSS cap_cmim w=36.5u l=36.5u
+xc62 vb1 VSS cap_cmim w=36.5u l=36.5u
+xc63 vb2 VSS cap_cmim w=36.5u l=36.5u
 
 * fixed tank cap
-xc60 TANKP TANKN cap_cmim w=11.5u l=11.5u
+xc60 TANKP TANKN cap_cmim w=11.2u l=11.2u
 
 cw1 TANKP VSS 4f $ wire
 cw2 TANKN VSS 4f $ wire
 cw3 tail VSS 3f $ wire
-cw4 vp VSS 2f $ wire
-cw5 vn VSS 2f $ wire
+cw4 vp VSS 1f $ wire
+cw5 vn VSS 1f $ wire
+cw6 vp0 VSS 1f $ wire
+cw7 vn0 VSS 1f $ wire
+cw8 vp1 VSS 1f $ wire
+cw9 vn1 VSS 1f $ wire
+cw10 vp2 VSS 1f $ wire
+cw11 vn2 VSS 1f $ wire
 
 .ends vco

@@ -276,14 +276,63 @@ def loop_arguments():
 
 def test_no_operating_point_with_any_option_set(monkeypatch, tmp_path):
     import loop
+    monkeypatch.setattr(loop, "seeds", {})
     decks = failing_loop_deck(monkeypatch, tmp_path, "Warning: source stepping failed\n")
     corner, cells, codes, held = loop_arguments()
     with pytest.raises(loop.OperatingPointError):
         loop.transistor_run(corner, cells, codes, held, 0.0, 6e-9, "probe")
-    assert len(decks) == len(loop.OPTIONS)
+    assert len(decks) == len(loop.OPTIONS) + 1
     for deck, options in zip(decks, loop.OPTIONS):
         assert f".options method=trap {options}\n" in deck
         assert " uic" not in deck
+        assert ".nodeset" not in deck
+    assert "wrnodev seed.txt" in decks[-1]
+
+
+def test_cooled_turns_off_self_heating_in_every_hbt():
+    import loop
+    cells = ("xq1 TANKP TANKN tail VSS npn13G2 Nx=2 $ two emitters\n"
+             "xq4 VDD33 TANKP PSP VSS npn13G2 nx=1\n"
+             "xm1 d g s b sg13_lv_nmos w=1u l=0.13u\n"
+             "xr1 a b VSS rppd w=1u l=2u\n")
+    lines = loop.cooled(cells).splitlines()
+    assert lines[0] == "xq1 TANKP TANKN tail VSS npn13G2 Nx=2 selft=0 $ two emitters"
+    assert lines[1] == "xq4 VDD33 TANKP PSP VSS npn13G2 nx=1 selft=0"
+    assert lines[2:] == cells.splitlines()[2:]
+
+
+def test_seed_is_tried_after_the_option_sets_and_then_first(monkeypatch, tmp_path):
+    import loop
+    monkeypatch.setattr(loop, "seeds", {})
+    monkeypatch.setattr(loop.spice, "folder", lambda name: tmp_path / name)
+    decks = []
+
+    def run(deck, path, minutes=30, name="deck.sp"):
+        decks.append(deck)
+        path = Path(path)
+        path.mkdir(parents=True, exist_ok=True)
+        if "wrnodev seed.txt" in deck:
+            (path / "seed.txt").write_text(".ic v(xdut.vbn) = 1.09\n.ic v(xdut.vtune) = 0.2\n"
+                                           ".ic v(xdut.xvco.xq1.t) = 0\n.ic v(vdd33_vco) = 3.3\n")
+            return ""
+        if ".nodeset" not in deck:
+            (path / (name + ".log")).write_text("Warning: source stepping failed\n")
+            raise spice.SimulationError("ngspice failed")
+        (path / "loop.txt").write_text("time v(xdut.vtune)\n0 0.5\n1e-12 0.5\n")
+        return ""
+
+    monkeypatch.setattr(loop.spice, "run", run)
+    corner, cells, codes, held = loop_arguments()
+    waves = loop.transistor_run(corner, cells, codes, held, 0.0, 6e-9, "probe")
+    assert list(waves["time"]) == [0, 1e-12]
+    assert len(decks) == len(loop.OPTIONS) + 2
+    assert ".nodeset v(xdut.vbn)=1.09\n" in decks[-1]
+    assert "xdut.xvco.xq1.t" not in decks[-1]
+    assert ".nodeset v(xdut.vtune)" not in decks[-1]
+    assert ".nodeset v(vdd33_vco)" not in decks[-1]
+    loop.transistor_run(corner, cells, codes, held, 0.0, 6e-9, "probe")
+    assert len(decks) == len(loop.OPTIONS) + 3
+    assert ".nodeset v(xdut.vbn)=1.09\n" in decks[-1]
 
 
 def test_other_loop_failure_is_not_an_operating_point(monkeypatch, tmp_path):
@@ -296,15 +345,48 @@ def test_other_loop_failure_is_not_an_operating_point(monkeypatch, tmp_path):
     assert len(decks) == 1
 
 
-def test_ramped_deck_starts_from_zero_with_the_filter_preset():
+def test_ramped_deck_starts_from_zero_with_the_filter_at_vmid():
     import loop
-    core = loop.node_voltages(WRNODEV + ".ic v(xdut.xlf.n1) = 0.3\n.ic v(xdut.xlf.xr1.dt) = 0\n")
+    core = loop.node_voltages(WRNODEV + ".ic v(xdut.xlf.n1) = 0.3\n.ic v(xdut.xlf.xr1.dt) = 0\n"
+                              ".ic v(xdut.vmid) = 0.573\n")
     corner = dict(spice.TYPICAL)
-    deck = loop.ramped_deck(corner, "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, 0.572, core, 91e-9,
-                            loop.MAX_STEP, ["v(xdut.vtune)"])
+    deck = loop.ramped_deck(corner, "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, core, 0.8e-9, 61.7e-9,
+                            91e-9, loop.MAX_STEP, ["v(xdut.vtune)"])
     assert "vvdd33_vco VDD33_VCO 0 pwl(0 0 1.000e-09 3.3)" in deck
     assert "vcvco_en VCO_EN 0 pwl(0 0 1.000e-09 1.2)" in deck
-    assert ".ic v(xdut.xlf.n1)=0.572\n" in deck
+    assert "vcpreset PRESET 0 pwl(0 0 1.000e-09 1.2 6.170000e-08 1.2 6.175000e-08 0)" in deck
+    assert "vref refsrc 0 sin(0 0.4 4e+08 8.000000e-10 " in deck
+    for node in ("xdut.xlf.n1", "xdut.vcp", "xdut.vtune", "xdut.vmid"):
+        assert f".ic v({node})=0.573\n" in deck
     assert "xlf.xr1.dt" not in deck
     assert "xdut.xvco.vp" not in deck
     assert deck.count(" uic\n") == 1
+
+
+def test_ramped_deck_needs_vmid():
+    import loop
+    core = loop.node_voltages(WRNODEV)
+    with pytest.raises(spice.SimulationError):
+        loop.ramped_deck(dict(spice.TYPICAL), "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, core, 0.0, 61.7e-9,
+                         91e-9, loop.MAX_STEP, ["v(xdut.vtune)"])
+
+
+def test_waveforms_drop_a_repeated_time(tmp_path):
+    import loop
+    (tmp_path / "loop.txt").write_text("time v(xdut.vtune)\n0 0.5\n1e-12 0.6\n2e-12 0.7\n2e-12 0.8\n")
+    waves = loop.waveforms(tmp_path)
+    assert list(waves["time"]) == [0, 1e-12, 2e-12]
+    assert list(waves["v(xdut.vtune)"]) == [0.5, 0.6, 0.7]
+
+
+def test_waveforms_missing_file_fails(tmp_path):
+    import loop
+    with pytest.raises(spice.SimulationError):
+        loop.waveforms(tmp_path)
+
+
+def test_frame_holds_preset_low_without_a_release():
+    import loop
+    corner = dict(spice.TYPICAL)
+    lines = loop.frame(corner, "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, 0.0, "* top\n", ramp=True)
+    assert "vcpreset PRESET 0 pwl(0 0 1.000e-09 0.0)" in lines

@@ -1,33 +1,52 @@
 # Loop deck start at the corners
 
-The whole transistor deck found no operating point at fast (ff, 1.26 V and 3.465 V, −40 °C, bcs), and with the present revisions of bias, cp and vco it finds none at slow or tt either. The same deck with the blocks of the last committed revision still converges at tt, and swapping in any one of the new bias, cp or vco breaks it again, so no single block is at fault and the deck sits at the edge of convergence.
+The whole transistor deck found no operating point at fast (ff, 1.26 V and 3.465 V, −40 °C, bcs), none at slow, and with the segmented varactor none at tt either. With the single varactor it converges at tt. Every failing run printed that the temperature limiting function of an HBT's self-heating received NaN, and the singular matrices that followed named the prescaler's load and injection resistors, its trim level shifter (`xps.xs0.xmng`), the pump's `vbn`, the driver or the VCO pair.
 
-In every failing run the first Newton iteration already gives NaN in the self-heating of an HBT (ngspice reports that its temperature limiting function received NaN), and the singular matrices that follow name whichever node the NaN reaches first: the prescaler's load and injection resistors (`xps.xa.xlp.xr0`, `xps.xr2d`), its trim stage (`xps.xs0.xmng`), the pump's `vbn`, the driver's `mn` or the VCO pair. A lone npn13G2 of any size converges cleanly at fast. Bias, pump, filter, VCO and coil alone converge at tt, slow and fast in about 4 s, although bias alone also prints the NaN message and recovers in gmin stepping. Adding the prescaler or the driver to that core makes it fail.
+## Cause
+
+The NaN message is not the failure. It is printed by ngspice whenever a Newton iterate drives an HBT's thermal node to NaN, and the direct Newton iterations from zero do that in runs that converge as well. The bias block alone prints it and converges in dynamic gmin stepping, and so does the whole deck at tt with the single varactor. In the bias block the message comes only from the tail replica `xqr` and the VBN follower `xqf`, and only while the 20-unit replica mirror and the PG diode are in the deck. The operating point fails when gmin and source stepping fail after it, and no single device decides that.
+
+The smallest deck that fails at tt is the prescaler alone in a development deck (operating point only) with ideal sources for VBN, the follower levels, the modulus levels and PTRIM. Its balanced ring fails the electrothermal operating point at some codes and converges at every code with self-heating off in its HBTs. At fast and PTRIM 4, self-heating had to be off in both the ring's pairs and its tails, and either set alone was not enough. The first singular node was the emitter of a tail segment (`xps.xa.xt.e0`).
+
+| corner | PTRIM codes that fail, self-heating on | self-heating off |
+|---|---|---|
+| tt | 4, 6 | every code converges |
+| slow | none | every code converges |
+| fast | 0, 1, 2, 4 | every code converges |
+
+In the whole deck the same sensitivity shows up as a dependence on which HBTs heat. At tt the single-varactor deck without the presets converged with self-heating off in any one of the bias block, the prescaler or the counters. The segmented deck converged with it off in the VCO's upper follower pairs, and failed with it off in the VCO core or the follower tails.
+
+At slow and fast the cause is a second one. With self-heating off in every HBT, the first Newton iterate still gives NaN at every node, and gmin and source stepping then fail. The smallest failing deck found at fast holds the bias block, pump, filter and prescaler with ideal follower levels. Bias with prescaler, bias with pump and filter, and VCO with prescaler each converge. No sizing or topology change of one block was found that removes this.
 
 ## Fix
 
-A transient that starts from zero with every supply ramped does not meet the problem, so the loop bench now falls back to one when no option set finds the operating point. Every supply and code ramps up over 1 ns with `uic`, the filter's nodes start at the preset VTUNE, and the reference runs from zero time. The bias block takes 50 to 60 ns to settle after its start-up, and the loop pulls in meanwhile, so the ten cycles are counted from the first valid FB edge after 60 ns. The run from the operating point is still used wherever it converges.
+Where none of the three option sets converges, the loop bench makes a seed. The same deck is solved with `selft=0` added to every npn13G2 instance, and its node voltages, without the thermal nodes and the held nodes, become nodesets of the real deck. The seed guides only the solver, so the operating point found is that of the deck with self-heating. Later probes of the same deck start from the seed directly. At tt the segmented deck then converges in dynamic gmin stepping. In the loop bench at tt with the segmented varactor (`signoff sim`, schematic, band 10, icp 3, ptrim 4) the seed run took 20 s and the first probe from the seed 3.7 minutes. The twelve cycles started at +51.6 ps, counted 31 in every cycle and ended at −43.1 ps, the settling run locked at +2.0 ps, `locked` read 1 and the loop drew 113.4 mW.
 
-With the present blocks every corner takes the fallback. Runs of the ramped deck (schematic, codes not taken from the corner's block runs) gave the first FB edge that ends a count of 31 at 18.2 ns at tt (band 9, icp 3, ptrim 4, VTUNE 0.572 V) and at 18.3 ns at fast (band 8, icp 8, ptrim 6, VTUNE 0.575 V). At slow (band 8, icp 8, ptrim 1) the deck starts but counts 29 and 30 up to 30 ns, which is the swallow failure of the prescaler at slow.
+At slow and fast the seed deck itself fails, so the bench starts from zero there. The first such start let the loop run closed from zero and counted the cycles from the first valid FB edge after 60 ns. In the loop bench at tt (band 9, icp 3, ptrim 4) that run drifted from −183 ps to −363 ps and slipped counts, because the bias block was still settling and the VCO drifted with it while the loop pulled in. The start is now held open. Every supply and code ramps up over 1 ns with `uic`, and PRESET holds VCP at VMID as the sequencer does until the bias block has settled. The filter's nodes and VMID start at the core's VMID. A probe run held to 60 ns plus three reference cycles gives the FB edges. The reference is then delayed so that the first FB edge after the release lands 50 ps after its REF edge, and PRESET falls 0.5 ns after the FB edge before it, once the PFD has reset. The cycles are counted from that edge. The tuning nodes therefore start at VMID, where the band search also holds them, and not at the preset VTUNE of the band curve.
 
-In the loop bench at tt (`signoff sim signoff/clockgen.toml loop --corner tt`, schematic, band, pump code and PTRIM from its own block runs) the ramped run takes 16.5 minutes of wall time for 91 ns, but the loop does not pull in. After 31 counts from 18.2 ns the error drifts from −183 ps to −363 ps by 38 ns with VTUNE falling from 0.40 V to 0.32 V, the count then slips to 29, 30 and 32, and from 74 ns on it counts 31 again about 1 ns away from lock. The bench then stops, because the settling run and the model need a starting error under 100 ps.
+| development run (schematic, outside signoff) | codes | count after release | first error | error after ten cycles |
+|---|---|---|---|---|
+| tt, segmented varactor | band 9, icp 3, ptrim 4 | 31 in all 10 cycles | +43.4 ps | −0.4 ps |
+| fast, single varactor | band 5, icp 8, ptrim 6 | 31 in all 11 cycles | +49.9 ps | −84.5 ps, turning |
 
-The same bench at fast (run outside signoff with the corner's header, band 5 and VTUNE 0.45 V from its block runs) counts 31 from 18.7 ns and pulls in from +387 ps to −8.5 ps by 43 ns. From 46 ns the count falls to 29 and 30 and the loop loses lock, which is the swallow timing of the prescaler at fast rather than the start.
+In the loop bench at fast (`signoff sim`, schematic, segmented varactor, band 5, icp 2, ptrim 6 from its own block runs) the held VCO ran at 12.46 GHz and PRESET fell at 63.9 ns. The counted cycles started at +39.0 ps, counted 31 in every cycle, took the reference's 50 ps step and ended at −43.7 ps. The settling run locked at +12.2 ps, `locked` read 1 and the loop drew 129.9 mW. The bench took 3223 CPU seconds and 50 minutes of wall time, most of it in the two runs from zero.
 
-The ramped start differs from the one it replaces in two ways. The loop reaches the counted cycles from its own pull-in, so the starting error is whatever that leaves rather than a chosen 50 ps. VBN is still within about 5% of its final value at 60 ns (1.08 V against 1.14 V at fast), and the VCO's tap string and varactor bias are still settling with it, so the VCO drifts during the counted cycles. At tt the FB period stays near 2.476 ns while VTUNE falls by 0.13 V, which points at that drift.
+The codes of the two development runs in the table came from earlier block runs, not from the bench's own. At fast, band 5 ran at 12.52 GHz at VMID, 125 MHz above the target, so the error swung to −85.7 ps while the loop pulled the frequency in. In both runs the VCO was still drifting by about 1.3 MHz/ns at the release. VMID falls at the start, while the bias block has no current, and recovers through the 7 pF on VMID and the filter's C1, which PRESET ties to it, so VTUNE rose from 0.45 V at 40 ns to 0.50 V at the release at tt.
 
 ## Attempts
 
-Each of these was run on the whole deck at fast, and failed.
+Each of these was run on the whole deck at fast unless noted, and failed.
 
 | attempt | result |
 |---|---|
 | the three option sets of the bench, the default sparse solver, `rshunt` 1e7, `gmin` 1e-12, 5000 iterations, 200 source steps | NaN in the first iteration, then gmin and source stepping fail |
+| `noopiter` added to the first option set, at tt (segmented) and fast | same |
 | no `.ic` at all, or VCO_EN low in the operating point | same |
-| the fast models at 27 °C and 1.2 V / 3.3 V, or the tt models at −40 °C and 1.26 V / 3.465 V | same, so neither the models nor the conditions alone are the cause |
+| the fast models at 27 °C and 1.2 V / 3.3 V, or the tt models at −40 °C and 1.26 V / 3.465 V | same |
 | `.nodeset` from the tt operating point, from a 15 ns ramped run of the same deck, and from that run with the bias block's own operating point laid over it | NaN in the first iteration, then 2 to 4 CPU minutes of stepping before failing |
 | `optran` with and without the first iteration, 1 ps to 50 ps steps, 3 ns to 60 ns | the transient operating point stops at its first step |
-| `uic` from the node voltages of a ramped run (`wrnodev`), with the pump and filter from their own operating point and the presets laid over them | fails at the first time step at fast; at slow it runs, but VTUNE falls from 0.575 V to 0.15 V at once and VBN moves by 0.3 V, because the devices' inner nodes (the varactors' gates, the HBTs' inner bases) start at 0 V and share charge with the nodes that were set |
-| the kick on the tank nodes instead of the varactor in that start | the followers' bases step by 50 mV, twelve times their current at −40 °C, and the first time step fails |
+| `uic` from the node voltages of a ramped run (`wrnodev`), with the pump and filter from their own operating point | fails at the first time step at fast. At slow VTUNE falls from 0.575 V to 0.15 V at once, because the devices' inner nodes start at 0 V |
+| the seed (self-heating off) at slow and at fast, and at fast also with the default sparse solver or with KLU and no shunt | the seed deck fails in the same way as the real one |
+| the kick on the tank nodes instead of the varactor in the `uic` start | the followers' bases step by 50 mV, twelve times their current at −40 °C, and the first time step fails |
 
-The kick on the varactor's coupled nodes is now taken from the core's own operating point, because the segmented varactor moved their bias from about 1.0 V to 1.49 V at tt and the fixed 1.15 V and 0.85 V of the first deck held both nodes far below it.
+The kick on the varactor's coupled nodes is taken from the core's own operating point, because the segmented varactor moved their bias from about 1.0 V to 1.49 V at tt.

@@ -8,4 +8,4 @@ The varactor was split into four AC-coupled segments of sg13_hv_pmos whose coupl
 
 With segments of 10, 8, 8 and 10 um a side the vco bench gave a worst slope ratio of 1.27 at tt and 1.35 at slow over the bands that serve the output range, but bands 7 and 11 spanned only 1.96 and 2.00 steps at slow, and every band's slope was lowest at 0.85 V. The outer segments were raised to 11 and 13 um a side. With those sizes the vco bench gives a worst ratio of 1.14 at tt, 1.27 at slow and 1.18 at fast, and every band spans at least 2.11 steps at every corner (schematic).
 
-The segmented varactor was then backed out. With it, the whole transistor deck of the loop bench found no operating point at tt, although the analog core alone (bias, pump, filter, VCO and coil) converged at every corner. The first Newton iteration of the whole deck gave NaN at every node, and gmin stepping, source stepping and the transient operating point all failed after it. Decks that took every block from the present revision except one from the last revision that locked showed the VCO alone as the cause: the deck converges at tt with the single varactor and the present pump, filter, prescaler and PFD, with either bias block, and fails with the segmented varactor even when every node of the core is held at its own operating point. Lock at typical is a row that was met, so `ip/vco.spice` and the VBVAR source of `ip/bias.spice` are the single-varactor revision again until the deck starts with the segments. The segmented design and its bench figures above stay recorded here.
+The segmented varactor was backed out once, because the whole transistor deck of the loop bench found no operating point at tt with it, although the analog core alone (bias, pump, filter, VCO and coil) converged at every corner. Lock at typical is a row that was met, so the single varactor stood in until the deck started with the segments. The loop bench now seeds a failed operating point with the same deck solved without self-heating, and from that seed the segmented deck converges at tt (Loop deck start at the corners). The segments are back in `ip/vco.spice` and VBVAR comes from the replica in `ip/bias.spice` again. The vco bench at tt (`signoff sim`, schematic, loaded by the prescaler and driver as transistors) gives a worst ratio of 1.139 over the serving bands 5 to 11, a least span of 2.325 steps (band 7), a range of 11.103 to 13.379 GHz and an overlap of 135.8% of a step, in 596 CPU seconds.
