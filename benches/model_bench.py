@@ -37,6 +37,13 @@ BANDS = 16
 SAMPLING = 0.5 / F_REF
 PATH_DELAY = 0.4e-9
 
+# KLU finds the filter deck's operating point where the default solver does not, but each of these sets
+# meets a singular matrix at some corner and VTUNE. One failed op in a deck of several failed every later
+# one, so each point runs in its own deck and moves on to the next set when it fails.
+SEED_OPTIONS = ("klu", "klu rshunt=1e8 gmin=1e-10 itl1=1000 srcsteps=100", "klu rshunt=1e9 gmin=1e-11 itl1=500")
+# a state whose VMID is this far from its nominal has the bandgap off
+MID_TOLERANCE = 0.1
+
 BANDWIDTH = (6e6, 10e6)
 GRID = "dec 20 1k 20g"
 
@@ -151,11 +158,36 @@ def local_gain(vtunes, freqs, at):
     return np.interp(at, points, slopes)
 
 
+def pump_deck(code, points):
+    """The pump fed from the bias block with OUT held at each point, up then down, in one deck."""
+    c = spice.corner()
+    lines = ["* pump currents", spice.header(), spice.cells(["cp", "bias"]),
+             f"vdd33 vdd33 0 {c['vdd33']}", f"vdd vdd 0 {c['vdd']}",
+             "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0", "vpre preset 0 0", f"vout out 0 {points[0]}"]
+    lines += [f"vi{k} i{k} 0 {level(b)}" for k, b in enumerate(loop.bits(code, 4))]
+    lines += ["xbias vbn ibcp vmid vbvar vdd33 vdd 0 bias",
+              "xcp up upb dn dnb i0 i1 i2 i3 preset vmid ibcp out vdd33 vdd 0 cp", ".control"]
+    step = (points[-1] - points[0]) / (len(points) - 1)
+    if not np.allclose(np.diff(points), step):
+        raise ValueError("the pump's points must be evenly spaced for one dc sweep")
+    for direction, up in (("up", 1), ("down", 0)):
+        lines += [f"alter vup dc = {level(up)}", f"alter vupb dc = {level(1 - up)}",
+                  f"alter vdn dc = {level(1 - up)}", f"alter vdnb dc = {level(up)}",
+                  f"dc vout {points[0]:.6g} {points[-1] + step / 2:.6g} {step:.6g}"]
+        for k in range(len(points)):
+            lines += [f"let current = i(vout)[{k}]", f'echo "{direction}{k} = $&current"']
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
 def pump_currents(code, points):
-    """Mean of the pump's up and down currents at each VTUNE point for one code."""
-    corner = spice.corner()
-    return np.array([[loop.pump_current(corner, code, v, direction) for direction in ("up", "down")]
-                     for v in points])
+    """Up and down currents of the pump at each VCP point for one code."""
+    log = spice.run(pump_deck(code, points), folder(f"pump_code{code}"))
+    found = spice.figures(log)
+    try:
+        return np.array([[abs(found[f"{direction}{k}"]) for direction in ("up", "down")]
+                         for k in range(len(points))])
+    except KeyError as missing:
+        raise spice.SimulationError(f"pump code {code}: no current {missing}") from None
 
 
 def interpolate_pump(points, currents, at):
@@ -202,18 +234,30 @@ def switch_levels(on):
     return (vdd, 0.0) if on else (0.0, vdd)
 
 
+def seed_point(band, code, vtune, on, path):
+    """Operating point of the filter deck at one VTUNE with KLU, trying each option set in turn."""
+    high, low = switch_levels(on)
+    seed = path / "seed.txt"
+    for attempt, options in enumerate(SEED_OPTIONS):
+        seed.unlink(missing_ok=True)
+        lines = [f"* loop filter operating point at {vtune} V, pump {'on' if on else 'off'}",
+                 filter_circuit(band, code), f"vhold vhold 0 {vtune}", f"vup up 0 {high}", f"vupb upb 0 {low}",
+                 f"vdn dn 0 {high}", f"vdnb dnb 0 {low}", f".options {options}", ".control", "op",
+                 "wrnodev seed.txt", ".endc", ".end", ""]
+        try:
+            spice.run("\n".join(lines), path, name=f"seed{attempt}.sp")
+            state = loop.read_state(seed)
+        except spice.SimulationError:
+            continue
+        if abs(state.get("vmid", 0.0) - tuning.MID) < MID_TOLERANCE:
+            return state
+    raise spice.SimulationError(f"{path}: no operating point at VTUNE {vtune} V with any option set")
+
+
 def filter_seed(band, code, settings):
-    """Operating points of the filter deck with KLU, which converges where the default solver does not."""
-    lines = ["* loop filter operating points", filter_circuit(band, code), "vhold vhold 0 0.575", "vup up 0 0",
-             "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0", f".options {loop.OPTIONS[0]}", ".control"]
-    for k, (vtune, on) in enumerate(settings):
-        high, low = switch_levels(on)
-        lines += [f"alter vhold dc = {vtune}", f"alter vup dc = {high}", f"alter vupb dc = {low}",
-                  f"alter vdn dc = {high}", f"alter vdnb dc = {low}", "op", f"wrnodev seed{k}.txt", "destroy all"]
-    lines += [".endc", ".end", ""]
+    """Operating points of the filter deck, one deck a point."""
     path = folder("filter_seed")
-    spice.run("\n".join(lines), path)
-    return [loop.read_state(path / f"seed{k}.txt") for k in range(len(settings))]
+    return [seed_point(band, code, vtune, on, path / f"point{k}") for k, (vtune, on) in enumerate(settings)]
 
 
 def filter_deck(band, code, vtune, on, seed, name):
@@ -844,6 +888,13 @@ def check_counted(result, path, bands, codes, served):
             raise spice.SimulationError(f"N = {n}: locked on band {run['band']}, whose curve is not measured")
 
 
+def ramp_budget(freqs, locked, vco_tc, temp, end):
+    """Change of the band's curve frequency that holds lock at end, and the band's reach on that side (Hz)."""
+    need = locked / (1 + vco_tc * (end - temp)) - locked
+    reach = (max(freqs) if need >= 0 else min(freqs)) - locked
+    return need, reach
+
+
 def coldstart_figures(runs):
     path = folder("coldstart")
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -854,6 +905,18 @@ def coldstart_figures(runs):
           "the runs above")
     for line in coldstart.report(result):
         print(line)
+
+    print("ramp budget: the locked band's curve must move by the need at each end of the range, and "
+          "reaches only as far as its window end on that side (arithmetic on the runs above)")
+    p = result["params"]
+    for n, run in result["runs"].items():
+        freqs = p["tuning"][run["band"]][1]
+        for side, end in zip(("cold", "hot"), coldstart.TEMP_RANGE):
+            if abs(end - p["temp"]) <= 1.0:
+                continue
+            need, reach = ramp_budget(freqs, n * F_REF, p["vco_tc"], p["temp"], end)
+            print(f"ramp_need_{side}_mhz_n{n} = {need / 1e6:.1f}")
+            print(f"ramp_reach_{side}_mhz_n{n} = {reach / 1e6:.1f}")
 
 
 def main():

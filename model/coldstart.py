@@ -331,13 +331,16 @@ def deck(p, n, osdi):
         _pwl("ramp", ramp_x, ramp_y),
         "",
         f".ic v(vcp)={mid} v(vtune)={mid} v(xlf.n1)={mid} v(elapsed)=0",
-        ".save v(vtune) v(temp) v(elapsed)",
+        ".save v(vtune) v(temp) v(elapsed) v(locka)",
         ".options method=trap",
         f".tran 10n {stop:.6g} 0 {p['max_step']:g}",
         ".control",
     ]
     lines += [f"pre_osdi {osdi[name]}" for name in MODULES]
-    lines += [f"stop when v(elapsed) > {finish_us:.4f}", "run"]
+    # a LOCK that falls during the ramp has already lost it, and the recalibration that follows would
+    # run to the stop time of .tran, so the run ends there
+    lines += [f"stop when v(elapsed) > {finish_us:.4f}",
+              f"stop when v(elapsed) > {hold_us + 0.01:.4f} when v(locka) < 0.5", "run"]
     lines += [f"eprint {' '.join(nodes)} > {name}.txt" for name, nodes in EVENTS.items()]
     lines += [
         "let run_end = time[length(time) - 1]",
@@ -572,6 +575,16 @@ def measure(folder, p, n):
     if fb_ramp.size:
         _, errors = phase.phase_error(ref, fb_ramp)
         result["ramp_error_ps"] = float(np.max(np.abs(errors - mean)) * 1e12)
+
+    # die temperatures at which VTUNE left the band's measured curve and LOCK fell
+    points = p["tuning"][codes["band"]][0]
+    outside = during & ((slow["v(vtune)"] < points[0]) | (slow["v(vtune)"] > points[-1]))
+    if outside.any():
+        result["ramp_window_c"] = float(slow["v(temp)"][outside][0])
+    dropped = falls(lock_times, locks)
+    dropped = dropped[(dropped > ramp_start) & (dropped <= ramp_end)]
+    if dropped.size:
+        result["ramp_lost_c"] = float(np.interp(dropped[0], slow["time"], slow["v(temp)"]))
     return result
 
 
@@ -651,7 +664,8 @@ def report(result):
             f"ramp_locked_n{n} = {run_result['ramp_locked']}",
         ]
         for key, name in (("ramp_vtune_low", "ramp_vtune_low_v"), ("ramp_vtune_high", "ramp_vtune_high_v"),
-                          ("ramp_error_ps", "ramp_error_ps")):
+                          ("ramp_error_ps", "ramp_error_ps"), ("ramp_window_c", "ramp_window_c"),
+                          ("ramp_lost_c", "ramp_lost_c")):
             if key in run_result:
                 lines.append(f"{name}_n{n} = {run_result[key]:.3f}")
         lines.append(f"coldstart_cpu_s_n{n} = {run_result['cpu_s']:.1f}")

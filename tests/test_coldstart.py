@@ -222,6 +222,14 @@ def test_deck_sets_the_pfd_pulse_and_path_delay():
     assert "aswallow swallow high" in text
 
 
+def test_deck_ends_when_lock_falls_after_the_hold():
+    p = coldstart.settings(dict(coldstart.development_params(), hold=3e-6))
+    text = coldstart.deck(p, 30, {"feedback": "f.osdi", "pumpcode": "p.osdi"})
+    assert "stop when v(elapsed) > 3.0100 when v(locka) < 0.5" in text
+    assert text.index("stop when v(elapsed) > 3.0100") < text.index("\nrun\n")
+    assert ".save v(vtune) v(temp) v(elapsed) v(locka)" in text
+
+
 # solver messages
 
 PAUSED = "4 : condition met: stop  when v(elapsed) > 15.35\nrun simulation interrupted\n"

@@ -142,3 +142,106 @@ def test_edge_checks_inside_the_grid_stop_at_its_ends():
     low, high = model_bench.edge_checks(11.5, 12.9)
     assert low == [11.1, 11.7]
     assert high == [13.3, 12.7]
+
+
+# filter operating points
+
+def fake_solver(outcomes, calls):
+    """A stand-in for spice.run that gives each option set its outcome: a VMID, or a failed op."""
+    def run(deck, path, name="deck.sp", **_):
+        options = next(line for line in deck.splitlines() if line.startswith(".options"))
+        calls.append(options)
+        vmid = outcomes[options[len(".options "):]]
+        if vmid is None:
+            (path / "seed.txt").write_text(".ic v(vmid) = -nan\n")
+            raise spice.SimulationError("DC solution failed")
+        (path / "seed.txt").write_text(f".ic v(vmid) = {vmid}\n.ic v(vcp) = 0.3\n")
+        return ""
+    return run
+
+
+def test_seed_moves_to_the_next_option_set_after_a_failed_op(tmp_path, monkeypatch):
+    calls = []
+    first, second, third = model_bench.SEED_OPTIONS
+    monkeypatch.setattr(model_bench, "filter_circuit", lambda band, code: "")
+    monkeypatch.setattr(spice, "run", fake_solver({first: None, second: 0.587, third: 0.5}, calls))
+    state = model_bench.seed_point(9, 3, 0.3, False, tmp_path)
+    assert state == {"vmid": 0.587, "vcp": 0.3}
+    assert calls == [f".options {first}", f".options {second}"]
+
+
+def test_seed_with_the_bandgap_off_is_refused(tmp_path, monkeypatch):
+    calls = []
+    first, second, third = model_bench.SEED_OPTIONS
+    monkeypatch.setattr(model_bench, "filter_circuit", lambda band, code: "")
+    monkeypatch.setattr(spice, "run", fake_solver({first: 0.0, second: 0.3, third: 0.58}, calls))
+    assert model_bench.seed_point(9, 3, 0.3, False, tmp_path)["vmid"] == 0.58
+    assert len(calls) == 3
+
+
+def test_seed_without_any_operating_point_fails(tmp_path, monkeypatch):
+    calls = []
+    monkeypatch.setattr(model_bench, "filter_circuit", lambda band, code: "")
+    monkeypatch.setattr(spice, "run", fake_solver(dict.fromkeys(model_bench.SEED_OPTIONS), calls))
+    with pytest.raises(spice.SimulationError, match="no operating point"):
+        model_bench.seed_point(9, 3, 0.3, False, tmp_path)
+
+
+# ramp budget
+
+def test_ramp_budget_to_the_hot_end_reaches_up():
+    freqs = np.array([11.8e9, 11.95e9, 12.05e9, 12.1e9, 12.13e9])
+    need, reach = model_bench.ramp_budget(freqs, 12.0e9, -200e-6, 27.0, 125.0)
+    assert need == pytest.approx(12.0e9 / (1 - 200e-6 * 98) - 12.0e9)
+    assert need == pytest.approx(239.9e6, rel=1e-3)
+    assert reach == pytest.approx(130e6)
+
+
+def test_ramp_budget_to_the_cold_end_reaches_down():
+    freqs = np.array([11.8e9, 11.95e9, 12.05e9, 12.1e9, 12.13e9])
+    need, reach = model_bench.ramp_budget(freqs, 12.0e9, -200e-6, 27.0, -40.0)
+    assert need == pytest.approx(-158.7e6, rel=1e-3)
+    assert reach == pytest.approx(-200e6)
+
+
+def test_ramp_budget_at_the_corner_temperature_needs_nothing():
+    need, _ = model_bench.ramp_budget(np.array([11.9e9, 12.1e9]), 12.0e9, -200e-6, 125.0, 125.0)
+    assert need == 0.0
+
+
+# pump currents
+
+PUMP_LOG = """up0 = -3.4691e-04
+up1 = -3.4295e-04
+up2 = -3.3486e-04
+down0 = 3.4879e-04
+down1 = 3.4334e-04
+down2 = 3.3583e-04
+"""
+
+
+def test_pump_currents_are_read_per_point_and_direction(monkeypatch):
+    monkeypatch.setattr(model_bench, "pump_deck", lambda code, points: "")
+    monkeypatch.setattr(spice, "run", lambda deck, path, **_: PUMP_LOG)
+    currents = model_bench.pump_currents(4, (0.30, 0.575, 0.85))
+    assert currents.shape == (3, 2)
+    assert currents[0] == pytest.approx([3.4691e-4, 3.4879e-4])
+    assert currents[2] == pytest.approx([3.3486e-4, 3.3583e-4])
+
+
+def test_pump_currents_with_a_point_missing_fail(monkeypatch):
+    monkeypatch.setattr(model_bench, "pump_deck", lambda code, points: "")
+    monkeypatch.setattr(spice, "run", lambda deck, path, **_: PUMP_LOG.replace("down2", "dn2"))
+    with pytest.raises(spice.SimulationError, match="down2"):
+        model_bench.pump_currents(4, (0.30, 0.575, 0.85))
+
+
+def test_pump_deck_sweeps_exactly_the_points():
+    deck = model_bench.pump_deck(5, (0.30, 0.575, 0.85))
+    assert deck.count("dc vout 0.3 0.9875 0.275") == 2
+    assert "vi0 i0 0 1.2" in deck and "vi2 i2 0 1.2" in deck and "vi1 i1 0 0.0" in deck
+
+
+def test_pump_deck_with_uneven_points_fails():
+    with pytest.raises(ValueError):
+        model_bench.pump_deck(5, (0.30, 0.5, 0.85))
