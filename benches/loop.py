@@ -200,7 +200,7 @@ def presets(corner, vtune, ref_bias, fb_high, core):
 def deck(corner, cells, codes, held, ref_delay, stop, max_step, save, options=0, delay_step=None, seed=None):
     """The whole transistor deck, started from its operating point with the presets held."""
     lines = frame(corner, cells, codes, ref_delay, top_level(), delay_step=delay_step)
-    return finish(lines, held, OPTIONS[options], f"tran 1p {stop:.6e} 0 {max_step:.6e}", save, seed)
+    return finish(lines, held, OPTIONS[options], transient(stop, max_step), save, seed)
 
 
 def cooled(cells):
@@ -222,6 +222,12 @@ def seed_point(corner, cells, codes, held, ref_delay, name):
     state = read_state(path / "seed.txt")
     return {node: value for node, value in state.items()
             if node.startswith("xdut.") and not node.endswith(".t") and node not in held}
+
+
+def transient(stop, max_step):
+    # run half a step past the planned end, because ngspice fails on the sliver of a step that is
+    # left where its time grid lands on the stop time
+    return f"tran 1p {stop + max_step / 2:.6e} 0 {max_step:.6e}"
 
 
 def finish(lines, held, options, tran, save, seed=None):
@@ -251,7 +257,7 @@ def ramped_deck(corner, cells, codes, core, ref_delay, release, stop, max_step, 
     lines = frame(corner, cells, codes, ref_delay, top_level(), ramp=True, release=release, delay_step=delay_step)
     held = {node: vmid for node in core if node.startswith("xdut.xlf.") and not node.endswith(".dt")}
     held.update({"xdut.vcp": vmid, "xdut.vtune": vmid, "xdut.vmid": vmid})
-    return finish(lines, held, OPTIONS[0], f"tran 1p {stop:.6e} 0 {max_step:.6e} uic", save)
+    return finish(lines, held, OPTIONS[0], transient(stop, max_step) + " uic", save)
 
 
 def preset_band(target):

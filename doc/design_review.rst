@@ -123,27 +123,27 @@ The first loop, which locked at typical, was reviewed from its block netlists, i
    * - L1
      - The swallow pattern has no designed timing margin. It misses 12.7 GHz at slow and fast, and between the CI grid's points it is unlocked at 12.4 GHz (the N = 31 operating point) at slow and fast while 12.2 GHz locks.
      - serious
-     - A select retimed by ring phase a was built and rejected, because it lost lock at 12.4 GHz at tt although its margin grew to 17 to 24 ps. The runs point instead to the two edges that pass through e and f while the select is high, whose extra delay sits at b's switching threshold at slow. The ÷3 injection into f was raised to 19 fF and 540 Ω a side. tt and fast now lock at every point from 11.7 to 12.7 GHz, while slow locks from 11.7 to 12.2 GHz only. The least printed margin at tt fell to 1.0 ps, because f now has small injection-driven crossings near the select. Open.
+     - The select stayed high for a whole output cycle, so two edges of d went round e and f. The second detour had to be dropped by the ring through runt output cycles, one of which counted as an extra edge at 12.4 GHz at slow (waveforms of every ring node). The select is now cut to half an output cycle in scount (a latch on the other clock phase and an AND gate), so exactly one d edge takes the e/f path, and the output tap moved from b to a, which places both select edges about midway between d edges. The swallow pattern locks at every grid point at tt (least margin 18.2 ps) and slow (20.5 ps), and in development decks at fast (11.1 ps). Mended for the swallow pattern. Divide-by-3 with PTRIM picked at −40 °C and held at 125 °C still locks only to 12.2 GHz at slow (case S1), so prescaler_high stays open.
      - prescaler bench, swallow pattern on the 0.1 GHz grid from 11.7 to 12.7 GHz with ``swallow_margin_ps`` at every point, at tt, slow and fast.
    * - L2
      - The whole transistor deck finds no operating point at fast with any of the loop bench's solver settings.
      - serious
-     - Every option set, optran, nodesets from the tt operating point and from a ramped run, and a start from saved node voltages were tried and failed (``doc/failures/loop-corner-start.md``). Where no operating point is found, the loop bench now starts from zero with every supply and code ramped over 1 ns and counts its cycles after 60 ns, but at slow the count is 29 or 30 (case L1) and at fast the loop pulls in and then miscounts from 46 ns. A deck with each new block swapped in alone showed that the segmented varactor of case L5 also cost the operating point at tt, where the single varactor converges. At tt the bench's first probe cleared the PFD against the wrong FBCK level and stopped the run, which is mended (``doc/failures/loop-probe-clearing.md``). Open at slow and fast.
+     - No single device was found at fault. The NaN message that every failing run prints also appears in runs that converge, and the smallest failing deck at fast (bias, pump, filter and prescaler) converges with any one of them left out (``doc/failures/loop-corner-start.md``). At tt the deck with the segmented varactor now converges from a seed, the same deck solved with the HBTs' self-heating off and used only as nodesets. At slow and fast, where even the seed fails, the bench ramps every supply from zero with PRESET held while the bias block settles, places the reference from a held probe, and releases PRESET so that the first counted FB edge lands about 50 ps after REF. A development run of the loop bench at fast with that start locked. Open at slow and fast until the landing CI's loop bench shows lock there.
      - loop bench at tt, slow and fast (``transistor_ramped_start`` names the path taken).
    * - L3
      - Agreement is measured on an unsettled start (71% at tt), with the model's pump mismatch fitted to a loop result.
      - serious
-     - The phase-step comparison (a delay step of the reference source behind its 50 Ω, applied once the tank has settled, with the model started from the transistor deck's state) is not built yet. Open.
+     - The reference source now carries a 50 ps delay step behind its 50 Ω, placed before the third REF edge after the first valid FB edge, so that ten responses follow in a twelve-cycle run. The behavioural loop starts from the transistor run's filter state and first FB edge and is driven by the run's own REFCK edges. Its parameters come from block runs at the corner (VCO with lf on VTUNE, pump currents and static offset, the loads on VCP and VTUNE, the PFD's reset pulse and delay), and none is fitted to the loop's result. The path delay is still the filter design's 400 ps. A development run of the loop bench gave 20.95% at tt and 279% at fast, where the ramped start leaves the feedback path and tank drifting (``doc/failures/loop-agreement-start-drift.md``). The step was 20 ps in the first runs (22.1% at tt) and was raised to 50 ps after that result. Open.
      - loop bench ``agreement_pct``.
    * - L4
      - The static phase error is 29.1 ps at tt with no mismatch, and the bench takes 11 CPU minutes a sample, so the row's 10 samples cannot run.
      - serious
-     - The pump switched between its current sources and cascodes, so the cascode sources floated between pulses and leaked about 12 µA into OUT. Steering moved to the cascode drains, and then the switch pairs became the cascodes, driven between a supply and a steering level so that they stay in saturation from 0.30 to 0.85 V. The error without mismatch is 3.3, 11.7 and 7.7 ps at tt, slow and fast. The bench is a plain deck of about 30 CPU seconds a sample, with the bias block feeding the pump. The spread over mismatch samples (worst 36.3, 44.4 and 25.4 ps) still exceeds the row, about half of it from the PFD, reference buffer and bias. Open.
+     - The pump switched between its current sources and cascodes, so the cascode sources floated between pulses and leaked about 12 µA into OUT. Steering moved to the cascode drains, and then the switch pairs became the cascodes, driven between a supply and a steering level so that they stay in saturation from 0.30 to 0.85 V. The bench is a plain deck of about 30 CPU seconds a sample, with the bias block feeding the pump. Sampling with mismatch on one device group at a time put the spread in the PFD (8.1 ps rms), the pump's sources (5.0 ps) and the replica and steering stages, and the kit's per-instance length deviation sets a floor that width does not lower (``doc/failures/cmos-pump-mismatch-spread.md``). Longer source fingers, a reset without buffers and light unused PFD outputs brought the worst of 10 samples to 24.8, 34.8 and 27.8 ps at tt, slow and fast (development runs of the pump bench). Open.
      - pump bench at tt, slow and fast with 10 mismatch samples, and ``make pump-sweep``.
    * - L5
      - The VCO's gain collapses across the window (band 0 at tt from about 750 to 170 MHz/V), so the crossover leaves 6 to 10 MHz once drift moves VTUNE.
      - serious
-     - A varactor in four segments on staggered taps of a tracking VBVAR brought the ratio of the largest to the smallest local gain over the window to 1.14, 1.27 and 1.18 at tt, slow and fast in the serving bands (vco bench, schematic). With it the whole transistor deck found no operating point at tt, and lock at typical is a row once met, so the VCO and VBVAR are back to the single varactor until the deck starts with the segments. Open (``doc/failures/vco-gain-collapse.md``).
+     - A varactor in four segments on staggered taps of a tracking VBVAR brought the ratio of the largest to the smallest local gain over the window to 1.14, 1.27 and 1.18 at tt, slow and fast in the serving bands (vco bench, schematic). It was backed out once because the whole deck then found no operating point at tt, and is back now that the deck starts from the seed of case L2 (``doc/failures/vco-gain-collapse.md``).
      - vco bench ``kvco_ratio``, and the model bench's ``pm_deg`` and ``bw_mhz`` over the whole window for every serving band.
    * - L6
      - The predicted and simulated prescaler ranges are not set side by side: the ISF tables come from two revisions of the ring, and the simulated edges lie beyond the grid.
@@ -170,3 +170,13 @@ The first loop, which locked at typical, was reviewed from its block netlists, i
      - serious
      - The drawn C2 was cut from 0.16 to 0.10 pF.
      - model bench ``pm_deg`` at every corner.
+   * - L11
+     - The model bench stopped in its filter run at slow and fast, so lock time and lock error had no figure there.
+     - serious
+     - One setting of the solver hit a singular matrix at one VTUNE point, and in the single deck every later operating point failed with it. Each point now runs in its own deck with the solver settings in turn, and a state whose VMID is more than 0.1 V from 0.575 V is refused, because its bandgap did not start (``doc/failures/model-filter-seed-options.md``).
+     - model bench at tt, slow and fast.
+   * - L12
+     - With PTRIM and the band held, the temperature ramp after lock loses lock, and a second loss on drift leaves the sequencer in FAIL with CAL_FAIL set.
+     - serious
+     - The model is right. The VCO drifts by about −118 ppm/°C at tt and −280 ppm/°C at fast with the segmented varactor, so at fast the band must move 580 to 600 MHz towards 125 °C against a reach of 163 to 203 MHz. Either the drift must fit one band's window, or the logic must re-centre the band while locked (two VTUNE comparators and a one-band step that is not counted as a loss), and a loss on drift must not end in FAIL. Not made. Open (``doc/failures/model-ramp-band-held.md``).
+     - model bench ``ramp_locked``, ``ramp_need_*`` and ``ramp_reach_*`` at tt, slow and fast.
