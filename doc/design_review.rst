@@ -88,8 +88,8 @@ A second reading of the plan gave four more cases. Each was checked with the sho
    * - S1
      - PTRIM is picked at one temperature and held while the die warms or cools, and 8 codes about 11% apart leave the ring up to 6% off target before the drift, so a ring calibrated at −40 °C may lose injection lock at 125 °C.
      - serious
-     - The case holds at slow. PTRIM 3, picked from the free-running ring at −40 °C and held at 125 °C, locks static ÷3 only from 11.1 to 12.2 GHz. At fast, code 5 picked at 125 °C and held at −40 °C locks the whole grid. No fix is made yet (a trim that follows temperature, or a new PTRIM search on loss of lock). The model's ramp holds the codes and moves the ring and VCO with temperature, but takes its drift from stand-ins until the model bench measures them.
-     - prescaler bench ``div2_held`` and ``div3_held`` at slow and fast, counted in ``lock_low_ghz`` and ``lock_high_ghz``. Listed as open.
+     - With the select cut to half an output cycle and the output tapped on a, PTRIM 3 picked at −40 °C and held at 125 °C locks static ÷3 from 11.1 to 12.7 GHz at slow, and code 5 picked at 125 °C and held at −40 °C locks the whole grid at fast (clean-clone CI run of this revision). An earlier ring locked held ÷3 at slow only to 12.2 GHz. No trim follows temperature, so the margin rests on the ring's drift staying inside the lock range.
+     - prescaler bench ``div2_held`` and ``div3_held`` at slow and fast, counted in ``lock_low_ghz`` and ``lock_high_ghz``.
    * - S2
      - The Gray count of FB100 changes later than the Johnson bits wrap, so a CLK100 sample between the two reads four FBCK cycles low, which refuses lock or forces recalibration of a good loop.
      - serious
@@ -123,17 +123,17 @@ The first loop, which locked at typical, was reviewed from its block netlists, i
    * - L1
      - The swallow pattern has no designed timing margin. It misses 12.7 GHz at slow and fast, and between the CI grid's points it is unlocked at 12.4 GHz (the N = 31 operating point) at slow and fast while 12.2 GHz locks.
      - serious
-     - The select stayed high for a whole output cycle, so two edges of d went round e and f. The second detour had to be dropped by the ring through runt output cycles, one of which counted as an extra edge at 12.4 GHz at slow (waveforms of every ring node). The select is now cut to half an output cycle in scount (a latch on the other clock phase and an AND gate), so exactly one d edge takes the e/f path, and the output tap moved from b to a, which places both select edges about midway between d edges. The swallow pattern locks at every grid point at tt (least margin 18.2 ps) and slow (20.5 ps), and in development decks at fast (11.1 ps). Mended for the swallow pattern. Divide-by-3 with PTRIM picked at −40 °C and held at 125 °C still locks only to 12.2 GHz at slow (case S1), so prescaler_high stays open.
+     - The select stayed high for a whole output cycle, so two edges of d went round e and f. The second detour had to be dropped by the ring through runt output cycles, one of which counted as an extra edge at 12.4 GHz at slow (waveforms of every ring node). The select is now cut to half an output cycle in scount (a latch on the other clock phase and an AND gate), so exactly one d edge takes the e/f path, and the output tap moved from b to a, which places both select edges about midway between d edges. In a clean-clone CI run of this revision the swallow pattern locks at every grid point with a least margin of 18.2, 20.5 and 10.3 ps at tt, slow and fast, and divide-by-3 with PTRIM held over temperature locks to 12.7 GHz at slow and 13.3 GHz at fast. Mended.
      - prescaler bench, swallow pattern on the 0.1 GHz grid from 11.7 to 12.7 GHz with ``swallow_margin_ps`` at every point, at tt, slow and fast.
    * - L2
      - The whole transistor deck finds no operating point at fast with any of the loop bench's solver settings.
      - serious
-     - No single device was found at fault. The NaN message that every failing run prints also appears in runs that converge, and the smallest failing deck at fast (bias, pump, filter and prescaler) converges with any one of them left out (``doc/failures/loop-corner-start.md``). At tt the deck with the segmented varactor now converges from a seed, the same deck solved with the HBTs' self-heating off and used only as nodesets. At slow and fast, where even the seed fails, the bench ramps every supply from zero with PRESET held while the bias block settles, places the reference from a held probe, and releases PRESET so that the first counted FB edge lands about 50 ps after REF. A development run of the loop bench at fast with that start locked. Open at slow and fast until the landing CI's loop bench shows lock there.
+     - No single device was found at fault. The NaN message that every failing run prints also appears in runs that converge, and the smallest failing deck at fast (bias, pump, filter and prescaler) converges with any one of them left out (``doc/failures/loop-corner-start.md``). At tt the deck with the segmented varactor now converges from a seed, the same deck solved with the HBTs' self-heating off and used only as nodesets. At slow and fast, where even the seed fails, the bench ramps every supply from zero with PRESET held while the bias block settles, places the reference from a held probe, and releases PRESET so that the first counted FB edge lands about 50 ps after REF. In a clean-clone CI run of this revision the loop bench locked at every corner: at slow from the operating point, at tt and fast from the ramped start, because the seed failed there with the final pump and prescaler. The ramped runs still drift after the release (case L3). Mended for lock.
      - loop bench at tt, slow and fast (``transistor_ramped_start`` names the path taken).
    * - L3
      - Agreement is measured on an unsettled start (71% at tt), with the model's pump mismatch fitted to a loop result.
      - serious
-     - The reference source now carries a 50 ps delay step behind its 50 Ω, placed before the third REF edge after the first valid FB edge, so that ten responses follow in a twelve-cycle run. The behavioural loop starts from the transistor run's filter state and first FB edge and is driven by the run's own REFCK edges. Its parameters come from block runs at the corner (VCO with lf on VTUNE, pump currents and static offset, the loads on VCP and VTUNE, the PFD's reset pulse and delay), and none is fitted to the loop's result. The path delay is still the filter design's 400 ps. A development run of the loop bench gave 20.95% at tt and 279% at fast, where the ramped start leaves the feedback path and tank drifting (``doc/failures/loop-agreement-start-drift.md``). The step was 20 ps in the first runs (22.1% at tt) and was raised to 50 ps after that result. Open.
+     - The reference source now carries a 50 ps delay step behind its 50 Ω, placed before the third REF edge after the first valid FB edge, so that ten responses follow in a twelve-cycle run. The behavioural loop starts from the transistor run's filter state and first FB edge and is driven by the run's own REFCK edges. Its parameters come from block runs at the corner (VCO with lf on VTUNE, pump currents and static offset, the loads on VCP and VTUNE, the PFD's reset pulse and delay), and none is fitted to the loop's result. The path delay is still the filter design's 400 ps. A development run of the loop bench from the seeded operating point gave 20.95% at tt. The clean-clone CI run of this revision gave 429% at tt and 270% at fast, where the deck took the ramped start and the VCO drifts after the release, and 50.3% at slow, where the reference buffer's output and the feedback path drift by 62 and 32 ps through the run (``doc/failures/loop-agreement-start-drift.md``). The step was 20 ps in the first runs (22.1% at tt) and was raised to 50 ps after that result. Open.
      - loop bench ``agreement_pct``.
    * - L4
      - The static phase error is 29.1 ps at tt with no mismatch, and the bench takes 11 CPU minutes a sample, so the row's 10 samples cannot run.
@@ -153,7 +153,7 @@ The first loop, which locked at typical, was reviewed from its block netlists, i
    * - L7
      - PTRIM picked at one temperature and held at the other (case S1) is not simulated.
      - serious
-     - Simulated in the prescaler bench, and the case holds at slow (case S1). Open.
+     - Simulated in the prescaler bench at slow and fast. In a clean-clone CI run of this revision the held code locks divide-by-2 and divide-by-3 from 11.1 to 12.7 GHz or more at both corners. Mended.
      - prescaler bench ``div2_held`` and ``div3_held``.
    * - L8
      - The VCO bench loads PS and DR with estimated capacitors, so the loop finds the loaded tank 8.8 MHz below the block run.

@@ -19,52 +19,56 @@ autosync-clockgen is a 12 GHz integer-N charge-pump LC PLL on IHP SG13G2 that cl
 
 ## Results
 
-Every figure comes from the schematic netlists of the blocks with estimated wire loads, since nothing is drawn or extracted yet. The table's figures come from `signoff run signoff/clockgen.toml` in clean-clone CI runs of this revision's blocks, made before the loop bench's start was last changed, and each names its bench. At slow and fast the model bench stopped in its filter run, whose operating point with the present pump on VCP fails (listed), and the loop bench's slow and fast runs had not ended when this was written, so those cells are empty. Rows that are not met stand on the pending list with their reason.
+Every figure comes from the schematic netlists of the blocks with estimated wire loads, since nothing is drawn or extracted yet. The table's figures come from `signoff run signoff/clockgen.toml` in a clean-clone CI run of commit 7830cad, which differs from this revision only in the pending list and the documents, and each names its bench. The pump's mismatch samples run at tt only. Rows that are not met stand on the pending list with their reason.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| range_low | ≤ 11.90 GHz | 11.144 | 10.587 | 11.727 | vco |
-| range_high | ≥ 12.50 GHz | 13.400 | 12.771 | 13.953 | vco |
-| band_overlap | ≥ 30% of a step | 121.9 | 120.3 | 128.6 | vco |
+| range_low | ≤ 11.90 GHz | 11.103 | 10.601 | 11.648 | vco |
+| range_high | ≥ 12.50 GHz | 13.379 | 12.794 | 13.923 | vco |
+| band_overlap | ≥ 30% of a step | 135.8 | 114.8 | 159.3 | vco |
 | prescaler_low | ≤ 11.7 GHz | 11.7 | 11.7 | 11.7 | prescaler, PTRIM 4, 1 and 6 |
-| prescaler_high | ≥ 12.7 GHz | 12.7 | 12.2 (unmet) | 12.7 | prescaler: at slow the swallow pattern fails from 12.3 GHz, and ÷3 with the code held from −40 °C fails from 12.3 GHz |
-| prescaler_isf (stretch) | ≤ 20% | 43.3 (unmet) | | | prescaler, at tt only |
-| ref_spur | ≤ −42 dBc | −69.2 | −62.7 | −71.1 | spur |
-| static_phase_error | ≤ 20 ps | 32.8 (unmet) | | | pump, worst of 10 mismatch samples at tt |
-| jitter | ≤ 1.5 ps rms | 0.414 | | | model, estimate |
-| phase_margin | ≥ 55° | 47.6 (unmet) | stopped | stopped | model, worst over the window and the serving bands |
-| bandwidth | 6 to 10 MHz | 2.07 (unmet) | stopped | stopped | model, the crossover farther outside the range |
-| lock_time | ≤ 50 µs | 35.76 | stopped | stopped | model, cold start with the logic through d_cosim |
-| lock_error | ≤ 5 ps | 0.010 | stopped | stopped | model, noiseless |
-| lock_typical, lock_corners | locked | 0 (see below) |  |  | loop |
-| agreement | ≤ 20% | 35.6 (unmet) | | | loop, still the unsettled start (the phase step is not built) |
-| power | ≤ 140 mW | 109.0 | | | loop |
-| logic_bench, logic_reset | 0 | 0, 0 | | | logic, once (190 checks) |
+| prescaler_high | ≥ 12.7 GHz | 12.7 | 12.7 | 12.7 | prescaler, including the code held over temperature at slow and fast |
+| prescaler_isf (stretch) | ≤ 20% | 56.2 (unmet) | | | prescaler, at tt only |
+| ref_spur | ≤ −42 dBc | −81.3 | −84.3 | −59.6 | spur |
+| static_phase_error | ≤ 20 ps | 24.8 (unmet) | | | pump, worst of 10 mismatch samples at tt |
+| jitter | ≤ 1.5 ps rms | 0.365 | | | model, estimate |
+| phase_margin | ≥ 55° | 56.7 | 55.3 | 56.5 | model, worst over the window and the serving bands |
+| bandwidth | 6 to 10 MHz | 9.44 | 9.39 | 9.45 | model, the crossover nearer an end of the range |
+| lock_time | ≤ 50 µs | 35.76 | 35.76 | 35.76 | model, cold start with the logic through d_cosim |
+| lock_error | ≤ 5 ps | 0.000 | 0.010 | 0.010 | model, noiseless |
+| lock_typical, lock_corners | locked | 1 | 1 | 1 | loop |
+| agreement | ≤ 20% | 429 (unmet) | 50.3 (unmet) | 270 (unmet) | loop, 50 ps phase step |
+| power | ≤ 140 mW | 114.0 | | | loop |
+| logic_bench, logic_reset | 0 | 0, 0 | | | logic, once |
 | flow rows | | not built | | | pending |
 
-The VCO's single varactor is back in this revision. A varactor in four segments on staggered taps of a tracking VBVAR flattened the gain across the window (ratio of the largest to the smallest local Kvco over 0.30 to 0.85 V of 1.14, 1.27 and 1.18 at tt, slow and fast, against 8.5, 3.2 and 6.2 with the single varactor), and with it the model bench gave 56.5°, 55.2° and 56.2° of phase margin and a crossover of about 9.5 MHz at every corner. With the segments the whole transistor deck found no operating point at tt, which would have lost lock at typical, a row once met (`doc/failures/vco-gain-collapse.md`). The phase margin and bandwidth rows therefore stand unmet with the single varactor's figures.
+In that run the loop bench at tt found no operating point, even from the seed, and took the ramped start (band 10, error +17 ps at the first counted edge and −236 ps at the last, count 31 in all eleven cycles, settling run locked at +10.4 ps). At slow it started from the operating point (band 13, PTRIM 1, +50.9 to −25.3 ps, twelve counts of 31, settling run locked at +16.4 ps, 100.4 mW). The least swallow margin over the grid was 18.2, 20.5 and 10.3 ps at tt, slow and fast. The temperature ramp held lock at tt and slow and lost it at fast (`ramp_locked`).
 
-The vco bench loads PS with the prescaler and DR with the driver, both as transistors, and prints `kvco_ratio` over the window for every band that serves the output range. The prescaler bench runs the swallow pattern at every 0.1 GHz from 11.7 to 12.7 GHz and prints the least time between the select's crossing at the ring's input mux and any transition of the two mux inputs: 1.0 ps at tt, 5.6 ps at slow and 2.7 ps at fast (least over the grid). At slow and fast it also picks PTRIM at one end of the temperature range and holds it at the other. The pump bench is a plain ngspice deck (`benches/pump.sp`) with refbuf, PFD, pump, filter and bias as transistors. Without mismatch it gives 3.3, 11.7 and 7.7 ps at tt, slow and fast (`signoff sim`, outside the table), so the row is missed on the spread between mismatch samples.
+The VCO's varactor is split into four AC-coupled segments whose coupled nodes sit on taps at 1/2, 2/3, 5/6 and 1 times a tracking VBVAR, so their C-V steps spread over the tuning window. The ratio of the largest to the smallest local Kvco over 0.30 to 0.85 V in the bands that serve the output range is about 1.14 at tt (against 8.5 with one varactor), and the model bench holds the phase margin and crossover over the whole window at every corner. The segments were backed out once because the whole transistor deck then lost its operating point at tt. That deck now starts from a seed or from a ramped start with PRESET held (`doc/failures/loop-corner-start.md`), so the segments are back (`doc/failures/vco-gain-collapse.md`).
 
-The prescaler's lock range predicted from its ISF is set beside the simulated one below, at tt and PTRIM 4 on the schematic. The prediction sums the lock characteristics of every injected node from kicked ring runs and the current that the bench's follower copy (0.4 V peak a side) drives into each injection network (`make isf`). The simulated edges are the static edges, bisected to 50 MHz with the prescaler bench's deck and lock judgement (`make prescaler-edges`). In CI the prescaler bench repeats both at tt and prints `isf_error_pct`, the larger edge difference as a share of the simulated range for the worse ratio. The injection is strong, so the linear prediction is too wide, and at 0.15 V drive it agrees to 14.0% for ÷2. Near the high edges lock is not contiguous, so those edges are known to about 0.15 GHz.
+The vco bench loads PS with the prescaler and DR with the driver, both as transistors, and prints `kvco_ratio` over the window for every band that serves the output range. The prescaler bench runs the swallow pattern at every 0.1 GHz from 11.7 to 12.7 GHz and prints the least time between the select's crossing at the ring's input mux and any transition of the two mux inputs. The select is cut to half an output cycle in scount and the output is tapped on ring phase a, so exactly one d edge takes the e/f path in a swallow and both select edges fall about midway between d edges (`doc/failures/prescaler-swallow-excursion.md`). At slow and fast the bench also picks PTRIM at one end of the temperature range and holds it at the other, and the held code locks both ratios over the window at both corners. The pump bench is a plain ngspice deck (`benches/pump.sp`) with refbuf, PFD, pump, filter and bias as transistors, about 30 CPU seconds a sample. Without mismatch it gives 0.9, 9.1 and 8.5 ps at tt, slow and fast (worst over the window, `signoff sim`), so the row is missed on the spread between mismatch samples, which comes mostly from the PFD and the pump's sources (`doc/failures/cmos-pump-mismatch-spread.md`).
 
-| ratio | predicted from the ISF | simulated static edges (`make prescaler-edges`) | simulated static edges (prescaler bench in CI, tt) | error |
+The prescaler's lock range predicted from its ISF is set beside the simulated one below, at tt and PTRIM 4 on the schematic. The prediction and the third column come from the prescaler bench in the CI run above, on the present ring. `make isf` and `make prescaler-edges` were last run on the ring with its output on b, so the second column belongs to that ring. The prediction sums the lock characteristics of every injected node from kicked ring runs and the current that the bench's follower copy (0.4 V peak a side) drives into each injection network (`make isf`). The simulated edges are the static edges, bisected to 50 MHz with the prescaler bench's deck and lock judgement (`make prescaler-edges`). In CI the prescaler bench repeats both at tt and prints `isf_error_pct`, the larger edge difference as a share of the simulated range for the worse ratio. The injection is strong, so the linear prediction is too wide, and on the earlier ring it agreed to 14.0% for ÷2 at 0.15 V drive. Near the high edges lock is not contiguous, so those edges are known to about 0.15 GHz.
+
+| ratio | predicted from the ISF | simulated static edges (`make prescaler-edges`, ring with the output on b) | simulated static edges (prescaler bench in CI, tt, output on a) | error |
 |---|---|---|---|---|
-| ÷2 | 4.78 to 19.30 GHz | 6.575 to 15.606 GHz | 6.569 to 15.456 GHz | 43.3% |
-| ÷3 | 6.43 to 16.50 GHz | 8.481 to 14.825 GHz | 8.475 to 14.706 GHz | 32.8% |
+| ÷2 | 5.21 to 18.95 GHz | 6.575 to 15.606 GHz | 6.819 to 14.581 GHz | 56.2% |
+| ÷3 | 6.45 to 16.63 GHz | 8.481 to 14.825 GHz | 8.444 to 14.831 GHz | |
 | swallow pattern | not predicted | | 11.7 to 12.7 GHz (only that window is run) | |
 
 The filter was designed for an 8 MHz crossover with the zero at fc/5 and poles at 6 fc and 16 fc, for 59° to 62° of phase margin over 0.8 to 1.25 times the loop gain with 1.25 ns of sampling delay and 0.4 ns of path delay (`tools/filter_design.py`, model arithmetic). The drawn C2 leaves room for the 61 fF of the pump's switch drains on VCP. The model bench measures the filter's transimpedance with the pump and the VCO's input in place, the pump's currents per code, the PFD's reset pulse and every serving band's tuning curve at the corner, and judges the margin and crossover over the whole window after the per-band pump trim. The noise budget takes the VCO's ISF from 20 charge kicks in one transient of the tank and the sources from `.noise` at the cycle's bias points. At tt the pump contributes 295 fs, the VCO with its bias 140 fs, the filter 60 fs, and refbuf, PFD and dividers 250 fs, which is the plan's budget figure and not a simulation.
 
-The cold start runs the calibration from reset at N = 30 and N = 31, with the logic of `rtl/` in Icarus through `d_cosim` and an oscillator and divider fitted to the block runs of the same corner (`model/README.md`). It locks 35.76 µs after the start of the PTRIM search at every corner, a time set by the logic's windows. The temperature ramp after lock, with PTRIM and the band held, loses lock (`ramp_locked` 0 at tt), which is listed.
+The cold start runs the calibration from reset at N = 30 and N = 31, with the logic of `rtl/` in Icarus through `d_cosim` and an oscillator and divider fitted to the block runs of the same corner (`model/README.md`). It locks 35.76 µs after the start of the PTRIM search at every corner, a time set by the logic's windows. The temperature ramp after lock, with PTRIM and the band held, holds lock at tt and slow but not at fast, where the VCO drifts by about −280 ppm/°C and the band must move about 600 MHz towards 125 °C against a reach of about 200 MHz. The bench prints that budget (`ramp_need_*`, `ramp_reach_*`) and the temperatures at which VTUNE leaves the band and LOCK falls. Neither a VCO whose drift fits one band nor a re-centring of the band while locked is built yet, and a second loss on drift leaves the sequencer in FAIL (`doc/failures/model-ramp-band-held.md`).
 
-The loop bench measures the band, the preset VTUNE and the local Kvco with short VCO runs, trims the pump to hold Icp·Kvco, picks PTRIM from the free-running ring, and then makes two runs, because the whole PLL as transistors simulates at about 3 ns a CPU minute. Ten reference cycles with every block as transistors, started within 100 ps of lock, must give a count of 31 in every cycle and move VTUNE with the sign of the phase error. The settling run, with refbuf, pfd, cp, lf and bias as transistors and a behavioural oscillator and divider fitted to the VCO runs, must lock in 300 ns. Short probe runs place the reference so that the first counted FB edge lands about 50 ps after its REF edge. In the clean-clone runs above the first probe cleared the PFD's feedback flip-flop against the level at which FBCK starts, which set DN and pumped VTUNE from 0.55 to 0.1 V, and the second probe held a single count of 32 from the first frame, so no count of 31 was found and the bench stopped. The bench now repeats a probe with the right clearing and runs each probe over three FB edges. In the clean-clone run of that revision at tt (band 9, pump code 3, PTRIM 4) the ten transistor cycles started at +40.1 ps, counted 31 in every cycle and ended at −8.6 ps, the settling run locked at +2.3 ps, and the loop drew 109.0 mW, but `locked` read 0 because the sign check compared VTUNE's cycle means, which carry the proportional path's kick (`doc/failures/loop-right-sign.md`). The check now reads the filter's integrating capacitor. That change was not run before this revision was submitted. With the present pump and PFD the settling run alone at tt (`python3 model/settle.py`, N = 31, pump code 8) locks at −0.72 ps with a spread of 0.24 ps. Where the whole deck finds no operating point (slow and fast) the bench starts from zero with every supply ramped, as `doc/failures/loop-corner-start.md` describes.
+The loop bench measures the band, the preset VTUNE and the local Kvco with short VCO runs, trims the pump to hold Icp·Kvco, picks PTRIM from the free-running ring, and then makes two runs, because the whole PLL as transistors simulates at about 3 to 5 ns a CPU minute. Twelve reference cycles with every block as transistors, started within 100 ps of lock, must give a count of 31 in every cycle and move the filter's integrating capacitor with the sign of the phase error. The settling run, with refbuf, pfd, cp, lf and bias as transistors and a behavioural oscillator and divider fitted to the VCO runs, must lock in 300 ns. The whole deck's operating point is tried with three solver settings and then from a seed, the same deck solved with the HBTs' self-heating off and used only as nodesets. Where that fails too, every supply ramps from zero with PRESET holding VTUNE at VMID while the bias block settles, a held probe finds the FB edges, and the reference is placed so that the first FB edge after the release lands about 50 ps after REF (`doc/failures/loop-corner-start.md`). The VCO still drifts after the release, because VMID recovers slowly from its start-up droop, so the error of the ramped runs walks away from zero while the count stays at 31.
+
+Agreement is judged on a phase step. Before the third REF edge after the first valid FB edge, a second source in series with the reference behind its 50 Ω delays it by 50 ps. The behavioural loop starts from the transistor run's filter voltages and first FB edge, is driven by the transistor run's own REFCK edges, and takes its parameters from block runs at the corner (the VCO with lf on VTUNE, the pump's currents and static offset, the loads on VCP and VTUNE, the PFD's reset pulse and delay). Agreement is the largest difference of the two error responses after the step as a share of the step. The model's path delay is still the filter design's 400 ps, because no short run of the divider path exists yet. The step was 20 ps in the first development runs (22.1% at tt) and was set to 50 ps after that result.
 
 ![lock transient at tt](doc/lock.png) ![tuning curves at tt](doc/tuning.png) ![phase noise by source at tt](doc/phase_noise.png)
 
-The three plots are drawn by `make` (`tools/plot_lock.py`, `tools/plot_tuning.py` and `model/noise.py plot`). The tuning curves and the phase noise were drawn from the clean-clone CI runs' vco and model benches at tt. The lock transient is the one of the previous revision's CI run, since no run of this revision has drawn one yet. The phase-noise total includes the 250 fs budget figure of the front end, which is not a simulated source and is not drawn as one.
+The three plots are drawn by `make` (`tools/plot_lock.py`, `tools/plot_tuning.py` and `model/noise.py plot`). The plots in `doc/` were drawn from an earlier revision's CI runs (single varactor), since `make` has not been run to its end on this revision. The phase-noise total includes the 250 fs budget figure of the front end, which is not a simulated source and is not drawn as one.
 
-Power at tt by block is printed by the loop bench. The previous revision gave 107.6 mW in all (VCO 22.9, prescaler 11.2, pcount 25.2, scount 5.7, cml2cmos 3.3, driver 34.5, bias 2.7, pump 0.5 on 3.3 V, and 1.5 on 1.2 V for refbuf, pfd, pump and the two div4). The pump's two steering levels add about 1 mW on 1.2 V, and the prescaler bench gives 11.0 mW for the prescaler at tt.
+Power at tt by block is printed by the loop bench. An earlier revision gave 107.6 mW in all (VCO 22.9, prescaler 11.2, pcount 25.2, scount 5.7, cml2cmos 3.3, driver 34.5, bias 2.7, pump 0.5 on 3.3 V, and 1.5 on 1.2 V for refbuf, pfd, pump and the two div4). The half-cycle select in scount adds a latch, a follower pair and a gate, about 4 mW by estimate.
 
 ## Sign-off
 
@@ -88,7 +92,7 @@ Runs outside CI, with their results recorded here when they are made:
 | `make isf` | the prescaler's ISF at the injected nodes of both ratios, with the predicted lock range, about 15 CPU minutes |
 | `make prescaler-edges` | the prescaler's static ÷2 and ÷3 lock edges at typical, bisected to 50 MHz, about 6 CPU minutes |
 | `make pump-sweep` | the pump's DC sweep over the tuning window at typical and at 1.14 V, ss, −40 °C |
-| `make crossings` | the vco, prescaler, pump and driver benches at the crossings of the specification's ranges (`benches/crossings.toml`), not run yet |
+| `make crossings` | the vco, prescaler, pump and driver benches at the crossings of the specification's ranges (`benches/crossings.toml`), run on the previous revision's blocks with results in `doc/crossings.md` |
 | `make loop-full` | the closed loop with every block as transistors for 300 ns at typical, about 100 CPU minutes |
 
 ## Layout of the repository
