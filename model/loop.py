@@ -117,17 +117,7 @@ def deck(p, osdi):
         "",
         "* reference",
         f"vref refa 0 pulse(0 1.2 {ref_delay} 1p 1p {t_ref / 2 - 1e-12} {t_ref})",
-        "aref [refa] [refd] refbridge",
-        f".model refbridge adc_bridge(in_low=0.59 in_high=0.61 rise_delay={BRIDGE_DELAY} "
-        f"fall_delay={BRIDGE_DELAY})",
-        "",
-        "* phase detector",
-        "ahigh high pullup",
-        ".model pullup d_pullup(load=0)",
-        "aup high refd NULL reset up upb flop",
-        "adn high fbd NULL reset dn dnb flop",
-        ".model flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p ic=0 "
-        "rise_delay=10p fall_delay=10p data_load=0 clk_load=0 set_load=0 reset_load=0)",
+        *phase_detector(),
         "areset [up dn] reset resetgate",
         f".model resetgate d_and(rise_delay={p['reset_delay']} fall_delay=10p input_load=0)",
         "aswitch [up dn] [upa dna] pumpbridge",
@@ -209,6 +199,23 @@ FB_EDGE = 30e-12
 ALIGN_TOLERANCE = 0.1e-12
 
 
+def phase_detector():
+    """Reference bridge and the PFD's two flip-flops, shared by both decks."""
+    return [
+        "aref [refa] [refd] refbridge",
+        f".model refbridge adc_bridge(in_low=0.59 in_high=0.61 rise_delay={BRIDGE_DELAY} "
+        f"fall_delay={BRIDGE_DELAY})",
+        "",
+        "* phase detector",
+        "ahigh high pullup",
+        ".model pullup d_pullup(load=0)",
+        "aup high refd NULL reset up upb flop",
+        "adn high fbd NULL reset dn dnb flop",
+        f".model flop d_dff(clk_delay={FLOP_DELAY} set_delay={FLOP_DELAY} reset_delay={FLOP_DELAY} ic=0 "
+        f"rise_delay={FLOP_DELAY} fall_delay={FLOP_DELAY} data_load=0 clk_load=0 set_load=0 reset_load=0)",
+    ]
+
+
 def step_settings(params):
     """Defaults of the run from a given state with params laid over them, checked."""
     unknown = set(params) - set(STEP_DEFAULTS)
@@ -269,17 +276,7 @@ def step_deck(p, osdi, phase0, stop):
         "",
         "* reference",
         f"vref refa 0 {reference_pwl(p['ref'], p['f_ref'])}",
-        "aref [refa] [refd] refbridge",
-        f".model refbridge adc_bridge(in_low=0.59 in_high=0.61 rise_delay={BRIDGE_DELAY} "
-        f"fall_delay={BRIDGE_DELAY})",
-        "",
-        "* phase detector",
-        "ahigh high pullup",
-        ".model pullup d_pullup(load=0)",
-        "aup high refd NULL reset up upb flop",
-        "adn high fbd NULL reset dn dnb flop",
-        f".model flop d_dff(clk_delay={FLOP_DELAY} set_delay={FLOP_DELAY} reset_delay={FLOP_DELAY} ic=0 "
-        f"rise_delay={FLOP_DELAY} fall_delay={FLOP_DELAY} data_load=0 clk_load=0 set_load=0 reset_load=0)",
+        *phase_detector(),
         "areset [up dn] reset resetgate",
         f".model resetgate d_and(rise_delay={p['reset'] - 2 * FLOP_DELAY:.6g} fall_delay=10p input_load=0)",
         "alatencyup up upl latency",
