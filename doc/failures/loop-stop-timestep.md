@@ -1,0 +1,11 @@
+# Loop run stopped at its own end time
+
+In a loop bench run at tt (ramped start, schematic) the transistor transient wrote every point up to its stop time of 96.786 ns and then failed with "Timestep too small" (timestep 2e-24 s at the VCO pair xq2), so ngspice exited with 1 and the bench stopped with no figure.
+
+## Cause
+
+The run advanced in steps of the 1.6 ps maximum, and its time grid landed on the stop time to within rounding. ngspice then tried the sliver of a step that was left, could not converge in it, and cut the step until it gave up. The waveform before the stop was complete, with eleven counts of 31 and the filter moving with the sign of the error.
+
+## Fix
+
+Every transient of the loop bench now runs half a maximum step past its planned end (`transient` in the bench), so the last step is never a sliver. The waveform up to the planned end is unchanged. In the clean-clone CI run that followed, the transistor runs at tt, slow and fast ended normally.
