@@ -4,10 +4,18 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/clockgen.sim
+SIMFLAGS ?=
 
-.PHONY: all benches loop vco model-bench plots model test pytest signoff isf prescaler-edges crossings pump-sweep loop-full clean
+.PHONY: all deps benches loop vco model-bench plots model test pytest signoff isf prescaler-edges crossings pump-sweep loop-full clean
 
 all: plots
+
+# python packages, into the interpreter itself so that an empty HOME serves
+deps: build/deps.stamp
+
+build/deps.stamp: requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-input -r requirements.txt
+	mkdir -p build && touch $@
 
 # behavioural models
 model:
@@ -19,16 +27,16 @@ model:
 benches:
 	$(MAKE) -j3 loop vco model-bench
 
-loop: model
-	-$(SIGNOFF) sim signoff/clockgen.toml loop --corner tt
+loop: model deps
+	-$(SIGNOFF) sim signoff/clockgen.toml loop --corner tt $(SIMFLAGS)
 
-vco:
-	-$(SIGNOFF) sim signoff/clockgen.toml vco --corner tt
+vco: deps
+	-$(SIGNOFF) sim signoff/clockgen.toml vco --corner tt $(SIMFLAGS)
 
-model-bench: model
-	-$(SIGNOFF) sim signoff/clockgen.toml model --corner tt
+model-bench: model deps
+	-$(SIGNOFF) sim signoff/clockgen.toml model --corner tt $(SIMFLAGS)
 
-plots: benches
+plots: benches deps
 	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/tt doc/lock.png
 	$(PYTHON) tools/plot_tuning.py $(SIM).vco/spec/vco/tt/vco/tuning.csv doc/tuning.png
 	$(PYTHON) model/noise.py plot $(SIM).model/spec/model/tt/model/noise/phase_noise.csv doc/phase_noise.png
@@ -36,9 +44,9 @@ plots: benches
 	@cat $(SIM).loop/spec/table.md $(SIM).vco/spec/table.md $(SIM).model/spec/table.md
 
 # tests, then the sign-off of every configuration
-test: model pytest signoff
+test: deps model pytest signoff
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:

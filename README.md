@@ -83,7 +83,7 @@ On a fresh machine with the tool image (ngspice 45, OpenVAF, signoff and the IHP
     make          # the loop, VCO and model benches at typical, with doc/lock.png, doc/tuning.png and doc/phase_noise.png
     make test     # the Python tests, then signoff run on every configuration in signoff/
 
-`.ci/run` installs scipy, matplotlib and pytest from PyPI into the interpreter and calls `make test`.
+Both targets first install the Python packages of `requirements.txt` (scipy, matplotlib, pytest, numpy) from PyPI into the interpreter, so an empty HOME serves. `.ci/run` installs make where it is missing and calls `make test`.
 
 Runs outside CI, with their results recorded here when they are made:
 
