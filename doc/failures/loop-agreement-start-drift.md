@@ -7,3 +7,15 @@ Two blocks of the transistor deck start away from their running bias, and the mo
 The first comparison gave the model REF edges at the source's timing. On the hand-run deck the two drifts largely cancelled and agreement was 25.9%, but in the bench's first run (20 ps step) REFCK's drift stood alone and agreement was 241%. refbuf is outside the loop, so the model now takes the transistor run's own REF edges, which carry the step as the PFD receives it, and refbuf's drift is common to both. On the hand-run deck that gave 59.6%, since its feedback drift then stood alone, and on the first bench run's waveform 23.7% (recomputed outside the bench).
 
 The bench prints both drifts (`refck_drift_ps`, `fb_delay_drift_ps`) and the largest difference of the two loops before the step (`model_gap_before_step_ps`). The step is now 50 ps, where 20% is 10 ps, and the bench's second run at tt gave 20.95%, with 4.1 ps between the loops before the step. The feedback drift and the tank's own settling come from the deck's start and not from the loop, and a start with cml2cmos's coupled node and the VCO's bias at their running values would remove them. refbuf's input is held at the value of its warm-up run now, yet REFCK still drifts, so that warm-up does not match its load or timing in the whole deck.
+
+## The ramped start
+
+In CI the bench at tt and fast finds no operating point and takes the ramped start, where the error walks by 200 to 250 ps over the cycles (429% and 270%). The runs below were made by hand at tt with the loop bench's own deck builders (band 10, ICP 3, PTRIM 4, schematic).
+
+The analog core alone (bias, pump, filter, VCO and coil), ramped from zero with PRESET held, shows what drifts. VBN overshoots to 1.20 V at 15 ns, falls to 0.96 V at 50 ns while the follower in the bias block is nearly off and VBN's 9.6 pF discharges through the 150 µA pull-down, and settles at 1.09 V only after about 70 ns. The VCO's tap string (2 pF a tap behind 10 kΩ units) is still far from its operating point at 80 ns (0.48 V against 0.74 V on the lowest tap). The held tank frequency falls by about 1.5 to 2 MHz/ns between 55 and 80 ns, in the whole deck held to its end and in the core alone. A type-2 loop follows a frequency ramp R with a time error of about R/(ωn² f), which is about 100 ps here, so the walk is the loop tracking the VCO's start-up drift. The bench releases PRESET at 60 ns, in the middle of it.
+
+A model that adds the core run's drift would not close the gap, because the core's drift differs from the whole deck's by about 30% at 60 to 65 ns. Pre-charging the core's capacitor nodes to their operating point in the ramped deck either stops the run at its first time point (any bias-block node other than the capacitors' inner nodes) or is undone by the supply ramp (the taps rise from 0.74 to 1.01 V in the first 5 ns when VBVAR overshoots).
+
+Three routes to an operating point of the whole deck at tt were tried and none converged: nodesets from the operating point of each block alone with its inputs held (each block converges alone, and the blocks together do not, even when they are not connected to one another), every ring node of the prescaler held apart during the operating point, and the same with self-heating off in every HBT. The HBT's temperature function receives NaN in the first iterations.
+
+Not fixed. A start without drift needs either the whole deck's operating point or a start-up of 150 ns or more before the release, which would double the bench's run time.
