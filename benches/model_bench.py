@@ -920,6 +920,7 @@ def coldstart_figures(runs):
 
 
 def main():
+    spice.give_way()
     with_noise = spice.corner()["corner"] == "tt"
     runs = block_runs(with_noise)
     print("figures from the schematic netlists of the blocks at this corner, through the loop model")

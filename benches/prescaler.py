@@ -319,6 +319,7 @@ def held_code(pool, temp):
 
 
 def main():
+    spice.give_way()
     start = time.process_time()
     vbn = unit_tail_vbn(spice.folder("prescaler_bench/vbn"))
     print(f"vbn_v = {vbn:.4f}")

@@ -60,6 +60,12 @@ def cells(names):
     return "\n".join((ROOT / "ip" / f"{name}.spice").read_text() for name in names)
 
 
+def give_way():
+    """Lower this bench's priority. The loop bench is the longest run in CI, so the block benches
+    leave it the cores that it needs."""
+    os.nice(10)
+
+
 def folder(name):
     """A run folder of its own, under signoff's when it runs us."""
     base = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "runs"))

@@ -245,6 +245,7 @@ def preset(band, target_ghz, name=None):
 
 
 def main():
+    spice.give_way()
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         runs = list(pool.map(lambda band: measure(band, COARSE), range(BANDS)))
         curves = [(list(COARSE), freqs) for freqs, _ in runs]
