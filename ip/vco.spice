@@ -2,14 +2,21 @@
 .subckt vco TANKP TANKN VTUNE B0 B1 B2 B3 VCO_EN VBN VBVAR PSP PSN DRP DRN VDD33 VDD VSS
 
 * core pair
-* two emitters each, since one side carries the whole 2.5 mA tail at every peak
+* two emitters each, since one side carries the whole 3 mA tail at every peak
 xq1 TANKP TANKN tail VSS npn13G2 Nx=2
 xq2 TANKN TANKP tail VSS npn13G2 Nx=2
 
-* tail, five units
-* five units give 0.55 to 0.8 V differential peak at tt, short of hard saturation in the pair
-xq3 tail base emit VSS npn13G2 Nx=5
-xr1 emit VSS VSS rppd w=5u l=1.7u
+* tail, six units, cascoded
+* six units give about 0.6 V differential peak at tt, short of hard saturation in the pair
+* The cascode splits the 2.2 V below the pair into about 1.3 and 0.9 V. A single device above its
+* open-base breakdown drove avalanche current back into its base, which the pass switch could not hold,
+* so the tail current and the swing rose with temperature and pulled the tank down.
+xq12 tail cas mid VSS npn13G2 Nx=6 $ same density as the tail
+xq3 mid base emit VSS npn13G2 Nx=6
+xr1 emit VSS VSS rppd w=6u l=1.7u
+xr2 VDD33 cas VSS rppd w=0.5u l=25u $ 13k over 20k at 100 uA, cas at 0.6 of vdd33
+xr3 cas VSS VSS rppd w=0.5u l=38.5u
+xc2 cas VSS cap_cmim w=36.5u l=36.5u $ 2 pF, holds the cascode base against the tail ripple
 
 * enable
 xm1 enb VCO_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u ps=1.6u
@@ -21,20 +28,25 @@ xm4 base enb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.15p as=0.15p pd=1.6u 
 xc1 base VSS cap_cmim w=10u l=10u
 
 * followers to prescaler
+* the collector resistors hold each follower tail near 1.3 V vce, below its open-base breakdown
 xq4 VDD33 TANKP PSP VSS npn13G2 Nx=1
 xq5 VDD33 TANKN PSN VSS npn13G2 Nx=1
-xq6 PSP VBN e6 VSS npn13G2 Nx=2
+xq6 c6 VBN e6 VSS npn13G2 Nx=2
 xr6 e6 VSS VSS rppd w=2u l=1.7u
-xq7 PSN VBN e7 VSS npn13G2 Nx=2
+xr8 PSP c6 VSS rppd w=2u l=6.7u $ 0.9k, 0.9 V at 1 mA
+xq7 c7 VBN e7 VSS npn13G2 Nx=2
 xr7 e7 VSS VSS rppd w=2u l=1.7u
+xr9 PSN c7 VSS rppd w=2u l=6.7u
 
 * followers to driver
 xq8 VDD33 TANKP DRP VSS npn13G2 Nx=1
 xq9 VDD33 TANKN DRN VSS npn13G2 Nx=1
-xq10 DRP VBN e10 VSS npn13G2 Nx=2
+xq10 c10 VBN e10 VSS npn13G2 Nx=2
 xr10 e10 VSS VSS rppd w=2u l=1.7u
-xq11 DRN VBN e11 VSS npn13G2 Nx=2
+xr14 DRP c10 VSS rppd w=2u l=6.7u
+xq11 c11 VBN e11 VSS npn13G2 Nx=2
 xr11 e11 VSS VSS rppd w=2u l=1.7u
+xr15 DRN c11 VSS rppd w=2u l=6.7u
 
 * band bit 0
 * a set bit turns its switch off and removes the pair of caps from the tank
@@ -113,16 +125,19 @@ xm56 vp VTUNE vp VBVAR sg13_hv_pmos w=13u l=0.5u ng=6 ad=1.95p as=1.95p pd=14.8u
 xm57 vn VTUNE vn VBVAR sg13_hv_pmos w=13u l=0.5u ng=6 ad=1.95p as=1.95p pd=14.8u ps=14.8u
 
 * tap string
-* six 10k units, 25 uA from vbvar, and 2 pF on each tap
+* six 10k units, 25 uA from vbvar, and 0.25 pF on each tap
+* The taps must settle within a few tens of ns after start-up or a bias step. With 2 pF on each tap the
+* string settled over about 200 ns and pulled the tank by about 100 MHz meanwhile. The string's thermal
+* noise reaches the tank far below the core's own noise even without the capacitors.
 xr60 VBVAR vb2 VSS rppd w=0.5u l=20u
 xr61 vb2 vb1 VSS rppd w=0.5u l=20u
 xr62 vb1 vb0 VSS rppd w=0.5u l=20u
 xr63 vb0 s1 VSS rppd w=0.5u l=20u
 xr64 s1 s2 VSS rppd w=0.5u l=20u
 xr65 s2 VSS VSS rppd w=0.5u l=20u
-xc61 vb0 VSS cap_cmim w=36.5u l=36.5u
-xc62 vb1 VSS cap_cmim w=36.5u l=36.5u
-xc63 vb2 VSS cap_cmim w=36.5u l=36.5u
+xc61 vb0 VSS cap_cmim w=12.9u l=12.9u
+xc62 vb1 VSS cap_cmim w=12.9u l=12.9u
+xc63 vb2 VSS cap_cmim w=12.9u l=12.9u
 
 * fixed tank cap
 xc60 TANKP TANKN cap_cmim w=11.2u l=11.2u
@@ -130,6 +145,8 @@ xc60 TANKP TANKN cap_cmim w=11.2u l=11.2u
 cw1 TANKP VSS 4f $ wire
 cw2 TANKN VSS 4f $ wire
 cw3 tail VSS 3f $ wire
+cw12 mid VSS 2f $ wire
+cw13 cas VSS 1f $ wire
 cw4 vp VSS 1f $ wire
 cw5 vn VSS 1f $ wire
 cw6 vp0 VSS 1f $ wire
