@@ -141,8 +141,8 @@ cw4 pckp VSS 10f $ wire
 cw5 pckn VSS 10f $ wire
 """)
 
-        # the pcount clock buffer and the two scount retiming clock pairs
-        for k in range(3):
+        # the pcount clock buffer and the three scount clock pairs
+        for k in range(4):
             lines.append(f"""xrl{k}p vcc_ps l{k}p VSS rppd w=1u l=2.07u
 xrl{k}n vcc_ps l{k}n VSS rppd w=1u l=2.07u
 xql{k}p l{k}n pckp t{k} VSS npn13G2 Nx=1
