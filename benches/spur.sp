@@ -76,8 +76,8 @@ cdrn drn 0 60f
 .ic v(vcp)={vt} v(out)={vt} v(xlf.n1)={vt} v(vtune)={vt}
 
 * The bias loop and the VCO's bases find no operating point at ff, 3.465 V and -40 C unless VBN
-* starts near its level.
-.nodeset v(vbn)=1.0
+* starts near its level, and at tt unless the VCO's tail and its base do too.
+.nodeset v(vbn)=1.0 v(xvco.tail)=2.4 v(xvco.base)=1.1
 
 * The buffer starts balanced with REF high, so the reference flip-flop starts cleared with its
 * clock high, and d is held low at the operating point to keep REF from settling mid-rail.
