@@ -72,6 +72,7 @@ SOFT = 1e6
 # Each side tries the point that the ramp needs, then the prescaler bench's grid end, then the spec window.
 GRID_EDGES = (11.1, 13.3)
 WINDOW_EDGES = (11.7, 12.7)
+RATIOS = (30, 31)
 # a code that the logic holds this long was counted in a window, not passed on the way
 HELD = 1e-6
 
@@ -736,6 +737,31 @@ def edge_checks(need_low, need_high):
     return low, high
 
 
+def far_edge_checks():
+    """Static check points in GHz for each side at the far temperature, outermost first.
+
+    Inside the grid end and the window end each side tries the ratios' own frequencies, so an edge that
+    the block misses at the far temperature lands inside a ratio that the ramp needs, and the model
+    loses lock there. The window's other end is the last resort."""
+    needs = sorted(round(n * F_REF / 1e8) / 10 for n in RATIOS)
+    low = [GRID_EDGES[0], WINDOW_EDGES[0], *needs, WINDOW_EDGES[1]]
+    high = [GRID_EDGES[1], WINDOW_EDGES[1], *reversed(needs), WINDOW_EDGES[0]]
+    return low, high
+
+
+def outermost(points, locks):
+    """First of the points at which locks() holds, or None."""
+    return next((f for f in points if locks(f)), None)
+
+
+def static_lock_at(vbn, code, fin_ghz, temp):
+    """Divide-by-3 static lock on the prescaler bench's deck with the die at temp."""
+    deck = prescaler.deck(vbn, code, 3, fin_ghz * 1e9, prescaler.STATIC_NS * 1e-9, temp=temp)
+    data = prescaler.simulate(f"div3_{temp:g}c_{fin_ghz:.1f}", deck)
+    time_axis = data[next(iter(data))]
+    return prescaler.lockcheck.judge(time_axis, data["input"], data["output"], 3)["locked"]
+
+
 def held_values(times, values, end, least=HELD):
     """Values of a bus that it holds for at least least seconds before end."""
     times = np.asarray(times, dtype=float)
@@ -805,13 +831,23 @@ def coldstart_params(runs, pool):
     ring_tc = (prescaler.free_running(far_vbn, ptrim, 2, far)[0] * 1e9 / ring[ptrim] - 1) / (far - temp)
     shift = [1 + ring_tc * (end - temp) for end in coldstart.TEMP_RANGE]
     checks = edge_checks(30 * F_REF / max(shift) / 1e9, 31 * F_REF / min(shift) / 1e9)
+    far_checks = far_edge_checks()
 
-    def outermost(points):
-        return next((f for f in points if prescaler.static_lock(vbn, ptrim, 3, f)), None)
+    def near(points):
+        return outermost(points, lambda f: prescaler.static_lock(vbn, ptrim, 3, f))
 
-    edges = list(pool.map(outermost, checks))
+    def distant(points):
+        return outermost(points, lambda f: static_lock_at(far_vbn, ptrim, f, far))
+
+    jobs = [pool.submit(near, points) for points in checks] + [pool.submit(distant, points) for points in far_checks]
+    found = [job.result() for job in jobs]
+    edges, far_edges = found[:2], found[2:]
     if None in edges:
         raise spice.SimulationError(f"divide-by-3 at PTRIM {ptrim} does not lock at the spec window's ends")
+    if None in far_edges:
+        raise spice.SimulationError(f"divide-by-3 at PTRIM {ptrim} locks at none of the check points at {far:g} C")
+    (_, _, far_temp), edge_tc = coldstart.far_edges((far_edges[0] * 1e9, far_edges[1] * 1e9, far),
+                                                    edges[0] * 1e9, edges[1] * 1e9, temp)
     vco_tc = (hot.result() / curves.measure(operating, [tuning.MID])[0] - 1) / (far - temp)
 
     # bands that the band search counts at VMID, at either ratio, beside those already measured there
@@ -823,7 +859,7 @@ def coldstart_params(runs, pool):
         return at_mid[band]
 
     edge_pair = (edges[0] * 1e9, edges[1] * 1e9, ring[ptrim])
-    for n in (30, 31):
+    for n in RATIOS:
         search(lambda b: band_count(vmid(b), n, edge_pair, ring[ptrim]), 8, 4, BANDS - 1, BAND_TARGET)
 
     # curves of the bands that are not counted: the operating band's shape moved to a fitted VMID
@@ -846,20 +882,34 @@ def coldstart_params(runs, pool):
     print(f"picked_ptrim = {ptrim}")
     print(f"edge_low_ghz = {edges[0]:.1f}")
     print(f"edge_high_ghz = {edges[1]:.1f}")
+    print(f"edge_far_temp_c = {far_temp:g}")
+    print(f"edge_low_far_ghz = {far_edges[0]:.1f}")
+    print(f"edge_high_far_ghz = {far_edges[1]:.1f}")
+    # adding zero turns a drift of -0.0 into 0.0
+    print(f"edge_low_tc_ppm_per_c = {edge_tc[0] * 1e6 + 0.0:.1f}")
+    print(f"edge_high_tc_ppm_per_c = {edge_tc[1] * 1e6 + 0.0:.1f}")
+    for end in coldstart.TEMP_RANGE:
+        if min(abs(end - temp), abs(end - far)) > 1.0:
+            print(f"edges at {end:g} C on the line through the two runs (not run): "
+                  f"{edges[0] * (1 + edge_tc[0] * (end - temp)):.2f} and "
+                  f"{edges[1] * (1 + edge_tc[1] * (end - temp)):.2f} GHz")
     print(f"vco_tc_ppm_per_c = {vco_tc * 1e6:.1f}")
     print(f"ring_tc_ppm_per_c = {ring_tc * 1e6:.1f}")
     print(f"stand-in: ring codes {sorted(standin_codes)} lie on the line through the measured codes "
           f"{sorted(ring)}, because the PTRIM search never counts them")
     print(f"stand-in: bands {sorted(standin_bands)} are band {operating}'s curve moved to a VMID frequency "
           "on the line through the measured ones, because the band search never counts them")
-    print(f"stand-in: the lock edges are the outermost of {checks[0]} and {checks[1]} GHz where divide-by-3 "
-          f"locks statically at PTRIM {ptrim}, not bisected edges, and the swallow pattern's own edges are not run")
+    print(f"stand-in: the lock edges are the outermost of {checks[0]} and {checks[1]} GHz at {temp:g} C, and of "
+          f"{far_checks[0]} and {far_checks[1]} GHz at {far:g} C, where divide-by-3 locks statically at PTRIM "
+          f"{ptrim}, not bisected edges; between and beyond the two temperatures each edge lies on a straight "
+          "line, and the swallow pattern's own edges are not run")
     print(f"stand-in: the path delay is the architecture's {PATH_DELAY * 1e9:.1f} ns")
 
     params = {
         "tuning": table,
         "ring": {code: ring.get(code, standin_codes.get(code)) for code in range(RING_CODES)},
         "edges": (edges[0] * 1e9, edges[1] * 1e9, ptrim),
+        "edges_far": (far_edges[0] * 1e9, far_edges[1] * 1e9, far),
         "pump": {code: (PUMP_POINTS, cur[:, 0], cur[:, 1]) for code, cur in runs["pump"].items()},
         "reset_pulse": runs["reset"], "path_delay": PATH_DELAY,
         "vco_tc": vco_tc, "ring_tc": ring_tc,

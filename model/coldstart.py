@@ -87,6 +87,7 @@ def development_params():
         "tuning": development_curves(),
         "ring": {code: 6.1e9 * (1 + 0.05 * (4 - code)) for code in range(CODES)},
         "edges": (11.7e9, 12.7e9, 4),
+        "edges_far": (11.6e9, 12.6e9, 125.0),
         "pump": {code: ((0.30, 0.575, 0.85), [0.98 * (0.5 + code / 15) * 400e-6] * 3,
                         [0.98 * (0.5 + code / 15) * 400e-6] * 3) for code in range(PUMP_CODES)},
         "reset_pulse": 170e-12,
@@ -99,7 +100,7 @@ def development_params():
 DEFAULTS = {
     "temp": None, "preset_resistance": 2e3, "ramp_rate": 20.0, "hold": 2e-6, "max_step": 200e-12,
 }
-REQUIRED = ("tuning", "ring", "edges", "pump", "reset_pulse", "path_delay", "vco_tc", "ring_tc")
+REQUIRED = ("tuning", "ring", "edges", "edges_far", "pump", "reset_pulse", "path_delay", "vco_tc", "ring_tc")
 
 
 def _number(name, value, positive=False):
@@ -186,7 +187,39 @@ def settings(params):
         raise ValueError(f"reset_pulse must exceed {2 * (FLOP_DELAY + FLOP_EDGE) * 1e12:.0f} ps")
     if not TEMP_RANGE[0] - 1 <= p["temp"] <= TEMP_RANGE[1] + 1:
         raise ValueError(f"temp {p['temp']} lies outside {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
+    p["edges_far"], p["edge_tc"] = far_edges(p["edges_far"], low, high, p["temp"])
     return p
+
+
+def far_edges(measured, low, high, temp):
+    """Checked far-temperature edges, and each edge's drift a degree on the straight line from temp."""
+    try:
+        far_low, far_high, far_temp = measured
+    except (TypeError, ValueError):
+        raise ValueError("edges_far must be (low Hz, high Hz, temperature C)") from None
+    far_low, far_high = _number("edges_far low", far_low, True), _number("edges_far high", far_high, True)
+    far_temp = _number("edges_far temperature", far_temp)
+    if not far_low < far_high:
+        raise ValueError("the low far lock edge must lie below the high one")
+    if not TEMP_RANGE[0] - 1 <= far_temp <= TEMP_RANGE[1] + 1:
+        raise ValueError(f"edges_far at {far_temp:g} C lies outside {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
+    if abs(far_temp - temp) <= 1.0:
+        raise ValueError(f"edges_far at {far_temp:g} C is no other temperature than {temp:g} C")
+    tc = ((far_low / low - 1) / (far_temp - temp), (far_high / high - 1) / (far_temp - temp))
+
+    # the line runs on to the end of the range that was not measured, where the edges must not cross
+    for end in TEMP_RANGE:
+        moved_low, moved_high = low * (1 + tc[0] * (end - temp)), high * (1 + tc[1] * (end - temp))
+        if not 0 < moved_low < moved_high:
+            raise ValueError(f"the lock edges cross or vanish at {end:g} C on the line through the two temperatures")
+    return (far_low, far_high, far_temp), tc
+
+
+def edges_at(p, temp):
+    """Lock edges (Hz) at the edges' PTRIM code with the die at temp, as feedback.va moves them."""
+    low, high, _ = p["edges"]
+    low_tc, high_tc = p["edge_tc"]
+    return low * (1 + low_tc * (temp - p["temp"])), high * (1 + high_tc * (temp - p["temp"]))
 
 
 def ramp_profile(temp, rate):
@@ -269,7 +302,8 @@ def deck(p, n, osdi):
         "nfeedback fvco fring ena sa temp ffb 0 feedbackm",
         f".model feedbackm feedback_model fvco_nom={VCO_NOMINAL:g} fring_nom={RING_NOMINAL:g} "
         f"fref={F_REF:g} temp0={p['temp']:g} vco_tc={p['vco_tc']:g} ring_tc={p['ring_tc']:g} "
-        f"edge_low={low:.6g} edge_high={high:.6g} edge_ring={p['ring'][edge_code]:.9g} m=15",
+        f"edge_low={low:.6g} edge_high={high:.6g} edge_low_tc={p['edge_tc'][0]:.6g} "
+        f"edge_high_tc={p['edge_tc'][1]:.6g} edge_ring={p['ring'][edge_code]:.9g} m=15",
         "afb ffb fbd feedback",
         f".model feedback d_osc(cntl_array=[0 1] freq_array=[{F_REF:g} {F_REF + 1e6:g}] duty_cycle=0.5 "
         f"init_phase=0 rise_delay={p['path_delay']:g} fall_delay={p['path_delay']:g})",

@@ -13,22 +13,28 @@ module feedback_model(fvco, fring, en, s, temp, ffb, vss);
     parameter real ring_tc = 0.0;
     parameter real edge_low = 11.7e9 from (0:inf);
     parameter real edge_high = 12.7e9 from (0:inf);
+    parameter real edge_low_tc = 0.0;
+    parameter real edge_high_tc = 0.0;
     parameter real edge_ring = 6.1e9 from (0:inf);
     parameter integer m = 15 from [1:inf);
     parameter real soft = 1e6 from (0:inf);
 
-    real warm, fv, fr, scale, centre, half, offset, beat, pulled, on, swallow, rate;
+    real warm, fv, coded, fr, scale, low, high, centre, half, offset, beat, pulled, on, swallow, rate;
 
     analog begin
         // frequency nodes hold MHz from their nominal, so the solver's tolerance stays in Hz
         warm = V(temp, vss) - temp0;
         fv = (fvco_nom + 1e6 * V(fvco, vss)) * (1 + vco_tc * warm);
-        fr = (fring_nom + 1e6 * V(fring, vss)) * (1 + ring_tc * warm);
+        coded = fring_nom + 1e6 * V(fring, vss);
+        fr = coded * (1 + ring_tc * warm);
 
-        // lock range at the prescaler's output, moved with the ring from where it was measured
-        scale = fr / edge_ring;
-        centre = 0.25 * (edge_low + edge_high) * scale;
-        half = 0.25 * (edge_high - edge_low) * scale;
+        // lock range at the prescaler's output: the PTRIM code moves it with the ring at temp0, while the
+        // temperature moves each edge by its own drift, measured on the block at two temperatures
+        scale = coded / edge_ring;
+        low = edge_low * (1 + edge_low_tc * warm) * scale;
+        high = edge_high * (1 + edge_high_tc * warm) * scale;
+        centre = 0.25 * (low + high);
+        half = 0.25 * max(high - low, 0.0);
 
         // outside the range the injected ring beats as Adler's pulled oscillator does
         offset = 0.5 * fv - centre;

@@ -1,4 +1,5 @@
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -176,6 +177,7 @@ def test_worst_of_nothing_fails():
 def test_typical_parameters_pass():
     p = coldstart.settings(coldstart.development_params())
     assert p["edges"] == (11.7e9, 12.7e9, 4)
+    assert p["edges_far"] == (11.6e9, 12.6e9, 125.0)
 
 
 def test_band_without_vmid_fails():
@@ -202,6 +204,92 @@ def test_garbled_pump_table_fails():
 def test_unknown_parameter_fails():
     with pytest.raises(ValueError, match="unknown"):
         coldstart.settings(dict(coldstart.development_params(), icp=300e-6))
+
+
+# lock edges over temperature
+
+def moved(far=(11.4e9, 12.1e9, 125.0), **changes):
+    return dict(coldstart.development_params(), edges=(11.7e9, 12.7e9, 4), edges_far=far, temp=27.0, **changes)
+
+
+def test_edges_lie_on_the_line_through_both_temperatures():
+    p = coldstart.settings(moved())
+    assert coldstart.edges_at(p, 76.0) == pytest.approx((11.55e9, 12.4e9))
+    assert coldstart.edges_at(p, 125.0) == pytest.approx((11.4e9, 12.1e9))
+    assert coldstart.edges_at(p, -40.0) == pytest.approx((11.7e9 + 0.3e9 * 67 / 98, 12.7e9 + 0.6e9 * 67 / 98))
+    assert p["edge_tc"] == pytest.approx(((11.4 / 11.7 - 1) / 98, (12.1 / 12.7 - 1) / 98))
+
+
+def test_edges_measured_below_the_corner_temperature_rise_above_it():
+    p = coldstart.settings(moved(far=(11.9e9, 13.0e9, -40.0)))
+    low, high = coldstart.edges_at(p, 125.0)
+    assert low == pytest.approx(11.7e9 - 0.2e9 * 98 / 67)
+    assert high == pytest.approx(12.7e9 - 0.3e9 * 98 / 67)
+
+
+def test_deck_carries_each_edge_drift():
+    p = coldstart.settings(moved())
+    text = coldstart.deck(p, 31, {"feedback": "f.osdi", "pumpcode": "p.osdi"})
+    low = float(re.search(rf"edge_low_tc=({spice.NUMBER})", text).group(1))
+    high = float(re.search(rf"edge_high_tc=({spice.NUMBER})", text).group(1))
+    assert low == pytest.approx(-261.643e-6, rel=1e-5)
+    assert high == pytest.approx(-482.083e-6, rel=1e-5)
+    assert "ring_tc=-0.00015 " in text
+
+
+def test_missing_far_edges_fail():
+    params = moved()
+    del params["edges_far"]
+    with pytest.raises(ValueError, match="edges_far"):
+        coldstart.settings(params)
+
+
+@pytest.mark.parametrize("far, message", [
+    ((11.4e9, 12.1e9), "edges_far must be"),
+    ("11.4e9 12.1e9 125", "edges_far must be"),
+    ((11.4e9, float("nan"), 125.0), "edges_far high"),
+    ((12.1e9, 11.4e9, 125.0), "below the high one"),
+    ((11.4e9, 12.1e9, 27.5), "no other temperature"),
+    ((11.4e9, 12.1e9, 150.0), "outside"),
+    ((11.4e9, 12.1e9, "hot"), "temperature"),
+    ((10.0e9, 13.5e9, 125.0), "cross"),
+])
+def test_garbled_far_edges_fail(far, message):
+    with pytest.raises(ValueError, match=message):
+        coldstart.settings(moved(far=far))
+
+
+FEEDBACK_CASES = [
+    # fvco, S, die temperature, ring, VCO_EN, expected FB rate less 400 MHz (MHz)
+    (12.38e9, 1, 76.0, 6.1e9, 1, -0.64516),
+    (12.42e9, 1, 76.0, 6.1e9, 1, -3.54594),
+    (11.57e9, 0, 76.0, 6.1e9, 1, -14.33333),
+    (11.53e9, 0, 76.0, 6.1e9, 1, -11.33586),
+    (12.50e9, 1, 76.0, 6.161e9, 1, 3.22581),
+    (12.0e9, 0, 76.0, 6.1e9, 0, -13.26),
+]
+
+
+def test_feedback_model_pulls_only_outside_the_moved_edges(tmp_path):
+    osdi = tmp_path / "feedback.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / "model" / "feedback.va"), "-o", str(osdi)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    lines = ["* feedback model at fixed inputs",
+             "vfvco fvco 0 0", "vfring fring 0 0", "ven en 0 0", "vs s 0 0", "vtemp temp 0 27",
+             "nfb fvco fring en s temp ffb 0 fbm", "rload ffb 0 1meg",
+             ".model fbm feedback_model fvco_nom=12.2e9 fring_nom=6.1e9 fref=400e6 temp0=27 vco_tc=0 "
+             "ring_tc=-1e-3 edge_low=11.7e9 edge_high=12.7e9 edge_low_tc=-261.6431e-6 edge_high_tc=-482.0826e-6 "
+             "edge_ring=6.1e9 m=15",
+             ".control", f"pre_osdi {osdi}"]
+    for k, (fvco, s, temp, ring, on, _) in enumerate(FEEDBACK_CASES):
+        lines += [f"alter vfvco dc = {(fvco - 12.2e9) / 1e6:g}", f"alter vfring dc = {(ring - 6.1e9) / 1e6:g}",
+                  f"alter vs dc = {s}", f"alter ven dc = {on}", f"alter vtemp dc = {temp:g}", "op",
+                  f"let rate{k} = v(ffb)", f"print rate{k}"]
+    lines += [".endc", ".end", ""]
+    found = spice.figures(spice.run("\n".join(lines), tmp_path))
+    for k, case in enumerate(FEEDBACK_CASES):
+        assert found[f"rate{k}"] == pytest.approx(case[-1], abs=2e-4), case
 
 
 def test_key_table_holds_each_curve_flat_beyond_its_points():

@@ -1,3 +1,4 @@
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -142,6 +143,48 @@ def test_edge_checks_inside_the_grid_stop_at_its_ends():
     low, high = model_bench.edge_checks(11.5, 12.9)
     assert low == [11.1, 11.7]
     assert high == [13.3, 12.7]
+
+
+def test_far_edge_checks_fall_back_to_the_ratios_then_the_window():
+    low, high = model_bench.far_edge_checks()
+    assert low == [11.1, 11.7, 12.0, 12.4, 12.7]
+    assert high == [13.3, 12.7, 12.4, 12.0, 11.7]
+
+
+@pytest.mark.parametrize("points, edge", [([13.3, 12.7, 12.4, 12.0, 11.7], 12.0),
+                                          ([11.1, 11.7, 12.0, 12.4, 12.7], 11.1),
+                                          ([13.3, 12.7, 12.4], None)])
+def test_outermost_takes_the_first_locked_point(points, edge):
+    tried = []
+
+    def locks(f):
+        tried.append(f)
+        return 11.05 < f < 12.05
+    assert model_bench.outermost(points, locks) == edge
+    assert tried == points[:points.index(edge) + 1] if edge else tried == points
+
+
+def test_far_lock_check_runs_the_deck_at_that_temperature(monkeypatch):
+    runs = []
+
+    def simulate(name, deck):
+        runs.append((name, deck))
+        return {"time": np.arange(3.0), "input": np.zeros(3), "output": np.ones(3)}
+
+    def judge(time_axis, signal, output, divide):
+        assert divide == 3 and output[0] == 1
+        return {"locked": len(runs) == 1}
+
+    monkeypatch.setattr(model_bench.prescaler, "simulate", simulate)
+    monkeypatch.setattr(model_bench.prescaler.lockcheck, "judge", judge)
+    assert model_bench.static_lock_at(0.97, 6, 12.4, 125.0) is True
+    assert model_bench.static_lock_at(0.97, 6, 12.0, -40.0) is False
+    (hot_name, hot), (cold_name, cold) = runs
+    assert hot_name == "div3_125c_12.4" and cold_name == "div3_-40c_12.0"
+    assert re.findall(r"^\.temp .*$", hot, re.M) == [".temp 125"]
+    assert re.findall(r"^\.temp .*$", cold, re.M) == [".temp -40"]
+    assert f"sin(0 {model_bench.prescaler.TANK_PEAK:g} 1.24e+10 " in hot
+    assert "vbn VBN 0 pwl(0 0 1n 0.97000)" in hot
 
 
 # filter operating points

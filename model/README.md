@@ -70,16 +70,17 @@ The `adc_bridge` reports a crossing at the first time point after it, so REF and
 
 OpenVAF takes no array parameters, so the tuning curves, ring frequencies and pump currents are XSPICE `pwl` tables, each looked up by one key voltage. Each curve is held flat beyond its measured points, so VTUNE 0.30 to 0.85 V is the tuning limit of the model.
 
-Each ratio (N = 30 with S = 0, N = 31 with S = 1) runs as one deck. Once LOCK is asserted the deck holds for 2 µs, over which `lock_error_ps` is taken as the largest deviation of the REF to FB error from its mean, and then ramps the temperature at 20 °C/µs from the corner's own temperature to the far end of −40 to 125 °C and back to the other end. The VCO and the ring drift by `vco_tc` and `ring_tc` (fraction a degree), and the lock edges move with the ring. `ramp_locked` is 1 only when LOCK stays high and LOL low to the end of the ramp.
+Each ratio (N = 30 with S = 0, N = 31 with S = 1) runs as one deck. Once LOCK is asserted the deck holds for 2 µs, over which `lock_error_ps` is taken as the largest deviation of the REF to FB error from its mean, and then ramps the temperature at 20 °C/µs from the corner's own temperature to the far end of −40 to 125 °C and back to the other end. The VCO and the free-running ring drift by `vco_tc` and `ring_tc` (fraction a degree). The lock edges move with the PTRIM code as the ring's frequency at the corner's temperature does, because the PTRIM search and any later code change need that, but they do not follow the ring's drift. Each edge has its own drift instead, on the straight line through the edges measured at the corner's temperature and at the far end of the ramp with the code held, and the line is run on to the other end of the range where the corner lies inside it. At tt the edges at −40 °C are therefore the line's and not a run's. `ramp_locked` is 1 only when LOCK stays high and LOL low to the end of the ramp.
 
 | key of run(params, folder) | meaning |
 |---|---|
 | tuning | per band, VTUNE points and frequencies (Hz); every band needs VMID |
 | ring | per PTRIM code, the free-running ÷2 output (Hz) |
 | edges | low and high lock edge at the VCO input (Hz), and the code at which they were measured |
+| edges_far | low and high lock edge at the VCO input (Hz) at the same code with the die at another temperature, and that temperature (°C) |
 | pump | per ICP code, VCP points and the up and down currents |
 | reset_pulse, path_delay | PFD reset pulse and divider delay (s) |
 | vco_tc, ring_tc | drift a degree |
 | temp, preset_resistance, ramp_rate, hold, max_step | optional |
 
-The model bench measures these at its corner, names every stand-in in its log, and prints the worse of the two ratios. The model has no noise source, so once it settles the feedback edges are exactly periodic and `lock_error_ps` reads close to zero. `python3 model/coldstart.py FOLDER` runs with plausible figures at tt that are not simulated.
+The model bench measures these at its corner, names every stand-in in its log, and prints the worse of the two ratios. Its edges are the outermost divide-by-3 static check points that lock on the prescaler bench's deck, on a 0.1 GHz grid. At the far temperature the checks go inwards from the grid end and the window end to the ratios' own frequencies (12.4 and 12.0 GHz), When the held code does not lock at a ratio's frequency there, the model's edge lies inside that frequency and the loop loses lock during the ramp. The model has no noise source, so once it settles the feedback edges are exactly periodic and `lock_error_ps` reads close to zero. `python3 model/coldstart.py FOLDER` runs with plausible figures at tt that are not simulated.
