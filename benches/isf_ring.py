@@ -14,6 +14,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "tools"))
 
 import isf  # noqa: E402
+import prescaler  # noqa: E402
 import spice  # noqa: E402
 
 TAILS = ["eb", "ec", "ed", "ee", "ef"]
@@ -27,7 +28,7 @@ CHARGE = 0.02
 STEPS = 200
 FEMTO = 1e-15
 # the prescaler bench's tank swing, so that the prediction and the simulated edges see the same drive
-TANK_PEAK = 0.4
+TANK_PEAK = prescaler.TANK_PEAK
 VBN = {}
 
 
@@ -131,17 +132,20 @@ def deck(header, cells_text, divide, ptrim, nodes, stop, step, kick=None, drive=
         "",
         "* follower copy of the vco's prescaler outputs",
     ]
-    base = vdd33 - 0.15
+    if drive and drive[1] is None:
+        raise isf.IsfError(f"no tank swing for corner {c['corner']}")
+    # the tank sits at vdd33 through the coil's centre tap, as in the prescaler bench
     for side, sign in (("p", 1), ("n", -1)):
         if drive:
-            source = f"dc {base:.4f} sin({base:.4f} {sign * drive[1]:.4f} {drive[0]:.6g} 0 0 0)"
+            source = f"dc {vdd33:.4f} sin({vdd33:.4f} {sign * drive[1]:.4f} {drive[0]:.6g} 0 0 0)"
         else:
-            source = f"dc {base:.4f}"
+            source = f"dc {vdd33:.4f}"
         lines += [
             f"vtank{side} tank{side} 0 {source}",
             f"rtank{side} tank{side} base{side} 50",
             f"xqf{side} VDD33 base{side} IN{side.upper()} 0 npn13G2 Nx=1",
-            f"xqt{side} IN{side.upper()} VBN et{side} 0 npn13G2 Nx=2",
+            f"xrc{side} IN{side.upper()} ct{side} 0 rppd w=2u l=6.7u",
+            f"xqt{side} ct{side} VBN et{side} 0 npn13G2 Nx=2",
             f"xrt{side} et{side} 0 0 rppd w=2u l=1.7u",
             f"cwin{side} IN{side.upper()} 0 8f $ wire",
         ]

@@ -24,7 +24,14 @@ CODES = range(8)
 # which leaves 25 a cycle for the input sine
 STEPS = 50
 OUTPUT_RATIO = 2
-TANK_PEAK = 0.4
+# Tank swing in V peak a side at the follower bases, as the loaded tank in the deck of benches/vco.py gives it
+# from 1.0 to 1.6 ns in the band that serves 12.2 GHz at VMID, at the corner's own conditions (tt band 9,
+# slow band 12, fast band 5). The bench must not drive harder than the vco does, because the lock edges
+# widen with the swing, and it runs the prescaler at the corner's own temperature only, so the swing is taken
+# there too. Over -40 to 125 C it moves by at most 7 % and is least at the slow corner's own 125 C.
+# The figures must be measured again whenever the vco or its loads change.
+TANK_PEAKS = {"tt": 0.304, "slow": 0.263, "fast": 0.338}
+TANK_PEAK = TANK_PEAKS.get(spice.corner()["corner"])
 FREE_NS = 4.0
 STATIC_NS = 10.0
 FRAMES = 6
@@ -87,6 +94,8 @@ wrdata unit.txt current
 def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False, temp=None):
     """One transient of the prescaler behind a copy of the vco follower."""
     c, high, low = levels()
+    if fin and TANK_PEAK is None:
+        raise spice.SimulationError(f"no tank swing for corner {c['corner']}")
     vdd33 = c["vdd33"]
     bits = [c["vdd"] if (code >> k) & 1 else 0.0 for k in range(3)]
     step = float(f"{OUTPUT_RATIO / (STEPS * (fin or TARGET * 1e9)):.4e}")
@@ -123,7 +132,8 @@ def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False, temp=None):
             f"vtank{side} tank{side} tank {swing}",
             f"rtank{side} tank{side} base{side} 50",
             f"xqf{side} VDD33 base{side} IN{side.upper()} 0 npn13G2 Nx=1",
-            f"xqt{side} IN{side.upper()} VBN et{side} 0 npn13G2 Nx=2",
+            f"xrc{side} IN{side.upper()} ct{side} 0 rppd w=2u l=6.7u",
+            f"xqt{side} ct{side} VBN et{side} 0 npn13G2 Nx=2",
             f"xrt{side} et{side} 0 0 rppd w=2u l=1.7u",
             f"cwin{side} IN{side.upper()} 0 8f $ wire",
         ]
