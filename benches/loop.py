@@ -39,9 +39,10 @@ SUPPLIES = [
 ]
 
 
-# The default sparse solver loses its pivots on this deck and the operating point fails. KLU with
-# a 100 Mohm shunt on every node converges at tt, but not for every revision of the blocks, so a run
-# that fails its operating point is repeated with the next set.
+# Where the ramped start below fails, the deck starts from its operating point instead. The default
+# sparse solver loses its pivots on this deck, and KLU with a 100 Mohm shunt on every node converges
+# for some revisions of the blocks and corners only, so a run that fails its operating point is
+# repeated with the next set.
 OPTIONS = [
     "klu rshunt=1e8 gmin=1e-10 itl1=1000 srcsteps=100",
     "klu rshunt=1e9 gmin=1e-11 itl1=500",
@@ -61,13 +62,15 @@ seeds = {}
 KICK = 0.15
 CORE = ("xbias", "xcp", "xlf", "xvco", "xcoil")
 
-# Where not even the seed gives an operating point, the deck starts from zero instead. Every supply
-# and code ramps up over RAMP with uic, and PRESET holds VCP at VMID, as the sequencer does, until
-# the bias block has settled at SETTLE. A probe run held to its end gives the FB edges, and the
-# reference is then moved so that the first FB edge after the release lands a target after its REF
-# edge. PRESET is released LAG after the FB edge before that one, once the PFD has reset.
+# The deck starts from zero. Every supply and code ramps up over RAMP with uic, and PRESET holds VCP
+# at VMID, as the sequencer does, until the bias block, the VCO's taps and the feedback path have
+# settled at SETTLE (VBN settles about 70 ns after the ramp). A start from the operating point leaves
+# the coupled nodes of refbuf and cml2cmos to drift through the cycles instead. A probe run held to
+# its end gives the FB edges, and the reference is then moved so that the first FB edge after the
+# release lands a target after its REF edge. PRESET is released LAG after the FB edge before that
+# one, once the PFD has reset.
 RAMP = 1e-9
-SETTLE = 60e-9
+SETTLE = 75e-9
 LAG = 0.5e-9
 EDGE = 50e-12
 
@@ -358,15 +361,39 @@ def transistor_run(corner, cells, codes, held, ref_delay, stop, name, delay_step
             seeds[key] = seed_point(corner, cells, codes, held, ref_delay, name + "_seed")
             attempt = (0, seeds[key])
         try:
-            spice.run(deck(corner, cells, codes, held, ref_delay, stop, MAX_STEP, SAVE, attempt[0], delay_step,
-                           attempt[1]), path, minutes=40)
-            return waveforms(path)
+            return run_to(deck(corner, cells, codes, held, ref_delay, stop, MAX_STEP, SAVE, attempt[0], delay_step,
+                               attempt[1]), path, stop, 40)
         except spice.SimulationError as error:
             log = path / "deck.sp.log"
             if not (log.exists() and OP_FAILED.search(log.read_text())):
                 raise
             failure = error
     raise OperatingPointError(f"{failure}: no operating point with any option set or from the seed")
+
+
+# ngspice can still fail on the last step before its stop time ("Timestep too small" at that time),
+# after it has written every point, so such a run counts where its waveform reaches the planned end.
+LAST_STEP = re.compile(rf"timestep too small; time = ({spice.NUMBER})", re.I)
+
+
+def failed_at_end(log, end):
+    """Whether every time-step failure in an ngspice log lies at or past the planned end."""
+    times = [float(value) for value in LAST_STEP.findall(log)]
+    return bool(times) and min(times) >= end
+
+
+def run_to(text, path, end, minutes):
+    """Run a transistor deck whose waveforms must reach end, and return them."""
+    try:
+        spice.run(text, path, minutes=minutes)
+    except spice.SimulationError:
+        log = path / "deck.sp.log"
+        if not (log.exists() and failed_at_end(log.read_text(), end)):
+            raise
+    waves = waveforms(path)
+    if waves["time"][-1] < end:
+        raise spice.SimulationError(f"{path}: the waveform ends at {waves['time'][-1]:.6e} s, before {end:.6e} s")
+    return waves
 
 
 def waveforms(path):
@@ -386,8 +413,7 @@ def ramped_loop(corner, cells, codes, vtune, core, cycles, target=50e-12):
     path = spice.folder("loop_transistor_held")
     probe = ["v(xdut.refck)", "v(xdut.fbck)", "v(xdut.tankp)", "v(xdut.tankn)"]
     stop = SETTLE + 3.2 * period
-    spice.run(ramped_deck(corner, cells, codes, core, 0.0, stop + period, stop, MAX_STEP, probe), path, minutes=60)
-    waves = waveforms(path)
+    waves = run_to(ramped_deck(corner, cells, codes, core, 0.0, stop + period, stop, MAX_STEP, probe), path, stop, 60)
     times, errors, _, first = start_error(waves, corner, SETTLE)
     if times.size < 2:
         raise spice.SimulationError("the held probe gave no FB edge after its first valid one")
@@ -396,9 +422,9 @@ def ramped_loop(corner, cells, codes, vtune, core, cycles, target=50e-12):
     at = step.placed(ref_delay, times[1] + errors[1] - target, F_REF)
 
     path = spice.folder("loop_transistor")
-    spice.run(ramped_deck(corner, cells, codes, core, ref_delay, release, release + (cycles + 1.5) * period,
-                          MAX_STEP, SAVE, (at, step.SIZE)), path, minutes=90)
-    waves = waveforms(path)
+    end = release + (cycles + 1.5) * period
+    waves = run_to(ramped_deck(corner, cells, codes, core, ref_delay, release, end, MAX_STEP, SAVE, (at, step.SIZE)),
+                   path, end, 90)
     times, errors, counts, _ = start_error(waves, corner, release)
     return waves, times, errors, counts, at
 
@@ -466,26 +492,26 @@ def start_error(waves, corner, after=0.0):
 
 
 def transistor_loop(corner, cells, codes, vtune, target=50e-12, cycles=10, tries=4):
-    """Ten reference cycles of the whole transistor deck from a small phase error.
+    """Ten reference cycles of the whole transistor deck from a small phase error, from the ramped
+    start, or where that fails, from the operating point.
 
-    refbuf is warmed up alone first, so that its edges are steady from the first cycle. Short
-    runs up to the first valid FB edge then move the reference's start until that edge lands
-    target after its REF edge, and the last one is repeated long enough for the cycles. A deck
-    without an operating point is run once from zero instead."""
+    For the operating point, refbuf is warmed up alone first, so that its edges are steady from the
+    first cycle. Short runs up to the first valid FB edge then move the reference's start until that
+    edge lands target after its REF edge, and the last one is repeated long enough for the cycles."""
     period = 1 / F_REF
-    ref_bias, _ = settle.warm_up({"f_ref": F_REF, "max_step": MAX_STEP}, spice.folder("loop_refbuf_warm"))
     core = core_point(corner, cells, codes, vtune, "loop_transistor_core")
+    try:
+        waves, times, errors, counts, at = ramped_loop(corner, cells, codes, vtune, core, cycles, target)
+        return waves, times, errors, counts, True, at
+    except spice.SimulationError as error:
+        print(f"ramped start failed, the deck starts from its operating point: {error}", file=sys.stderr)
+
+    ref_bias, _ = settle.warm_up({"f_ref": F_REF, "max_step": MAX_STEP}, spice.folder("loop_refbuf_warm"))
     # the probe holds three FB edges, because the first frame after the start may miscount
     ref_delay, stop, fb_high = 0.0, 6e-9 + period, None
     for attempt in range(tries):
         held = presets(corner, vtune, ref_bias, bool(fb_high), core)
-        try:
-            waves = transistor_run(corner, cells, codes, held, ref_delay, stop, f"loop_transistor_probe{attempt}")
-        except OperatingPointError:
-            if attempt:
-                raise
-            waves, times, errors, counts, at = ramped_loop(corner, cells, codes, vtune, core, cycles)
-            return waves, times, errors, counts, True, at
+        waves = transistor_run(corner, cells, codes, held, ref_delay, stop, f"loop_transistor_probe{attempt}")
         starts_high = bool(waves["v(xdut.fbck)"][0] > corner["vdd"] / 2)
         try:
             times, errors, _, first = start_error(waves, corner)

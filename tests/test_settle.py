@@ -318,13 +318,13 @@ def test_seed_is_tried_after_the_option_sets_and_then_first(monkeypatch, tmp_pat
         if ".nodeset" not in deck:
             (path / (name + ".log")).write_text("Warning: source stepping failed\n")
             raise spice.SimulationError("ngspice failed")
-        (path / "loop.txt").write_text("time v(xdut.vtune)\n0 0.5\n1e-12 0.5\n")
+        (path / "loop.txt").write_text("time v(xdut.vtune)\n0 0.5\n6e-9 0.5\n")
         return ""
 
     monkeypatch.setattr(loop.spice, "run", run)
     corner, cells, codes, held = loop_arguments()
     waves = loop.transistor_run(corner, cells, codes, held, 0.0, 6e-9, "probe")
-    assert list(waves["time"]) == [0, 1e-12]
+    assert list(waves["time"]) == [0, 6e-9]
     assert len(decks) == len(loop.OPTIONS) + 2
     assert ".nodeset v(xdut.vbn)=1.09\n" in decks[-1]
     assert "xdut.xvco.xq1.t" not in decks[-1]

@@ -44,11 +44,11 @@ Every figure comes from the schematic netlists of the blocks with estimated wire
 
 In that run the loop bench at tt found no operating point, even from the seed, and took the ramped start (band 10, error +17 ps at the first counted edge and −236 ps at the last, count 31 in all eleven cycles, settling run locked at +10.4 ps). At slow it started from the operating point (band 13, PTRIM 1, +50.9 to −25.3 ps, twelve counts of 31, settling run locked at +16.4 ps, 100.4 mW). The least swallow margin over the grid was 18.2, 20.5 and 10.3 ps at tt, slow and fast. The temperature ramp held lock at tt and slow and lost it at fast (`ramp_locked`).
 
-The VCO's varactor is split into four AC-coupled segments whose coupled nodes sit on taps at 1/2, 2/3, 5/6 and 1 times a tracking VBVAR, so their C-V steps spread over the tuning window. The ratio of the largest to the smallest local Kvco over 0.30 to 0.85 V in the bands that serve the output range is about 1.14 at tt (against 8.5 with one varactor), and the model bench holds the phase margin and crossover over the whole window at every corner. The segments were backed out once because the whole transistor deck then lost its operating point at tt. That deck now starts from a seed or from a ramped start with PRESET held (`doc/failures/loop-corner-start.md`), so the segments are back (`doc/failures/vco-gain-collapse.md`).
+The VCO's varactor is split into four AC-coupled segments whose coupled nodes sit on taps at 1/2, 2/3, 5/6 and 1 times a tracking VBVAR, so their C-V steps spread over the tuning window. The ratio of the largest to the smallest local Kvco over 0.30 to 0.85 V in the bands that serve the output range is about 1.13 at tt (against 8.5 with one varactor), and the model bench holds the phase margin and crossover over the whole window at every corner (`doc/failures/vco-gain-collapse.md`). The tail is cascoded and each follower tail has a collector resistor, because a single tail device above the HBT's open-base breakdown fed avalanche current into its base and VBN, which raised the swing with temperature and pulled the tank down by up to 280 ppm/°C at fast. The loaded VCO now drifts by about −30 ppm/°C at every corner (`doc/failures/vco-tail-avalanche.md`). The taps carry 0.25 pF each, so they settle within tens of nanoseconds of a start or a bias step.
 
-The vco bench loads PS with the prescaler and DR with the driver, both as transistors, and prints `kvco_ratio` over the window for every band that serves the output range. The prescaler bench runs the swallow pattern at every 0.1 GHz from 11.7 to 12.7 GHz and prints the least time between the select's crossing at the ring's input mux and any transition of the two mux inputs. The select is cut to half an output cycle in scount and the output is tapped on ring phase a, so exactly one d edge takes the e/f path in a swallow and both select edges fall about midway between d edges (`doc/failures/prescaler-swallow-excursion.md`). At slow and fast the bench also picks PTRIM at one end of the temperature range and holds it at the other, and the held code locks both ratios over the window at both corners. The pump bench is a plain ngspice deck (`benches/pump.sp`) with refbuf, PFD, pump, filter and bias as transistors, about 30 CPU seconds a sample. Without mismatch it gives 0.9, 9.1 and 8.5 ps at tt, slow and fast (worst over the window, `signoff sim`), so the row is missed on the spread between mismatch samples, which comes mostly from the PFD and the pump's sources (`doc/failures/cmos-pump-mismatch-spread.md`).
+The vco bench loads PS with the prescaler and its four clock loads and DR with the driver, all as transistors, and prints `kvco_ratio` over the window for every band that serves the output range. The prescaler bench drives the prescaler through an exact copy of the VCO's follower at the tank swing that the VCO gives at the corner (0.304, 0.263 and 0.338 V a side at tt, slow and fast, from the VCO's loaded deck at VMID). It runs the swallow pattern at every 0.1 GHz from 11.7 to 12.7 GHz and prints the least time between the select's crossing at the ring's input mux and any transition of the two mux inputs. The select is cut to half an output cycle in scount and the output is tapped on ring phase a, so exactly one d edge takes the e/f path in a swallow and both select edges fall about midway between d edges (`doc/failures/prescaler-swallow-excursion.md`). At slow and fast the bench also picks PTRIM at one end of the temperature range and holds it at the other. The bench drove the follower at 0.4 V a side until this revision, a third more than the VCO gives, and met every row with it. At the VCO's own swing the slow corner misses both rows: the swallow pattern does not lock at 11.7 and 11.8 GHz, and divide-by-3 with the code picked at −40 °C and held at 125 °C locks only to 12.2 GHz (`doc/failures/prescaler-vco-swing.md`). The pump bench is a plain ngspice deck (`benches/pump.sp`) with refbuf, PFD, pump, filter and bias as transistors, about 30 CPU seconds a sample. Without mismatch it gives 0.9, 9.1 and 8.5 ps at tt, slow and fast (worst over the window, `signoff sim`), so the row is missed on the spread between mismatch samples, which comes from the PFD, the steering stages and the pump's sources about equally once the PFD is made faster (`doc/failures/cmos-pump-mismatch-spread.md`).
 
-The prescaler's lock range predicted from its ISF is set beside the simulated one below, at tt and PTRIM 4 on the schematic. The prediction and the third column come from the prescaler bench in the CI run above, on the present ring. `make isf` and `make prescaler-edges` were last run on the ring with its output on b, so the second column belongs to that ring. The prediction sums the lock characteristics of every injected node from kicked ring runs and the current that the bench's follower copy (0.4 V peak a side) drives into each injection network (`make isf`). The simulated edges are the static edges, bisected to 50 MHz with the prescaler bench's deck and lock judgement (`make prescaler-edges`). In CI the prescaler bench repeats both at tt and prints `isf_error_pct`, the larger edge difference as a share of the simulated range for the worse ratio. The injection is strong, so the linear prediction is too wide, and on the earlier ring it agreed to 14.0% for ÷2 at 0.15 V drive. Near the high edges lock is not contiguous, so those edges are known to about 0.15 GHz.
+The prescaler's lock range predicted from its ISF is set beside the simulated one below, at tt and PTRIM 4 on the schematic. The prediction and the third column come from the prescaler bench in the CI run above, on the present ring. `make isf` and `make prescaler-edges` were last run on the ring with its output on b, so the second column belongs to that ring. The prediction sums the lock characteristics of every injected node from kicked ring runs and the current that the bench's follower copy drives into each injection network at the corner's swing (`make isf`). The simulated edges are the static edges, bisected to 50 MHz with the prescaler bench's deck and lock judgement (`make prescaler-edges`). In CI the prescaler bench repeats both at tt and prints `isf_error_pct`, the larger edge difference as a share of the simulated range for the worse ratio. The injection is strong, so the linear prediction is too wide, and on the earlier ring it agreed to 14.0% for ÷2 at 0.15 V drive. Near the high edges lock is not contiguous, so those edges are known to about 0.15 GHz.
 
 | ratio | predicted from the ISF | simulated static edges (`make prescaler-edges`, ring with the output on b) | simulated static edges (prescaler bench in CI, tt, output on a) | error |
 |---|---|---|---|---|
@@ -58,9 +58,9 @@ The prescaler's lock range predicted from its ISF is set beside the simulated on
 
 The filter was designed for an 8 MHz crossover with the zero at fc/5 and poles at 6 fc and 16 fc, for 59° to 62° of phase margin over 0.8 to 1.25 times the loop gain with 1.25 ns of sampling delay and 0.4 ns of path delay (`tools/filter_design.py`, model arithmetic). The drawn C2 leaves room for the 61 fF of the pump's switch drains on VCP. The model bench measures the filter's transimpedance with the pump and the VCO's input in place, the pump's currents per code, the PFD's reset pulse and every serving band's tuning curve at the corner, and judges the margin and crossover over the whole window after the per-band pump trim. The noise budget takes the VCO's ISF from 20 charge kicks in one transient of the tank and the sources from `.noise` at the cycle's bias points. At tt the pump contributes 295 fs, the VCO with its bias 140 fs, the filter 60 fs, and refbuf, PFD and dividers 250 fs, which is the plan's budget figure and not a simulation.
 
-The cold start runs the calibration from reset at N = 30 and N = 31, with the logic of `rtl/` in Icarus through `d_cosim` and an oscillator and divider fitted to the block runs of the same corner (`model/README.md`). It locks 35.76 µs after the start of the PTRIM search at every corner, a time set by the logic's windows. The temperature ramp after lock, with PTRIM and the band held, holds lock at tt and slow but not at fast, where the VCO drifts by about −280 ppm/°C and the band must move about 600 MHz towards 125 °C against a reach of about 200 MHz. The bench prints that budget (`ramp_need_*`, `ramp_reach_*`) and the temperatures at which VTUNE leaves the band and LOCK falls. Neither a VCO whose drift fits one band nor a re-centring of the band while locked is built yet, and a second loss on drift leaves the sequencer in FAIL (`doc/failures/model-ramp-band-held.md`).
+The cold start runs the calibration from reset at N = 30 and N = 31, with the logic of `rtl/` in Icarus through `d_cosim` and an oscillator and divider fitted to the block runs of the same corner (`model/README.md`). It locks 35.76 µs after the start of the PTRIM search at every corner, a time set by the logic's windows. The temperature ramp after lock holds PTRIM and the band. The model's prescaler lock edges come from static-lock runs of the held code at both ends of the temperature range, and each edge moves on the straight line between them. With the VCO's drift at about −30 ppm/°C the band's reach exceeds the need by 66 MHz or more at every corner, and the ramp holds at tt and slow. At fast the code picked at −40 °C no longer locks divide-by-3 at 12.0 GHz or above at 125 °C, so lock is lost at 57.3 °C (N = 31) and 99.1 °C (N = 30), and a loss on drift still ends in FAIL (`doc/failures/model-ramp-held-ptrim-fast.md`).
 
-The loop bench measures the band, the preset VTUNE and the local Kvco with short VCO runs, trims the pump to hold Icp·Kvco, picks PTRIM from the free-running ring, and then makes two runs, because the whole PLL as transistors simulates at about 3 to 5 ns a CPU minute. Twelve reference cycles with every block as transistors, started within 100 ps of lock, must give a count of 31 in every cycle and move the filter's integrating capacitor with the sign of the phase error. The settling run, with refbuf, pfd, cp, lf and bias as transistors and a behavioural oscillator and divider fitted to the VCO runs, must lock in 300 ns. The whole deck's operating point is tried with three solver settings and then from a seed, the same deck solved with the HBTs' self-heating off and used only as nodesets. Where that fails too, every supply ramps from zero with PRESET holding VTUNE at VMID while the bias block settles, a held probe finds the FB edges, and the reference is placed so that the first FB edge after the release lands about 50 ps after REF (`doc/failures/loop-corner-start.md`). The VCO still drifts after the release, because VMID recovers slowly from its start-up droop, so the error of the ramped runs walks away from zero while the count stays at 31.
+The loop bench measures the band, the preset VTUNE and the local Kvco with short VCO runs, trims the pump to hold Icp·Kvco, picks PTRIM from the free-running ring, and then makes two runs, because the whole PLL as transistors simulates at about 3 to 6 ns a CPU minute. Twelve reference cycles with every block as transistors, started within 100 ps of lock, must give a count of 31 in every cycle and move the filter's integrating capacitor with the sign of the phase error. The settling run, with refbuf, pfd, cp, lf and bias as transistors and a behavioural oscillator and divider fitted to the VCO runs, must lock in 300 ns. The deck starts from zero: every supply ramps up with PRESET holding VTUNE at VMID until the bias block, the VCO's taps and the feedback path have settled (75 ns), a held probe finds the FB edges, and the reference is placed so that the first FB edge after the release lands about 50 ps after REF. Only where that start fails is the operating point tried, with three solver settings and then from a seed (`doc/failures/loop-corner-start.md`). A start from the operating point leaves the coupled nodes of refbuf and cml2cmos drifting through the cycles, and the VCO's taps with 2 pF each kept the tank moving for 200 ns after a ramped start (`doc/failures/loop-agreement-start-drift.md`). ngspice can fail on the last step before its stop time after it has written every point, so a run counts where its waveform reaches the planned end and its only failure lies at or after it (`doc/failures/loop-stop-timestep.md`).
 
 Agreement is judged on a phase step. Before the third REF edge after the first valid FB edge, a second source in series with the reference behind its 50 Ω delays it by 50 ps. The behavioural loop starts from the transistor run's filter voltages and first FB edge, is driven by the transistor run's own REFCK edges, and takes its parameters from block runs at the corner (the VCO with lf on VTUNE, the pump's currents and static offset, the loads on VCP and VTUNE, the PFD's reset pulse and delay). Agreement is the largest difference of the two error responses after the step as a share of the step. The model's path delay is still the filter design's 400 ps, because no short run of the divider path exists yet. The step was 20 ps in the first development runs (22.1% at tt) and was set to 50 ps after that result.
 

@@ -19,3 +19,7 @@ A model that adds the core run's drift would not close the gap, because the core
 Three routes to an operating point of the whole deck at tt were tried and none converged: nodesets from the operating point of each block alone with its inputs held (each block converges alone, and the blocks together do not, even when they are not connected to one another), every ring node of the prescaler held apart during the operating point, and the same with self-heating off in every HBT. The HBT's temperature function receives NaN in the first iterations.
 
 Not fixed. A start without drift needs either the whole deck's operating point or a start-up of 150 ns or more before the release, which would double the bench's run time.
+
+## Fix of the ramped start
+
+The VCO's taps now carry 0.25 pF each, PRESET is held for 75 ns, past VBN's settling at about 70 ns, and the ramped start comes first at every corner. In development runs of the loop bench on this revision (`signoff sim signoff/clockgen.toml loop`, schematic) agreement is 14.2% at tt, with 1.4 ps between the loops before the step and 0.3 ps of drift in the feedback path. At slow it is 121%: the start error lands 82 ps after REF against the 50 ps aimed at, and the error then walks up by 93 ps while the model's walks by 32 ps, so the slow VCO at the release still sits away from its block run. At slow the start from the operating point gave 50.6% with this VCO, where refbuf's output drifts 62 ps and the feedback path 32 ps. The slow corner is open.

@@ -9,3 +9,7 @@ The run advanced in steps of the 1.6 ps maximum, and its time grid landed on the
 ## Fix
 
 Every transient of the loop bench now runs half a maximum step past its planned end (`transient` in the bench), so the last step is never a sliver. The waveform up to the planned end is unchanged. In the clean-clone CI run that followed, the transistor runs at tt, slow and fast ended normally.
+
+## Again at fast
+
+A development run of the loop bench at fast with the 75 ns start failed the same way in its held probe, exactly at the new end time (83.0008 ns, timestep 2e-24 s at the VCO pair xq1), so the half step did not remove the failure. The transistor runs of the loop bench now accept a run whose only time-step failures lie at or after the planned end and whose waveform reaches it (`run_to` in the bench, with its tests in `tests/test_loop_end.py`). A failure before the planned end, or a waveform that stops short of it, still stops the bench.
