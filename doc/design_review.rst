@@ -88,7 +88,7 @@ A second reading of the plan gave four more cases. Each was checked with the sho
    * - S1
      - PTRIM is picked at one temperature and held while the die warms or cools, and 8 codes about 11% apart leave the ring up to 6% off target before the drift, so a ring calibrated at −40 °C may lose injection lock at 125 °C.
      - serious
-     - With the select cut to half an output cycle and the output tapped on a, PTRIM 3 picked at −40 °C and held at 125 °C locks static ÷3 from 11.1 to 12.7 GHz at slow, and code 5 picked at 125 °C and held at −40 °C locks the whole grid at fast (clean-clone CI run of this revision). An earlier ring locked held ÷3 at slow only to 12.2 GHz. No trim follows temperature, so the margin rests on the ring's drift staying inside the lock range.
+     - The prescaler bench picks PTRIM at one end of the temperature range and holds it at the other, at slow (picked at −40 °C) and fast (picked at 125 °C), and now drives the prescaler at the VCO's own swing. At fast the held code locks the whole grid. At slow divide-by-3 locks only to 12.2 GHz at 0.263 V a side and needs 0.40 V at 12.7 GHz (``doc/failures/prescaler-vco-swing.md``). The reverse directions are not run in the prescaler bench. The model bench's static checks run the code picked at −40 °C at fast (PTRIM 6) at 125 °C, where divide-by-3 no longer locks at 12.0 GHz or above, so the model's ramp loses lock there (``doc/failures/model-ramp-held-ptrim-fast.md``). No trim follows temperature and the ring drifts by about −1000 ppm/°C at a held code. Open.
      - prescaler bench ``div2_held`` and ``div3_held`` at slow and fast, counted in ``lock_low_ghz`` and ``lock_high_ghz``.
    * - S2
      - The Gray count of FB100 changes later than the Johnson bits wrap, so a CLK100 sample between the two reads four FBCK cycles low, which refuses lock or forces recalibration of a good loop.
@@ -103,7 +103,7 @@ A second reading of the plan gave four more cases. Each was checked with the sho
    * - S4
      - The pump is trimmed once per band, but the varactor's slope varies over the tuning window, so the bandwidth falls below 6 MHz once drift moves VTUNE to the flat end while the row still reads 8 MHz at the centre.
      - serious
-     - The case holds for this VCO (band 8 at tt falls from about 800 to about 300 MHz/V). A varactor in four AC-coupled segments on staggered taps of VBVAR flattened the slope, but was backed out because the whole transistor deck then lost its operating point (case L5). Open.
+     - The case held for the single varactor (band 8 at tt fell from about 800 to about 300 MHz/V). The varactor is now four AC-coupled segments on staggered taps of VBVAR, whose C-V steps spread over the window. The vco bench gives a largest-to-smallest Kvco ratio of 1.13, 1.21 and 1.18 at tt, slow and fast (development runs of this revision), and the model bench holds the margin and crossover over the whole window at every corner. Mended.
      - vco bench ``kvco_ratio`` over VTUNE 0.30 to 0.85 V for every band that serves the output range, and the model bench's ``pm_deg`` and ``bw_mhz`` as the worst over that window after the per-band pump trim.
 
 Review of the first loop
@@ -128,12 +128,12 @@ The first loop, which locked at typical, was reviewed from its block netlists, i
    * - L2
      - The whole transistor deck finds no operating point at fast with any of the loop bench's solver settings.
      - serious
-     - No single device was found at fault. The NaN message that every failing run prints also appears in runs that converge, and the smallest failing deck at fast (bias, pump, filter and prescaler) converges with any one of them left out (``doc/failures/loop-corner-start.md``). At tt the deck with the segmented varactor now converges from a seed, the same deck solved with the HBTs' self-heating off and used only as nodesets. At slow and fast, where even the seed fails, the bench ramps every supply from zero with PRESET held while the bias block settles, places the reference from a held probe, and releases PRESET so that the first counted FB edge lands about 50 ps after REF. In a clean-clone CI run of this revision the loop bench locked at every corner: at slow from the operating point, at tt and fast from the ramped start, because the seed failed there with the final pump and prescaler. The ramped runs still drift after the release (case L3). Mended for lock.
+     - No single device was found at fault, and per-block nodesets, a frozen prescaler ring and self-heating off did not give the whole deck an operating point at tt either (``doc/failures/loop-agreement-start-drift.md``). Every corner now takes the ramped start first: every supply ramps from zero with PRESET held for 75 ns while the bias block, the VCO's taps and the feedback path settle, a held probe finds the FB edges, and the reference is placed so that the first counted FB edge lands about 50 ps after REF. The operating point is tried only where that fails. In development runs of this revision the loop bench locked at tt, slow and fast from the ramped start. Mended for lock.
      - loop bench at tt, slow and fast (``transistor_ramped_start`` names the path taken).
    * - L3
      - Agreement is measured on an unsettled start (71% at tt), with the model's pump mismatch fitted to a loop result.
      - serious
-     - The reference source now carries a 50 ps delay step behind its 50 Ω, placed before the third REF edge after the first valid FB edge, so that ten responses follow in a twelve-cycle run. The behavioural loop starts from the transistor run's filter state and first FB edge and is driven by the run's own REFCK edges. Its parameters come from block runs at the corner (VCO with lf on VTUNE, pump currents and static offset, the loads on VCP and VTUNE, the PFD's reset pulse and delay), and none is fitted to the loop's result. The path delay is still the filter design's 400 ps. A development run of the loop bench from the seeded operating point gave 20.95% at tt. The clean-clone CI run of this revision gave 429% at tt and 270% at fast, where the deck took the ramped start and the VCO drifts after the release, and 50.3% at slow, where the reference buffer's output and the feedback path drift by 62 and 32 ps through the run (``doc/failures/loop-agreement-start-drift.md``). The step was 20 ps in the first runs (22.1% at tt) and was raised to 50 ps after that result. Open.
+     - The reference source carries a 50 ps delay step behind its 50 Ω, placed before the third REF edge after the first valid FB edge, so that ten responses follow in a twelve-cycle run. The behavioural loop starts from the transistor run's filter state and first FB edge, is driven by the run's own REFCK edges, and takes its parameters from block runs at the corner (VCO with lf on VTUNE, pump currents and static offset, the loads on VCP and VTUNE, the PFD's reset pulse and delay). The path delay is still the filter design's 400 ps. The VCO's taps (2 pF each) and VBN kept the tank moving for 70 to 200 ns after a ramped start, and a start from the operating point leaves refbuf and cml2cmos drifting. With 0.25 pF taps and PRESET held for 75 ns, the ramped start gives 14.2% at tt and 10.7% at fast and 121% at slow in development runs of this revision (``doc/failures/loop-agreement-start-drift.md``). Open at slow.
      - loop bench ``agreement_pct``.
    * - L4
      - The static phase error is 29.1 ps at tt with no mismatch, and the bench takes 11 CPU minutes a sample, so the row's 10 samples cannot run.
@@ -153,7 +153,7 @@ The first loop, which locked at typical, was reviewed from its block netlists, i
    * - L7
      - PTRIM picked at one temperature and held at the other (case S1) is not simulated.
      - serious
-     - Simulated in the prescaler bench at slow and fast. In a clean-clone CI run of this revision the held code locks divide-by-2 and divide-by-3 from 11.1 to 12.7 GHz or more at both corners. Mended.
+     - Simulated in the prescaler bench at slow and fast, in one direction each, and in the model bench's ramp in the other. At the VCO's own swing the held code fails at slow (divide-by-3 to 12.2 GHz) and, in the model's static checks, at fast from −40 to 125 °C. Open (case S1).
      - prescaler bench ``div2_held`` and ``div3_held``.
    * - L8
      - The VCO bench loads PS and DR with estimated capacitors, so the loop finds the loaded tank 8.8 MHz below the block run.
@@ -178,5 +178,5 @@ The first loop, which locked at typical, was reviewed from its block netlists, i
    * - L12
      - With PTRIM and the band held, the temperature ramp after lock loses lock, and a second loss on drift leaves the sequencer in FAIL with CAL_FAIL set.
      - serious
-     - The model is right. The VCO drifts by about −118 ppm/°C at tt and −280 ppm/°C at fast with the segmented varactor, so at fast the band must move 580 to 600 MHz towards 125 °C against a reach of 163 to 203 MHz. Either the drift must fit one band's window, or the logic must re-centre the band while locked (two VTUNE comparators and a one-band step that is not counted as a loss), and a loss on drift must not end in FAIL. Not made. Open (``doc/failures/model-ramp-band-held.md``).
+     - The VCO's tail and follower tails stood above the HBT's open-base breakdown, and their avalanche current raised the tail current and the swing with temperature, which pulled the tank down by up to −280 ppm/°C at fast. The tail is now cascoded and each follower tail has a collector resistor, and the loaded VCO drifts by about −30 ppm/°C at every corner, so the held band's reach exceeds the need by 66 MHz or more (``doc/failures/vco-tail-avalanche.md``). The model now takes the prescaler's lock edges at both ends of the ramp from static-lock runs of the held code. The ramp holds at tt and slow. At fast the code picked at −40 °C (PTRIM 6) no longer locks divide-by-3 at 12.0 to 13.3 GHz at 125 °C, so lock is lost at 57.3 °C (N = 31) and 99.1 °C (N = 30). That is a fault of the prescaler's drift at a held code (case S1), and a loss on drift still ends in FAIL. Open (``doc/failures/model-ramp-held-ptrim-fast.md``).
      - model bench ``ramp_locked``, ``ramp_need_*`` and ``ramp_reach_*`` at tt, slow and fast.
