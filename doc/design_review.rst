@@ -148,7 +148,7 @@ The first loop, which locked at typical, was reviewed from its block netlists, i
    * - L6
      - The predicted and simulated prescaler ranges are not set side by side: the ISF tables come from two revisions of the ring, and the simulated edges lie beyond the grid.
      - minor
-     - The ISF was rerun on the present ring at PTRIM 4, at the injected nodes only, with the bench's drive of 0.4 V a side, and the static edges were bisected to 50 MHz (÷2 6.575 to 15.606 GHz, ÷3 8.481 to 14.825 GHz at tt). The prediction is too wide (43.3% for ÷2 in the bench at tt), because the injection is strong, and it agrees to 14.0% at 0.15 V drive. Open, on a stretch row.
+     - The ISF is run on the present ring at PTRIM 4, at the injected nodes only, and the static edges are bisected to 50 MHz, both in the prescaler bench at tt at the VCO's own swing (0.304 V a side). There ÷2 locks from 7.600 to 15.425 GHz and ÷3 from 8.225 to 14.425 GHz, against a prediction of 6.49 to 17.75 and 7.70 to 15.39 GHz, so `isf_error_pct` is 29.7% (clean-clone CI run of this revision), against 56.2% at the bench's earlier 0.4 V drive. The prediction is too wide because the injection is strong, and it agreed to 14.0% at 0.15 V drive on an earlier ring. Open, on a stretch row.
      - ``make isf``, ``make prescaler-edges`` and the prescaler bench's ``isf_error_pct`` at tt.
    * - L7
      - PTRIM picked at one temperature and held at the other (case S1) is not simulated.
