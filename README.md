@@ -19,41 +19,41 @@ autosync-clockgen is a 12 GHz integer-N charge-pump LC PLL on IHP SG13G2 that cl
 
 ## Results
 
-Every figure comes from the schematic netlists of the blocks with estimated wire loads, since nothing is drawn or extracted yet. The table's figures come from `signoff run signoff/clockgen.toml` in a clean-clone CI run of commit 7830cad, which differs from this revision only in the pending list and the documents, and each names its bench. The pump's mismatch samples run at tt only. Rows that are not met stand on the pending list with their reason.
+Every figure comes from the schematic netlists of the blocks with estimated wire loads, since nothing is drawn or extracted yet. The table's figures come from `signoff run signoff/clockgen.toml` in a clean-clone CI run of commit e4e5e8d, and each names its bench. The pump's mismatch samples run at tt only. Rows that are not met stand on the pending list with their reason.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| range_low | ≤ 11.90 GHz | 11.103 | 10.601 | 11.648 | vco |
-| range_high | ≥ 12.50 GHz | 13.379 | 12.794 | 13.923 | vco |
-| band_overlap | ≥ 30% of a step | 135.8 | 114.8 | 159.3 | vco |
-| prescaler_low | ≤ 11.7 GHz | 11.7 | 11.7 | 11.7 | prescaler, PTRIM 4, 1 and 6 |
-| prescaler_high | ≥ 12.7 GHz | 12.7 | 12.7 | 12.7 | prescaler, including the code held over temperature at slow and fast |
-| prescaler_isf (stretch) | ≤ 20% | 56.2 (unmet) | | | prescaler, at tt only |
-| ref_spur | ≤ −42 dBc | −81.3 | −84.3 | −59.6 | spur |
+| range_low | ≤ 11.90 GHz | 11.111 | 10.608 | 11.657 | vco |
+| range_high | ≥ 12.50 GHz | 13.405 | 12.842 | 13.944 | vco |
+| band_overlap | ≥ 30% of a step | 135.7 | 115.7 | 160.3 | vco |
+| prescaler_low | ≤ 11.7 GHz | 11.7 | 11.9 (unmet) | 11.7 | prescaler, at the VCO's own swing, PTRIM 4, 1 and 6 |
+| prescaler_high | ≥ 12.7 GHz | 12.7 | 12.2 (unmet) | 12.7 | prescaler, including the code held over temperature at slow and fast |
+| prescaler_isf (stretch) | ≤ 20% | 29.7 (unmet) | | | prescaler, at tt only |
+| ref_spur | ≤ −42 dBc | −81.3 | −84.8 | −60.8 | spur |
 | static_phase_error | ≤ 20 ps | 24.8 (unmet) | | | pump, worst of 10 mismatch samples at tt |
-| jitter | ≤ 1.5 ps rms | 0.365 | | | model, estimate |
-| phase_margin | ≥ 55° | 56.7 | 55.3 | 56.5 | model, worst over the window and the serving bands |
-| bandwidth | 6 to 10 MHz | 9.44 | 9.39 | 9.45 | model, the crossover nearer an end of the range |
+| jitter | ≤ 1.5 ps rms | 0.367 | | | model, estimate |
+| phase_margin | ≥ 55° | 56.8 | 55.5 | 56.6 | model, worst over the window and the serving bands |
+| bandwidth | 6 to 10 MHz | 9.44 | 9.28 | 9.46 | model, the crossover nearer an end of the range |
 | lock_time | ≤ 50 µs | 35.76 | 35.76 | 35.76 | model, cold start with the logic through d_cosim |
-| lock_error | ≤ 5 ps | 0.000 | 0.010 | 0.010 | model, noiseless |
+| lock_error | ≤ 5 ps | 0.000 | 0.298 | 0.000 | model, noiseless |
 | lock_typical, lock_corners | locked | 1 | 1 | 1 | loop |
-| agreement | ≤ 20% | 429 (unmet) | 50.3 (unmet) | 270 (unmet) | loop, 50 ps phase step |
-| power | ≤ 140 mW | 114.0 | | | loop |
+| agreement | ≤ 20% | 14.2 | 121 (unmet) | 10.7 | loop, 50 ps phase step |
+| power | ≤ 140 mW | 113.5 | | | loop |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, once |
 | flow rows | | not built | | | pending |
 
-In that run the loop bench at tt found no operating point, even from the seed, and took the ramped start (band 10, error +17 ps at the first counted edge and −236 ps at the last, count 31 in all eleven cycles, settling run locked at +10.4 ps). At slow it started from the operating point (band 13, PTRIM 1, +50.9 to −25.3 ps, twelve counts of 31, settling run locked at +16.4 ps, 100.4 mW). The least swallow margin over the grid was 18.2, 20.5 and 10.3 ps at tt, slow and fast. The temperature ramp held lock at tt and slow and lost it at fast (`ramp_locked`).
+In that run the loop bench took the ramped start at every corner (PRESET held 75 ns). At tt (band 10) the error ran from +44.8 ps at the first counted edge to −33.1 ps at the last, with a count of 31 in all eleven cycles and 113.5 mW. At slow (band 13, PTRIM 1) it ran from +82.0 to +175.0 ps, so agreement is missed there, and at fast (band 5) from +60.2 to +77.5 ps. The loop bench took 2596, 2424 and 3315 s of wall time at tt, slow and fast. The least swallow margin over the locked grid points was 18.8 and 10.5 ps at tt and fast, and 4.0 ps at slow, where it falls at 11.7 GHz, which does not lock. The temperature ramp held lock at tt and slow and lost it at fast (`ramp_locked`). The model bench took 775, 752 and 1003 CPU seconds at tt, slow and fast, against the 480 s of the plan, mostly in the VCO's tuning-curve decks. That CI run took 5385 s on 8 cores (spec group 4385 s, faults group 961 s, where the lf, PFD and logic slips were caught and the coil slip was not), against the 60 minutes asked for and the 30 aimed at. signoff started the loop bench, the longest run, about 20 minutes after the block benches, and its fast corner alone then took 55 minutes of wall time.
 
 The VCO's varactor is split into four AC-coupled segments whose coupled nodes sit on taps at 1/2, 2/3, 5/6 and 1 times a tracking VBVAR, so their C-V steps spread over the tuning window. The ratio of the largest to the smallest local Kvco over 0.30 to 0.85 V in the bands that serve the output range is about 1.13 at tt (against 8.5 with one varactor), and the model bench holds the phase margin and crossover over the whole window at every corner (`doc/failures/vco-gain-collapse.md`). The tail is cascoded and each follower tail has a collector resistor, because a single tail device above the HBT's open-base breakdown fed avalanche current into its base and VBN, which raised the swing with temperature and pulled the tank down by up to 280 ppm/°C at fast. The loaded VCO now drifts by about −30 ppm/°C at every corner (`doc/failures/vco-tail-avalanche.md`). The taps carry 0.25 pF each, so they settle within tens of nanoseconds of a start or a bias step.
 
 The vco bench loads PS with the prescaler and its four clock loads and DR with the driver, all as transistors, and prints `kvco_ratio` over the window for every band that serves the output range. The prescaler bench drives the prescaler through an exact copy of the VCO's follower at the tank swing that the VCO gives at the corner (0.304, 0.263 and 0.338 V a side at tt, slow and fast, from the VCO's loaded deck at VMID). It runs the swallow pattern at every 0.1 GHz from 11.7 to 12.7 GHz and prints the least time between the select's crossing at the ring's input mux and any transition of the two mux inputs. The select is cut to half an output cycle in scount and the output is tapped on ring phase a, so exactly one d edge takes the e/f path in a swallow and both select edges fall about midway between d edges (`doc/failures/prescaler-swallow-excursion.md`). At slow and fast the bench also picks PTRIM at one end of the temperature range and holds it at the other. The bench drove the follower at 0.4 V a side until this revision, a third more than the VCO gives, and met every row with it. At the VCO's own swing the slow corner misses both rows: the swallow pattern does not lock at 11.7 and 11.8 GHz, and divide-by-3 with the code picked at −40 °C and held at 125 °C locks only to 12.2 GHz (`doc/failures/prescaler-vco-swing.md`). The pump bench is a plain ngspice deck (`benches/pump.sp`) with refbuf, PFD, pump, filter and bias as transistors, about 30 CPU seconds a sample. Without mismatch it gives 0.9, 9.1 and 8.5 ps at tt, slow and fast (worst over the window, `signoff sim`), so the row is missed on the spread between mismatch samples, which comes from the PFD, the steering stages and the pump's sources about equally once the PFD is made faster (`doc/failures/cmos-pump-mismatch-spread.md`).
 
-The prescaler's lock range predicted from its ISF is set beside the simulated one below, at tt and PTRIM 4 on the schematic. The prediction and the third column come from the prescaler bench in the CI run above, on the present ring. `make isf` and `make prescaler-edges` were last run on the ring with its output on b, so the second column belongs to that ring. The prediction sums the lock characteristics of every injected node from kicked ring runs and the current that the bench's follower copy drives into each injection network at the corner's swing (`make isf`). The simulated edges are the static edges, bisected to 50 MHz with the prescaler bench's deck and lock judgement (`make prescaler-edges`). In CI the prescaler bench repeats both at tt and prints `isf_error_pct`, the larger edge difference as a share of the simulated range for the worse ratio. The injection is strong, so the linear prediction is too wide, and on the earlier ring it agreed to 14.0% for ÷2 at 0.15 V drive. Near the high edges lock is not contiguous, so those edges are known to about 0.15 GHz.
+The prescaler's lock range predicted from its ISF is set beside the simulated one below, at tt and PTRIM 4 on the schematic. The prediction and the third column come from the prescaler bench in the CI run above, on the present ring. `make isf` and `make prescaler-edges` were last run on the ring with its output on b, so the second column belongs to that ring. The prediction sums the lock characteristics of every injected node from kicked ring runs and the current that the bench's follower copy drives into each injection network at the corner's swing (`make isf`). The simulated edges are the static edges, bisected to 50 MHz with the prescaler bench's deck and lock judgement (`make prescaler-edges`). In CI the prescaler bench repeats both at tt and prints `isf_error_pct`, the larger edge difference as a share of the simulated range for the worse ratio. The injection is strong, so the linear prediction is too wide. At the VCO's own swing the error fell from 56.2% to 29.7%, and on the earlier ring it agreed to 14.0% for ÷2 at 0.15 V drive. Near the high edges lock is not contiguous, so those edges are known to about 0.15 GHz.
 
-| ratio | predicted from the ISF | simulated static edges (`make prescaler-edges`, ring with the output on b) | simulated static edges (prescaler bench in CI, tt, output on a) | error |
+| ratio | predicted from the ISF (CI, tt, 0.304 V a side) | simulated static edges (`make prescaler-edges`, ring with the output on b, 0.4 V a side) | simulated static edges (prescaler bench in CI, tt, output on a, 0.304 V a side) | error |
 |---|---|---|---|---|
-| ÷2 | 5.21 to 18.95 GHz | 6.575 to 15.606 GHz | 6.819 to 14.581 GHz | 56.2% |
-| ÷3 | 6.45 to 16.63 GHz | 8.481 to 14.825 GHz | 8.444 to 14.831 GHz | |
+| ÷2 | 6.49 to 17.75 GHz | 6.575 to 15.606 GHz | 7.600 to 15.425 GHz | 29.7% |
+| ÷3 | 7.70 to 15.39 GHz | 8.481 to 14.825 GHz | 8.225 to 14.425 GHz | |
 | swallow pattern | not predicted | | 11.7 to 12.7 GHz (only that window is run) | |
 
 The filter was designed for an 8 MHz crossover with the zero at fc/5 and poles at 6 fc and 16 fc, for 59° to 62° of phase margin over 0.8 to 1.25 times the loop gain with 1.25 ns of sampling delay and 0.4 ns of path delay (`tools/filter_design.py`, model arithmetic). The drawn C2 leaves room for the 61 fF of the pump's switch drains on VCP. The model bench measures the filter's transimpedance with the pump and the VCO's input in place, the pump's currents per code, the PFD's reset pulse and every serving band's tuning curve at the corner, and judges the margin and crossover over the whole window after the per-band pump trim. The noise budget takes the VCO's ISF from 20 charge kicks in one transient of the tank and the sources from `.noise` at the cycle's bias points. At tt the pump contributes 295 fs, the VCO with its bias 140 fs, the filter 60 fs, and refbuf, PFD and dividers 250 fs, which is the plan's budget figure and not a simulation.
@@ -66,9 +66,9 @@ Agreement is judged on a phase step. Before the third REF edge after the first v
 
 ![lock transient at tt](doc/lock.png) ![tuning curves at tt](doc/tuning.png) ![phase noise by source at tt](doc/phase_noise.png)
 
-The three plots are drawn by `make` (`tools/plot_lock.py`, `tools/plot_tuning.py` and `model/noise.py plot`). The plots in `doc/` were drawn from an earlier revision's CI runs (single varactor), since `make` has not been run to its end on this revision. The phase-noise total includes the 250 fs budget figure of the front end, which is not a simulated source and is not drawn as one.
+The three plots are drawn by `make` (`tools/plot_lock.py`, `tools/plot_tuning.py` and `model/noise.py plot`). `make` was run to its end on a clean clone with an empty HOME at commit bd07d6c of this revision's work (35 minutes on four cores, every plot drawn). The plots in `doc/` were drawn from the CI run above at tt (the loop, vco and model benches' outputs, with the same tools). The phase-noise total includes the 250 fs budget figure of the front end, which is not a simulated source and is not drawn as one.
 
-Power at tt by block is printed by the loop bench. An earlier revision gave 107.6 mW in all (VCO 22.9, prescaler 11.2, pcount 25.2, scount 5.7, cml2cmos 3.3, driver 34.5, bias 2.7, pump 0.5 on 3.3 V, and 1.5 on 1.2 V for refbuf, pfd, pump and the two div4). The half-cycle select in scount adds a latch, a follower pair and a gate, about 4 mW by estimate.
+Power at tt by block is printed by the loop bench. In the CI run above it gave 113.5 mW at tt: on 3.3 V the VCO 22.9, prescaler 11.3, pcount 25.2, scount 9.9, cml2cmos 3.3, driver 34.6, bias 3.1 and pump 0.5 mW, and on 1.2 V the pump 2.1, PFD 0.5 and refbuf, cml2cmos and the two div4 0.2 mW together.
 
 ## Sign-off
 
@@ -92,7 +92,7 @@ Runs outside CI, with their results recorded here when they are made:
 | `make isf` | the prescaler's ISF at the injected nodes of both ratios, with the predicted lock range, about 15 CPU minutes |
 | `make prescaler-edges` | the prescaler's static ÷2 and ÷3 lock edges at typical, bisected to 50 MHz, about 6 CPU minutes |
 | `make pump-sweep` | the pump's DC sweep over the tuning window at typical and at 1.14 V, ss, −40 °C |
-| `make crossings` | the vco, prescaler, pump and driver benches at the crossings of the specification's ranges (`benches/crossings.toml`), run on the previous revision's blocks with results in `doc/crossings.md` |
+| `make crossings` | the vco, prescaler, pump and driver benches at the crossings of the specification's ranges (`benches/crossings.toml`), with results in `doc/crossings.md` (this revision's blocks, the prescaler at the bench's earlier 0.4 V drive) |
 | `make loop-full` | the closed loop with every block as transistors for 300 ns at typical, about 100 CPU minutes |
 
 ## Layout of the repository
