@@ -19,7 +19,7 @@ autosync-clockgen is a 12 GHz integer-N charge-pump LC PLL on IHP SG13G2 that cl
 
 ## Results
 
-Every figure comes from the schematic netlists of the blocks with estimated wire loads, since nothing is drawn or extracted yet. The table's figures come from `signoff run signoff/clockgen.toml` in a clean-clone CI run of commit e4e5e8d, and each names its bench. The pump's mismatch samples run at tt only. Rows that are not met stand on the pending list with their reason.
+Every figure comes from the schematic netlists of the blocks with estimated wire loads, since nothing is drawn or extracted yet. The table's figures come from `signoff run signoff/clockgen.toml` in a clean-clone CI run of commit e4e5e8d, which differs from this revision only in the documents, the plots and the pending list, and each names its bench. The pump's mismatch samples run at tt only. Rows that are not met stand on the pending list with their reason.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
