@@ -128,7 +128,7 @@ xm57 vn VTUNE vn VBVAR sg13_hv_pmos w=13u l=0.5u ng=6 ad=1.95p as=1.95p pd=14.8u
 * six 10k units, 25 uA from vbvar, and 0.25 pF on each tap
 * The taps must settle within a few tens of ns after start-up or a bias step. With 2 pF on each tap the
 * string settled over about 200 ns and pulled the tank by about 100 MHz meanwhile. The noise budget at tt
-* moved from 0.365 to 0.367 ps with the smaller capacitors.
+* gave 0.367 ps with these capacitors and the cascoded tail, against 0.365 ps before both changes.
 xr60 VBVAR vb2 VSS rppd w=0.5u l=20u
 xr61 vb2 vb1 VSS rppd w=0.5u l=20u
 xr62 vb1 vb0 VSS rppd w=0.5u l=20u
