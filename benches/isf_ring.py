@@ -14,7 +14,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent / "tools"))
 
 import isf  # noqa: E402
-import prescaler  # noqa: E402
+import ring  # noqa: E402
 import spice  # noqa: E402
 
 TAILS = ["eb", "ec", "ed", "ee", "ef"]
@@ -28,7 +28,7 @@ CHARGE = 0.02
 STEPS = 200
 FEMTO = 1e-15
 # the prescaler bench's tank swing, so that the prediction and the simulated edges see the same drive
-TANK_PEAK = prescaler.TANK_PEAK
+TANK_PEAK = ring.TANK_PEAK
 VBN = {}
 
 

@@ -1,7 +1,6 @@
 """Closed loop on transistors at one corner, beside the behavioural loop (bench loop)."""
 
 import json
-import math
 import re
 import resource
 import sys
@@ -16,7 +15,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import spice  # noqa: E402
 import phase  # noqa: E402
+import ring  # noqa: E402
 import step  # noqa: E402
+from presets import bits, preset_band, pump_code, pump_current, read_state  # noqa: E402
 from model import settle  # noqa: E402
 
 BLOCKS = ["refbuf", "pfd", "cp", "lf", "vco", "prescaler", "pcount", "scount",
@@ -73,10 +74,6 @@ RAMP = 1e-9
 SETTLE = 75e-9
 LAG = 0.5e-9
 EDGE = 50e-12
-
-
-def bits(value, width):
-    return [(value >> k) & 1 for k in range(width)]
 
 
 def frame(corner, cells, codes, ref_delay, top, ramp=False, release=None, delay_step=None):
@@ -146,34 +143,6 @@ def core_level(vdd):
             kept += ["vhold_up UP VSS 0", f"vhold_upb UPB VSS {vdd}", "vhold_dn DN VSS 0", f"vhold_dnb DNB VSS {vdd}"]
         kept.append(line)
     return "\n".join(kept) + "\n"
-
-
-def node_voltages(text):
-    """Node voltages from the .ic lines that ngspice's wrnodev writes."""
-    found = {}
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        match = re.match(r"^\.ic v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", line, re.I)
-        if not match:
-            raise ValueError(f"not a node voltage: {line!r}")
-        value = float(match.group(2))
-        if not math.isfinite(value):
-            raise ValueError(f"{match.group(1)} is not finite")
-        found[match.group(1).lower()] = value
-    if not found:
-        raise ValueError("no node voltages")
-    return found
-
-
-def read_state(path):
-    path = Path(path)
-    if not path.exists():
-        raise spice.SimulationError(f"{path}: no node voltages written")
-    try:
-        return node_voltages(path.read_text())
-    except ValueError as error:
-        raise spice.SimulationError(f"{path}: {error}") from None
 
 
 def core_point(corner, cells, codes, vtune, name):
@@ -263,80 +232,19 @@ def ramped_deck(corner, cells, codes, core, ref_delay, release, stop, max_step, 
     return finish(lines, held, OPTIONS[0], transient(stop, max_step) + " uic", save)
 
 
-def preset_band(target):
-    """Band nearest the target at VMID by the sequencer's binary search and a neighbour count,
-    then VTUNE for the target and the local gain from three points of that band."""
-    import vco
-
-    mid = 0.575
-    found = {}
-
-    def at_mid(band):
-        if band not in found:
-            found[band] = vco.measure(band, [mid], name=f"loop_vco_band{band}")[0][0] * 1e9
-        return found[band]
-
-    band = 0
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        if at_mid(trial) <= target:
-            band = trial
-    if band < 15:
-        at_mid(band + 1)
-    band = min(found, key=lambda b: abs(found[b] - target))
-
-    points = [mid - 0.125, mid, mid + 0.125]
-    freqs = np.array(vco.measure(band, points, name="loop_vco_curve")[0]) * 1e9
-    slope = np.polyfit(points, freqs, 2)
-    roots = [r.real for r in np.roots(slope - np.array([0, 0, target]))
-             if abs(r.imag) < 1e-9 and 0.2 < r.real < 0.95]
-    if not roots:
-        raise spice.SimulationError(f"band {band} cannot reach {target / 1e9:.3f} GHz in the window")
-    vtune = min(roots, key=lambda r: abs(r - mid))
-    kvco = float(np.polyval(np.polyder(slope), vtune))
-    return band, float(vtune), kvco, float(slope[0])
-
-
-def pump_code(kvco, icp_nominal=400e-6, kvco_nominal=450e6):
-    """ICP code that holds Icp times Kvco at its nominal product."""
-    wanted = icp_nominal * kvco_nominal / kvco
-    code = round(15 * (wanted / icp_nominal - 0.5))
-    return int(min(15, max(0, code)))
-
-
-def pump_current(corner, code, vout, direction):
-    """Up or down current of the pump, fed from the bias block, with OUT held at vout."""
-    vdd, vdd33 = corner["vdd"], corner["vdd33"]
-    icp = bits(code, 4)
-    up, down = (1, 0) if direction == "up" else (0, 1)
-    lines = ["* pump current", spice.header(), spice.cells(["cp", "bias"]),
-             f"vdd33 vdd33 0 {vdd33}", f"vdd vdd 0 {vdd}",
-             f"vup UP 0 {vdd * up}", f"vupb UPB 0 {vdd * (1 - up)}",
-             f"vdn DN 0 {vdd * down}", f"vdnb DNB 0 {vdd * (1 - down)}",
-             "vpre PRESET 0 0", f"vout OUT 0 {vout}"]
-    lines += [f"vi{k} I{k} 0 {vdd * b}" for k, b in enumerate(icp)]
-    lines += ["xbias VBN IBCP VMID VBVAR vdd33 vdd 0 bias",
-              "xcp UP UPB DN DNB I0 I1 I2 I3 PRESET VMID IBCP OUT vdd33 vdd 0 cp",
-              ".control", "op", "let iout = i(vout)", 'echo "iout = $&iout"', ".endc", ".end", ""]
-    log = spice.run("\n".join(lines), spice.folder(f"loop_pump_{direction}"))
-    return abs(spice.figures(log)["iout"])
-
-
 def block_runs(corner):
     """Band, preset VTUNE, local gain, pump code and currents, and PTRIM from the blocks' own runs.
 
     The VCO's band search is sequential, so the ring's free-running runs and the pump's two runs
     share the second worker."""
-    import prescaler
-
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         preset = pool.submit(preset_band, N * F_REF)
-        vbn = prescaler.unit_tail_vbn(spice.folder("loop_vbn"))
-        free = {code: pool.submit(prescaler.free_running, vbn, code, 2) for code in range(8)}
+        vbn = ring.unit_tail_vbn(spice.folder("loop_vbn"))
+        free = {code: pool.submit(ring.free_running, vbn, code, 2) for code in range(8)}
         band, vtune, kvco, kvco2 = preset.result()
         icp_code = pump_code(kvco)
         currents = {name: pool.submit(pump_current, corner, icp_code, vtune, name) for name in ("up", "down")}
-        ptrim = prescaler.pick_code({code: run.result()[0] for code, run in free.items()})
+        ptrim = ring.pick_code({code: run.result()[0] for code, run in free.items()})
         up, down = currents["up"].result(), currents["down"].result()
     return {"band": band, "vtune": vtune, "kvco": kvco, "kvco2": kvco2, "icp": icp_code, "ptrim": ptrim,
             "up": up, "down": down}

@@ -14,12 +14,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-import loop  # noqa: E402
-import phase  # noqa: E402
-import prescaler  # noqa: E402
+import oscillator  # noqa: E402
+import presets  # noqa: E402
+import ring  # noqa: E402
 import spice  # noqa: E402
 import tuning  # noqa: E402
-import vco  # noqa: E402
 from model import coldstart, noise, transfer  # noqa: E402
 
 sys.path.append(str(spice.ROOT / "tools"))
@@ -29,7 +28,7 @@ WORKERS = 2
 F_REF = 400e6
 OUTPUT_RANGE = (11.90e9, 12.50e9)
 TARGET = 12.4e9
-WINDOW = vco.WINDOW
+WINDOW = oscillator.WINDOW
 PUMP_POINTS = (0.30, 0.575, 0.85)
 BANDS = 16
 
@@ -102,7 +101,7 @@ class Curves:
             wanted = [v for v in vtunes if v not in self.points.get(band, {})]
         if wanted:
             tag = "_".join(f"{round(v * 1e4)}" for v in wanted)
-            freqs, _ = vco.measure(band, wanted, name=f"model/vco_band{band}_{tag}")
+            freqs, _ = oscillator.measure(band, wanted, name=f"model/vco_band{band}_{tag}")
             with self.lock:
                 self.points.setdefault(band, {}).update(
                     {v: f * 1e9 for v, f in zip(wanted, freqs)})
@@ -165,7 +164,7 @@ def pump_deck(code, points):
     lines = ["* pump currents", spice.header(), spice.cells(["cp", "bias"]),
              f"vdd33 vdd33 0 {c['vdd33']}", f"vdd vdd 0 {c['vdd']}",
              "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0", "vpre preset 0 0", f"vout out 0 {points[0]}"]
-    lines += [f"vi{k} i{k} 0 {level(b)}" for k, b in enumerate(loop.bits(code, 4))]
+    lines += [f"vi{k} i{k} 0 {level(b)}" for k, b in enumerate(presets.bits(code, 4))]
     lines += ["xbias vbn ibcp vmid vbvar vdd33 vdd 0 bias",
               "xcp up upb dn dnb i0 i1 i2 i3 preset vmid ibcp out vdd33 vdd 0 cp", ".control"]
     step = (points[-1] - points[0]) / (len(points) - 1)
@@ -211,7 +210,7 @@ xbias vbn ibcp vmid vbvar vcc vdd 0 bias
 xcoil tankp tankn vcc 0 coil
 xvco tankp tankn vtune b0 b1 b2 b3 en vbn vbvar psp psn drp drn vcc vdd 0 vco
 ven en 0 0
-""" + "\n".join(f"vb{k} b{k} 0 {level(b)}" for k, b in enumerate(loop.bits(band, 4))) + """
+""" + "\n".join(f"vb{k} b{k} 0 {level(b)}" for k, b in enumerate(presets.bits(band, 4))) + """
 cps1 psp 0 30f
 cps2 psn 0 30f
 cdr1 drp 0 50f
@@ -219,7 +218,7 @@ cdr2 drn 0 50f
 
 xcp up upb dn dnb i0 i1 i2 i3 preset vmid ibcp vcp vcc vdd 0 cp
 vpre preset 0 0
-""" + "\n".join(f"vi{k} i{k} 0 {level(b)}" for k, b in enumerate(loop.bits(code, 4))) + """
+""" + "\n".join(f"vi{k} i{k} 0 {level(b)}" for k, b in enumerate(presets.bits(code, 4))) + """
 
 xlf vcp vtune 0 lf
 
@@ -247,7 +246,7 @@ def seed_point(band, code, vtune, on, path):
                  "wrnodev seed.txt", ".endc", ".end", ""]
         try:
             spice.run("\n".join(lines), path, name=f"seed{attempt}.sp")
-            state = loop.read_state(seed)
+            state = presets.read_state(seed)
         except spice.SimulationError:
             continue
         if abs(state.get("vmid", 0.0) - tuning.MID) < MID_TOLERANCE:
@@ -298,58 +297,6 @@ def read_impedance(path):
     return table["frequency"], table["zr"] + 1j * table["zi"]
 
 
-def pfd_deck():
-    """The PFD driving the pump, with REF and FB rising together, for the width of its reset pulse."""
-    c = spice.corner()
-    vdd, vdd33 = c["vdd"], c["vdd33"]
-    inverters = []
-    for name in ("ref", "fb"):
-        inverters += [
-            f"v{name} s{name} 0 pulse(0 {vdd} 0.5n 50p 50p 1.2n 2.5n)",
-            f"r{name} s{name} {name}1 100",
-            f"x{name}1n {name}2 {name}1 0 0 sg13_lv_nmos w=1.5u l=0.13u ad=0.435p as=0.435p pd=3.58u ps=3.58u",
-            f"x{name}1p {name}2 {name}1 vdd vdd sg13_lv_pmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u",
-            f"x{name}2n {name} {name}2 0 0 sg13_lv_nmos w=3u l=0.13u ad=0.87p as=0.87p pd=6.58u ps=6.58u",
-            f"x{name}2p {name} {name}2 vdd vdd sg13_lv_pmos w=6u l=0.13u ad=1.74p as=1.74p pd=12.58u ps=12.58u",
-            f"cw{name} {name} 0 15f $ wire",
-        ]
-    return "\n".join(["* pfd reset pulse", spice.header(), spice.cells(["pfd", "cp", "bias"]),
-                      f"vcc vcc 0 {vdd33}", f"vdd vdd 0 {vdd}",
-                      "* clocks through inverters, as refbuf and cml2cmos drive them"] + inverters + [
-        "xbias vbn ibcp vmid vbvar vcc vdd 0 bias",
-        "xpfd ref fb up upb dn dnb vdd 0 pfd",
-        "xcp up upb dn dnb i0 i1 i2 i3 preset vmid ibcp out vcc vdd 0 cp",
-        "vi0 i0 0 0", "vi1 i1 0 0", "vi2 i2 0 0", f"vi3 i3 0 {vdd}", "vpre preset 0 0",
-        "vout out 0 0.575",
-        "cwup up 0 5f $ wire", "cwdn dn 0 5f $ wire",
-        ".options method=trap",
-        ".control", "set wr_singlescale", "set wr_vecnames",
-        "tran 2p 8.5n 0 2p",
-        "wrdata pfd.txt v(up) v(dn) v(ref) v(fb)",
-        ".endc", ".end", ""])
-
-
-def reset_pulse():
-    """Mean width of the UP and DN pulses in the second and third cycles, with REF and FB in phase."""
-    path = folder("pfd")
-    spice.run(pfd_deck(), path)
-    waves = spice.table(path / "pfd.txt")
-    half = spice.corner()["vdd"] / 2
-    t = waves["time"]
-    widths = []
-    for name in ("v(up)", "v(dn)"):
-        rises = phase.edges(t, waves[name], half)
-        falls = phase.edges(t, waves[name], half, rising=False)
-        for rise in rises[(rises > 3e-9) & (rises < 7e-9)]:
-            after = falls[falls > rise]
-            if after.size == 0 or after[0] - rise > 1.25e-9:
-                raise spice.SimulationError("a PFD output pulse does not end within half a cycle")
-            widths.append(after[0] - rise)
-    if len(widths) != 4:
-        raise spice.SimulationError(f"{len(widths)} PFD output pulses where 4 were expected")
-    return float(np.mean(widths))
-
-
 def tank_deck(band, vtune, title, coil=True):
     """The VCO and bias with VTUNE from 1 kohm, for the kicked run and the noise runs.
 
@@ -367,7 +314,7 @@ vss VSS 0 0
 vcc vcc VSS {vdd33}
 vdd vdd VSS {vdd}
 ven en VSS {vdd}
-""" + "\n".join(f"vb{k} b{k} VSS {level(b)}" for k, b in enumerate(loop.bits(band, 4))) + f"""
+""" + "\n".join(f"vb{k} b{k} VSS {level(b)}" for k, b in enumerate(presets.bits(band, 4))) + f"""
 vset vset VSS {vtune:.4f}
 rset vset vtune 1k
 ctune vtune VSS 1p
@@ -627,7 +574,7 @@ def block_runs(with_noise):
         runs["bands"] = bands
 
         # per-band trim from the slope at VMID, as the ICP table holds it
-        runs["codes"] = codes = {b: loop.pump_code(tuning.kvco(curves.curve(b))) for b in bands}
+        runs["codes"] = codes = {b: presets.pump_code(tuning.kvco(curves.curve(b))) for b in bands}
         centre = {b: float(np.interp(tuning.MID, *curves.curve(b))) for b in bands}
         operating = runs["operating"] = min(bands, key=lambda b: abs(centre[b] - TARGET))
         vtune = runs["vtune"] = round(tuning.vtune_for(curves.curve(operating), TARGET), 4)
@@ -638,7 +585,7 @@ def block_runs(with_noise):
         runs["filter"] = path = filter_runs(operating, codes[operating], vtunes, vtune, pool)
         runs["impedance"] = {v: read_impedance(path / f"filter{k}" / f"zfilter{k}.txt") for k, v in enumerate(vtunes)}
         runs["pump"] = {code: pump_currents(code, PUMP_POINTS) for code in sorted(set(codes.values()))}
-        runs["reset"] = reset_pulse()
+        runs["reset"] = presets.reset_pulse()
         if isf_job:
             runs["free"] = vco_free_running(operating, vtune, isf_job.result(), runs["impedance"][vtune][0])
     return runs
@@ -756,10 +703,10 @@ def outermost(points, locks):
 
 def static_lock_at(vbn, code, fin_ghz, temp):
     """Divide-by-3 static lock on the prescaler bench's deck with the die at temp."""
-    deck = prescaler.deck(vbn, code, 3, fin_ghz * 1e9, prescaler.STATIC_NS * 1e-9, temp=temp)
-    data = prescaler.simulate(f"div3_{temp:g}c_{fin_ghz:.1f}", deck)
+    deck = ring.deck(vbn, code, 3, fin_ghz * 1e9, ring.STATIC_NS * 1e-9, temp=temp)
+    data = ring.simulate(f"div3_{temp:g}c_{fin_ghz:.1f}", deck)
     time_axis = data[next(iter(data))]
-    return prescaler.lockcheck.judge(time_axis, data["input"], data["output"], 3)["locked"]
+    return ring.lockcheck.judge(time_axis, data["input"], data["output"], 3)["locked"]
 
 
 def held_values(times, values, end, least=HELD):
@@ -782,15 +729,15 @@ def far_temperature(temp):
 def vco_at(band, vtune, temp):
     """Loaded VCO frequency in Hz at one point with the die at temp, from the vco bench's own deck."""
     path = folder(f"vco_{temp:g}c")
-    vbn = prescaler.unit_tail_vbn(folder(f"vbn_{temp:g}c"), temp)
-    text = vco.deck(band, [vtune]).replace(spice.header(), prescaler.header(temp), 1)
+    vbn = ring.unit_tail_vbn(folder(f"vbn_{temp:g}c"), temp)
+    text = oscillator.deck(band, [vtune]).replace(spice.header(), ring.header(temp), 1)
     text, found = re.subn(r"^(vbn_ps vbn_ps VSS pwl\(0 0 \S+ )[-+0-9.e]+\)", rf"\g<1>{vbn:.4f})", text,
                           flags=re.M)
     if found != 1 or f".temp {temp:g}" not in text:
         raise spice.SimulationError("the vco deck has no temperature or prescaler tail line to set")
 
     # the vco bench's unseeded settings, in its order
-    for attempt, (seeded, options) in enumerate(vco.ATTEMPTS):
+    for attempt, (seeded, options) in enumerate(oscillator.ATTEMPTS):
         if seeded:
             continue
         try:
@@ -798,7 +745,7 @@ def vco_at(band, vtune, temp):
                       name=f"deck{attempt}.sp")
         except spice.SimulationError:
             pass
-        if vco.complete(path / "point0.txt"):
+        if oscillator.complete(path / "point0.txt"):
             break
     else:
         raise spice.SimulationError(f"{path}: no waveform at {temp:g} C")
@@ -815,26 +762,26 @@ def coldstart_params(runs, pool):
     hot = pool.submit(vco_at, operating, tuning.MID, far)
 
     # ring codes that the PTRIM search counts, the search code being PTRIM upside down
-    vbn = prescaler.unit_tail_vbn(folder("ring_vbn"))
-    ring = {}
+    vbn = ring.unit_tail_vbn(folder("ring_vbn"))
+    ring_hz = {}
 
     def ring_at(ptrim):
-        if ptrim not in ring:
-            ring[ptrim] = prescaler.free_running(vbn, ptrim, 2)[0] * 1e9
-        return ring[ptrim]
+        if ptrim not in ring_hz:
+            ring_hz[ptrim] = ring.free_running(vbn, ptrim, 2)[0] * 1e9
+        return ring_hz[ptrim]
 
     chosen, _ = search(lambda c: ring_count(ring_at(RING_CODES - 1 - c)), 4, 2, RING_CODES - 1, RING_TARGET)
     ptrim = RING_CODES - 1 - chosen
 
     # ring drift at that code, then the lock edges that the ramp needs at both ends
-    far_vbn = prescaler.unit_tail_vbn(folder(f"ring_vbn_{far:g}c"), far)
-    ring_tc = (prescaler.free_running(far_vbn, ptrim, 2, far)[0] * 1e9 / ring[ptrim] - 1) / (far - temp)
+    far_vbn = ring.unit_tail_vbn(folder(f"ring_vbn_{far:g}c"), far)
+    ring_tc = (ring.free_running(far_vbn, ptrim, 2, far)[0] * 1e9 / ring_hz[ptrim] - 1) / (far - temp)
     shift = [1 + ring_tc * (end - temp) for end in coldstart.TEMP_RANGE]
     checks = edge_checks(30 * F_REF / max(shift) / 1e9, 31 * F_REF / min(shift) / 1e9)
     far_checks = far_edge_checks()
 
     def near(points):
-        return outermost(points, lambda f: prescaler.static_lock(vbn, ptrim, 3, f))
+        return outermost(points, lambda f: ring.static_lock(vbn, ptrim, 3, f))
 
     def distant(points):
         return outermost(points, lambda f: static_lock_at(far_vbn, ptrim, f, far))
@@ -858,9 +805,9 @@ def coldstart_params(runs, pool):
             at_mid[band] = curves.measure(band, [tuning.MID])[0]
         return at_mid[band]
 
-    edge_pair = (edges[0] * 1e9, edges[1] * 1e9, ring[ptrim])
+    edge_pair = (edges[0] * 1e9, edges[1] * 1e9, ring_hz[ptrim])
     for n in RATIOS:
-        search(lambda b: band_count(vmid(b), n, edge_pair, ring[ptrim]), 8, 4, BANDS - 1, BAND_TARGET)
+        search(lambda b: band_count(vmid(b), n, edge_pair, ring_hz[ptrim]), 8, 4, BANDS - 1, BAND_TARGET)
 
     # curves of the bands that are not counted: the operating band's shape moved to a fitted VMID
     vt, freqs = curves.curve(operating)
@@ -868,7 +815,7 @@ def coldstart_params(runs, pool):
     standin_bands = fill(at_mid, range(BANDS))
     table = {b: curves.curve(b) for b in at_mid}
     table.update({b: (vt, shape + f) for b, f in standin_bands.items()})
-    standin_codes = fill(ring, range(RING_CODES))
+    standin_codes = fill(ring_hz, range(RING_CODES))
 
     # pump codes that the ICP table holds for the counted bands
     for code in sorted({5 if b < 4 else 4 for b in at_mid} - set(runs["pump"])):
@@ -876,7 +823,7 @@ def coldstart_params(runs, pool):
 
     print(f"cold start inputs at {temp:g} C, drift from one run at {far:g} C")
     for code in range(RING_CODES):
-        print(f"ring_ghz_ptrim{code} = {ring.get(code, standin_codes.get(code)) / 1e9:.4f}")
+        print(f"ring_ghz_ptrim{code} = {ring_hz.get(code, standin_codes.get(code)) / 1e9:.4f}")
     for band in sorted(at_mid):
         print(f"band{band}_vmid_ghz = {at_mid[band] / 1e9:.4f}")
     print(f"picked_ptrim = {ptrim}")
@@ -896,7 +843,7 @@ def coldstart_params(runs, pool):
     print(f"vco_tc_ppm_per_c = {vco_tc * 1e6:.1f}")
     print(f"ring_tc_ppm_per_c = {ring_tc * 1e6:.1f}")
     print(f"stand-in: ring codes {sorted(standin_codes)} lie on the line through the measured codes "
-          f"{sorted(ring)}, because the PTRIM search never counts them")
+          f"{sorted(ring_hz)}, because the PTRIM search never counts them")
     print(f"stand-in: bands {sorted(standin_bands)} are band {operating}'s curve moved to a VMID frequency "
           "on the line through the measured ones, because the band search never counts them")
     print(f"stand-in: the lock edges are the outermost of {checks[0]} and {checks[1]} GHz at {temp:g} C, and of "
@@ -907,14 +854,14 @@ def coldstart_params(runs, pool):
 
     params = {
         "tuning": table,
-        "ring": {code: ring.get(code, standin_codes.get(code)) for code in range(RING_CODES)},
+        "ring": {code: ring_hz.get(code, standin_codes.get(code)) for code in range(RING_CODES)},
         "edges": (edges[0] * 1e9, edges[1] * 1e9, ptrim),
         "edges_far": (far_edges[0] * 1e9, far_edges[1] * 1e9, far),
         "pump": {code: (PUMP_POINTS, cur[:, 0], cur[:, 1]) for code, cur in runs["pump"].items()},
         "reset_pulse": runs["reset"], "path_delay": PATH_DELAY,
         "vco_tc": vco_tc, "ring_tc": ring_tc,
     }
-    return params, set(at_mid), set(ring)
+    return params, set(at_mid), set(ring_hz)
 
 
 def counted_codes(path, run_end):

@@ -10,7 +10,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import oscillator  # noqa: E402
 import phase  # noqa: E402
+import presets  # noqa: E402
 import spice  # noqa: E402
 
 SIZE = 50e-12
@@ -123,11 +125,10 @@ VCO_SETTLE, VCO_STOP = "6n", "8n"
 
 
 def vco_deck(band, vtunes, options="", nodeset=None):
-    import vco
 
-    text = vco.deck(band, vtunes, options, nodeset=nodeset)
+    text = oscillator.deck(band, vtunes, options, nodeset=nodeset)
     swaps = [("rset vset vtune 1k\nctune vtune VSS 1p\n", "xlfset vset vtune VSS lf\n", 1),
-             (f"tran {vco.STEP} {vco.STOP} {vco.SETTLE}\n", f"tran {vco.STEP} {VCO_STOP} {VCO_SETTLE}\n",
+             (f"tran {oscillator.STEP} {oscillator.STOP} {oscillator.SETTLE}\n", f"tran {oscillator.STEP} {VCO_STOP} {VCO_SETTLE}\n",
               len(vtunes))]
     for old, new, count in swaps:
         if text.count(old) != count:
@@ -142,7 +143,6 @@ def vco_deck(band, vtunes, options="", nodeset=None):
 def vco_curve(band, vtune, name="loop_vco_lf"):
     """Settled frequency at VTUNE and a span either side, with every attempt of the vco bench."""
     import tuning
-    import vco
 
     vtunes = [vtune - TUNE_SPAN, vtune, vtune + TUNE_SPAN]
     stop = float(VCO_STOP[:-1]) * 1e-9
@@ -150,15 +150,15 @@ def vco_curve(band, vtune, name="loop_vco_lf"):
     for old in path.glob("point*.txt"):
         old.unlink()
     seed = None
-    for attempt, (seeded, options) in enumerate(vco.ATTEMPTS):
+    for attempt, (seeded, options) in enumerate(oscillator.ATTEMPTS):
         if seeded and seed is None:
-            seed = vco.operating_point(band, vtune, path) or {}
+            seed = oscillator.operating_point(band, vtune, path) or {}
         try:
             spice.run(vco_deck(band, vtunes, options, seed if seeded else None), path, name=f"deck{attempt}.sp")
         except spice.SimulationError:
-            if attempt == len(vco.ATTEMPTS) - 1:
+            if attempt == len(oscillator.ATTEMPTS) - 1:
                 raise
-        if all(vco.complete(path / f"point{i}.txt", stop) for i in range(len(vtunes))):
+        if all(oscillator.complete(path / f"point{i}.txt", stop) for i in range(len(vtunes))):
             break
         for old in path.glob("point*.txt"):
             old.unlink()
@@ -208,9 +208,8 @@ def pump_load(corner, code, vtune, name="loop_pump_load"):
 
 def vtune_load(band, vtune, name="loop_vtune_load"):
     """Capacitance of the VCO's VTUNE input at its operating point, tank at rest."""
-    import vco
 
-    text = vco.deck(band, [vtune], prescaler=False)
+    text = oscillator.deck(band, [vtune], prescaler=False)
     swaps = [(f"vset vset VSS {vtune}\nrset vset vtune 1k\nctune vtune VSS 1p\ncw1 vtune VSS 20f $ wire\n",
               f"vload vtune VSS dc {vtune} ac 1\n"),
              (".control\nop\nprint all\n.endc\n.end\n", "\n".join(AC_CONTROL))]
@@ -298,11 +297,10 @@ def pfd_delay(waves, vdd, start=3e-9, stop=7e-9):
 
 def model_values(corner, band, vtune, code, up, down, f_ref):
     """Parameters of the behavioural loop from the blocks' own runs at this corner."""
-    import model_bench
 
     values = vco_curve(band, vtune)
-    reset = model_bench.reset_pulse()
-    delay = pfd_delay(spice.table(model_bench.folder("pfd") / "pfd.txt"), corner["vdd"])
+    reset = presets.reset_pulse()
+    delay = pfd_delay(spice.table(spice.folder(presets.PFD_FOLDER) / "pfd.txt"), corner["vdd"])
     offset = pump_offset(corner, code, vtune)
     values.update({
         "up": up, "down": down, "reset": reset, "offset": residual_current(offset, up, down, reset, f_ref),

@@ -175,15 +175,15 @@ def test_far_lock_check_runs_the_deck_at_that_temperature(monkeypatch):
         assert divide == 3 and output[0] == 1
         return {"locked": len(runs) == 1}
 
-    monkeypatch.setattr(model_bench.prescaler, "simulate", simulate)
-    monkeypatch.setattr(model_bench.prescaler.lockcheck, "judge", judge)
+    monkeypatch.setattr(model_bench.ring, "simulate", simulate)
+    monkeypatch.setattr(model_bench.ring.lockcheck, "judge", judge)
     assert model_bench.static_lock_at(0.97, 6, 12.4, 125.0) is True
     assert model_bench.static_lock_at(0.97, 6, 12.0, -40.0) is False
     (hot_name, hot), (cold_name, cold) = runs
     assert hot_name == "div3_125c_12.4" and cold_name == "div3_-40c_12.0"
     assert re.findall(r"^\.temp .*$", hot, re.M) == [".temp 125"]
     assert re.findall(r"^\.temp .*$", cold, re.M) == [".temp -40"]
-    assert f"sin(0 {model_bench.prescaler.TANK_PEAK:g} 1.24e+10 " in hot
+    assert f"sin(0 {model_bench.ring.TANK_PEAK:g} 1.24e+10 " in hot
     assert "vbn VBN 0 pwl(0 0 1n 0.97000)" in hot
 
 

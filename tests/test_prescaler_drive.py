@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import isf_ring  # noqa: E402
-import prescaler  # noqa: E402
+import ring  # noqa: E402
 import spice  # noqa: E402
 
 CORNERS = {
@@ -80,11 +80,11 @@ def corner_env(monkeypatch, tmp_path):
             monkeypatch.setenv(key, value)
         monkeypatch.setenv("SIGNOFF_HEADER", str(header))
         monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-        return importlib.reload(prescaler)
+        return importlib.reload(ring)
 
     yield set_corner
     monkeypatch.undo()
-    importlib.reload(prescaler)
+    importlib.reload(ring)
 
 
 def vco_text():
@@ -93,12 +93,12 @@ def vco_text():
 
 @pytest.mark.parametrize("side", ["p", "n"])
 def test_bench_follower_is_the_vco_follower(side):
-    deck = prescaler.deck(1.0, 3, 2, 12.2e9)
+    deck = ring.deck(1.0, 3, 2, 12.2e9)
     assert follower(deck, f"in{side}") == follower(vco_text(), f"ps{side}", "vco")
 
 
 def test_bench_wire_is_the_top_level_wire():
-    deck = prescaler.deck(1.0, 3, 2, 12.2e9)
+    deck = ring.deck(1.0, 3, 2, 12.2e9)
     top = (ROOT / "ip" / "clockgen.spice").read_text()
     assert wire(deck, "INP") == wire(top, "PSP", "clockgen")
     assert wire(deck, "INN") == wire(top, "PSN", "clockgen")
@@ -138,9 +138,9 @@ def test_isf_ring_shares_the_drive(monkeypatch):
     monkeypatch.setitem(isf_ring.VBN, (header, spice.corner()["vdd33"]), 1.0)
     cells_text = (ROOT / "ip" / "prescaler.spice").read_text()
     deck = isf_ring.deck(header, cells_text, 2, 3, [], 1e-9, 1e-12, drive=(12.2e9, isf_ring.TANK_PEAK))
-    assert isf_ring.TANK_PEAK == prescaler.TANK_PEAK
+    assert isf_ring.TANK_PEAK == ring.TANK_PEAK
     vdd33 = spice.corner()["vdd33"]
-    assert f"vtankp tankp 0 dc {vdd33:.4f} sin({vdd33:.4f} {prescaler.TANK_PEAK:.4f} " in deck
-    assert f"vtankn tankn 0 dc {vdd33:.4f} sin({vdd33:.4f} {-prescaler.TANK_PEAK:.4f} " in deck
+    assert f"vtankp tankp 0 dc {vdd33:.4f} sin({vdd33:.4f} {ring.TANK_PEAK:.4f} " in deck
+    assert f"vtankn tankn 0 dc {vdd33:.4f} sin({vdd33:.4f} {-ring.TANK_PEAK:.4f} " in deck
     for side in "pn":
         assert follower(deck, f"in{side}") == follower(vco_text(), f"ps{side}", "vco")

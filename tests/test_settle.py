@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import presets  # noqa: E402
 import spice  # noqa: E402
 from model import settle  # noqa: E402
 
@@ -197,8 +198,7 @@ WRNODEV = """* Intermediate Transient Solution
 
 
 def test_node_voltages_known_answer():
-    import loop
-    found = loop.node_voltages(WRNODEV)
+    found = presets.node_voltages(WRNODEV)
     assert found == {"vdd33_vco": 3.3, "xdut.xvco.vp": 1.49126, "xdut.xvco.vn": 1.49126, "xdut.vbn": 1.0937}
 
 
@@ -211,20 +211,18 @@ def test_node_voltages_known_answer():
     ".ic v(xdut.vbn) =\n",
 ])
 def test_node_voltages_garbled_input_fails(text):
-    import loop
     with pytest.raises(ValueError):
-        loop.node_voltages(text)
+        presets.node_voltages(text)
 
 
 def test_missing_node_voltage_file_fails(tmp_path):
-    import loop
     with pytest.raises(spice.SimulationError):
-        loop.read_state(tmp_path / "core.txt")
+        presets.read_state(tmp_path / "core.txt")
 
 
 def test_presets_kick_the_varactor_apart_around_its_own_bias():
     import loop
-    core = loop.node_voltages(WRNODEV)
+    core = presets.node_voltages(WRNODEV)
     held = loop.presets({"vdd": VDD}, 0.572, 0.2137, False, core)
     assert held["xdut.xvco.vp"] == pytest.approx(1.49126 + loop.KICK)
     assert held["xdut.xvco.vn"] == pytest.approx(1.49126 - loop.KICK)
@@ -235,7 +233,7 @@ def test_presets_kick_the_varactor_apart_around_its_own_bias():
 
 def test_presets_without_the_varactor_nodes_fail():
     import loop
-    core = loop.node_voltages(".ic v(xdut.vbn) = 1.1\n")
+    core = presets.node_voltages(".ic v(xdut.vbn) = 1.1\n")
     with pytest.raises(spice.SimulationError):
         loop.presets({"vdd": VDD}, 0.572, 0.2137, False, core)
 
@@ -268,7 +266,7 @@ def failing_loop_deck(monkeypatch, folder, message):
 
 def loop_arguments():
     import loop
-    core = loop.node_voltages(WRNODEV)
+    core = presets.node_voltages(WRNODEV)
     held = loop.presets({"vdd": VDD}, 0.572, 0.2137, False, core)
     corner = dict(spice.TYPICAL)
     return corner, "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, held
@@ -347,7 +345,7 @@ def test_other_loop_failure_is_not_an_operating_point(monkeypatch, tmp_path):
 
 def test_ramped_deck_starts_from_zero_with_the_filter_at_vmid():
     import loop
-    core = loop.node_voltages(WRNODEV + ".ic v(xdut.xlf.n1) = 0.3\n.ic v(xdut.xlf.xr1.dt) = 0\n"
+    core = presets.node_voltages(WRNODEV + ".ic v(xdut.xlf.n1) = 0.3\n.ic v(xdut.xlf.xr1.dt) = 0\n"
                               ".ic v(xdut.vmid) = 0.573\n")
     corner = dict(spice.TYPICAL)
     deck = loop.ramped_deck(corner, "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, core, 0.8e-9, 61.7e-9,
@@ -365,7 +363,7 @@ def test_ramped_deck_starts_from_zero_with_the_filter_at_vmid():
 
 def test_ramped_deck_needs_vmid():
     import loop
-    core = loop.node_voltages(WRNODEV)
+    core = presets.node_voltages(WRNODEV)
     with pytest.raises(spice.SimulationError):
         loop.ramped_deck(dict(spice.TYPICAL), "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, core, 0.0, 61.7e-9,
                          91e-9, loop.MAX_STEP, ["v(xdut.vtune)"])

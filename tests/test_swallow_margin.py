@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import lockcheck  # noqa: E402
-import prescaler  # noqa: E402
+import ring  # noqa: E402
 
 STEP = 0.5e-12
 STOP = 400e-12
@@ -139,7 +139,7 @@ def swallow_record(select_delay):
 
 
 def test_bench_verdict_of_a_known_swallow():
-    locked, margin = prescaler.swallow_verdict(swallow_record(80e-12))
+    locked, margin = ring.swallow_verdict(swallow_record(80e-12))
     assert locked
     assert margin == pytest.approx(20e-12, abs=0.5e-12)
 
@@ -148,23 +148,23 @@ def test_bench_verdict_without_a_select_fails():
     record = swallow_record(80e-12)
     del record["select"]
     with pytest.raises(KeyError):
-        prescaler.swallow_verdict(record)
+        ring.swallow_verdict(record)
     record = swallow_record(80e-12)
     record["select"] = np.full_like(record["time"], -0.3)
     with pytest.raises(lockcheck.WaveformError):
-        prescaler.swallow_verdict(record)
+        ring.swallow_verdict(record)
 
 
 def test_repeated_stop_time_is_dropped():
     data = {"time": np.array([0.0, 1.0, 2.0, 2.0]), "output": np.array([0.0, 1.0, 2.0, 3.0])}
-    kept = prescaler.drop_repeats(data)
+    kept = ring.drop_repeats(data)
     assert list(kept["time"]) == [0.0, 1.0, 2.0]
     assert list(kept["output"]) == [0.0, 1.0, 2.0]
 
 
 def test_time_going_backwards_is_kept_and_fails():
     data = {"time": np.array([0.0, 2.0, 1.0, 3.0]), "output": np.array([-1.0, 1.0, -1.0, 1.0])}
-    kept = prescaler.drop_repeats(data)
+    kept = ring.drop_repeats(data)
     assert list(kept["time"]) == [0.0, 2.0, 1.0, 3.0]
     with pytest.raises(lockcheck.WaveformError):
         lockcheck.crossings(kept["time"], kept["output"])

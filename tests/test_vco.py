@@ -7,21 +7,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import spice  # noqa: E402
 import tuning  # noqa: E402
-import vco  # noqa: E402
+import oscillator  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
 
 def test_a_point_that_reaches_the_end_is_complete():
-    assert vco.complete(CASES / "vco_point_complete.txt")
+    assert oscillator.complete(CASES / "vco_point_complete.txt")
 
 
 def test_a_point_cut_short_is_not_complete():
-    assert not vco.complete(CASES / "vco_point_cut.txt")
+    assert not oscillator.complete(CASES / "vco_point_cut.txt")
 
 
 def test_a_missing_point_is_not_complete(tmp_path):
-    assert not vco.complete(tmp_path / "point0.txt")
+    assert not oscillator.complete(tmp_path / "point0.txt")
 
 
 def test_frequency_of_a_stored_point():

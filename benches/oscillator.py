@@ -1,0 +1,241 @@
+"""The loaded VCO's decks and frequency runs, shared by the vco, loop and model benches."""
+
+import re
+import sys
+import threading
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import spice
+import tuning
+
+ROOT = Path(__file__).resolve().parent.parent
+WINDOW = (0.30, 0.4375, 0.575, 0.7125, 0.85)
+# every band at the window's ends and VMID, and the bands that serve the output range at four more
+# points for the local gain, because the loaded prescaler makes each point cost about 10 CPU seconds
+COARSE = (0.30, 0.575, 0.85)
+FINE = (0.36875, 0.50625, 0.64375, 0.78125)
+BANDS = 16
+TARGETS = (12.0, 12.4)
+PTRIM = 4
+PAD = "150f"
+JOBS = 2
+
+# trap at 1.5 ps keeps about 50 steps a cycle at 13.3 GHz
+STEP = "1.5p"
+SETTLE = "1.0n"
+STOP = "1.6n"
+RAMP = "0.3n"
+# The loaded deck's operating point converges by a small margin, and which start and solver setting
+# works changes with corner, band and VTUNE. A point that fails is repeated with the next pair of
+# a seed (the operating point of the same deck without the prescaler, as a nodeset) and options.
+ATTEMPTS = (
+    (False, ""),
+    (True, ""),
+    (True, "rshunt=1e9 gmin=1e-11"),
+    (False, "rshunt=1e9 gmin=1e-11"),
+    (False, "klu rshunt=1e8 gmin=1e-10 itl1=1000 srcsteps=100"),
+)
+
+
+_vbn = {}
+_vbn_lock = threading.Lock()
+
+
+def unit_vbn():
+    """VBN at which a unit tail (npn13G2 over the 500 ohm rppd) sinks 0.5 mA, for the prescaler's own tails."""
+    with _vbn_lock:
+        if "value" not in _vbn:
+            _vbn["value"] = _unit_vbn()
+    return _vbn["value"]
+
+
+def _unit_vbn():
+    path = spice.folder("vco_unit_tail")
+    spice.run(f"""* unit tail
+{spice.header()}
+vbn base 0 1.1
+vcol col 0 {spice.corner()["vdd33"] - 1.2}
+xq col base emitter 0 npn13G2 Nx=1
+xr emitter 0 0 rppd w=1u l=1.7u
+.control
+set wr_singlescale
+set wr_vecnames
+dc vbn 0.8 1.4 0.5m
+let current = -i(vcol)
+wrdata unit.txt current
+.endc
+.end
+""", path)
+    data = spice.table(path / "unit.txt")
+    sweep, current = data[next(iter(data))], data["current"]
+    if not current.min() < 0.5e-3 < current.max():
+        raise spice.SimulationError(f"{path}: the unit tail never reaches 0.5 mA")
+    return float(np.interp(0.5e-3, current, sweep))
+
+
+def deck(band, vtunes, options="", indices=None, nodeset=None, prescaler=True):
+    """One ngspice deck that runs every VTUNE point of one band in sequence, or without the
+    prescaler and its loads, the operating point that seeds it."""
+    level = spice.corner()
+    vdd33, vdd = level["vdd33"], level["vdd"]
+    high, low = vdd33 - 0.85, vdd33 - 1.15
+    bits = [vdd if band >> b & 1 else 0.0 for b in range(4)]
+    trim = [vdd if PTRIM >> b & 1 else 0.0 for b in range(3)]
+    lines = [f"* vco band {band}", spice.header(), spice.cells(["vco", "bias", "prescaler", "drv"]),
+             (ROOT / "ip" / "coil.spice").read_text()]
+
+    lines.append(f"""
+xcoil tankp tankn vcc VSS coil
+xvco tankp tankn vtune b0 b1 b2 b3 en vbn vbvar psp psn drp drn vcc vdd VSS vco
+vcc vcc VSS {vdd33}
+vdd vdd VSS {vdd}
+ven en VSS {vdd}
+vb0 b0 VSS {bits[0]}
+vb1 b1 VSS {bits[1]}
+vb2 b2 VSS {bits[2]}
+vb3 b3 VSS {bits[3]}
+vset vset VSS {vtunes[0]}
+rset vset vtune 1k
+ctune vtune VSS 1p
+cw1 vtune VSS 20f $ wire
+vss VSS 0 0
+""")
+
+    lines.append(f"""
+xbias vbn ibcp vmid vbvar vcc_bias vdd_bias VSS bias
+vcc_bias vcc_bias VSS {vdd33}
+vdd_bias vdd_bias VSS {vdd}
+* pump input copy, an estimate of its diode-connected mirror
+xmcp ibcp ibcp VSS VSS sg13_lv_nmos w=4u l=1u ng=2 ad=0.6p as=0.6p pd=4.6u ps=4.6u
+cmid vmid VSS 0.5p
+cwvbn vbn VSS 150f $ wire
+""")
+
+    # The prescaler has no operating point of its own with its supplies up, so it and its loads start
+    # from zero on a tail bias of their own and come up in the first 0.3 ns, well before the measurement.
+    def ramp(value):
+        return f"pwl(0 0 {RAMP} {value})"
+
+    if prescaler:
+        lines.append(f"""
+* prescaler held in divide-by-2
+xps psp psn mcp mcn pt0 pt1 pt2 pckp pckn vbn_ps vcc_ps vdd_ps VSS prescaler
+vbn_ps vbn_ps VSS {ramp(f"{unit_vbn():.4f}")}
+vcc_ps vcc_ps VSS {ramp(vdd33)}
+vdd_ps vdd_ps VSS {ramp(vdd)}
+vpt0 pt0 VSS {ramp(trim[0])}
+vpt1 pt1 VSS {ramp(trim[1])}
+vpt2 pt2 VSS {ramp(trim[2])}
+vmcp mcp VSS {ramp(f"{low:.4f}")}
+vmcn mcn VSS {ramp(f"{high:.4f}")}
+cw2 psp VSS 8f $ wire
+cw3 psn VSS 8f $ wire
+cw4 pckp VSS 10f $ wire
+cw5 pckn VSS 10f $ wire
+""")
+
+        # the pcount clock buffer and the three scount clock pairs
+        for k in range(4):
+            lines.append(f"""xrl{k}p vcc_ps l{k}p VSS rppd w=1u l=2.07u
+xrl{k}n vcc_ps l{k}n VSS rppd w=1u l=2.07u
+xql{k}p l{k}n pckp t{k} VSS npn13G2 Nx=1
+xql{k}n l{k}p pckn t{k} VSS npn13G2 Nx=1
+xqt{k} t{k} vbn_ps e{k} VSS npn13G2 Nx=1
+xre{k} e{k} VSS VSS rppd w=1u l=1.7u""")
+
+    lines.append(f"""
+* driver into 100 ohm differential with pads
+xdrv drp drn ckoutp ckoutn vbn vcc_drv VSS drv
+vcc_drv vcc_drv VSS {vdd33}
+rload ckoutp ckoutn 100
+cpadp ckoutp VSS {PAD}
+cpadn ckoutn VSS {PAD}
+cw6 drp VSS 15f $ wire
+cw7 drn VSS 15f $ wire
+
+* start kick of about 0.25 V across the tank
+* a current pulse rather than an initial condition, because a tank held apart across the coil
+* made the operating point fail at some corners
+ikick tankp tankn pulse(0 5m 10p 5p 5p 10p)
+.options method=trap {options}
+""")
+
+    if nodeset:
+        values = [f"v({node})={value}" for node, value in nodeset.items()]
+        lines.append(".nodeset " + "\n+ ".join(" ".join(values[k:k + 8]) for k in range(0, len(values), 8)))
+    if not prescaler:
+        control = ["op", "print all"]
+    else:
+        control = ["set wr_singlescale", "set wr_vecnames"]
+        for i, v in zip(indices or range(len(vtunes)), vtunes):
+            control += [f"alter vset dc = {v}",
+                        f"tran {STEP} {STOP} {SETTLE}",
+                        f"wrdata point{i}.txt v(tankp)-v(tankn) i(vcc) i(vdd)",
+                        "reset"]
+    lines.append(".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    return "\n".join(lines)
+
+
+def complete(path, stop=float(STOP[:-1]) * 1e-9):
+    """True when a point's waveform file exists and reaches the end of its run."""
+    if not path.exists() or path.stat().st_size == 0:
+        return False
+    last = path.read_text().rstrip().rsplit("\n", 1)[-1].split()
+    return bool(last) and float(last[0]) > 0.99 * stop
+
+
+def operating_point(band, vtune, path):
+    """Node voltages of the deck without the prescaler, or None where that fails too."""
+    try:
+        log = spice.run(deck(band, [vtune], prescaler=False), path, name="seed.sp")
+    except spice.SimulationError:
+        return None
+    found = {}
+    for match in re.finditer(r"^([a-z][\w.]*) = ([-+0-9.e]+)$", log, re.M):
+        found[match.group(1)] = match.group(2)
+    return found if "tankp" in found and "vbvar" in found else None
+
+
+def measure(band, vtunes, name=None):
+    """Frequency in GHz and VCO power in mW at each VTUNE of one band, at the present corner."""
+    vtunes = [float(v) for v in vtunes]
+    path = spice.folder(name or f"vco_band{band}")
+    for old in path.glob("point*.txt"):
+        old.unlink()
+
+    seed = None
+    pending = list(range(len(vtunes)))
+    for attempt, (seeded, options) in enumerate(ATTEMPTS):
+        if seeded and seed is None:
+            seed = operating_point(band, vtunes[pending[0]], path) or {}
+        try:
+            spice.run(deck(band, [vtunes[i] for i in pending], options, pending, seed if seeded else None),
+                      path, name=f"deck{attempt}.sp")
+        except spice.SimulationError:
+            if attempt == len(ATTEMPTS) - 1:
+                raise
+        pending = [i for i in pending if not complete(path / f"point{i}.txt")]
+        if not pending:
+            break
+    if pending:
+        raise spice.SimulationError(f"{path}: no waveform for VTUNE {', '.join(str(vtunes[i]) for i in pending)}")
+
+    level = spice.corner()
+    freqs, powers = [], []
+    for i in range(len(vtunes)):
+        wave = spice.table(path / f"point{i}.txt")
+        names = list(wave)
+        freqs.append(tuning.frequency(wave["time"], wave[names[1]]) / 1e9)
+        current = -(level["vdd33"] * wave[names[2]] + level["vdd"] * wave[names[3]])
+        powers.append(tuning.average(wave["time"], current) * 1e3)
+    return freqs, powers
+
+
+def preset(band, target_ghz, name=None):
+    """VTUNE that puts one band on the target at the present corner."""
+    freqs, _ = measure(band, WINDOW, name)
+    return tuning.vtune_for((list(WINDOW), freqs), target_ghz)
