@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -64,6 +63,16 @@ def give_way():
     """Lower this bench's priority. The loop bench is the longest run in CI, so the block benches
     leave it the cores that it needs."""
     os.nice(10)
+
+
+def jobs(most=None):
+    """ngspice runs that a bench may keep going at once: CLOCKGEN_JOBS where the Makefile or CI sets it
+    for benches that run side by side, else one, and never more than the cores that this process may use."""
+    text = os.environ.get("CLOCKGEN_JOBS", "1")
+    if not text.isdigit() or int(text) < 1:
+        raise ValueError(f"CLOCKGEN_JOBS is {text!r}, not a whole number of at least 1")
+    count = min(int(text), len(os.sched_getaffinity(0)))
+    return max(1, min(count, most)) if most else count
 
 
 def folder(name):
