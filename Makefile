@@ -6,6 +6,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM = build/signoff/clockgen.sim
 SIMFLAGS ?=
 
+# signoff starts a bench at each corner as one job. With six jobs a core every bench of the table starts at once,
+# so the loop bench, the longest and last in the table's order, is not queued behind the block benches, which
+# run at lower priority. Each bench keeps CLOCKGEN_JOBS ngspice runs going.
+CORES := $(shell nproc)
+SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) * 6 )))
+export CLOCKGEN_JOBS ?= $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
+
 .PHONY: all deps benches loop vco model-bench plots model test pytest signoff isf prescaler-edges crossings pump-sweep loop-full clean
 
 all: plots
@@ -52,7 +59,7 @@ pytest: deps
 signoff:
 	@echo "pending rows (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || exit 1; done
 
 # runs outside CI, with recorded results
 isf:
