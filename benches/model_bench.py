@@ -24,7 +24,6 @@ from model import coldstart, noise, transfer  # noqa: E402
 sys.path.append(str(spice.ROOT / "tools"))
 import isf  # noqa: E402
 
-WORKERS = 2
 F_REF = 400e6
 OUTPUT_RANGE = (11.90e9, 12.50e9)
 TARGET = 12.4e9
@@ -35,6 +34,13 @@ BANDS = 16
 # no PFD sampling or divider path run is built yet, so the loop delay is the architecture's
 SAMPLING = 0.5 / F_REF
 PATH_DELAY = 0.4e-9
+
+# The vco deck's first two attempts differ only in the seed, a nodeset that leaves the operating point where
+# it is. Each deck starts with whichever of the two last completed a point at this corner, because at fast
+# every unseeded operating point fails after about 2 CPU s a point, and at tt a seeded one can fail too.
+ATTEMPT_ORDER = tuple(range(len(oscillator.ATTEMPTS)))
+SEEDED_ORDER = (1, 0) + ATTEMPT_ORDER[2:]
+SWAPPABLE = tuple(oscillator.ATTEMPTS[:2]) == ((False, ""), (True, ""))
 
 # KLU finds the filter deck's operating point where the default solver does not, but each of these sets
 # meets a singular matrix at some corner and VTUNE. One failed op in a deck of several failed every later
@@ -53,7 +59,7 @@ SETTLE_CYCLES = 5
 KICK_START = 2.5e-9
 KICK_CHARGE = 3e-15
 KICK_WIDTH = 2e-12
-STEPS_PER_CYCLE = 100
+STEPS_PER_CYCLE = 200
 BIAS_POINTS = 16
 SENSE = 1.0
 
@@ -91,6 +97,7 @@ class Curves:
         self.points = {}
         self.lock = threading.Lock()
         self.busy = {band: threading.Lock() for band in range(BANDS)}
+        self.first = 0
 
     def measure(self, band, vtunes):
         with self.busy[band]:
@@ -99,12 +106,14 @@ class Curves:
     def _measure(self, band, vtunes):
         with self.lock:
             wanted = [v for v in vtunes if v not in self.points.get(band, {})]
+            order = SEEDED_ORDER if self.first == 1 and SWAPPABLE else ATTEMPT_ORDER
         if wanted:
             tag = "_".join(f"{round(v * 1e4)}" for v in wanted)
-            freqs, _ = oscillator.measure(band, wanted, name=f"model/vco_band{band}_{tag}")
+            freqs, winner = vco_points(band, wanted, f"model/vco_band{band}_{tag}", order)
             with self.lock:
-                self.points.setdefault(band, {}).update(
-                    {v: f * 1e9 for v, f in zip(wanted, freqs)})
+                self.points.setdefault(band, {}).update(zip(wanted, freqs))
+                if winner is not None:
+                    self.first = winner
         with self.lock:
             return [self.points[band][v] for v in vtunes]
 
@@ -112,6 +121,42 @@ class Curves:
         known = self.points[band]
         vtunes = sorted(known)
         return np.array(vtunes), np.array([known[v] for v in vtunes])
+
+
+def vco_points(band, vtunes, name, order):
+    """Frequency in Hz at each VTUNE of one band on the vco bench's loaded deck, with its attempts in the
+    given order, and the first of attempts 0 and 1 to complete a point, or None."""
+    path = spice.folder(name)
+    for old in path.glob("point*.txt"):
+        old.unlink()
+
+    seed = None
+    pending = list(range(len(vtunes)))
+    winner = None
+    for count, attempt in enumerate(order):
+        seeded, options = oscillator.ATTEMPTS[attempt]
+        if seeded and seed is None:
+            seed = oscillator.operating_point(band, vtunes[pending[0]], path) or {}
+        try:
+            spice.run(oscillator.deck(band, [vtunes[i] for i in pending], options, pending,
+                                      seed if seeded else None), path, name=f"deck{attempt}.sp")
+        except spice.SimulationError:
+            if count == len(order) - 1:
+                raise
+        done = [i for i in pending if oscillator.complete(path / f"point{i}.txt")]
+        if done and attempt in (0, 1) and winner is None:
+            winner = attempt
+        pending = [i for i in pending if i not in done]
+        if not pending:
+            break
+    if pending:
+        raise spice.SimulationError(f"{path}: no waveform for VTUNE {', '.join(str(vtunes[i]) for i in pending)}")
+
+    freqs = []
+    for i in range(len(vtunes)):
+        wave = spice.table(path / f"point{i}.txt")
+        freqs.append(tuning.frequency(wave["time"], wave[list(wave)[1]]))
+    return freqs, winner
 
 
 def serving_bands(curves, pool):
@@ -254,12 +299,6 @@ def seed_point(band, code, vtune, on, path):
     raise spice.SimulationError(f"{path}: no operating point at VTUNE {vtune} V with any option set")
 
 
-def filter_seed(band, code, settings):
-    """Operating points of the filter deck, one deck a point."""
-    path = folder("filter_seed")
-    return [seed_point(band, code, vtune, on, path / f"point{k}") for k, (vtune, on) in enumerate(settings)]
-
-
 def filter_deck(band, code, vtune, on, seed, name):
     """ac and .noise of the filter deck at one VTUNE, from its KLU operating point as a nodeset.
 
@@ -279,13 +318,13 @@ def filter_deck(band, code, vtune, on, seed, name):
 def filter_runs(band, code, vtunes, pump_at, pool):
     """Transimpedance at every VTUNE with the pump off, and the pump's noise with both switches on."""
     settings = [(v, False) for v in vtunes] + [(pump_at, True)]
-    seeds = filter_seed(band, code, settings)
     names = [f"filter{k}" for k in range(len(vtunes))] + ["pump"]
-    path = folder("filter")
+    seeds, path = folder("filter_seed"), folder("filter")
 
     def one(k):
         vtune, on = settings[k]
-        spice.run(filter_deck(band, code, vtune, on, seeds[k], names[k]), path / names[k])
+        seed = seed_point(band, code, vtune, on, seeds / f"point{k}")
+        spice.run(filter_deck(band, code, vtune, on, seed, names[k]), path / names[k])
     list(pool.map(one, range(len(settings))))
     return path
 
@@ -568,7 +607,8 @@ def block_runs(with_noise):
     """Tuning curves, pump currents, filter, PFD pulse and, where asked, the VCO's free-running noise."""
     curves = Curves()
     runs = {"curves": curves}
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(spice.jobs()) as pool:
+        reset = pool.submit(presets.reset_pulse)
         bands = serving_bands(curves, pool)
         list(pool.map(lambda b: curves.measure(b, WINDOW), bands))
         runs["bands"] = bands
@@ -580,14 +620,16 @@ def block_runs(with_noise):
         vtune = runs["vtune"] = round(tuning.vtune_for(curves.curve(operating), TARGET), 4)
         runs["kvco"] = float(local_gain(*curves.curve(operating), vtune))
         isf_job = pool.submit(measure_isf, operating, vtune, TARGET) if with_noise else None
+        pump = {code: pool.submit(pump_currents, code, PUMP_POINTS) for code in sorted(set(codes.values()))}
 
         runs["vtunes"] = vtunes = sorted(set(WINDOW) | {vtune})
         runs["filter"] = path = filter_runs(operating, codes[operating], vtunes, vtune, pool)
         runs["impedance"] = {v: read_impedance(path / f"filter{k}" / f"zfilter{k}.txt") for k, v in enumerate(vtunes)}
-        runs["pump"] = {code: pump_currents(code, PUMP_POINTS) for code in sorted(set(codes.values()))}
-        runs["reset"] = presets.reset_pulse()
+        runs["pump"] = {code: job.result() for code, job in pump.items()}
+        runs["reset"] = reset.result()
         if isf_job:
-            runs["free"] = vco_free_running(operating, vtune, isf_job.result(), runs["impedance"][vtune][0])
+            free = pool.submit(vco_free_running, operating, vtune, isf_job.result(), runs["impedance"][vtune][0])
+            runs["free"] = free.result()
     return runs
 
 
@@ -753,15 +795,8 @@ def vco_at(band, vtune, temp):
     return tuning.frequency(wave["time"], wave[list(wave)[1]])
 
 
-def coldstart_params(runs, pool):
-    """Block figures that the cold start takes, from short runs at the picked codes, and the stand-ins."""
-    temp = spice.corner()["temp"]
-    far = far_temperature(temp)
-    curves = runs["curves"]
-    operating = runs["operating"]
-    hot = pool.submit(vco_at, operating, tuning.MID, far)
-
-    # ring codes that the PTRIM search counts, the search code being PTRIM upside down
+def ring_search(temp, far):
+    """Ring codes that the PTRIM search counts, the code it picks, and the ring's drift at that code."""
     vbn = ring.unit_tail_vbn(folder("ring_vbn"))
     ring_hz = {}
 
@@ -770,12 +805,25 @@ def coldstart_params(runs, pool):
             ring_hz[ptrim] = ring.free_running(vbn, ptrim, 2)[0] * 1e9
         return ring_hz[ptrim]
 
+    # the search code is PTRIM upside down
     chosen, _ = search(lambda c: ring_count(ring_at(RING_CODES - 1 - c)), 4, 2, RING_CODES - 1, RING_TARGET)
     ptrim = RING_CODES - 1 - chosen
 
-    # ring drift at that code, then the lock edges that the ramp needs at both ends
     far_vbn = ring.unit_tail_vbn(folder(f"ring_vbn_{far:g}c"), far)
     ring_tc = (ring.free_running(far_vbn, ptrim, 2, far)[0] * 1e9 / ring_hz[ptrim] - 1) / (far - temp)
+    return vbn, ring_hz, ptrim, far_vbn, ring_tc
+
+
+def coldstart_params(runs, pool):
+    """Block figures that the cold start takes, from short runs at the picked codes, and the stand-ins."""
+    temp = spice.corner()["temp"]
+    far = far_temperature(temp)
+    curves = runs["curves"]
+    operating = runs["operating"]
+    hot = pool.submit(vco_at, operating, tuning.MID, far)
+    vbn, ring_hz, ptrim, far_vbn, ring_tc = pool.submit(ring_search, temp, far).result()
+
+    # lock edges that the ramp needs at both ends
     shift = [1 + ring_tc * (end - temp) for end in coldstart.TEMP_RANGE]
     checks = edge_checks(30 * F_REF / max(shift) / 1e9, 31 * F_REF / min(shift) / 1e9)
     far_checks = far_edge_checks()
@@ -894,8 +942,9 @@ def ramp_budget(freqs, locked, vco_tc, temp, end):
 
 def coldstart_figures(runs):
     path = folder("coldstart")
-    with ThreadPoolExecutor(WORKERS) as pool:
+    with ThreadPoolExecutor(spice.jobs()) as pool:
         params, bands, codes = coldstart_params(runs, pool)
+    # the two ratios run one after the other, so that each run's CPU seconds are its own
     result = coldstart.run(params, path)
     check_counted(result, path, bands, codes, set(runs["bands"]))
     print("cold start and temperature ramp in the model with the logic through d_cosim, the blocks as "
@@ -932,7 +981,7 @@ def main():
         print("jitter is set at tt only, so the noise budget is not run at this corner")
 
     coldstart_figures(runs)
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"bench_cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":
