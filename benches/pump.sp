@@ -113,5 +113,8 @@ foreach level 0.30 0.575 0.85
     echo pump_charge $level $&lag $&charge
   end
 end
+
+* ngspice's rusage gives elapsed time, so the process's own CPU time is read from /proc by a child of the shell
+shell python3 -c "import os; stat = lambda p: open('/proc/%d/stat' % p).read().rsplit(')', 1)[1].split(); comm = lambda p: open('/proc/%d/comm' % p).read().strip(); p = os.getppid(); p = p if comm(p) == 'ngspice' else int(stat(p)[1]); assert comm(p) == 'ngspice'; s = stat(p); print(chr(10) + 'bench_cpu_s', chr(61), '%.1f' % ((int(s[11]) + int(s[12])) / os.sysconf('SC_CLK_TCK')))"
 .endc
 .end

@@ -7,8 +7,8 @@ from pathlib import Path
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 POINT = re.compile(rf"^pump_charge\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*$")
-# ngspice's "rusage cputime" prints the CPU time since its previous call under this label
-CPU = re.compile(rf"^elapsed time since last call \(seconds\)\s*=\s*({NUMBER})", re.M)
+# ngspice's "rusage cputime" prints the elapsed time since its previous call under this label
+ELAPSED = re.compile(rf"^elapsed time since last call \(seconds\)\s*=\s*({NUMBER})", re.M)
 LEVELS = (0.30, 0.575, 0.85)
 OFFSETS = 4
 
@@ -66,10 +66,10 @@ def worst(values):
     return max(values, key=abs)
 
 
-def cpu_seconds(log):
-    times = [float(text) for text in CPU.findall(log)]
+def elapsed_seconds(log):
+    times = [float(text) for text in ELAPSED.findall(log)]
     if len(times) != len(LEVELS) + 1:
-        raise ValueError("expected one CPU time for each VTUNE in the log")
+        raise ValueError("expected one elapsed time for each VTUNE in the log")
     return sum(times)
 
 
@@ -82,7 +82,7 @@ def report(log):
         errors.append(error)
         lines.append(f"static_error_ps_{int(round(level * 1000))}mv = {error * 1e12:.2f}")
     lines.append(f"static_error_ps = {abs(worst(errors)) * 1e12:.2f}")
-    lines.append(f"pump_cpu_s = {cpu_seconds(log):.1f}")
+    lines.append(f"pump_elapsed_s = {elapsed_seconds(log):.1f}")
     return lines
 
 

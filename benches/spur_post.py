@@ -11,7 +11,7 @@ import numpy as np
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 F_REF = 400e6
 CYCLES = 8
-CPU = re.compile(rf"^elapsed time since last call \(seconds\)\s*=\s*({NUMBER})", re.M)
+ELAPSED = re.compile(rf"^elapsed time since last call \(seconds\)\s*=\s*({NUMBER})", re.M)
 FREQUENCY = re.compile(rf"^spur_frequency\s+({NUMBER})\s+({NUMBER})\s*$", re.M)
 OFFSET = re.compile(rf"^spur_lock_offset\s+({NUMBER})\s*$", re.M)
 
@@ -75,16 +75,16 @@ def report(log, ripple_file):
     offsets = OFFSET.findall(log)
     if len(offsets) != 1 or abs(float(offsets[0])) > 60e-12:
         raise ValueError("no lock offset within 60 ps")
-    times = [float(x) for x in CPU.findall(log)]
+    times = [float(x) for x in ELAPSED.findall(log)]
     if len(times) != 5:
-        raise ValueError("expected the CPU time of five runs in the log")
+        raise ValueError("expected the elapsed time of five runs in the log")
     ripple = amplitude(*read_ripple(ripple_file))
     return [
         f"kvco_mhz_per_v = {kvco / 1e6:.1f}",
         f"fb_shift_ps = {float(offsets[0]) * 1e12:.2f}",
         f"ripple_400_uv = {ripple * 1e6:.2f}",
         f"ref_spur_dbc = {spur_dbc(kvco, ripple):.2f}",
-        f"spur_cpu_s = {sum(times):.1f}",
+        f"spur_elapsed_s = {sum(times):.1f}",
     ]
 
 

@@ -83,7 +83,7 @@ def test_report_known_answer():
     assert float(figures["static_error_ps_575mv"]) == pytest.approx(-9.0, abs=0.01)
     assert float(figures["static_error_ps_850mv"]) == pytest.approx(6.0, abs=0.01)
     assert float(figures["static_error_ps"]) == pytest.approx(9.0, abs=0.01)
-    assert float(figures["pump_cpu_s"]) == pytest.approx(20.5, abs=0.05)
+    assert float(figures["pump_elapsed_s"]) == pytest.approx(20.5, abs=0.05)
 
 
 def test_report_worst_in_both_orders():

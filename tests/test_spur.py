@@ -85,7 +85,7 @@ def test_report_known_answer(tmp_path):
     assert float(figures["kvco_mhz_per_v"]) == pytest.approx(kvco / 1e6, abs=0.1)
     assert float(figures["ripple_400_uv"]) == pytest.approx(800, abs=1)
     assert float(figures["ref_spur_dbc"]) == pytest.approx(20 * math.log10(kvco * 0.8e-3 / 800e6), abs=0.02)
-    assert float(figures["spur_cpu_s"]) == pytest.approx(49.0)
+    assert float(figures["spur_elapsed_s"]) == pytest.approx(49.0)
 
 
 def test_report_fails_without_a_ripple_file(tmp_path):
