@@ -3,6 +3,7 @@
 import re
 import sys
 import threading
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -15,20 +16,31 @@ import tuning
 ROOT = Path(__file__).resolve().parent.parent
 WINDOW = (0.30, 0.4375, 0.575, 0.7125, 0.85)
 # every band at the window's ends and VMID, and the bands that serve the output range at four more
-# points for the local gain, because the loaded prescaler makes each point cost about 10 CPU seconds
+# points for the local gain, because each point is a transient of the whole loaded deck
 COARSE = (0.30, 0.575, 0.85)
 FINE = (0.36875, 0.50625, 0.64375, 0.78125)
 BANDS = 16
 TARGETS = (12.0, 12.4)
 PTRIM = 4
 PAD = "150f"
-JOBS = 2
 
 # trap at 1.5 ps keeps about 50 steps a cycle at 13.3 GHz
 STEP = "1.5p"
 SETTLE = "1.0n"
 STOP = "1.6n"
 RAMP = "0.3n"
+
+# start kick, measurement window, least cycles read and whether they are read in whole pairs
+Run = namedtuple("Run", "kick settle stop cycles pairs")
+LONG = Run("5m", SETTLE, STOP, 5, False)
+
+# The vco bench reads its curves from a short run. Its 12 mA kick starts the tank close to its full
+# swing, and because the prescaler loads alternate tank cycles, it reads one whole pair of cycles from
+# the first zero crossing after 0.5 ns, which 0.78 ns holds down to 9.3 GHz. The slow nodes (varactor
+# bias, VTUNE) are still settling then, so a point reads up to 7 MHz above the long run, most at the top
+# of the upper bands at fast.
+SHORT = Run("12m", "0.5n", "0.78n", 2, True)
+
 # The loaded deck's operating point converges by a small margin, and which start and solver setting
 # works changes with corner, band and VTUNE. A point that fails is repeated with the next pair of
 # a seed (the operating point of the same deck without the prescaler, as a nodeset) and options.
@@ -39,6 +51,13 @@ ATTEMPTS = (
     (False, "rshunt=1e9 gmin=1e-11"),
     (False, "klu rshunt=1e8 gmin=1e-10 itl1=1000 srcsteps=100"),
 )
+
+# Nodes held by .ic while a point's operating point is solved, taken from one operating point of the
+# corner. VTUNE reaches only varactor gates and the band code only its switches, so these nodes take the
+# same values at every point. The held solve needs far fewer iterations than a free one and converges at
+# fast, where a free one fails without the seed.
+HELD = re.compile(r"((xvco|xbias|xdrv)\.[^.#]+|tankp|tankn|psp|psn|drp|drn|vbn|vbvar|vmid|ibcp|ckoutp|ckoutn)$")
+SWITCHES = re.compile(r"xvco\.(sp|sn|g)\d$")
 
 
 _vbn = {}
@@ -77,7 +96,7 @@ wrdata unit.txt current
     return float(np.interp(0.5e-3, current, sweep))
 
 
-def deck(band, vtunes, options="", indices=None, nodeset=None, prescaler=True):
+def deck(band, vtunes, options="", indices=None, nodeset=None, prescaler=True, run=LONG, held=None):
     """One ngspice deck that runs every VTUNE point of one band in sequence, or without the
     prescaler and its loads, the operating point that seeds it."""
     level = spice.corner()
@@ -157,30 +176,37 @@ cpadn ckoutn VSS {PAD}
 cw6 drp VSS 15f $ wire
 cw7 drn VSS 15f $ wire
 
-* start kick of about 0.25 V across the tank
+* start kick, about 0.25 V across the tank at 5 mA
 * a current pulse rather than an initial condition, because a tank held apart across the coil
 * made the operating point fail at some corners
-ikick tankp tankn pulse(0 5m 10p 5p 5p 10p)
+ikick tankp tankn pulse(0 {run.kick} 10p 5p 5p 10p)
 .options method=trap {options}
 """)
 
     if nodeset:
         values = [f"v({node})={value}" for node, value in nodeset.items()]
         lines.append(".nodeset " + "\n+ ".join(" ".join(values[k:k + 8]) for k in range(0, len(values), 8)))
+    if held:
+        values = [f"v({node})={value}" for node, value in held.items()]
+        lines.append(".ic " + "\n+ ".join(" ".join(values[k:k + 8]) for k in range(0, len(values), 8)))
     if not prescaler:
         control = ["op", "print all"]
     else:
         control = ["set wr_singlescale", "set wr_vecnames"]
         for i, v in zip(indices or range(len(vtunes)), vtunes):
             control += [f"alter vset dc = {v}",
-                        f"tran {STEP} {STOP} {SETTLE}",
+                        f"tran {STEP} {run.stop} {run.settle}",
                         f"wrdata point{i}.txt v(tankp)-v(tankn) i(vcc) i(vdd)",
                         "reset"]
     lines.append(".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     return "\n".join(lines)
 
 
-def complete(path, stop=float(STOP[:-1]) * 1e-9):
+def seconds(text):
+    return float(text[:-1]) * 1e-9
+
+
+def complete(path, stop=seconds(STOP)):
     """True when a point's waveform file exists and reaches the end of its run."""
     if not path.exists() or path.stat().st_size == 0:
         return False
@@ -200,8 +226,32 @@ def operating_point(band, vtune, path):
     return found if "tankp" in found and "vbvar" in found else None
 
 
-def measure(band, vtunes, name=None):
-    """Frequency in GHz and VCO power in mW at each VTUNE of one band, at the present corner."""
+def attempts(first=0):
+    return [first] + [k for k in range(len(ATTEMPTS)) if k != first]
+
+
+def held_nodes(band, vtune, path, first=0):
+    """Values of the HELD nodes at one operating point of the loaded deck, and the attempt that found it."""
+    for attempt in attempts(first):
+        seeded, options = ATTEMPTS[attempt]
+        seed = (operating_point(band, vtune, path) or {}) if seeded else None
+        text = deck(band, [vtune], options, nodeset=seed)
+        text = text[:text.index(".control\n")] + ".control\nop\nprint all\n.endc\n.end\n"
+        try:
+            log = spice.run(text, path, name=f"op{attempt}.sp")
+        except spice.SimulationError:
+            continue
+        found = {name: value for name, value in re.findall(r"^(\S+) = ([-+0-9.e]+)$", log, re.M)
+                 if HELD.match(name) and not SWITCHES.match(name)}
+        if "tankp" in found and "xvco.tail" in found:
+            return found, attempt
+    raise spice.SimulationError(f"{path}: no operating point for band {band} at VTUNE {vtune}")
+
+
+def sweep(band, vtunes, name=None, run=LONG, first=0, held=None):
+    """Frequency in GHz and VCO power in mW at each VTUNE of one band at the present corner, and the
+    attempt that brought in the last points (None where the held nodes served every point). The held
+    nodes are tried first, then the attempts from first on and the rest in order."""
     vtunes = [float(v) for v in vtunes]
     path = spice.folder(name or f"vco_band{band}")
     for old in path.glob("point*.txt"):
@@ -209,16 +259,18 @@ def measure(band, vtunes, name=None):
 
     seed = None
     pending = list(range(len(vtunes)))
-    for attempt, (seeded, options) in enumerate(ATTEMPTS):
+    for attempt in ([None] if held else []) + attempts(first):
+        seeded, options = ATTEMPTS[attempt] if attempt is not None else (False, "")
         if seeded and seed is None:
             seed = operating_point(band, vtunes[pending[0]], path) or {}
         try:
-            spice.run(deck(band, [vtunes[i] for i in pending], options, pending, seed if seeded else None),
-                      path, name=f"deck{attempt}.sp")
+            spice.run(deck(band, [vtunes[i] for i in pending], options, pending, seed if seeded else None, run=run,
+                           held=held if attempt is None else None),
+                      path, name="held.sp" if attempt is None else f"deck{attempt}.sp")
         except spice.SimulationError:
-            if attempt == len(ATTEMPTS) - 1:
+            if attempt == attempts(first)[-1]:
                 raise
-        pending = [i for i in pending if not complete(path / f"point{i}.txt")]
+        pending = [i for i in pending if not complete(path / f"point{i}.txt", seconds(run.stop))]
         if not pending:
             break
     if pending:
@@ -229,9 +281,18 @@ def measure(band, vtunes, name=None):
     for i in range(len(vtunes)):
         wave = spice.table(path / f"point{i}.txt")
         names = list(wave)
-        freqs.append(tuning.frequency(wave["time"], wave[names[1]]) / 1e9)
+        if run.pairs:
+            freqs.append(tuning.pair_frequency(wave["time"], wave[names[1]], run.cycles // 2) / 1e9)
+        else:
+            freqs.append(tuning.frequency(wave["time"], wave[names[1]], run.cycles) / 1e9)
         current = -(level["vdd33"] * wave[names[2]] + level["vdd"] * wave[names[3]])
         powers.append(tuning.average(wave["time"], current) * 1e3)
+    return freqs, powers, attempt
+
+
+def measure(band, vtunes, name=None):
+    """Frequency in GHz and VCO power in mW at each VTUNE of one band, at the present corner."""
+    freqs, powers, _ = sweep(band, vtunes, name)
     return freqs, powers
 
 

@@ -10,8 +10,9 @@ LOW, MID, HIGH = 0.30, 0.575, 0.85
 OUTPUT = (11.90, 12.50)
 
 
-def frequency(time, signal, cycles=5):
-    """Mean frequency in Hz from the rising zero crossings of a differential signal."""
+def crossings(time, signal, falling=False):
+    """Zero crossings of a differential signal, interpolated between samples: the rising ones, or
+    where asked those of either sign, in time order."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
@@ -20,13 +21,31 @@ def frequency(time, signal, cycles=5):
         raise ValueError("time or signal is not finite")
     if np.any(np.diff(time) <= 0):
         raise ValueError("time must rise strictly")
-    rising = np.where((signal[:-1] < 0) & (signal[1:] >= 0))[0]
+    found = (signal[:-1] < 0) & (signal[1:] >= 0)
+    if falling:
+        found |= (signal[:-1] >= 0) & (signal[1:] < 0)
+    index = np.where(found)[0]
+    t0, t1 = time[index], time[index + 1]
+    y0, y1 = signal[index], signal[index + 1]
+    return t0 - y0 * (t1 - t0) / (y1 - y0)
+
+
+def frequency(time, signal, cycles=5):
+    """Mean frequency in Hz from the rising zero crossings of a differential signal."""
+    rising = crossings(time, signal)
     if rising.size < cycles + 1:
         raise ValueError(f"only {rising.size} rising crossings, the oscillator did not run")
-    t0, t1 = time[rising], time[rising + 1]
-    y0, y1 = signal[rising], signal[rising + 1]
-    crossings = t0 - y0 * (t1 - t0) / (y1 - y0)
-    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+    return (rising.size - 1) / (rising[-1] - rising[0])
+
+
+def pair_frequency(time, signal, pairs=1):
+    """Mean frequency in Hz over whole pairs of cycles from the first zero crossing of either sign,
+    which cancels a load that alternates from one cycle to the next."""
+    every = crossings(time, signal, falling=True)
+    halves = (every.size - 1) // 4 * 4
+    if halves < 4 * pairs:
+        raise ValueError(f"only {every.size} zero crossings, fewer than {pairs} pairs of cycles")
+    return halves / 2 / (every[halves] - every[0])
 
 
 def average(time, values):

@@ -3,6 +3,7 @@
 
 import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,18 +11,45 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spice  # noqa: E402
 import tuning  # noqa: E402
-from oscillator import BANDS, COARSE, FINE, JOBS, TARGETS, measure  # noqa: E402
+from oscillator import BANDS, COARSE, FINE, LONG, SHORT, TARGETS, held_nodes, sweep  # noqa: E402
+
+
+class Start:
+    """How each point finds its operating point at this corner: held at the nodes of one operating point
+    found at the start, and where that fails, the attempt that last served, because a failed operating
+    point costs several times a whole run."""
+
+    def __init__(self):
+        self.held, self.attempt = held_nodes(BANDS // 2, tuning.MID, spice.folder("vco_op"))
+        self.lock = threading.Lock()
+
+    def measure(self, band, vtunes, name, run=SHORT):
+        freqs, powers, attempt = sweep(band, vtunes, name, run, self.attempt, self.held)
+        if attempt is not None:
+            with self.lock:
+                self.attempt = attempt
+        return freqs, powers
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
 
 def main():
     spice.give_way()
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        runs = list(pool.map(lambda band: measure(band, COARSE), range(BANDS)))
+    start = Start()
+    with ThreadPoolExecutor(max_workers=spice.jobs()) as pool:
+        # the supply current settles more slowly than the frequency at the slow corner, so the power
+        # comes from one point of the long run
+        power = pool.submit(start.measure, BANDS // 2, [tuning.MID], "vco_power", LONG)
+        runs = list(pool.map(lambda band: start.measure(band, COARSE, f"vco_band{band}"), range(BANDS)))
         curves = [(list(COARSE), freqs) for freqs, _ in runs]
-        power = runs[BANDS // 2][1][COARSE.index(tuning.MID)]
 
         # finer points where the loop may sit
         serving = tuning.serving(curves)
-        fine = pool.map(lambda band: measure(band, FINE, name=f"vco_fine{band}")[0], serving)
+        fine = pool.map(lambda band: start.measure(band, FINE, f"vco_fine{band}")[0], serving)
         for band, freqs in zip(serving, fine):
             points = sorted(zip(COARSE + FINE, curves[band][1] + list(freqs)))
             curves[band] = ([v for v, _ in points], [f for _, f in points])
@@ -57,10 +85,8 @@ def main():
         label = f"{1000 * target:.0f}mhz"
         print(f"band_{label} = {band}")
         print(f"vtune_{label}_v = {tuning.vtune_for(curves[band], target):.4f}")
-    print(f"power_mw = {power:.2f}")
-
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"power_mw = {power.result()[1][0]:.2f}")
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":
