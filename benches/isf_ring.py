@@ -195,12 +195,19 @@ def deck(header, cells_text, divide, ptrim, nodes, stop, step, kick=None, drive=
         "set wr_vecnames",
     ]
     if ac:
+        # every AC point repeats the operating point, so the deck quits at the first one that fails
+        # rather than spend minutes failing it at each node before the next set of options is tried
         for node in nodes:
             control += [
                 f"alter @iac{node}[acmag] = 1",
                 f"ac lin 1 {ac:.6g} {ac:.6g}",
-                f"let cap_{node} = imag(1 / v(p_{node})) / (2 * pi * {ac:.6g})",
-                f"print cap_{node}",
+                f"if length(v(p_{node})) > 0",
+                f"  let cap_{node} = imag(1 / v(p_{node})) / (2 * pi * {ac:.6g})",
+                f"  print cap_{node}",
+                "else",
+                f"  echo AC operating point failed at p_{node}",
+                "  quit 1",
+                "end",
                 f"alter @iac{node}[acmag] = 0",
             ]
     control += [
@@ -218,7 +225,8 @@ def deck(header, cells_text, divide, ptrim, nodes, stop, step, kick=None, drive=
 # that the ring sees at its frequency, and without the plain first Newton attempt, which gives NaN in
 # the HBT self-heating. The other sets are tried only where that operating point fails.
 OPERATING_POINT_AIDS = (".options rshunt=1e12 noopiter", "", ".options rshunt=1e12")
-OPERATING_POINT_FAILED = ("operating point could not be simulated", "transient op failed")
+OPERATING_POINT_FAILED = ("operating point could not be simulated", "transient op failed",
+                          "ac operating point failed")
 
 
 def run(text, folder, minutes=30):
@@ -374,7 +382,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--ptrim", type=int, help="trim code, picked by the sequencer's rule when omitted")
     parser.add_argument("--divide", type=int, choices=(2, 3), action="append")
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=spice.jobs())
     parser.add_argument("--all-nodes", action="store_true", help="kick every candidate node, not only injected ones")
     parser.add_argument("--amplitude", type=float, default=TANK_PEAK, help="tank swing in V peak a side")
     options = parser.parse_args()

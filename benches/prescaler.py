@@ -15,7 +15,7 @@ sys.path.insert(0, str(HERE.parent / "tools"))
 
 import lockcheck  # noqa: E402
 import spice  # noqa: E402
-from ring import (CODES, EDGE_RUNS, GRID, HOLD_PICK_TEMP, JOBS, SWALLOW_GRID, TANK_PEAK, TARGET,  # noqa: E402
+from ring import (CODES, EDGE_RUNS, GRID, HOLD_PICK_TEMP, SWALLOW_GRID, TANK_PEAK, TARGET,  # noqa: E402
                   find_edge, free_running, pick_code, point_name, search, static_check, static_lock,
                   swallow_run, unit_tail_vbn)
 
@@ -25,7 +25,7 @@ def isf_error(vbn, code, ranges):
 
     # the grid locks out to its ends at tt, so the simulated edges are bisected beyond them before any comparison
     simulated = {}
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=spice.jobs()) as pool:
         searches = {}
         for divide in (2, 3):
             if ranges[f"div{divide}"] is None:
@@ -45,7 +45,7 @@ def isf_error(vbn, code, ranges):
     predicted = {}
     for divide in (2, 3):
         predicted[divide] = isf.predict_prescaler(code, divide, spice.header(), spice.cells(["prescaler"]),
-                                                  spice.folder(f"prescaler_bench/isf{divide}"), jobs=JOBS,
+                                                  spice.folder(f"prescaler_bench/isf{divide}"), jobs=spice.jobs(),
                                                   amplitude=TANK_PEAK)
         print(f"isf_div{divide}_low_ghz = {predicted[divide][0]:.2f}")
         print(f"isf_div{divide}_high_ghz = {predicted[divide][1]:.2f}")
@@ -69,7 +69,7 @@ def main():
     print(f"vbn_v = {vbn:.4f}")
     pick_temp = HOLD_PICK_TEMP.get(spice.corner()["corner"])
 
-    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+    with ThreadPoolExecutor(max_workers=spice.jobs()) as pool:
         # trim code by the sequencer's rule
         runs = dict(zip(CODES, pool.map(lambda code: free_running(vbn, code, 2), CODES)))
         free = {code: runs[code][0] for code in CODES}
@@ -127,11 +127,13 @@ def main():
     status = 0
     if spice.corner()["corner"] == "tt":
         print("isf_error_pct: ISF prediction against the static edges bisected to 50 MHz at tt", file=sys.stderr)
+        before = time.process_time() + children_cpu()
         try:
             print(f"isf_error_pct = {isf_error(vbn, code, ranges):.1f}")
         except (ValueError, RuntimeError) as error:
             print(f"prescaler bench: isf_error_pct not measured: {error}", file=sys.stderr)
             status = 1
+        print(f"isf_cpu_s = {time.process_time() + children_cpu() - before:.0f}")
 
     print(f"bench_cpu_s = {time.process_time() - start + children_cpu():.0f}")
     return status

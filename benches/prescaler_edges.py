@@ -12,8 +12,6 @@ import ring
 import spice
 from ring import MAX_RUNS, EdgeError, find_edge, static_check
 
-JOBS = 3
-
 
 def static_edges(vbn, code, pool, folder="prescaler_edges", inside=ring.TARGET, max_runs=MAX_RUNS,
                  divides=(2, 3)):
@@ -43,7 +41,7 @@ def main(arguments=None):
     parser.add_argument("--ptrim", type=int, choices=range(8), help="trim code, by the sequencer's rule when omitted")
     parser.add_argument("--divide", type=int, choices=(2, 3), action="append")
     parser.add_argument("--peak", type=float, help="tank swing in V peak a side, the bench's own when omitted")
-    parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--jobs", type=int, default=spice.jobs())
     options = parser.parse_args(arguments)
     start = time.process_time()
 

@@ -2,7 +2,6 @@
 swallow pattern, the sequencer's trim rule and the bisection of a lock edge. Shared by the prescaler, model and
 loop benches and by the runs outside CI."""
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -33,17 +32,17 @@ TANK_PEAKS = {"tt": 0.304, "slow": 0.263, "fast": 0.338}
 TANK_PEAK = TANK_PEAKS.get(spice.corner()["corner"])
 FREE_NS = 4.0
 STATIC_NS = 10.0
-FRAMES = 6
+# a swallow run settles within 0.6 of a frame at every corner, so one frame is left to settle and three are
+# judged. Runs of six frames with two left to settle gave the same lock and margins within 0.3 ps.
+FRAMES = 4
 FRAME_OUTPUTS = 15
 FRAME_INPUTS = 31
-SETTLE_FRAMES = 2
+SETTLE_FRAMES = 1
 RAMP_NS = 1
 # the swallow pattern is judged inside the specification window only, so its edges never read wider than 11.7 to 12.7 GHz
 SWALLOW_GRID = tuple(round(11.7 + 0.1 * k, 1) for k in range(11))
 # a code picked at one end of the temperature range is held at the corner's own temperature
 HOLD_PICK_TEMP = {"slow": -40.0, "fast": 125.0}
-# ngspice runs at once, fewer where the machine is shared
-JOBS = int(os.environ.get("PRESCALER_JOBS", "3"))
 EDGE_RUNS = 12
 
 

@@ -56,3 +56,28 @@ def test_operating_point_that_no_set_finds_fails(monkeypatch, tmp_path):
     with pytest.raises(spice.SimulationError):
         isf_ring.run(DECK, tmp_path)
     assert len(decks) == 3
+
+
+def test_failed_ac_operating_point_tries_the_next_set(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [("AC operating point failed at p_ap", True), ("done", False)])
+    assert isf_ring.run(DECK, tmp_path) == "done"
+    assert len(decks) == 2
+    assert decks[1] == DECK
+
+
+def test_probe_deck_quits_at_the_first_failed_ac_point(monkeypatch):
+    header = spice.header()
+    monkeypatch.setitem(isf_ring.VBN, (header, spice.corner()["vdd33"]), 1.0)
+    cells_text = (Path(__file__).resolve().parent.parent / "ip" / "prescaler.spice").read_text()
+    text = isf_ring.deck(header, cells_text, 3, 4, ["ap", "bp"], 1e-9, 1e-12, ac=12e9)
+    lines = [line.strip() for line in text.splitlines()]
+    for node in ("ap", "bp"):
+        ac = lines.index(f"alter @iac{node}[acmag] = 1") + 1
+        assert lines[ac].startswith("ac lin 1 ")
+        assert lines[ac + 1] == f"if length(v(p_{node})) > 0"
+        assert lines[ac + 2].startswith(f"let cap_{node} = ")
+        assert lines[ac + 3] == f"print cap_{node}"
+        assert lines[ac + 4] == "else"
+        assert "quit 1" in lines[ac + 5:ac + 7]
+        assert lines[ac + 7] == "end"
+    assert lines.index("end") < lines.index(next(line for line in lines if line.startswith("tran ")))
