@@ -11,7 +11,7 @@ The specification's ranges of process, supply, temperature and passives allow co
 
 ## Runs
 
-The results below were run on this revision's blocks (the VCO with its cascoded tail and 0.25 pF taps, the prescaler with the half-cycle select, the pump and PFD of the previous revision) with `signoff sim benches/crossings.toml BENCH --corner CORNER -j 1`, one bench and one corner at a time. The pump bench ran with `--samples 0`, so its static phase error has no mismatch, and the prescaler bench ran with one worker (`PRESCALER_JOBS=1`), which changes the order of its decks and not the decks. `make crossings` runs the four benches of a corner together with their own pools. The run folders are kept in build/crossings/CORNER/BENCH. The prescaler runs used the bench's drive of 0.4 V a side at the tank (see the README for the drive at the VCO's own swing).
+The results below were run on this revision's blocks (the VCO with its cascoded tail and 0.25 pF taps, the prescaler with the half-cycle select, the pump and PFD of the previous revision) with `signoff sim benches/crossings.toml BENCH --corner CORNER -j 1`, one bench and one corner at a time. The pump bench ran with `--samples 0`, so its static phase error has no mismatch, and the prescaler bench ran with one ngspice run at a time, which changes the order of its decks and not the decks. `make crossings` runs the four benches of a corner together with their own pools. The run folders are kept in build/crossings/CORNER/BENCH. The prescaler runs used the bench's drive of 0.4 V a side at the tank (see the README for the drive at the VCO's own swing).
 
 A figure is judged against the specification's row where one exists. The driver has no row, so its swing and power are held to the architecture's block targets (at least 400 mV peak-to-peak differential into 100 Ω at 12.5 GHz, and 33 mW). The prescaler's ISF comparison runs at tt only and is not printed here.
 
