@@ -40,8 +40,9 @@ def quiet_time(ref_delay, before, f_ref, start_phase=-90.0):
     return first + count * period
 
 
-def source(ref_delay, at, size, f_ref, start_phase=-90.0, amplitude=AMPLITUDE):
-    """Series source that delays the reference sine by size from time at on.
+def values(ref_delay, at, size, f_ref, start_phase=-90.0, amplitude=AMPLITUDE):
+    """Amplitude and phase in degrees of the series sine that delays the reference sine by size from
+    time at on.
 
     The sum of the two sines is exactly the delayed sine after at. It is continuous only where at
     lies half the step after a peak or a trough, which quiet_time gives."""
@@ -49,8 +50,13 @@ def source(ref_delay, at, size, f_ref, start_phase=-90.0, amplitude=AMPLITUDE):
     theta = omega * (at - ref_delay) + math.radians(start_phase) - omega * size / 2 - math.pi / 2
     if abs(math.sin(theta)) > 1e-6:
         raise ValueError("the step would jump the reference: place it half the step after a peak or trough")
-    height = 2 * amplitude * math.sin(omega * size / 2)
-    return f"vstep refstep refsrc sin(0 {height:.9g} {f_ref:g} {at:.9e} 0 {math.degrees(theta) % 360:.6f})"
+    return 2 * amplitude * math.sin(omega * size / 2), math.degrees(theta) % 360
+
+
+def source(ref_delay, at, size, f_ref, start_phase=-90.0, amplitude=AMPLITUDE):
+    """Series source line of the step."""
+    height, theta = values(ref_delay, at, size, f_ref, start_phase, amplitude)
+    return f"vstep refstep refsrc sin(0 {height:.9g} {f_ref:g} {at:.9e} 0 {theta:.6f})"
 
 
 def placed(ref_delay, ref_edge, f_ref, size=SIZE, cycles=CYCLES):

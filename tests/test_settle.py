@@ -220,171 +220,103 @@ def test_missing_node_voltage_file_fails(tmp_path):
         presets.read_state(tmp_path / "core.txt")
 
 
-def test_presets_kick_the_varactor_apart_around_its_own_bias():
-    import loop
-    core = presets.node_voltages(WRNODEV)
-    held = loop.presets({"vdd": VDD}, 0.572, 0.2137, False, core)
-    assert held["xdut.xvco.vp"] == pytest.approx(1.49126 + loop.KICK)
-    assert held["xdut.xvco.vn"] == pytest.approx(1.49126 - loop.KICK)
-    assert held["xdut.vtune"] == held["xdut.vcp"] == 0.572
-    assert held["xdut.xrefbuf.a"] == 0.2137
-    assert held["xdut.xpfd.qu"] == 0 and held["xdut.xpfd.qub"] == VDD
+CORE = WRNODEV + "".join(f".ic v({node}) = {0.5 + k / 10:.2f}\n" for k, node in enumerate(
+    ["xdut.xbias.xcvbn.1", "xdut.xbias.xcc2.1", "xdut.xbias.xcmid.1", "xdut.xbias.xcvar.1", "xdut.xbias.xcc.1",
+     "xdut.xvco.xc61.1", "xdut.xvco.xc62.1", "xdut.xvco.xc63.1", "xdut.xrefbuf.a"])) \
+    + ".ic v(xdut.xlf.n1) = 0.3\n.ic v(xdut.xlf.xr1.dt) = 0\n.ic v(xdut.vmid) = 0.573\n"
 
 
-def test_presets_without_the_varactor_nodes_fail():
-    import loop
-    core = presets.node_voltages(".ic v(xdut.vbn) = 1.1\n")
-    with pytest.raises(spice.SimulationError):
-        loop.presets({"vdd": VDD}, 0.572, 0.2137, False, core)
+def test_held_nodes_preset_the_slow_nodes_and_tie_the_filter_to_vmid():
+    import wholedeck
+    core = presets.node_voltages(CORE)
+    held = wholedeck.held_nodes(core)
+    for node in wholedeck.PRESET_NODES:
+        assert held[node] == core[node]
+    assert held["xdut.xrefbuf.a"] == pytest.approx(1.3)
+    for node in ("xdut.xlf.n1", "xdut.vcp", "xdut.vtune", "xdut.vmid"):
+        assert held[node] == 0.573
+    assert "xdut.xlf.xr1.dt" not in held
+    assert "xdut.vbn" not in held and "xdut.xvco.vp" not in held
 
 
-def test_core_level_keeps_the_analog_core_only():
-    import loop
-    text = loop.core_level(VDD)
+@pytest.mark.parametrize("node", ["xdut.vmid", "xdut.xrefbuf.a"])
+def test_held_nodes_without_a_preset_fail(node):
+    import wholedeck
+    core = presets.node_voltages(CORE)
+    del core[node]
+    with pytest.raises(spice.SimulationError, match=node):
+        wholedeck.held_nodes(core)
+
+
+def test_core_level_keeps_the_analog_core_and_refbuf_only():
+    import wholedeck
+    text = wholedeck.core_level(VDD)
     instances = {line.split()[0] for line in text.splitlines() if line[:1].lower() == "x"}
-    assert instances == set(loop.CORE)
+    assert instances == set(wholedeck.CORE)
+    assert "xrefbuf" in instances
     assert f"vhold_dnb DNB VSS {VDD}" in text
     assert text.index("vhold_up ") < text.index(".ends")
 
 
-def failing_loop_deck(monkeypatch, folder, message):
-    """Stand-in for spice.run that fails every whole-deck run with message."""
-    import loop
-    decks = []
-
-    def run(deck, path, minutes=30, name="deck.sp"):
-        decks.append(deck)
-        path = Path(path)
-        path.mkdir(parents=True, exist_ok=True)
-        (path / (name + ".log")).write_text(message)
-        raise spice.SimulationError("ngspice failed")
-
-    monkeypatch.setattr(loop.spice, "run", run)
-    monkeypatch.setattr(loop.spice, "folder", lambda name: folder / name)
-    return decks
-
-
-def loop_arguments():
-    import loop
-    core = presets.node_voltages(WRNODEV)
-    held = loop.presets({"vdd": VDD}, 0.572, 0.2137, False, core)
+def test_deck_starts_from_zero_and_pauses_for_the_placement(tmp_path):
+    import wholedeck
+    core = presets.node_voltages(CORE)
     corner = dict(spice.TYPICAL)
-    return corner, "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, held
-
-
-def test_no_operating_point_with_any_option_set(monkeypatch, tmp_path):
-    import loop
-    monkeypatch.setattr(loop, "seeds", {})
-    decks = failing_loop_deck(monkeypatch, tmp_path, "Warning: source stepping failed\n")
-    corner, cells, codes, held = loop_arguments()
-    with pytest.raises(loop.OperatingPointError):
-        loop.transistor_run(corner, cells, codes, held, 0.0, 6e-9, "probe")
-    assert len(decks) == len(loop.OPTIONS) + 1
-    for deck, options in zip(decks, loop.OPTIONS):
-        assert f".options method=trap {options}\n" in deck
-        assert " uic" not in deck
-        assert ".nodeset" not in deck
-    assert "wrnodev seed.txt" in decks[-1]
-
-
-def test_cooled_turns_off_self_heating_in_every_hbt():
-    import loop
-    cells = ("xq1 TANKP TANKN tail VSS npn13G2 Nx=2 $ two emitters\n"
-             "xq4 VDD33 TANKP PSP VSS npn13G2 nx=1\n"
-             "xm1 d g s b sg13_lv_nmos w=1u l=0.13u\n"
-             "xr1 a b VSS rppd w=1u l=2u\n")
-    lines = loop.cooled(cells).splitlines()
-    assert lines[0] == "xq1 TANKP TANKN tail VSS npn13G2 Nx=2 selft=0 $ two emitters"
-    assert lines[1] == "xq4 VDD33 TANKP PSP VSS npn13G2 nx=1 selft=0"
-    assert lines[2:] == cells.splitlines()[2:]
-
-
-def test_seed_is_tried_after_the_option_sets_and_then_first(monkeypatch, tmp_path):
-    import loop
-    monkeypatch.setattr(loop, "seeds", {})
-    monkeypatch.setattr(loop.spice, "folder", lambda name: tmp_path / name)
-    decks = []
-
-    def run(deck, path, minutes=30, name="deck.sp"):
-        decks.append(deck)
-        path = Path(path)
-        path.mkdir(parents=True, exist_ok=True)
-        if "wrnodev seed.txt" in deck:
-            (path / "seed.txt").write_text(".ic v(xdut.vbn) = 1.09\n.ic v(xdut.vtune) = 0.2\n"
-                                           ".ic v(xdut.xvco.xq1.t) = 0\n.ic v(vdd33_vco) = 3.3\n")
-            return ""
-        if ".nodeset" not in deck:
-            (path / (name + ".log")).write_text("Warning: source stepping failed\n")
-            raise spice.SimulationError("ngspice failed")
-        (path / "loop.txt").write_text("time v(xdut.vtune)\n0 0.5\n6e-9 0.5\n")
-        return ""
-
-    monkeypatch.setattr(loop.spice, "run", run)
-    corner, cells, codes, held = loop_arguments()
-    waves = loop.transistor_run(corner, cells, codes, held, 0.0, 6e-9, "probe")
-    assert list(waves["time"]) == [0, 6e-9]
-    assert len(decks) == len(loop.OPTIONS) + 2
-    assert ".nodeset v(xdut.vbn)=1.09\n" in decks[-1]
-    assert "xdut.xvco.xq1.t" not in decks[-1]
-    assert ".nodeset v(xdut.vtune)" not in decks[-1]
-    assert ".nodeset v(vdd33_vco)" not in decks[-1]
-    loop.transistor_run(corner, cells, codes, held, 0.0, 6e-9, "probe")
-    assert len(decks) == len(loop.OPTIONS) + 3
-    assert ".nodeset v(xdut.vbn)=1.09\n" in decks[-1]
-
-
-def test_other_loop_failure_is_not_an_operating_point(monkeypatch, tmp_path):
-    import loop
-    decks = failing_loop_deck(monkeypatch, tmp_path, "doAnalyses: TRAN:  Timestep too small\n")
-    corner, cells, codes, held = loop_arguments()
-    with pytest.raises(spice.SimulationError) as caught:
-        loop.transistor_run(corner, cells, codes, held, 0.0, 6e-9, "probe")
-    assert not isinstance(caught.value, loop.OperatingPointError)
-    assert len(decks) == 1
-
-
-def test_ramped_deck_starts_from_zero_with_the_filter_at_vmid():
-    import loop
-    core = presets.node_voltages(WRNODEV + ".ic v(xdut.xlf.n1) = 0.3\n.ic v(xdut.xlf.xr1.dt) = 0\n"
-                              ".ic v(xdut.vmid) = 0.573\n")
-    corner = dict(spice.TYPICAL)
-    deck = loop.ramped_deck(corner, "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, core, 0.8e-9, 61.7e-9,
-                            91e-9, loop.MAX_STEP, ["v(xdut.vtune)"])
+    deck = wholedeck.deck(corner, "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, core, 12, tmp_path,
+                          ["v(xdut.vtune)"])
     assert "vvdd33_vco VDD33_VCO 0 pwl(0 0 1.000e-09 3.3)" in deck
     assert "vcvco_en VCO_EN 0 pwl(0 0 1.000e-09 1.2)" in deck
-    assert "vcpreset PRESET 0 pwl(0 0 1.000e-09 1.2 6.170000e-08 1.2 6.175000e-08 0)" in deck
-    assert "vref refsrc 0 sin(0 0.4 4e+08 8.000000e-10 " in deck
+    assert "vcpreset PRESET 0 pwl(0 0 1.000e-09 1.2 1.000000000e-06 1.2 1.000050000e-06 0)" in deck
+    assert "vstep refstep refsrc sin(0 0 4e+08 1e-06 0 0)" in deck
+    assert "rref refstep REFIN 50" in deck
     for node in ("xdut.xlf.n1", "xdut.vcp", "xdut.vtune", "xdut.vmid"):
         assert f".ic v({node})=0.573\n" in deck
+    assert ".ic v(xdut.xrefbuf.a)=1.3\n" in deck
+    assert "xcvbn" not in deck
     assert "xlf.xr1.dt" not in deck
-    assert "xdut.xvco.vp" not in deck
     assert deck.count(" uic\n") == 1
+    control = deck[deck.index(".control"):]
+    order = ["stop when time > 1.200000e-07", " uic\n", "wrdata probe.txt", "delete all",
+             f"wholedeck.py place {tmp_path.resolve()}", "source place.cmd", "stop when time > $end", "resume",
+             "wrdata loop.txt v(xdut.vtune)", f"wholedeck.py cpu {tmp_path.resolve()}"]
+    places = [control.index(text) for text in order]
+    assert places == sorted(places)
 
 
-def test_ramped_deck_needs_vmid():
-    import loop
-    core = presets.node_voltages(WRNODEV)
-    with pytest.raises(spice.SimulationError):
-        loop.ramped_deck(dict(spice.TYPICAL), "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, core, 0.0, 61.7e-9,
-                         91e-9, loop.MAX_STEP, ["v(xdut.vtune)"])
+def test_reference_rises_from_zero_and_follows_the_shift_node():
+    import wholedeck
+    lines = wholedeck.frame(dict(spice.TYPICAL), "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, "* top\n",
+                            ramp=True)
+    source = [line for line in lines if line.startswith("bref ")]
+    assert len(source) == 1
+    expression = source[0].split("v = ", 1)[1].replace("min(", "minimum(").replace("v(shift)", "shift")
+
+    def value(time, shift):
+        return eval(expression, {"minimum": min, "sin": np.sin, "time": time, "shift": shift})
+
+    assert value(0.0, 0.0) == 0.0
+    ramp = wholedeck.AMPLITUDE_RAMP
+    assert value(ramp + 2.5e-9 * 3, 0.0) == pytest.approx(-0.4, abs=1e-9)
+    assert value(ramp + 2.5e-9 * 3 + 0.3e-9, 0.3) == pytest.approx(-0.4, abs=1e-9)
+    assert abs(value(ramp / 4, 0.0)) <= 0.1 + 1e-12
 
 
 def test_waveforms_drop_a_repeated_time(tmp_path):
-    import loop
+    import wholedeck
     (tmp_path / "loop.txt").write_text("time v(xdut.vtune)\n0 0.5\n1e-12 0.6\n2e-12 0.7\n2e-12 0.8\n")
-    waves = loop.waveforms(tmp_path)
+    waves = wholedeck.waveforms(tmp_path)
     assert list(waves["time"]) == [0, 1e-12, 2e-12]
     assert list(waves["v(xdut.vtune)"]) == [0.5, 0.6, 0.7]
 
 
 def test_waveforms_missing_file_fails(tmp_path):
-    import loop
+    import wholedeck
     with pytest.raises(spice.SimulationError):
-        loop.waveforms(tmp_path)
+        wholedeck.waveforms(tmp_path)
 
 
-def test_frame_holds_preset_low_without_a_release():
-    import loop
+def test_frame_holds_preset_low_without_the_ramp():
+    import wholedeck
     corner = dict(spice.TYPICAL)
-    lines = loop.frame(corner, "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, 0.0, "* top\n", ramp=True)
-    assert "vcpreset PRESET 0 pwl(0 0 1.000e-09 0.0)" in lines
+    lines = wholedeck.frame(corner, "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, "* top\n")
+    assert "vcpreset PRESET 0 0.0" in lines

@@ -254,15 +254,9 @@ def test_pfd_delay_of_known_pulses():
         step.pfd_delay(waves, 1.2)
 
 
-def test_frame_adds_the_step_source_only_when_asked():
-    import loop
-    corner = dict(spice.TYPICAL)
-    codes = {"band": 9, "icp": 3, "ptrim": 4}
-    plain = loop.frame(corner, "* cells\n", codes, 0.624e-9, "* top\n")
-    assert "rref refsrc REFIN 50" in plain and not any(line.startswith("vstep") for line in plain)
+def test_step_values_are_those_of_the_source_line():
     at = step.placed(0.624e-9, 3.97e-9, F_REF, 50e-12)
-    stepped = loop.frame(corner, "* cells\n", codes, 0.624e-9, "* top\n", delay_step=(at, 50e-12))
-    assert "rref refstep REFIN 50" in stepped and "rref refsrc REFIN 50" not in stepped
-    assert [line for line in stepped if line.startswith("vstep")] == [step.source(0.624e-9, at, 50e-12, F_REF)]
-    assert [line for line in stepped if not line.startswith(("vstep", "rref"))] == \
-        [line for line in plain if not line.startswith("rref")]
+    height, theta = step.values(0.624e-9, at, 50e-12, F_REF)
+    assert step.source(0.624e-9, at, 50e-12, F_REF) == \
+        f"vstep refstep refsrc sin(0 {height:.9g} {F_REF:g} {at:.9e} 0 {theta:.6f})"
+    assert height == pytest.approx(0.8 * math.sin(math.pi * 50e-12 * F_REF), rel=1e-12)
