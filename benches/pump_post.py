@@ -5,12 +5,13 @@ import re
 import sys
 from pathlib import Path
 
+from charge import OFFSETS, zero_lag
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 POINT = re.compile(rf"^pump_charge\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s*$")
 # ngspice's "rusage cputime" prints the elapsed time since its previous call under this label
 ELAPSED = re.compile(rf"^elapsed time since last call \(seconds\)\s*=\s*({NUMBER})", re.M)
 LEVELS = (0.30, 0.575, 0.85)
-OFFSETS = 4
 
 
 def points(log):
@@ -29,33 +30,6 @@ def points(log):
         if len(runs) != OFFSETS:
             raise ValueError(f"VTUNE {level}: {len(runs)} offsets, expected {OFFSETS}")
     return found
-
-
-def zero_lag(runs, reach=2.0):
-    """Offset of zero net charge on the rising branch, where the loop can lock.
-
-    The zero is interpolated within the adjacent pair that brackets it. Where no pair does, it is
-    extrapolated from the end pair on the side of the zero, at most reach times their spacing."""
-    runs = sorted(runs)
-    lags = [lag for lag, _ in runs]
-    charges = [charge for _, charge in runs]
-    if len(runs) < 2 or len(set(lags)) != len(lags):
-        raise ValueError("need two or more runs at distinct offsets")
-    for k in range(len(runs) - 1):
-        if charges[k] <= 0 <= charges[k + 1] and charges[k] < charges[k + 1]:
-            return lags[k] - charges[k] * (lags[k + 1] - lags[k]) / (charges[k + 1] - charges[k])
-    if all(charge > 0 for charge in charges):
-        (lag0, charge0), (lag1, charge1) = runs[0], runs[1]
-    elif all(charge < 0 for charge in charges):
-        (lag0, charge0), (lag1, charge1) = runs[-2], runs[-1]
-    else:
-        raise ValueError("the net charge falls through zero as the feedback lags more")
-    if charge1 <= charge0:
-        raise ValueError("the net charge does not rise with the offset near the zero")
-    root = lag0 - charge0 * (lag1 - lag0) / (charge1 - charge0)
-    if min(abs(root - lag0), abs(root - lag1)) > reach * (lag1 - lag0):
-        raise ValueError(f"the zero lies {root * 1e12:.0f} ps out, beyond the runs' reach")
-    return root
 
 
 def worst(values):

@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import charge  # noqa: E402
 import oscillator  # noqa: E402
 import phase  # noqa: E402
 import presets  # noqa: E402
@@ -259,14 +260,12 @@ def pump_deck(corner, code, vtune, path=spice.ROOT / "benches" / "pump.sp"):
 
 def pump_offset(corner, code, vtune, name="loop_pump_offset"):
     """Static phase error of refbuf, PFD and pump at one VTUNE, FB minus REF at zero charge."""
-    import pump_post
-
     log = spice.run(pump_deck(corner, code, vtune), spice.folder(name), minutes=10)
     runs = [(float(lag), float(charge)) for _, lag, charge in PUMP_POINT.findall(log)]
-    if len(runs) != pump_post.OFFSETS:
-        raise spice.SimulationError(f"{len(runs)} pump offsets where {pump_post.OFFSETS} were expected")
+    if len(runs) != charge.OFFSETS:
+        raise spice.SimulationError(f"{len(runs)} pump offsets where {charge.OFFSETS} were expected")
     try:
-        return pump_post.zero_lag(runs)
+        return charge.zero_lag(runs)
     except ValueError as error:
         raise spice.SimulationError(f"pump offset: {error}") from None
 
