@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
-import isf_ring  # noqa: E402
+import injection  # noqa: E402
 import spice  # noqa: E402
 
 DECK = "* ring\nr1 a 0 1k\n.control\ntran 1p 10p\n.endc\n.end\n"
@@ -31,14 +31,14 @@ def fake_runs(monkeypatch, outcomes):
 
 def test_first_run_has_the_shunt_and_no_plain_newton_attempt(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, [("done", False)])
-    assert isf_ring.run(DECK, tmp_path) == "done"
+    assert injection.run(DECK, tmp_path) == "done"
     assert decks == [DECK.replace("\n.control\n", "\n.options rshunt=1e12 noopiter\n.control\n")]
 
 
 def test_failed_operating_point_tries_the_other_sets_in_order(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, [FAILED_OP, ("Error: Transient op failed, timestep too small", True),
                                     ("done", False)])
-    assert isf_ring.run(DECK, tmp_path) == "done"
+    assert injection.run(DECK, tmp_path) == "done"
     assert len(decks) == 3
     assert decks[1] == DECK
     assert "\n.options rshunt=1e12\n.control\n" in decks[2]
@@ -47,29 +47,29 @@ def test_failed_operating_point_tries_the_other_sets_in_order(monkeypatch, tmp_p
 def test_other_failure_is_not_retried(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, [("Error: unknown subckt: xps", True), ("done", False)])
     with pytest.raises(spice.SimulationError):
-        isf_ring.run(DECK, tmp_path)
+        injection.run(DECK, tmp_path)
     assert len(decks) == 1
 
 
 def test_operating_point_that_no_set_finds_fails(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, [FAILED_OP] * 3)
     with pytest.raises(spice.SimulationError):
-        isf_ring.run(DECK, tmp_path)
+        injection.run(DECK, tmp_path)
     assert len(decks) == 3
 
 
 def test_failed_ac_operating_point_tries_the_next_set(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, [("AC operating point failed at p_ap", True), ("done", False)])
-    assert isf_ring.run(DECK, tmp_path) == "done"
+    assert injection.run(DECK, tmp_path) == "done"
     assert len(decks) == 2
     assert decks[1] == DECK
 
 
 def test_probe_deck_quits_at_the_first_failed_ac_point(monkeypatch):
     header = spice.header()
-    monkeypatch.setitem(isf_ring.VBN, (header, spice.corner()["vdd33"]), 1.0)
+    monkeypatch.setitem(injection.VBN, (header, spice.corner()["vdd33"]), 1.0)
     cells_text = (Path(__file__).resolve().parent.parent / "ip" / "prescaler.spice").read_text()
-    text = isf_ring.deck(header, cells_text, 3, 4, ["ap", "bp"], 1e-9, 1e-12, ac=12e9)
+    text = injection.deck(header, cells_text, 3, 4, ["ap", "bp"], 1e-9, 1e-12, ac=12e9)
     lines = [line.strip() for line in text.splitlines()]
     for node in ("ap", "bp"):
         ac = lines.index(f"alter @iac{node}[acmag] = 1") + 1

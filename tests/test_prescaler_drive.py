@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
-import isf_ring  # noqa: E402
+import injection  # noqa: E402
 import ring  # noqa: E402
 import spice  # noqa: E402
 
@@ -135,10 +135,10 @@ def test_unknown_corner_has_no_drive(corner_env):
 
 def test_isf_ring_shares_the_drive(monkeypatch):
     header = spice.header()
-    monkeypatch.setitem(isf_ring.VBN, (header, spice.corner()["vdd33"]), 1.0)
+    monkeypatch.setitem(injection.VBN, (header, spice.corner()["vdd33"]), 1.0)
     cells_text = (ROOT / "ip" / "prescaler.spice").read_text()
-    deck = isf_ring.deck(header, cells_text, 2, 3, [], 1e-9, 1e-12, drive=(12.2e9, isf_ring.TANK_PEAK))
-    assert isf_ring.TANK_PEAK == ring.TANK_PEAK
+    deck = injection.deck(header, cells_text, 2, 3, [], 1e-9, 1e-12, drive=(12.2e9, injection.TANK_PEAK))
+    assert injection.TANK_PEAK == ring.TANK_PEAK
     vdd33 = spice.corner()["vdd33"]
     assert f"vtankp tankp 0 dc {vdd33:.4f} sin({vdd33:.4f} {ring.TANK_PEAK:.4f} " in deck
     assert f"vtankn tankn 0 dc {vdd33:.4f} sin({vdd33:.4f} {-ring.TANK_PEAK:.4f} " in deck

@@ -284,10 +284,10 @@ def read_isf(path):
 def predict_prescaler(ptrim, divide, header_text, cells_text, folder, jobs=1, amplitude=None):
     """Predicted (low, high) input lock edges in GHz of the prescaler at a PTRIM code and ratio, from kicked ring runs."""
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-    import isf_ring
+    import injection
     if amplitude is None:
-        amplitude = isf_ring.TANK_PEAK
-    return isf_ring.predict(ptrim, divide, header_text, cells_text, folder, jobs=jobs, amplitude=amplitude)
+        amplitude = injection.TANK_PEAK
+    return injection.predict(ptrim, divide, header_text, cells_text, folder, jobs=jobs, amplitude=amplitude)
 
 
 def _command(arguments=None):

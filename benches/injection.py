@@ -1,0 +1,377 @@
+"""Impulse sensitivity of the prescaler ring at its candidate injection nodes, and the lock range it predicts,
+shared by the prescaler bench and the ISF run outside CI."""
+
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "tools"))
+
+import isf  # noqa: E402
+import ring  # noqa: E402
+import spice  # noqa: E402
+
+TAILS = ["eb", "ec", "ed", "ee", "ef"]
+LOADS = ["ap", "bp", "cp", "dp", "ep", "fp"]
+STAGES = {2: "abcd", 3: "abcdef"}
+TARGET = 12.2e9
+KICKS = 20
+SPACING = 6.618
+START_CYCLES = 16
+CHARGE = 0.02
+STEPS = 200
+FEMTO = 1e-15
+# the prescaler bench's tank swing, so that the prediction and the simulated edges see the same drive
+TANK_PEAK = ring.TANK_PEAK
+VBN = {}
+
+
+def mirror(node):
+    return node[:-1] + {"p": "n", "n": "p"}[node[-1]]
+
+
+def candidates(divide):
+    stages = STAGES[divide]
+    tails = [node for node in TAILS if node[1] in stages]
+    loads = [node for node in LOADS if node[0] in stages]
+    return tails + loads
+
+
+def probe_cell(cells_text, nodes):
+    """The prescaler subcircuit renamed prescaler_probe, with the given internal nodes added as ports."""
+    match = re.search(r"^\.subckt\s+prescaler\s((?:.*\n)(?:\+.*\n)*)", cells_text, re.I | re.M)
+    end = re.search(r"^\.ends\s+prescaler\s*$", cells_text, re.I | re.M)
+    if not match or not end:
+        raise isf.IsfError("no .subckt prescaler ... .ends prescaler in the netlist")
+    body = cells_text[match.end():end.start()]
+    for node in nodes:
+        if not re.search(rf"\s{node}(\s|$)", body, re.M | re.I):
+            raise isf.IsfError(f"prescaler has no node {node}")
+    ports = " ".join(match.group(1).replace("\n+", " ").split())
+    head = f".subckt prescaler_probe {ports} {' '.join(nodes)}\n"
+    return cells_text[:match.start()] + head + body + ".ends prescaler_probe\n" + cells_text[end.end():]
+
+
+def injection_sites(cells_text):
+    """Ring nodes fed from INP or INN through a cap_cmim and a resistor, with the capacitor's instance name."""
+    lines = [line.lower().split() for line in cells_text.splitlines() if line.strip() and line[0] in "xX"]
+    sites = {}
+    for words in lines:
+        if "cap_cmim" in words and words[1] in ("inp", "inn"):
+            middle = words[2]
+            for other in lines:
+                if other is not words and "rppd" in other and middle in other[1:3]:
+                    node = other[2] if other[1] == middle else other[1]
+                    sites[node] = (words[0], words[1].upper())
+    return sites
+
+
+def levels(divide, ptrim):
+    c = spice.corner()
+    high, low = c["vdd33"] - 0.85, c["vdd33"] - 1.15
+    mcp, mcn = (high, low) if divide == 3 else (low, high)
+    bits = [c["vdd"] if (ptrim >> i) & 1 else 0.0 for i in range(3)]
+    return c, mcp, mcn, bits
+
+
+def unit_tail_vbn(header, folder):
+    """VBN at which one unit tail (npn13G2 over 500 ohm rppd) sinks 0.5 mA."""
+    key = (header, spice.corner()["vdd33"])
+    if key not in VBN:
+        text = "\n".join([
+            "* unit tail bias",
+            header,
+            f"vcol col 0 {spice.corner()['vdd33']}",
+            "vbn VBN 0 1.0",
+            "xq col VBN e 0 npn13G2 Nx=1",
+            "xre e 0 0 rppd w=1u l=1.7u",
+            ".control",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "dc vbn 0.6 1.4 1m",
+            "let tail = -i(vcol)",
+            "wrdata tail.txt tail",
+            ".endc",
+            ".end",
+        ]) + "\n"
+        spice.run(text, folder)
+        data = spice.table(Path(folder) / "tail.txt")
+        level, current = data[next(iter(data))], data["tail"]
+        if not current.min() < 0.5e-3 < current.max():
+            raise isf.IsfError(f"{folder}: unit tail never reaches 0.5 mA")
+        VBN[key] = float(np.interp(0.5e-3, current, level))
+    return VBN[key]
+
+
+def deck(header, cells_text, divide, ptrim, nodes, stop, step, kick=None, drive=None, saves=(), ac=None):
+    c, mcp, mcn, bits = levels(divide, ptrim)
+    vdd33 = c["vdd33"]
+    probes = " ".join(f"p_{node}" for node in nodes)
+    lines = [
+        f"* prescaler ring, divide by {divide}, ptrim {ptrim}",
+        header,
+        probe_cell(cells_text, nodes),
+        "",
+        "* supplies and codes",
+        f"vvdd33 VDD33 0 {vdd33}",
+        f"vvdd VDD 0 {c['vdd']}",
+        f"vmcp MCP 0 {mcp:.4f}",
+        f"vmcn MCN 0 {mcn:.4f}",
+    ]
+    lines += [f"vpt{i} PT{i} 0 {bit}" for i, bit in enumerate(bits)]
+    lines += [
+        "",
+        "* tail bias, a stiff level because the trim switches draw base current from VBN",
+        f"vbn VBN 0 {unit_tail_vbn(header, spice.folder('isf_ring/vbn')):.5f}",
+        "",
+        "* follower copy of the vco's prescaler outputs",
+    ]
+    if drive and drive[1] is None:
+        raise isf.IsfError(f"no tank swing for corner {c['corner']}")
+    # the tank sits at vdd33 through the coil's centre tap, as in the prescaler bench
+    for side, sign in (("p", 1), ("n", -1)):
+        if drive:
+            source = f"dc {vdd33:.4f} sin({vdd33:.4f} {sign * drive[1]:.4f} {drive[0]:.6g} 0 0 0)"
+        else:
+            source = f"dc {vdd33:.4f}"
+        lines += [
+            f"vtank{side} tank{side} 0 {source}",
+            f"rtank{side} tank{side} base{side} 50",
+            f"xqf{side} VDD33 base{side} IN{side.upper()} 0 npn13G2 Nx=1",
+            f"xrc{side} IN{side.upper()} ct{side} 0 rppd w=2u l=6.7u",
+            f"xqt{side} ct{side} VBN et{side} 0 npn13G2 Nx=2",
+            f"xrt{side} et{side} 0 0 rppd w=2u l=1.7u",
+            f"cwin{side} IN{side.upper()} 0 8f $ wire",
+        ]
+    lines += [
+        "",
+        "* next stages, copies of the pcount buffer and the three scount clock pairs",
+    ]
+    for k in range(4):
+        lines += [
+            f"xrl{k}p VDD33 l{k}p 0 rppd w=1u l=2.07u",
+            f"xrl{k}n VDD33 l{k}n 0 rppd w=1u l=2.07u",
+            f"xql{k}p l{k}n OUTP t{k} 0 npn13G2 Nx=1",
+            f"xql{k}n l{k}p OUTN t{k} 0 npn13G2 Nx=1",
+            f"xqlt{k} t{k} VBN b{k} 0 npn13G2 Nx=1",
+            f"xrlt{k} b{k} 0 0 rppd w=1u l=1.7u",
+        ]
+    lines += [
+        "cwoutp OUTP 0 10f $ wire",
+        "cwoutn OUTN 0 10f $ wire",
+        "",
+        f"xps INP INN MCP MCN PT0 PT1 PT2 OUTP OUTN VBN VDD33 VDD 0 {probes} prescaler_probe",
+        "",
+        "* start-up nudge",
+        "istart 0 p_ap pwl(0 0 5p 200u 30p 200u 35p 0)",
+    ]
+    if kick:
+        node, times, width, charge = kick
+        current = charge / (0.9 * width)
+        edge = 0.1 * width
+        points = []
+        for t in times:
+            start = t - width / 2
+            points += [start, 0, start + edge, current, start + width - edge, current, start + width, 0]
+        pwl = " ".join(f"{value:.6e}" for value in points)
+        lines += ["", "* kicks", f"ikick 0 p_{node} pwl(0 0 {pwl})"]
+    if ac:
+        lines += ["", "* node impedance"]
+        lines += [f"iac{node} 0 p_{node} dc 0 ac 0" for node in nodes]
+    signals = " ".join(["out"] + [f"v(p_{node})" for node in nodes] + list(saves))
+    saved = " ".join(["v(OUTP) v(OUTN)"] + [f"v(p_{node})" for node in nodes] + list(saves))
+    control = [
+        "",
+        f".save {saved}",
+        ".options method=trap reltol=1e-4 abstol=1e-13 vntol=1e-7",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+    ]
+    if ac:
+        # every AC point repeats the operating point, so the deck quits at the first one that fails
+        # rather than spend minutes failing it at each node before the next set of options is tried
+        for node in nodes:
+            control += [
+                f"alter @iac{node}[acmag] = 1",
+                f"ac lin 1 {ac:.6g} {ac:.6g}",
+                f"if length(v(p_{node})) > 0",
+                f"  let cap_{node} = imag(1 / v(p_{node})) / (2 * pi * {ac:.6g})",
+                f"  print cap_{node}",
+                "else",
+                f"  echo AC operating point failed at p_{node}",
+                "  quit 1",
+                "end",
+                f"alter @iac{node}[acmag] = 0",
+            ]
+    control += [
+        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+        "let out = v(OUTP) - v(OUTN)",
+        f"wrdata wave.txt {signals}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines + control) + "\n"
+
+
+# the ring's balanced operating point sits at the edge of convergence, and which netlists reach it
+# changes with small edits. Decks start with a 1 Tohm shunt on every node, far below any conductance
+# that the ring sees at its frequency, and without the plain first Newton attempt, which gives NaN in
+# the HBT self-heating. The other sets are tried only where that operating point fails.
+OPERATING_POINT_AIDS = (".options rshunt=1e12 noopiter", "", ".options rshunt=1e12")
+OPERATING_POINT_FAILED = ("operating point could not be simulated", "transient op failed",
+                          "ac operating point failed")
+
+
+def run(text, folder, minutes=30):
+    for aid in OPERATING_POINT_AIDS:
+        try:
+            aided = text.replace("\n.control\n", f"\n{aid}\n.control\n", 1) if aid else text
+            return spice.run(aided, folder, minutes=minutes)
+        except spice.SimulationError as error:
+            failure = error
+            log = Path(folder) / "deck.sp.log"
+            if not (log.exists() and any(mark in log.read_text().lower() for mark in OPERATING_POINT_FAILED)):
+                raise
+    raise failure
+
+
+def frequency(times, voltage, skip=0.5):
+    crossings = isf.rising_crossings(times, voltage)
+    crossings = crossings[crossings > skip * times[-1]]
+    if crossings.size < 4:
+        raise isf.IsfError("ring does not oscillate")
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+def probe(header, cells_text, divide, ptrim, folder, nodes):
+    """Free-running frequency, node swings and node capacitances at one code."""
+    guess = 6e9 if divide == 2 else 4e9
+    stop = (START_CYCLES + 10) / guess
+    ac = 3 * guess
+    text = deck(header, cells_text, divide, ptrim, nodes, stop, 1 / (STEPS * guess), ac=ac)
+    log = run(text, folder)
+    data = spice.table(Path(folder) / "wave.txt")
+    times = data[next(iter(data))]
+    f0 = frequency(times, data["out"])
+    late = times > 0.6 * times[-1]
+    found = spice.figures(log)
+    swings, caps = {}, {}
+    for node in nodes:
+        values = data[f"v(p_{node})"][late]
+        swings[node] = 0.5 * (values.max() - values.min())
+        # an emitter node can look inductive, and then has no capacitance to normalize by
+        cap = found.get(f"cap_{node}")
+        caps[node] = cap if cap is not None and cap > 0 else None
+    return f0, swings, caps
+
+
+def kicked(header, cells_text, divide, ptrim, folder, nodes, node, f0, charge):
+    """ISF in rad/fC at one node from one transient with KICKS kicks."""
+    period = 1 / f0
+    times = (START_CYCLES + SPACING * np.arange(KICKS)) * period
+    stop = times[-1] + 12 * period
+    kick = (node, times, period / 60, charge)
+    text = deck(header, cells_text, divide, ptrim, nodes, stop, period / STEPS, kick=kick)
+    run(text, folder, minutes=60)
+    data = spice.table(Path(folder) / "wave.txt")
+    scale = data[next(iter(data))]
+    phases, values = isf.extract_isf(scale, data["out"], times, charge, FEMTO, settle=2)
+    np.savetxt(Path(folder) / "isf.txt", np.column_stack([phases, values]), fmt="%.6e")
+    return phases, values
+
+
+def injection(header, cells_text, divide, ptrim, folder, nodes, f0, sites, amplitude=TANK_PEAK, periods=12):
+    """Current into each injection node, folded over one input period, with the ring driven at divide times f0."""
+    f_in = divide * f0
+    saves = [f"@r.xps.{cap}.r1[i]" for cap, _ in sites.values()]
+    stop = (20 * divide + periods) / f_in
+    text = deck(header, cells_text, divide, ptrim, nodes, stop, 1 / (STEPS * f_in / divide),
+                drive=(f_in, amplitude), saves=saves)
+    run(text, folder)
+    data = spice.table(Path(folder) / "wave.txt")
+    scale = data[next(iter(data))]
+    waveforms = {}
+    for node, (cap, _) in sites.items():
+        name = f"@r.xps.{cap}.r1[i]"
+        path = Path(folder) / f"current_{node}.txt"
+        np.savetxt(path, np.column_stack([scale, data[name]]), fmt="%.9e")
+        waveforms[node] = isf.injection_waveform(path, f_in, periods=periods)
+    return waveforms
+
+
+def pick_ptrim(header, cells_text, folder, nodes):
+    """The sequencer's rule: largest code whose doubled divide-by-2 frequency still reaches the target, or the nearer neighbour."""
+    measured = {}
+
+    def measure(code):
+        if code not in measured:
+            measured[code] = probe(header, cells_text, 2, code, Path(folder) / f"pick{code}", nodes)[0]
+        return measured[code]
+
+    code = 0
+    for bit in (4, 2, 1):
+        if 2 * measure(code | bit) >= TARGET:
+            code |= bit
+    if code < 7 and abs(2 * measure(code + 1) - TARGET) < abs(2 * measure(code) - TARGET):
+        code += 1
+    return code, measured
+
+
+def sites_for(cells_text, divide):
+    sites = injection_sites(cells_text)
+    stages = STAGES[divide]
+    inside = {node: site for node, site in sites.items()
+              if (node in TAILS and node[1] in stages) or (node[:-1] + "p" in LOADS and node[0] in stages)}
+    if not inside:
+        raise isf.IsfError(f"no injection node inside the divide-by-{divide} ring")
+    return inside
+
+
+def isf_at(node, measured):
+    """ISF of a node, from its own run or from the mirror node half a cycle later."""
+    if node in measured:
+        return measured[node]
+    phases, values = measured[mirror(node)]
+    return np.mod(phases + np.pi, 2 * np.pi), values
+
+
+def predict_sites(header, cells_text, divide, ptrim, folder, jobs=1, extra=(), amplitude=TANK_PEAK):
+    """Kicks at every injection node of the ring (and extra nodes), then the predicted input edges."""
+    folder = Path(folder)
+    sites = sites_for(cells_text, divide)
+    kick_nodes = sorted({node if node in TAILS or node in LOADS else mirror(node) for node in sites} | set(extra))
+    nodes = sorted(set(candidates(divide)) | set(sites) | set(kick_nodes))
+    f0, swings, caps = probe(header, cells_text, divide, ptrim, folder / f"probe{divide}", nodes)
+    q_swing = {node: caps[node] * swings[node] for node in nodes if caps[node]}
+    # one charge for every node, so that the tails, with a small swing of their own, still move the phase well
+    # above the simulator's crossing noise
+    charge = CHARGE * max(q_swing[node] for node in candidates(divide) if node in q_swing and node in LOADS)
+
+    def work(node):
+        return node, kicked(header, cells_text, divide, ptrim, folder / f"kick{divide}_{node}", nodes, node, f0,
+                            charge)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        driven = pool.submit(injection, header, cells_text, divide, ptrim, folder / f"inject{divide}", nodes, f0,
+                             sites, amplitude)
+        measured = dict(pool.map(work, kick_nodes))
+        waveforms = driven.result()
+    chosen = []
+    for node in sites:
+        phases, values = isf_at(node, measured)
+        inject_phases, current = waveforms[node]
+        chosen.append(isf.Site(phases, values, inject_phases, current, FEMTO, 1.0))
+    low, high = isf.lock_range(f0, divide, sites=chosen)
+    return {"f0": f0, "q_swing": q_swing, "charge": charge, "swings": swings, "caps": caps, "isf": measured,
+            "sites": sorted(sites), "low": low, "high": high}
+
+
+def predict(ptrim, divide, header_text, cells_text, folder, jobs=1, amplitude=TANK_PEAK):
+    result = predict_sites(header_text, cells_text, divide, ptrim, folder, jobs=jobs, amplitude=amplitude)
+    return result["low"] / 1e9, result["high"] / 1e9
