@@ -3,6 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import numpy as np
 import spice
 
 CORNERS = {
@@ -152,6 +153,72 @@ print preset_settle_ns vmid_dip_mv
 .end
 """
 
+# start from the loop bench's 1 ns supply ramp, each line judged against its operating point
+START_NODES = {"vbn": ("v(vbn)", "vbn_v"), "ibcp": ("v(ibcp)", "ibcp_gate_v"),
+               "vmid": ("v(vmid)", "vmid_v"), "vbvar": ("v(vbvar)", "vbvar_v")}
+START_TOLERANCE = 2e-3
+START_STOP_NS = 1000
+
+
+def start_deck(c, vmid):
+    # PRESET ties the loop filter to VMID through the start, and both begin at VMID's operating point
+    # as in the loop bench's whole deck, so VMID's own slow string is judged with its real load
+    nodes = " ".join(node for node, _ in START_NODES.values())
+    return ".title bias start from a 1 ns supply ramp\n" + header(c) + spice.cells(["bias"]) + f"""
+.options method=trap
+{loads(c, 1)}
+vpreset preset 0 pwl(0 0 1n {c['vdd']})
+xswitch vmid preset vcp 0 sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u
+cfilter2 vcp 0 0.4p
+rfilter1 vcp vfilter 8.9k
+cfilter1 vfilter 0 11p
+.ic v(vmid)={vmid:.5f} v(vcp)={vmid:.5f} v(vfilter)={vmid:.5f}
+.tran 20p {START_STOP_NS}n 0 20p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata start.txt {nodes}
+.endc
+.end
+"""
+
+
+def settle_time(time, wave, tolerance, final):
+    """Time after which the wave stays within tolerance of final. A wave still outside at its end,
+    or a garbled one, raises."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise ValueError("time and wave must be two equal rows of at least two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave)) and np.isfinite(final)):
+        raise ValueError("time, wave or final value is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    if not tolerance > 0:
+        raise ValueError("tolerance must be positive")
+    outside = np.flatnonzero(np.abs(wave - final) > tolerance)
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == time.size - 1:
+        raise ValueError("the wave has not settled by the end of the run")
+    return float(time[outside[-1] + 1])
+
+
+def start_settle(waves, operating):
+    """Settling time in ns of each start node, from the waveforms of start_deck and the DC figures."""
+    if "time" not in waves:
+        raise spice.SimulationError("no time column in the start run")
+    found = {}
+    for name, (node, key) in START_NODES.items():
+        if node not in waves:
+            raise spice.SimulationError(f"{node} missing from the start run")
+        if key not in operating:
+            raise spice.SimulationError(f"no operating point figure {key}")
+        found[name] = 1e9 * settle_time(waves["time"], waves[node], START_TOLERANCE, operating[key])
+    return found
+
+
 def measure(name, deck, keys):
     log = spice.run(deck, spice.folder(f"bias_dc/{name}"))
     found = spice.figures(log)
@@ -163,9 +230,11 @@ def measure(name, deck, keys):
 
 def main():
     names = sys.argv[1:] or list(CORNERS)
+    operating = {}
     for name in names:
         c = CORNERS[name]
         found = measure(f"{name}_dc", dc_deck(c), OUTPUTS)
+        operating[name] = found
         for key in OUTPUTS:
             print(f"{name}.{key} = {found[key]:.5g}")
     for name in names:
@@ -182,6 +251,12 @@ def main():
         print(f"{name}.vbn_ripple_mv = {ripple['ripple_mv']:.4g}")
         print(f"{name}.preset_settle_ns = {preset['preset_settle_ns']:.4g}")
         print(f"{name}.vmid_dip_mv = {preset['vmid_dip_mv']:.4g}")
+
+        path = spice.folder(f"bias_dc/{name}_start")
+        spice.run(start_deck(c, operating[name]["vmid_v"]), path)
+        start = start_settle(spice.table(path / "start.txt"), operating[name])
+        for node, value in start.items():
+            print(f"{name}.start_{node}_ns = {value:.4g}")
 
 
 if __name__ == "__main__":

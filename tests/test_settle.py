@@ -276,7 +276,7 @@ def test_deck_starts_from_zero_and_pauses_for_the_placement(tmp_path):
     assert "xlf.xr1.dt" not in deck
     assert deck.count(" uic\n") == 1
     control = deck[deck.index(".control"):]
-    order = ["stop when time > 1.200000e-07", " uic\n", "wrdata probe.txt", "delete all",
+    order = [f"stop when time > {wholedeck.PAUSE:.6e}", " uic\n", "wrdata probe.txt", "delete all",
              f"wholedeck.py place {tmp_path.resolve()}", "source place.cmd", "stop when time > $end", "resume",
              "wrdata loop.txt v(xdut.vtune)", f"wholedeck.py cpu {tmp_path.resolve()}"]
     places = [control.index(text) for text in order]

@@ -32,3 +32,5 @@ The first bench runs paused at 64 ns and released PRESET at about 71 ns, close t
 The one run of about 160 ns costs less than the earlier two runs of 83 and 109 ns, so the longer hold fits the budget of 20 CPU minutes for the transistor run and 25 for the bench. At tt and slow, VBVAR still moves by more than 2 mV for 3 to 10 ns after the release. At slow the loop starts from VTUNE at 0.55 V, about 0.1 V (some 65 MHz) below the band's preset, and the error walks from +52 to +120 ps while the model's walks to +104 ps, so agreement stays missed there.
 
 A hold of about 40 ns needs a bias block whose replica loop settles within about 30 ns of its supply (more damping on node C or VBN, or a start-up that leaves PG near its running level). That is a change to the bias block, and it is not made here.
+
+Damped bias loops were tried afterwards (bias-start-ringing.md). They settle the bias lines in 30 to 43 ns, but the VCO's taps, kicked by the tank's ramp, still need about 100 to 110 ns, so the hold did not shorten and that block was not kept.
