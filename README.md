@@ -19,34 +19,49 @@ autosync-clockgen is a 12 GHz integer-N charge-pump LC PLL on IHP SG13G2 that cl
 
 ## Results
 
-Every figure comes from the schematic netlists of the blocks with estimated wire loads, since nothing is drawn or extracted yet. The table's figures come from `signoff run signoff/clockgen.toml` in a clean-clone CI run of commit e4e5e8d, which differs from this revision only in the documents, the plots and the pending list, and each names its bench. The pump's mismatch samples run at tt only. Rows that are not met stand on the pending list with their reason.
+Every figure comes from the schematic netlists of the blocks with estimated wire loads, since nothing is drawn or extracted yet. The table's figures come from `signoff run signoff/clockgen.toml` in a clean-clone CI run of commit 1836e44 with an empty HOME, and each names its bench. The commits after it add tests and change the documents, the plots and the pending list. The pump's ten mismatch samples run at tt, slow and fast. Rows that are not met stand on the pending list with their reason.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| range_low | ≤ 11.90 GHz | 11.111 | 10.608 | 11.657 | vco |
-| range_high | ≥ 12.50 GHz | 13.405 | 12.842 | 13.944 | vco |
-| band_overlap | ≥ 30% of a step | 135.7 | 115.7 | 160.3 | vco |
+| range_low | ≤ 11.90 GHz | 11.112 | 10.610 | 11.657 | vco |
+| range_high | ≥ 12.50 GHz | 13.409 | 12.842 | 13.949 | vco |
+| band_overlap | ≥ 30% of a step | 135.9 | 115.7 | 161.0 | vco |
 | prescaler_low | ≤ 11.7 GHz | 11.7 | 11.9 (unmet) | 11.7 | prescaler, at the VCO's own swing, PTRIM 4, 1 and 6 |
 | prescaler_high | ≥ 12.7 GHz | 12.7 | 12.2 (unmet) | 12.7 | prescaler, including the code held over temperature at slow and fast |
 | prescaler_isf (stretch) | ≤ 20% | 29.7 (unmet) | | | prescaler, at tt only |
 | ref_spur | ≤ −42 dBc | −81.3 | −84.8 | −60.8 | spur |
-| static_phase_error | ≤ 20 ps | 24.8 (unmet) | | | pump, worst of 10 mismatch samples at tt |
-| jitter | ≤ 1.5 ps rms | 0.367 | | | model, estimate |
+| static_phase_error | ≤ 20 ps | 24.8 (unmet) | 34.8 (unmet) | 27.8 (unmet) | pump, worst of 10 mismatch samples at each corner |
+| jitter | ≤ 1.5 ps rms | 0.368 | | | model, estimate |
 | phase_margin | ≥ 55° | 56.8 | 55.5 | 56.6 | model, worst over the window and the serving bands |
 | bandwidth | 6 to 10 MHz | 9.44 | 9.28 | 9.46 | model, the crossover nearer an end of the range |
 | lock_time | ≤ 50 µs | 35.76 | 35.76 | 35.76 | model, cold start with the logic through d_cosim |
 | lock_error | ≤ 5 ps | 0.000 | 0.298 | 0.000 | model, noiseless |
 | lock_typical, lock_corners | locked | 1 | 1 | 1 | loop |
-| agreement | ≤ 20% | 14.2 | 121 (unmet) | 10.7 | loop, 50 ps phase step |
+| agreement | ≤ 20% | 5.81 | 31.58 (unmet) | 3.98 | loop, 50 ps phase step |
 | power | ≤ 140 mW | 113.5 | | | loop |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, once |
 | flow rows | | not built | | | pending |
 
-In that run the loop bench took the ramped start at every corner (PRESET held 75 ns). At tt (band 10) the error ran from +44.8 ps at the first counted edge to −33.1 ps at the last, with a count of 31 in all eleven cycles and 113.5 mW. At slow (band 13, PTRIM 1) it ran from +82.0 to +175.0 ps, so agreement is missed there, and at fast (band 5) from +60.2 to +77.5 ps. The loop bench took 2596, 2424 and 3315 s of wall time at tt, slow and fast. The least swallow margin over the locked grid points was 18.8 and 10.5 ps at tt and fast, and 4.0 ps at slow, where it falls at 11.7 GHz, which does not lock. The temperature ramp held lock at tt and slow and lost it at fast (`ramp_locked`). The model bench took 775, 752 and 1003 CPU seconds at tt, slow and fast, against the 480 s of the plan, mostly in the VCO's tuning-curve decks. That CI run took 5385 s on 8 cores (spec group 4385 s, faults group 961 s, where the lf, PFD and logic slips were caught and the coil slip was not), against the 60 minutes asked for and the 30 aimed at. signoff started the loop bench, the longest run, about 20 minutes after the block benches, and its fast corner alone then took 55 minutes of wall time.
+In that run the loop bench made one transistor run at every corner, with PRESET released at 126.2, 126.2 and 127.6 ns at tt, slow and fast. At tt (band 10) the error ran from +49.6 ps at the first counted edge to −48.1 ps at the last, with a count of 31 in all twelve cycles and 113.5 mW. At slow (band 13, PTRIM 1) it ran from +51.9 to +120.0 ps, so agreement is missed there, and at fast (band 5) from +47.6 to +66.8 ps. The least swallow margin over the locked grid points was 18.8 and 10.5 ps at tt and fast, and 4.0 ps at slow, where it falls at 11.7 GHz, which does not lock. The temperature ramp held lock at tt and slow and lost it at fast (`ramp_locked`).
+
+### Verification time
+
+That CI run took 1512 s of wall time on 8 cores and 6824 CPU seconds in all (`.ci/run` prints both, the CPU time from bash's `times` over every process that it waited for). The spec group took 1287 s and the faults group 197 s, where the lf, PFD and logic slips were caught and the coil slip was not. Each bench's own CPU seconds a corner (`bench_cpu_s`) were these.
+
+| bench | tt | slow | fast | budget a corner |
+|---|---|---|---|---|
+| loop | 778 (transistor run 617) | 756 (594) | 1021 (831) | 1500 (1200) |
+| prescaler | 730 (ISF comparison 516) | 264 | 333 | 600, and 900 at tt |
+| model | 253 | 225 | 251 | 480 |
+| vco | 151 | 185 | 171 | 240 |
+| spur | 25 | 24 | 25 | 120 |
+| pump | 16 at most a sample, 442 for the 30 samples | | | 30 a sample |
+
+signoff takes the benches in the order of the table's rows, one job for each bench and corner, and starts as many jobs at once as it is given cores. The loop bench, the longest run, comes after the block benches in that order, so in the earlier CI runs it started about 20 minutes after them. `make test` now gives signoff six jobs a core (`SIGNOFF_JOBS`), so that every bench of the table starts at once, and the block benches lower their own priority, so the loop bench keeps a core for its transistor run. Each bench keeps `CLOCKGEN_JOBS` ngspice runs going (a quarter of the cores, at least one). In the run above the loop bench at fast ended after about 1060 s, and the prescaler bench at tt, whose ISF comparison runs after its lock runs with at most two decks at a time, ended the spec group at about 1280 s. Three loop bench runs of the damped bias block that was tried and not kept (`doc/failures/bias-start-ringing.md`) ran on the same machine from about the 4th to the 21st minute of that CI run, so its wall time includes their load.
 
 The VCO's varactor is split into four AC-coupled segments whose coupled nodes sit on taps at 1/2, 2/3, 5/6 and 1 times a tracking VBVAR, so their C-V steps spread over the tuning window. The ratio of the largest to the smallest local Kvco over 0.30 to 0.85 V in the bands that serve the output range is about 1.13 at tt (against 8.5 with one varactor), and the model bench holds the phase margin and crossover over the whole window at every corner (`doc/failures/vco-gain-collapse.md`). The tail is cascoded and each follower tail has a collector resistor, because a single tail device above the HBT's open-base breakdown fed avalanche current into its base and VBN, which raised the swing with temperature and pulled the tank down by up to 280 ppm/°C at fast. The loaded VCO now drifts by about −30 ppm/°C at every corner (`doc/failures/vco-tail-avalanche.md`). The taps carry 0.25 pF each, so they settle within tens of nanoseconds of a start or a bias step.
 
-The vco bench loads PS with the prescaler and its four clock loads and DR with the driver, all as transistors, and prints `kvco_ratio` over the window for every band that serves the output range. The prescaler bench drives the prescaler through an exact copy of the VCO's follower at the tank swing that the VCO gives at the corner (0.304, 0.263 and 0.338 V a side at tt, slow and fast, from the VCO's loaded deck at VMID). It runs the swallow pattern at every 0.1 GHz from 11.7 to 12.7 GHz and prints the least time between the select's crossing at the ring's input mux and any transition of the two mux inputs. The select is cut to half an output cycle in scount and the output is tapped on ring phase a, so exactly one d edge takes the e/f path in a swallow and both select edges fall about midway between d edges (`doc/failures/prescaler-swallow-excursion.md`). At slow and fast the bench also picks PTRIM at one end of the temperature range and holds it at the other. The bench drove the follower at 0.4 V a side until this revision, a third more than the VCO gives, and met every row with it. At the VCO's own swing the slow corner misses both rows: the swallow pattern does not lock at 11.7 and 11.8 GHz, and divide-by-3 with the code picked at −40 °C and held at 125 °C locks only to 12.2 GHz (`doc/failures/prescaler-vco-swing.md`). The pump bench is a plain ngspice deck (`benches/pump.sp`) with refbuf, PFD, pump, filter and bias as transistors, about 30 CPU seconds a sample. Without mismatch it gives 0.9, 9.1 and 8.5 ps at tt, slow and fast (worst over the window, `signoff sim`), so the row is missed on the spread between mismatch samples, which comes from the PFD, the steering stages and the pump's sources about equally once the PFD is made faster (`doc/failures/cmos-pump-mismatch-spread.md`).
+The vco bench loads PS with the prescaler and its four clock loads and DR with the driver, all as transistors, and prints `kvco_ratio` over the window for every band that serves the output range. It solves one operating point of the loaded deck a corner, holds it in every point's deck, and reads the tank over a pair of cycles in a 0.78 ns run, which reads within −0.5 to +6.7 MHz of the earlier 1.6 ns run (`doc/failures/vco-bench-run-time.md`). The swallow pattern runs four frames and is judged after the first. The prescaler bench drives the prescaler through an exact copy of the VCO's follower at the tank swing that the VCO gives at the corner (0.304, 0.263 and 0.338 V a side at tt, slow and fast, from the VCO's loaded deck at VMID). It runs the swallow pattern at every 0.1 GHz from 11.7 to 12.7 GHz and prints the least time between the select's crossing at the ring's input mux and any transition of the two mux inputs. The select is cut to half an output cycle in scount and the output is tapped on ring phase a, so exactly one d edge takes the e/f path in a swallow and both select edges fall about midway between d edges (`doc/failures/prescaler-swallow-excursion.md`). At slow and fast the bench also picks PTRIM at one end of the temperature range and holds it at the other. The bench drove the follower at 0.4 V a side until this revision, a third more than the VCO gives, and met every row with it. At the VCO's own swing the slow corner misses both rows: the swallow pattern does not lock at 11.7 and 11.8 GHz, and divide-by-3 with the code picked at −40 °C and held at 125 °C locks only to 12.2 GHz (`doc/failures/prescaler-vco-swing.md`). The pump bench is a plain ngspice deck (`benches/pump.sp`) with refbuf, PFD, pump, filter and bias as transistors, at most 16 CPU seconds a sample in the CI run above. Without mismatch it gives 0.9, 9.1 and 8.5 ps at tt, slow and fast (worst over the window, `signoff sim`), so the row is missed on the spread between mismatch samples, which comes from the PFD, the steering stages and the pump's sources about equally once the PFD is made faster (`doc/failures/cmos-pump-mismatch-spread.md`).
 
 The prescaler's lock range predicted from its ISF is set beside the simulated one below, at tt and PTRIM 4 on the schematic. The prediction and the third column come from the prescaler bench in the CI run above, on the present ring. `make isf` and `make prescaler-edges` were last run on the ring with its output on b, so the second column belongs to that ring. The prediction sums the lock characteristics of every injected node from kicked ring runs and the current that the bench's follower copy drives into each injection network at the corner's swing (`make isf`). The simulated edges are the static edges, bisected to 50 MHz with the prescaler bench's deck and lock judgement (`make prescaler-edges`). In CI the prescaler bench repeats both at tt and prints `isf_error_pct`, the larger edge difference as a share of the simulated range for the worse ratio. The injection is strong, so the linear prediction is too wide. At the VCO's own swing the error fell from 56.2% to 29.7%, and on the earlier ring it agreed to 14.0% for ÷2 at 0.15 V drive. Near the high edges lock is not contiguous, so those edges are known to about 0.15 GHz.
 
@@ -60,13 +75,13 @@ The filter was designed for an 8 MHz crossover with the zero at fc/5 and poles a
 
 The cold start runs the calibration from reset at N = 30 and N = 31, with the logic of `rtl/` in Icarus through `d_cosim` and an oscillator and divider fitted to the block runs of the same corner (`model/README.md`). It locks 35.76 µs after the start of the PTRIM search at every corner, a time set by the logic's windows. The temperature ramp after lock holds PTRIM and the band. The model's prescaler lock edges come from static-lock runs of the held code at both ends of the temperature range, and each edge moves on the straight line between them. With the VCO's drift at about −30 ppm/°C the band's reach exceeds the need by 66 MHz or more at every corner, and the ramp holds at tt and slow. At fast the code picked at −40 °C no longer locks divide-by-3 at 12.0 GHz or above at 125 °C, so lock is lost at 57.3 °C (N = 31) and 99.1 °C (N = 30), and a loss on drift still ends in FAIL (`doc/failures/model-ramp-held-ptrim-fast.md`).
 
-The loop bench measures the band, the preset VTUNE and the local Kvco with short VCO runs, trims the pump to hold Icp·Kvco, picks PTRIM from the free-running ring, and then makes two runs, because the whole PLL as transistors simulates at about 3 to 6 ns a CPU minute. Twelve reference cycles with every block as transistors, started within 100 ps of lock, must give a count of 31 in every cycle and move the filter's integrating capacitor with the sign of the phase error. The settling run, with refbuf, pfd, cp, lf and bias as transistors and a behavioural oscillator and divider fitted to the VCO runs, must lock in 300 ns. The deck starts from zero: every supply ramps up with PRESET holding VTUNE at VMID until the bias block, the VCO's taps and the feedback path have settled (75 ns), a held probe finds the FB edges, and the reference is placed so that the first FB edge after the release lands about 50 ps after REF. Only where that start fails is the operating point tried, with three solver settings and then from a seed (`doc/failures/loop-corner-start.md`). A start from the operating point leaves the coupled nodes of refbuf and cml2cmos drifting through the cycles, and the VCO's taps with 2 pF each kept the tank moving for 200 ns after a ramped start (`doc/failures/loop-agreement-start-drift.md`). ngspice can fail on the last step before its stop time after it has written every point, so a run counts where its waveform reaches the planned end and its only failure lies at or after it (`doc/failures/loop-stop-timestep.md`).
+The loop bench measures the band, the preset VTUNE and the local Kvco with short VCO runs, trims the pump to hold Icp·Kvco, picks PTRIM from the free-running ring, and then makes two runs side by side, because the whole PLL as transistors simulates at about 3 to 6 ns a CPU minute. Twelve reference cycles with every block as transistors, started within 100 ps of lock, must give a count of 31 in every cycle and move the filter's integrating capacitor with the sign of the phase error. The settling run, with refbuf, pfd, cp, lf and bias as transistors and a behavioural oscillator and divider fitted to the VCO runs, must lock in 300 ns from a 50 ps error. The transistor run is one run of the whole deck (`benches/wholedeck.py`) from the supplies' 1 ns ramp, with PRESET holding VTUNE at VMID and refbuf's coupled input preset from the analog core's operating point. It stops itself at 120 ns (ngspice's `stop when`), writes the FB and tank edges, and a placement step checks three frames of 31, predicts the next FB edges and shifts the reference's phase over two cycles so that one FB edge lands 50 ps after its REF edge. PRESET falls 0.5 ns after the FB edge before that one, and the run resumes. The bench prints `start_settle_ns`, the time after which VBN, IBCP and VBVAR stay within 2 mV, and VMID, the VCO's taps, the tank's frequency (2 MHz) and its swing (1%) up to the release. It was 136.7, 129.2 and 115.2 ns at tt, slow and fast, set by VBVAR and the VCO's taps. The bias block's replica loop rings for about 70 ns after the ramp, and the taps, kicked by the tank's ramp, settle only after about 100 ns, so the hold could not be cut to the 40 ns that was aimed at (`doc/failures/loop-start-bias-ringing.md`, `doc/failures/bias-start-ringing.md`). The one run of about 160 ns costs less than the earlier probe and loop runs of 83 and 109 ns from zero together.
 
-Agreement is judged on a phase step. Before the third REF edge after the first valid FB edge, a second source in series with the reference behind its 50 Ω delays it by 50 ps. The behavioural loop starts from the transistor run's filter voltages and first FB edge, is driven by the transistor run's own REFCK edges, and takes its parameters from block runs at the corner (the VCO with lf on VTUNE, the pump's currents and static offset, the loads on VCP and VTUNE, the PFD's reset pulse and delay). Agreement is the largest difference of the two error responses after the step as a share of the step. The model's path delay is still the filter design's 400 ps, because no short run of the divider path exists yet. The step was 20 ps in the first development runs (22.1% at tt) and was set to 50 ps after that result.
+Agreement is judged on a phase step. Before the third REF edge after the first valid FB edge, a second source in series with the reference behind its 50 Ω delays it by 50 ps. The behavioural loop starts from the transistor run's filter voltages and first FB edge, is driven by the transistor run's own REFCK edges, and takes its parameters from block runs at the corner (the VCO with lf on VTUNE, the pump's currents and static offset, the loads on VCP and VTUNE, the PFD's reset pulse and delay). Agreement is the largest difference of the two error responses after the step as a share of the step. The model's path delay is still the filter design's 400 ps, because no short run of the divider path exists yet. At slow the loop starts from VTUNE about 0.1 V (some 65 MHz) below the band's preset, and the transistor error walks from +52 to +120 ps while the model's walks to +104 ps. The step was 20 ps in the first development runs (22.1% at tt) and was set to 50 ps after that result.
 
 ![lock transient at tt](doc/lock.png) ![tuning curves at tt](doc/tuning.png) ![phase noise by source at tt](doc/phase_noise.png)
 
-The three plots are drawn by `make` (`tools/plot_lock.py`, `tools/plot_tuning.py` and `model/noise.py plot`). `make` was run to its end on a clean clone with an empty HOME at commit bd07d6c of this revision's work (35 minutes on four cores, every plot drawn). The plots in `doc/` were drawn from the CI run above at tt (the loop, vco and model benches' outputs, with the same tools). The phase-noise total includes the 250 fs budget figure of the front end, which is not a simulated source and is not drawn as one.
+The three plots are drawn by `make` (`tools/plot_lock.py`, `tools/plot_tuning.py` and `model/noise.py plot`). `make` was last run to its end on a clean clone with an empty HOME at commit bd07d6c, before this revision's benches, and was not run again on this revision. The plots in `doc/` were drawn from the CI run above at tt (the loop, vco and model benches' outputs, with the same tools). The phase-noise total includes the 250 fs budget figure of the front end, which is not a simulated source and is not drawn as one.
 
 Power at tt by block is printed by the loop bench. In the CI run above it gave 113.5 mW at tt: on 3.3 V the VCO 22.9, prescaler 11.3, pcount 25.2, scount 9.9, cml2cmos 3.3, driver 34.6, bias 3.1 and pump 0.5 mW, and on 1.2 V the pump 2.1, PFD 0.5 and refbuf, cml2cmos and the two div4 0.2 mW together.
 
@@ -83,13 +98,13 @@ On a fresh machine with the tool image (ngspice 45, OpenVAF, signoff and the IHP
     make          # the loop, VCO and model benches at typical, with doc/lock.png, doc/tuning.png and doc/phase_noise.png
     make test     # the Python tests, then signoff run on every configuration in signoff/
 
-Both targets first install the Python packages of `requirements.txt` (scipy, matplotlib, pytest, numpy) from PyPI into the interpreter, so an empty HOME serves. `.ci/run` installs make where it is missing and calls `make test`.
+Both targets first install the Python packages of `requirements.txt` (scipy, matplotlib, pytest, numpy) from PyPI into the interpreter, so an empty HOME serves. `.ci/run` installs make where it is missing and calls `make test`. It prints its wall time and CPU time at the end.
 
 Runs outside CI, with their results recorded here when they are made:
 
 | target | what it runs |
 |---|---|
-| `make isf` | the prescaler's ISF at the injected nodes of both ratios, with the predicted lock range, about 15 CPU minutes |
+| `make isf` | the prescaler's ISF at the injected nodes of both ratios, with the predicted lock range, about 15 CPU minutes when it was last run, before the divide-by-3 probe gave up a failed option set at its first AC point |
 | `make prescaler-edges` | the prescaler's static ÷2 and ÷3 lock edges at typical, bisected to 50 MHz, about 6 CPU minutes |
 | `make pump-sweep` | the pump's DC sweep over the tuning window at typical and at 1.14 V, ss, −40 °C |
 | `make crossings` | the vco, prescaler, pump and driver benches at the crossings of the specification's ranges (`benches/crossings.toml`), with results in `doc/crossings.md` (this revision's blocks, the prescaler at the bench's earlier 0.4 V drive) |
@@ -100,7 +115,7 @@ Runs outside CI, with their results recorded here when they are made:
 | folder | contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, the coil's pi model and the top level `clockgen.spice` |
-| `benches/` | the benches of `signoff/clockgen.toml` and development benches, in Python around ngspice decks |
+| `benches/` | the benches of `signoff/clockgen.toml` and development benches, in Python around ngspice decks, and the runs that more than one of them takes: the loaded VCO (`oscillator.py`), the prescaler's ring (`ring.py`, `injection.py`), the loop's presets (`presets.py`), the whole deck (`wholedeck.py`) and the pump's zero-charge offset (`charge.py`). No bench imports another. |
 | `rtl/` | the calibration logic in SystemVerilog (sequencer, count of the feedback clock, registers) |
 | `model/` | the behavioural loop (Verilog-A compiled by OpenVAF, XSPICE), the settling run, the cold start with the logic through d_cosim, the loop's transfer functions and the noise budget |
 | `tools/` | filter design, the ISF tool and plotting |
