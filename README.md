@@ -61,7 +61,7 @@ signoff takes the benches in the order of the table's rows, one job for each ben
 
 The VCO's varactor is split into four AC-coupled segments whose coupled nodes sit on taps at 1/2, 2/3, 5/6 and 1 times a tracking VBVAR, so their C-V steps spread over the tuning window. The ratio of the largest to the smallest local Kvco over 0.30 to 0.85 V in the bands that serve the output range is about 1.13 at tt (against 8.5 with one varactor), and the model bench holds the phase margin and crossover over the whole window at every corner (`doc/failures/vco-gain-collapse.md`). The tail is cascoded and each follower tail has a collector resistor, because a single tail device above the HBT's open-base breakdown fed avalanche current into its base and VBN, which raised the swing with temperature and pulled the tank down by up to 280 ppm/°C at fast. The loaded VCO now drifts by about −30 ppm/°C at every corner (`doc/failures/vco-tail-avalanche.md`). The taps carry 0.25 pF each, so they settle within tens of nanoseconds of a start or a bias step.
 
-The vco bench loads PS with the prescaler and its four clock loads and DR with the driver, all as transistors, and prints `kvco_ratio` over the window for every band that serves the output range. It solves one operating point of the loaded deck a corner, holds it in every point's deck, and reads the tank over a pair of cycles in a 0.78 ns run, which reads within −0.5 to +6.7 MHz of the earlier 1.6 ns run (`doc/failures/vco-bench-run-time.md`). The swallow pattern runs four frames and is judged after the first. The prescaler bench drives the prescaler through an exact copy of the VCO's follower at the tank swing that the VCO gives at the corner (0.304, 0.263 and 0.338 V a side at tt, slow and fast, from the VCO's loaded deck at VMID). It runs the swallow pattern at every 0.1 GHz from 11.7 to 12.7 GHz and prints the least time between the select's crossing at the ring's input mux and any transition of the two mux inputs. The select is cut to half an output cycle in scount and the output is tapped on ring phase a, so exactly one d edge takes the e/f path in a swallow and both select edges fall about midway between d edges (`doc/failures/prescaler-swallow-excursion.md`). At slow and fast the bench also picks PTRIM at one end of the temperature range and holds it at the other. The bench drove the follower at 0.4 V a side until this revision, a third more than the VCO gives, and met every row with it. At the VCO's own swing the slow corner misses both rows: the swallow pattern does not lock at 11.7 and 11.8 GHz, and divide-by-3 with the code picked at −40 °C and held at 125 °C locks only to 12.2 GHz (`doc/failures/prescaler-vco-swing.md`). The pump bench is a plain ngspice deck (`benches/pump.sp`) with refbuf, PFD, pump, filter and bias as transistors, at most 16 CPU seconds a sample in the CI run above. Without mismatch it gives 0.9, 9.1 and 8.5 ps at tt, slow and fast (worst over the window, `signoff sim`), so the row is missed on the spread between mismatch samples, which comes from the PFD, the steering stages and the pump's sources about equally once the PFD is made faster (`doc/failures/cmos-pump-mismatch-spread.md`).
+The vco bench loads PS with the prescaler and its four clock loads and DR with the driver, all as transistors, and prints `kvco_ratio` over the window for every band that serves the output range. It solves one operating point of the loaded deck a corner, holds it in every point's deck, and reads the tank over a pair of cycles in a 0.78 ns run, which reads within −0.5 to +6.7 MHz of the earlier 1.6 ns run (`doc/failures/vco-bench-run-time.md`). The prescaler bench drives the prescaler through an exact copy of the VCO's follower at the tank swing that the VCO gives at the corner (0.304, 0.263 and 0.338 V a side at tt, slow and fast, from the VCO's loaded deck at VMID). It runs the swallow pattern, four frames judged after the first, at every 0.1 GHz from 11.7 to 12.7 GHz and prints the least time between the select's crossing at the ring's input mux and any transition of the two mux inputs. The select is cut to half an output cycle in scount and the output is tapped on ring phase a, so exactly one d edge takes the e/f path in a swallow and both select edges fall about midway between d edges (`doc/failures/prescaler-swallow-excursion.md`). At slow and fast the bench also picks PTRIM at one end of the temperature range and holds it at the other. The bench drove the follower at 0.4 V a side until this revision, a third more than the VCO gives, and met every row with it. At the VCO's own swing the slow corner misses both rows: the swallow pattern does not lock at 11.7 and 11.8 GHz, and divide-by-3 with the code picked at −40 °C and held at 125 °C locks only to 12.2 GHz (`doc/failures/prescaler-vco-swing.md`). The pump bench is a plain ngspice deck (`benches/pump.sp`) with refbuf, PFD, pump, filter and bias as transistors, at most 16 CPU seconds a sample in the CI run above. Without mismatch it gives 0.9, 9.1 and 8.5 ps at tt, slow and fast (worst over the window, `signoff sim`), so the row is missed on the spread between mismatch samples, which comes from the PFD, the steering stages and the pump's sources about equally once the PFD is made faster (`doc/failures/cmos-pump-mismatch-spread.md`).
 
 The prescaler's lock range predicted from its ISF is set beside the simulated one below, at tt and PTRIM 4 on the schematic. The prediction and the third column come from the prescaler bench in the CI run above, on the present ring. `make isf` and `make prescaler-edges` were last run on the ring with its output on b, so the second column belongs to that ring. The prediction sums the lock characteristics of every injected node from kicked ring runs and the current that the bench's follower copy drives into each injection network at the corner's swing (`make isf`). The simulated edges are the static edges, bisected to 50 MHz with the prescaler bench's deck and lock judgement (`make prescaler-edges`). In CI the prescaler bench repeats both at tt and prints `isf_error_pct`, the larger edge difference as a share of the simulated range for the worse ratio. The injection is strong, so the linear prediction is too wide. At the VCO's own swing the error fell from 56.2% to 29.7%, and on the earlier ring it agreed to 14.0% for ÷2 at 0.15 V drive. Near the high edges lock is not contiguous, so those edges are known to about 0.15 GHz.
 
