@@ -23,3 +23,7 @@ Not fixed. A start without drift needs either the whole deck's operating point o
 ## Fix of the ramped start
 
 The VCO's taps now carry 0.25 pF each, PRESET is held for 75 ns, past VBN's settling at about 70 ns, and the ramped start comes first at every corner. In development runs of the loop bench on this revision (`signoff sim signoff/clockgen.toml loop`, schematic) agreement is 14.2% at tt, with 1.4 ps between the loops before the step and 0.3 ps of drift in the feedback path. At slow it is 121%: the start error lands 82 ps after REF against the 50 ps aimed at, and the error then walks up by 93 ps while the model's walks by 32 ps, so the slow VCO at the release still sits away from its block run. At slow the start from the operating point gave 50.6% with this VCO, where refbuf's output drifts 62 ps and the feedback path 32 ps. The slow corner is open.
+
+## One run from the ramp
+
+The transistor run is now one run of the whole deck from the supplies' ramp, paused at 120 ns to place the reference, with PRESET released at about 126 ns (loop-paused-run.md, loop-start-bias-ringing.md). In the clean-clone CI run of commit 1836e44 (schematic) agreement was 5.81% at tt, 31.58% at slow and 3.98% at fast. At slow the loop starts from VTUNE at about 0.55 V, some 0.1 V (about 65 MHz) below the band's preset, and the transistor error walks from +52 to +120 ps while the model's walks to +104 ps. The row stays missed at slow, with seven recorded attempts.
