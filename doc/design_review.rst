@@ -180,3 +180,58 @@ The first loop, which locked at typical, was reviewed from its block netlists, i
      - serious
      - The VCO's tail and follower tails stood above the HBT's open-base breakdown, and their avalanche current raised the tail current and the swing with temperature, which pulled the tank down by up to −280 ppm/°C at fast. The tail is now cascoded and each follower tail has a collector resistor, and the loaded VCO drifts by about −30 ppm/°C at every corner, so the held band's reach exceeds the need by 66 MHz or more (``doc/failures/vco-tail-avalanche.md``). The model now takes the prescaler's lock edges at both ends of the ramp from static-lock runs of the held code. The ramp holds at tt and slow. At fast the code picked at −40 °C (PTRIM 6) no longer locks divide-by-3 at 12.0 to 13.3 GHz at 125 °C, so lock is lost at 57.3 °C (N = 31) and 99.1 °C (N = 30). That is a fault of the prescaler's drift at a held code (case S1), and a loss on drift still ends in FAIL. Open (``doc/failures/model-ramp-held-ptrim-fast.md``).
      - model bench ``ramp_locked``, ``ramp_need_*`` and ``ramp_reach_*`` at tt, slow and fast.
+
+Review of verification time
+---------------------------
+
+The CI run of the first loop took 84 minutes on 8 cores against the 30 aimed at, so the benches were reviewed for their run time before the drawn prescaler and the flow add to it. Each finding has its covering run, which is the clean-clone CI run of commit 1836e44 (1512 s of wall time and 6824 CPU seconds on 8 cores) unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or state
+     - covering test or run
+   * - V1
+     - signoff starts the benches in the order of the table's rows, so the loop bench, the longest run, started about 20 minutes after the block benches, and every bench ran its own pool of two or three ngspice runs on top, with a load of 16 on 8 cores.
+     - serious
+     - ``make test`` gives signoff six jobs a core, so every bench starts at once, and the block benches run at lower priority. Each bench sizes its pool from ``CLOCKGEN_JOBS`` (a quarter of the cores) and the cores that it may use (``spice.jobs``).
+     - ``.ci/run`` prints its wall time and CPU time. The loop bench at fast ended after about 1060 s and the prescaler bench at tt ended the spec group at about 1280 s. ``tests/test_spice_jobs.py``.
+   * - V2
+     - The loop bench ran the whole transistor deck twice from zero at every corner, a held probe of about 83 ns and the loop run of about 109 ns, for 2299 to 3276 CPU seconds a corner.
+     - serious
+     - One run of the whole deck from the supplies' ramp. It stops at 120 ns, the placement reads three frames of 31 and shifts the reference's phase so that an FB edge lands 50 ps after its REF edge, and the run resumes with PRESET released about 6 ns later. The settling run and the model's block runs go beside it.
+     - loop bench: ``transistor_run_cpu_s`` 617, 594 and 831 s and ``bench_cpu_s`` 778, 756 and 1021 s at tt, slow and fast. ``lock_typical`` and ``lock_corners`` met. ``tests/test_loop_place.py``.
+   * - V3
+     - A PRESET hold of about 40 ns was aimed at, but the bias block's replica loop rings for about 70 ns after the ramp, and the VCO's taps, kicked by the tank's ramp, settle only after about 100 ns.
+     - minor
+     - The hold is set by the measured settling, and the bench prints ``start_settle_ns`` and each line's settling. Damped bias loops settled the bias lines in 30 to 43 ns but not the taps, made the slow corner's agreement worse and were not kept. A shorter hold needs a faster tap network in the VCO. Open, no row.
+     - loop bench ``start_settle_ns`` 136.7, 129.2 and 115.2 ns. ``benches/bias_dc.py`` start check. ``doc/failures/loop-start-bias-ringing.md``, ``doc/failures/bias-start-ringing.md``.
+   * - V4
+     - At slow the agreement on the phase step was 121%, from a start error of +82 ps with the VCO still drifting from its block run.
+     - serious
+     - With the one-run start it is 31.58%. The loop starts from VTUNE about 0.1 V below the band's preset and the transistor error walks to +120 ps against the model's +104 ps. Open, seven recorded attempts.
+     - loop bench ``agreement_pct`` 5.81, 31.58 and 3.98%. Pending row ``agreement``.
+   * - V5
+     - The vco, prescaler and model benches took 2.5 to 5 times their CPU budgets (vco 707 to 1178 s against 240, prescaler 2360 s at tt against 900, model 570 to 837 s against 480).
+     - serious
+     - vco: one operating point a corner held in every point's deck and a 0.78 ns run read over a pair of cycles. prescaler: four swallow frames with one to settle, and the ISF probe gives up a failed option set at its first AC point. model: each VCO point starts from the attempt that last served, and independent runs go side by side. No row, grid point or corner was dropped.
+     - ``bench_cpu_s``: vco 151, 185 and 171 s, prescaler 730 (516 of them the ISF comparison), 264 and 333 s, model 253, 225 and 251 s. ``doc/failures/vco-bench-run-time.md``, ``prescaler-bench-cpu-time.md``, ``model-bench-cpu-time.md``.
+   * - V6
+     - The loop, step and model benches imported each other in a circle, and so did the prescaler bench and the edge search, so no bench read from the top down.
+     - minor
+     - The shared runs moved to modules of their own (``oscillator``, ``ring``, ``injection``, ``presets``, ``wholedeck``, ``charge``), and no bench imports another.
+     - ``tests/test_bench_structure.py``.
+   * - V7
+     - The vco and model benches printed ``cpu_s`` and the pump and spur decks printed ngspice's ``rusage cputime`` as CPU time, which is the elapsed time.
+     - minor
+     - Every bench prints ``bench_cpu_s``. The decks read ngspice's own CPU time from the process table at their end, and the elapsed times are printed as elapsed.
+     - ``bench_cpu_s`` of every bench in the CI run above. ``tests/test_pump.py``, ``tests/test_spur.py``.
+   * - V8
+     - The specification asks for the static phase error at the worst corner with mismatch, and the samples ran at tt alone.
+     - serious
+     - The locked row draws its ten samples at tt, slow and fast. Open on the worst sample, five recorded attempts.
+     - pump bench: 24.8, 34.8 and 27.8 ps at tt, slow and fast. Pending row ``static_phase_error``.
