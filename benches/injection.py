@@ -139,15 +139,7 @@ def deck(header, cells_text, divide, ptrim, nodes, stop, step, kick=None, drive=
             source = f"dc {vdd33:.4f} sin({vdd33:.4f} {sign * drive[1]:.4f} {drive[0]:.6g} 0 0 0)"
         else:
             source = f"dc {vdd33:.4f}"
-        lines += [
-            f"vtank{side} tank{side} 0 {source}",
-            f"rtank{side} tank{side} base{side} 50",
-            f"xqf{side} VDD33 base{side} IN{side.upper()} 0 npn13G2 Nx=1",
-            f"xrc{side} IN{side.upper()} ct{side} 0 rppd w=2u l=6.7u",
-            f"xqt{side} ct{side} VBN et{side} 0 npn13G2 Nx=2",
-            f"xrt{side} et{side} 0 0 rppd w=2u l=1.7u",
-            f"cwin{side} IN{side.upper()} 0 8f $ wire",
-        ]
+        lines += [f"vtank{side} tank{side} 0 {source}"] + ring.follower(side)
     lines += [
         "",
         "* next stages, copies of the pcount buffer and the three scount clock pairs",

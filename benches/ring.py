@@ -89,6 +89,18 @@ wrdata unit.txt current
     return float(np.interp(0.5e-3, current, sweep))
 
 
+
+def follower(side):
+    """The copy of the VCO's follower on one side, from the tank through 50 ohm to the prescaler's input."""
+    return [
+        f"rtank{side} tank{side} base{side} 50",
+        f"xqf{side} VDD33 base{side} IN{side.upper()} 0 npn13G2 Nx=1",
+        f"xrc{side} IN{side.upper()} ct{side} 0 rppd w=2u l=6.7u",
+        f"xqt{side} ct{side} VBN et{side} 0 npn13G2 Nx=2",
+        f"xrt{side} et{side} 0 0 rppd w=2u l=1.7u",
+        f"cwin{side} IN{side.upper()} 0 8f $ wire",
+    ]
+
 def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False, temp=None):
     """One transient of the prescaler behind a copy of the vco follower."""
     c, high, low = levels()
@@ -126,15 +138,7 @@ def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False, temp=None):
     ]
     for side, sign in (("p", 1), ("n", -1)):
         swing = f"sin(0 {sign * TANK_PEAK} {fin:.6g} 0 0 0)" if fin else "0"
-        lines += [
-            f"vtank{side} tank{side} tank {swing}",
-            f"rtank{side} tank{side} base{side} 50",
-            f"xqf{side} VDD33 base{side} IN{side.upper()} 0 npn13G2 Nx=1",
-            f"xrc{side} IN{side.upper()} ct{side} 0 rppd w=2u l=6.7u",
-            f"xqt{side} ct{side} VBN et{side} 0 npn13G2 Nx=2",
-            f"xrt{side} et{side} 0 0 rppd w=2u l=1.7u",
-            f"cwin{side} IN{side.upper()} 0 8f $ wire",
-        ]
+        lines += [f"vtank{side} tank{side} tank {swing}"] + follower(side)
     lines += ["", "xps INP INN MCP MCN PT0 PT1 PT2 OUTP OUTN VBN VDD33PS VDD 0 prescaler",
               "cwoutp OUTP 0 10f $ wire", "cwoutn OUTN 0 10f $ wire", ""]
 
