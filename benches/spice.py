@@ -65,14 +65,13 @@ def give_way():
     os.nice(10)
 
 
-def jobs(most=None):
+def jobs():
     """ngspice runs that a bench may keep going at once: CLOCKGEN_JOBS where the Makefile or CI sets it
     for benches that run side by side, else one, and never more than the cores that this process may use."""
     text = os.environ.get("CLOCKGEN_JOBS", "1")
     if not text.isdigit() or int(text) < 1:
         raise ValueError(f"CLOCKGEN_JOBS is {text!r}, not a whole number of at least 1")
-    count = min(int(text), len(os.sched_getaffinity(0)))
-    return max(1, min(count, most)) if most else count
+    return min(int(text), len(os.sched_getaffinity(0)))
 
 
 def folder(name):

@@ -12,7 +12,6 @@ def test_jobs_follow_the_setting(monkeypatch):
     monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: set(range(8)))
     monkeypatch.setenv("CLOCKGEN_JOBS", "3")
     assert spice.jobs() == 3
-    assert spice.jobs(2) == 2
 
 
 def test_jobs_never_exceed_the_cores(monkeypatch):
