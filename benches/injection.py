@@ -144,15 +144,7 @@ def deck(header, cells_text, divide, ptrim, nodes, stop, step, kick=None, drive=
         "",
         "* next stages, copies of the pcount buffer and the three scount clock pairs",
     ]
-    for k in range(4):
-        lines += [
-            f"xrl{k}p VDD33 l{k}p 0 rppd w=1u l=2.07u",
-            f"xrl{k}n VDD33 l{k}n 0 rppd w=1u l=2.07u",
-            f"xql{k}p l{k}n OUTP t{k} 0 npn13G2 Nx=1",
-            f"xql{k}n l{k}p OUTN t{k} 0 npn13G2 Nx=1",
-            f"xqlt{k} t{k} VBN b{k} 0 npn13G2 Nx=1",
-            f"xrlt{k} b{k} 0 0 rppd w=1u l=1.7u",
-        ]
+    lines += ring.clock_loads()
     lines += [
         "cwoutp OUTP 0 10f $ wire",
         "cwoutn OUTN 0 10f $ wire",

@@ -101,6 +101,21 @@ def follower(side):
         f"cwin{side} IN{side.upper()} 0 8f $ wire",
     ]
 
+
+def clock_loads():
+    """Copies of the pcount clock buffer and the three scount clock pairs on OUTP and OUTN."""
+    lines = []
+    for k in range(4):
+        lines += [
+            f"xrl{k}p VDD33 l{k}p 0 rppd w=1u l=2.07u",
+            f"xrl{k}n VDD33 l{k}n 0 rppd w=1u l=2.07u",
+            f"xql{k}p l{k}n OUTP t{k} 0 npn13G2 Nx=1",
+            f"xql{k}n l{k}p OUTN t{k} 0 npn13G2 Nx=1",
+            f"xqt{k} t{k} VBN b{k} 0 npn13G2 Nx=1",
+            f"xrb{k} b{k} 0 0 rppd w=1u l=1.7u",
+        ]
+    return lines
+
 def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False, temp=None):
     """One transient of the prescaler behind a copy of the vco follower."""
     c, high, low = levels()
@@ -160,15 +175,7 @@ def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False, temp=None):
             f"vmcn MCN 0 {level(f'{mcn:.4f}')}",
         ]
         # the pcount clock buffer and the three scount clock pairs
-        for k in range(4):
-            lines += [
-                f"xrl{k}p VDD33 l{k}p 0 rppd w=1u l=2.07u",
-                f"xrl{k}n VDD33 l{k}n 0 rppd w=1u l=2.07u",
-                f"xql{k}p l{k}n OUTP t{k} 0 npn13G2 Nx=1",
-                f"xql{k}n l{k}p OUTN t{k} 0 npn13G2 Nx=1",
-                f"xqt{k} t{k} VBN b{k} 0 npn13G2 Nx=1",
-                f"xrb{k} b{k} 0 0 rppd w=1u l=1.7u",
-            ]
+        lines += clock_loads()
 
     saved = "v(INP) v(INN) v(OUTP) v(OUTN) i(vps)"
     vectors = "input output supply"
