@@ -68,12 +68,13 @@ isf:
 prescaler-edges:
 	$(PYTHON) benches/prescaler_edges.py
 
-# crossings of the specification's ranges, one corner at a time
+# crossings of the specification's ranges, one corner at a time, then the closed loop at slow_cold
 CROSSINGS = slow_cold fast_hot_low ff_wcs ss_bcs
 crossings:
 	for corner in $(CROSSINGS); do \
 		$(SIGNOFF) sim benches/crossings.toml vco prescaler pump drv --corner $$corner --samples 0 --out build/crossings/$$corner; \
-	done
+	done; \
+	$(SIGNOFF) sim benches/crossings.toml loop --corner slow_cold --samples 0 --out build/crossings/slow_cold_loop
 
 pump-sweep:
 	$(PYTHON) benches/pump_sweep.py

@@ -36,12 +36,12 @@ def behavioural(waves, times, first, values, folder):
     return result["time"] + origin, result["error"]
 
 
-def settling_run(kvco, kvco2, vtune, icp_code):
+def settling_run(kvco, kvco2, vtune, icp_code, delay):
     """Settling run, transistor front end with behavioural oscillator and dividers."""
     target = N * F_REF
     return settle.run({
         "f_ref": F_REF, "n": N, "kvco": kvco, "kvco2": kvco2, "f0": target, "v0": vtune, "icp_code": icp_code,
-        "vtune": vtune, "error": wholedeck.TARGET, "stop": STOP,
+        "vtune": vtune, "error": wholedeck.TARGET, "stop": STOP, "path_delay": delay,
     }, spice.folder("loop_settling"))
 
 
@@ -57,13 +57,15 @@ def main():
     codes = {"band": band, "icp": icp_code, "ptrim": ptrim}
     core = wholedeck.core_point(corner, cells, codes, vtune, "loop_transistor_core")
 
-    # The transistor run goes first, the model's block runs and the settling run beside it. The
-    # settling run starts from the error that the placement aims at, since the transistor run's
-    # own start is known only at its pause.
+    # The transistor run goes first, the feedback path's delay run, the model's block runs and the settling
+    # run beside it. The settling run starts from the error that the placement aims at, since the transistor
+    # run's own start is known only at its pause. The delay run is queued ahead of the two that wait for it.
     with ThreadPoolExecutor(max_workers=spice.jobs()) as pool:
         transistor = pool.submit(wholedeck.run, corner, cells, codes, core, CYCLES, "loop_transistor", 60)
-        model_runs = pool.submit(step.model_values, corner, band, vtune, icp_code, up, down, F_REF)
-        settling = pool.submit(settling_run, kvco, kvco2, vtune, icp_code)
+        delay = pool.submit(step.path_delay, N, F_REF, ptrim)
+        model_runs = pool.submit(lambda: step.model_values(corner, band, vtune, icp_code, up, down, F_REF,
+                                                           delay.result()))
+        settling = pool.submit(lambda: settling_run(kvco, kvco2, vtune, icp_code, delay.result()))
         waves, placed, transistor_cpu = transistor.result()
         values, pump_offset = model_runs.result()
         settled = settling.result()

@@ -14,6 +14,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import edge_noise  # noqa: E402
+import feedback_path  # noqa: E402
 import oscillator  # noqa: E402
 import presets  # noqa: E402
 import ring  # noqa: E402
@@ -31,9 +33,8 @@ WINDOW = oscillator.WINDOW
 PUMP_POINTS = (0.30, 0.575, 0.85)
 BANDS = 16
 
-# no PFD sampling or divider path run is built yet, so the loop delay is the architecture's
+# the PFD samples once a reference period, which the loop takes as half a period of delay
 SAMPLING = 0.5 / F_REF
-PATH_DELAY = 0.4e-9
 
 # The vco deck's first two attempts differ only in the seed, a nodeset that leaves the operating point where
 # it is. Each deck starts with whichever of the two last completed a point at this corner, because at fast
@@ -62,9 +63,6 @@ KICK_WIDTH = 2e-12
 STEPS_PER_CYCLE = 200
 BIAS_POINTS = 16
 SENSE = 1.0
-
-# refbuf, pfd and the divider chain have no .noise deck yet
-FRONT_END_BUDGET = 250e-15
 
 # counts of the sequencer's 256-cycle window at 400 MHz
 COUNT_WINDOW = 256 / 100e6
@@ -203,36 +201,43 @@ def local_gain(vtunes, freqs, at):
     return np.interp(at, points, slopes)
 
 
-def pump_deck(code, points):
-    """The pump fed from the bias block with OUT held at each point, up then down, in one deck."""
+def pump_deck(codes, points):
+    """The pump fed from the bias block with OUT held at each point, up then down, at each code, in one deck."""
     c = spice.corner()
     lines = ["* pump currents", spice.header(), spice.cells(["cp", "bias"]),
              f"vdd33 vdd33 0 {c['vdd33']}", f"vdd vdd 0 {c['vdd']}",
              "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0", "vpre preset 0 0", f"vout out 0 {points[0]}"]
-    lines += [f"vi{k} i{k} 0 {level(b)}" for k, b in enumerate(presets.bits(code, 4))]
+    lines += [f"vi{k} i{k} 0 0" for k in range(4)]
     lines += ["xbias vbn ibcp vmid vbvar vdd33 vdd 0 bias",
               "xcp up upb dn dnb i0 i1 i2 i3 preset vmid ibcp out vdd33 vdd 0 cp", ".control"]
     step = (points[-1] - points[0]) / (len(points) - 1)
     if not np.allclose(np.diff(points), step):
         raise ValueError("the pump's points must be evenly spaced for one dc sweep")
-    for direction, up in (("up", 1), ("down", 0)):
-        lines += [f"alter vup dc = {level(up)}", f"alter vupb dc = {level(1 - up)}",
-                  f"alter vdn dc = {level(1 - up)}", f"alter vdnb dc = {level(up)}",
-                  f"dc vout {points[0]:.6g} {points[-1] + step / 2:.6g} {step:.6g}"]
-        for k in range(len(points)):
-            lines += [f"let current = i(vout)[{k}]", f'echo "{direction}{k} = $&current"']
+    for code in codes:
+        lines += [f"alter vi{k} dc = {level(b)}" for k, b in enumerate(presets.bits(code, 4))]
+        for direction, up in (("up", 1), ("down", 0)):
+            lines += [f"alter vup dc = {level(up)}", f"alter vupb dc = {level(1 - up)}",
+                      f"alter vdn dc = {level(1 - up)}", f"alter vdnb dc = {level(up)}",
+                      f"dc vout {points[0]:.6g} {points[-1] + step / 2:.6g} {step:.6g}"]
+            for k in range(len(points)):
+                lines += [f"let current = i(vout)[{k}]", f'echo "{direction}{code}_{k} = $&current"']
     return "\n".join(lines + [".endc", ".end", ""])
+
+
+def pump_table(codes, points, name="pump_codes"):
+    """Up and down currents of the pump at each VCP point, for each code."""
+    log = spice.run(pump_deck(codes, points), folder(name))
+    found = spice.figures(log)
+    try:
+        return {code: np.array([[abs(found[f"{direction}{code}_{k}"]) for direction in ("up", "down")]
+                                for k in range(len(points))]) for code in codes}
+    except KeyError as missing:
+        raise spice.SimulationError(f"{name}: no pump current {missing}") from None
 
 
 def pump_currents(code, points):
     """Up and down currents of the pump at each VCP point for one code."""
-    log = spice.run(pump_deck(code, points), folder(f"pump_code{code}"))
-    found = spice.figures(log)
-    try:
-        return np.array([[abs(found[f"{direction}{k}"]) for direction in ("up", "down")]
-                         for k in range(len(points))])
-    except KeyError as missing:
-        raise spice.SimulationError(f"pump code {code}: no current {missing}") from None
+    return pump_table([code], points, f"pump_code{code}")[code]
 
 
 def interpolate_pump(points, currents, at):
@@ -567,12 +572,24 @@ def loop_spectra(path, index, g, f, icp, kvco, n, reset):
     }
 
 
-def noise_figures(path, index, impedance, free, band, vtune, kvco, icp, reset):
+def noise_figures(path, index, impedance, free, band, vtune, kvco, icp, reset, delay, edges):
     f, z = impedance
-    g = transfer.open_loop(f, z, icp, kvco, 31, SAMPLING + PATH_DELAY)
+    g = transfer.open_loop(f, z, icp, kvco, 31, SAMPLING + delay)
     shaped = {name: value * np.abs(transfer.error_transfer(g)) ** 2 for name, value in free.items()}
     for name, value in loop_spectra(path, index, g, f, icp, kvco, 31, reset).items():
         shaped[name] = shaped.get(name, 0.0) + value
+
+    # each stage's edge timing reaches the output through the closed loop, summed by block
+    print("edge noise: .noise of each stage held where its operating point crosses its middle on the edge, "
+          "over the edge's slew in the same transient; each edge is sampled once a reference period")
+    for edge in edges:
+        s_phi = noise.edge_phase_noise(f, edge["f"], edge["psd"], edge["slew"], F_REF, TARGET,
+                                       transfer.closed_loop(g))
+        shaped[edge["group"]] = shaped.get(edge["group"], 0.0) + s_phi
+        print(f"edge_{edge['name']}_noise_uv = {edge['rms'] * 1e6:.1f}")
+        print(f"edge_{edge['name']}_slew_v_per_ns = {edge['slew'] / 1e9:.2f}")
+        print(f"edge_{edge['name']}_rms_fs = {edge['rms'] / edge['slew'] * 1e15:.1f}")
+        print(f"edge_{edge['name']}_offset_mv = {edge['offset'] * 1e3:.1f}")
     shaped["total"] = sum(shaped.values())
 
     print(f"noise at {TARGET / 1e9:.1f} GHz, band {band}, VTUNE {vtune:.3f} V, "
@@ -587,10 +604,7 @@ def noise_figures(path, index, impedance, free, band, vtune, kvco, icp, reset):
     for offset in (1e6, 10e6):
         level_dbc = 10 * math.log10(noise.log_interp([offset], f, free_total)[0] / 2)
         print(f"vco_free_l_{offset / 1e6:.0f}mhz_dbc = {level_dbc:.1f}")
-    print(f"jitter_front_end_fs = {FRONT_END_BUDGET * 1e15:.1f}")
-    print("jitter_front_end_fs is the architecture's budget figure for refbuf, pfd and the dividers, "
-          "not a simulation")
-    total = math.sqrt(sum(v ** 2 for v in spread.values()) + FRONT_END_BUDGET ** 2)
+    total = math.sqrt(sum(v ** 2 for v in spread.values()))
     print(f"jitter_ps = {total * 1e12:.3f}")
 
     keep = f <= 1e9
@@ -609,23 +623,28 @@ def block_runs(with_noise):
     runs = {"curves": curves}
     with ThreadPoolExecutor(spice.jobs()) as pool:
         reset = pool.submit(presets.reset_pulse)
+        pump = pool.submit(pump_table, range(presets.PUMP_CODES), PUMP_POINTS)
+        filter_ohms = pool.submit(presets.filter_gain, name="model/filter_gain")
         bands = serving_bands(curves, pool)
         list(pool.map(lambda b: curves.measure(b, WINDOW), bands))
         runs["bands"] = bands
 
-        # per-band trim from the slope at VMID, as the ICP table holds it
-        runs["codes"] = codes = {b: presets.pump_code(tuning.kvco(curves.curve(b))) for b in bands}
+        # per-band trim from the local gains over the window, the pump's current at VMID and lf's gain, by
+        # the ICP table's rule; every code is measured because the cold start takes the table's codes
+        runs["pump"] = table = pump.result()
+        runs["filter_ohms"] = ohms = filter_ohms.result()
+        at_mid = [float(table[code][PUMP_POINTS.index(tuning.MID)].mean()) for code in range(presets.PUMP_CODES)]
+        runs["codes"] = codes = {b: presets.pump_code(local_gain(*curves.curve(b), WINDOW), at_mid, ohms)
+                                 for b in bands}
         centre = {b: float(np.interp(tuning.MID, *curves.curve(b))) for b in bands}
         operating = runs["operating"] = min(bands, key=lambda b: abs(centre[b] - TARGET))
         vtune = runs["vtune"] = round(tuning.vtune_for(curves.curve(operating), TARGET), 4)
         runs["kvco"] = float(local_gain(*curves.curve(operating), vtune))
         isf_job = pool.submit(measure_isf, operating, vtune, TARGET) if with_noise else None
-        pump = {code: pool.submit(pump_currents, code, PUMP_POINTS) for code in sorted(set(codes.values()))}
 
         runs["vtunes"] = vtunes = sorted(set(WINDOW) | {vtune})
         runs["filter"] = path = filter_runs(operating, codes[operating], vtunes, vtune, pool)
         runs["impedance"] = {v: read_impedance(path / f"filter{k}" / f"zfilter{k}.txt") for k, v in enumerate(vtunes)}
-        runs["pump"] = {code: job.result() for code, job in pump.items()}
         runs["reset"] = reset.result()
         if isf_job:
             free = pool.submit(vco_free_running, operating, vtune, isf_job.result(), runs["impedance"][vtune][0])
@@ -643,7 +662,7 @@ def margin_figures(runs):
             kvco = float(local_gain(vt, freqs, v))
             icp = float(interpolate_pump(PUMP_POINTS, runs["pump"][runs["codes"][b]], v))
             f, z = runs["impedance"][v]
-            g = transfer.open_loop(f, z, icp, kvco, n, SAMPLING + PATH_DELAY)
+            g = transfer.open_loop(f, z, icp, kvco, n, SAMPLING + runs["path_delay"])
             f_c, pm = transfer.margin(f, g)
             f_3db, peak = transfer.bandwidth_3db(f, g)
             rows.append({"band": b, "vtune": v, "kvco": kvco, "fc": f_c, "pm": pm, "f3db": f_3db, "peak": peak})
@@ -653,13 +672,15 @@ def margin_figures(runs):
     worst = min(rows, key=lambda r: r["pm"])
     judged = transfer.judged_crossover([low["fc"], high["fc"]], *BANDWIDTH)
 
-    print(f"loop delay: {SAMPLING * 1e9:.2f} ns sampling and {PATH_DELAY * 1e9:.2f} ns path, "
-          "architecture figures (no run of the divider path is built)")
+    print(f"loop delay: {SAMPLING * 1e9:.2f} ns sampling and {runs['path_delay'] * 1e9:.3f} ns path "
+          "from the feedback path's run")
+    print(f"filter_gain_ohm = {runs['filter_ohms']:.0f}")
     print(f"bands_first = {runs['bands'][0]}")
     print(f"bands_last = {runs['bands'][-1]}")
     for b in runs["bands"]:
         mine = [r for r in rows if r["band"] == b]
         print(f"band{b}_icp_code = {runs['codes'][b]}")
+        print(f"band{b}_icp_ua = {interpolate_pump(PUMP_POINTS, runs['pump'][runs['codes'][b]], tuning.MID) * 1e6:.1f}")
         print(f"band{b}_kvco_min_mhz_per_v = {min(r['kvco'] for r in mine) / 1e6:.1f}")
         print(f"band{b}_kvco_max_mhz_per_v = {max(r['kvco'] for r in mine) / 1e6:.1f}")
         print(f"band{b}_bw_low_mhz = {min(r['fc'] for r in mine) / 1e6:.3f}")
@@ -898,7 +919,6 @@ def coldstart_params(runs, pool):
           f"{far_checks[0]} and {far_checks[1]} GHz at {far:g} C, where divide-by-3 locks statically at PTRIM "
           f"{ptrim}, not bisected edges; between and beyond the two temperatures each edge lies on a straight "
           "line, and the swallow pattern's own edges are not run")
-    print(f"stand-in: the path delay is the architecture's {PATH_DELAY * 1e9:.1f} ns")
 
     params = {
         "tuning": table,
@@ -906,7 +926,7 @@ def coldstart_params(runs, pool):
         "edges": (edges[0] * 1e9, edges[1] * 1e9, ptrim),
         "edges_far": (far_edges[0] * 1e9, far_edges[1] * 1e9, far),
         "pump": {code: (PUMP_POINTS, cur[:, 0], cur[:, 1]) for code, cur in runs["pump"].items()},
-        "reset_pulse": runs["reset"], "path_delay": PATH_DELAY,
+        "reset_pulse": runs["reset"], "path_delay": runs["path_delay"],
         "vco_tc": vco_tc, "ring_tc": ring_tc,
     }
     return params, set(at_mid), set(ring_hz)
@@ -965,18 +985,57 @@ def coldstart_figures(runs):
             print(f"ramp_reach_{side}_mhz_n{n} = {reach / 1e6:.1f}")
 
 
+def sequencer_ptrim(vbn):
+    """PTRIM code that the sequencer's search picks on the free ring."""
+    ring_hz = {}
+
+    def count(searched):
+        code = RING_CODES - 1 - searched
+        if code not in ring_hz:
+            ring_hz[code] = ring.free_running(vbn, code, 2)[0] * 1e9
+        return ring_count(ring_hz[code])
+    chosen, _ = search(count, 4, 2, RING_CODES - 1, RING_TARGET)
+    return RING_CODES - 1 - chosen
+
+
+def frontend_runs(runs, with_noise):
+    """The feedback path's delay at the sequencer's PTRIM code and, where asked, the noise of every stage on
+    the edges that reach the PFD."""
+    vbn = ring.unit_tail_vbn(folder("path_vbn"))
+    ptrim = sequencer_ptrim(vbn)
+    edges = []
+    with ThreadPoolExecutor(spice.jobs()) as pool:
+        found, waves = feedback_path.path_delay(vbn, ptrim, TARGET, folder("path"), pool)
+        if with_noise:
+            edges = edge_noise.feedback_noise(waves, vbn, ptrim, folder("path_noise"), pool)
+            edges += edge_noise.front_noise(runs["codes"][runs["operating"]], folder("front_noise"), pool)
+
+    peak, near = feedback_path.tank_peak()
+    print(f"run model/path: the feedback path from a copy of the VCO's follower to FB at the PFD, PTRIM {ptrim}, "
+          f"{TARGET / 1e9:.1f} GHz at {peak:.3f} V a side"
+          + (f" (the {near} corner's swing, none is measured at this one)" if near else ""))
+    print("path delay: the mean latency of the ring's edges after a step delay of the tank, from four steps "
+          f"of {feedback_path.STEP * 1e12:.0f} ps, and the time from the ring's edge that clocks FB's retiming "
+          "latch to FB at the PFD once the path has settled")
+    print(f"path_ring_ps = {found['ring'] * 1e12:.1f}")
+    print(f"path_counters_ps = {found['counters'] * 1e12:.1f}")
+    print(f"path_delay_ps = {found['path_delay'] * 1e12:.1f}")
+    return found["path_delay"], edges
+
+
 def main():
     spice.give_way()
     with_noise = spice.corner()["corner"] == "tt"
     runs = block_runs(with_noise)
     print("figures from the schematic netlists of the blocks at this corner, through the loop model")
+    runs["path_delay"], edges = frontend_runs(runs, with_noise)
     margin_figures(runs)
 
     if with_noise:
         vtune, code = runs["vtune"], runs["codes"][runs["operating"]]
         icp = float(interpolate_pump(PUMP_POINTS, runs["pump"][code], vtune))
         noise_figures(runs["filter"], runs["vtunes"].index(vtune), runs["impedance"][vtune], runs["free"],
-                      runs["operating"], vtune, runs["kvco"], icp, runs["reset"])
+                      runs["operating"], vtune, runs["kvco"], icp, runs["reset"], runs["path_delay"], edges)
     else:
         print("jitter is set at tt only, so the noise budget is not run at this corner")
 

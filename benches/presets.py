@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import oscillator  # noqa: E402
 import phase  # noqa: E402
 import spice  # noqa: E402
+import tuning  # noqa: E402
 
 # the PFD's reset-pulse run, whose waveforms the loop bench also reads for the PFD's delay
 PFD_FOLDER = "model/pfd"
@@ -83,11 +84,89 @@ def preset_band(target):
     return band, float(vtune), kvco, float(slope[0])
 
 
-def pump_code(kvco, icp_nominal=400e-6, kvco_nominal=450e6):
-    """ICP code that holds Icp times Kvco at its nominal product."""
-    wanted = icp_nominal * kvco_nominal / kvco
-    code = round(15 * (wanted / icp_nominal - 0.5))
-    return int(min(15, max(0, code)))
+# Icp x Kvco x |Z| in Hz, with |Z| lf's own transimpedance at CROSSOVER, that centres the crossover of the
+# serving bands on 8 MHz with the loads on VCP and VTUNE at N of 30 or 31 (model bench block runs at tt, slow
+# and fast, schematic). lf's gain moves by -10% to +12% from fast to slow, so it is part of the product.
+LOOP_GAIN = 1.61e9
+CROSSOVER = 8e6
+PUMP_CODES = 16
+
+
+def pump_code(gains, currents, filter_ohms, target=LOOP_GAIN):
+    """ICP code whose measured current times the geometric mean of the band's local gains over the window
+    and the filter's gain lies nearest the target on a log scale."""
+    gains = np.asarray(gains, dtype=float)
+    currents = np.asarray(currents, dtype=float)
+    if gains.ndim != 1 or gains.size == 0 or not np.all(np.isfinite(gains)) or np.any(gains <= 0):
+        raise ValueError("the local gains must be finite and positive")
+    if currents.shape != (PUMP_CODES,) or not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise ValueError(f"the pump needs a finite positive current for each of its {PUMP_CODES} codes")
+    if np.any(np.diff(currents) <= 0):
+        raise ValueError("the pump's current does not rise with its code")
+    for name, value in (("filter gain", filter_ohms), ("target", target)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+            raise ValueError(f"the {name} must be a finite positive number, got {value!r}")
+    gain = math.exp(float(np.mean(np.log(gains))))
+    return int(np.argmin(np.abs(np.log(currents * gain * filter_ohms / target))))
+
+
+def filter_deck(frequency):
+    """lf alone with a unit current into VCP, for its transimpedance to VTUNE at one frequency."""
+    return "\n".join(["* loop filter gain", spice.header(), spice.cells(["lf"]),
+                      "xlf vcp vtune 0 lf", "* a dc path for the operating point, open at the frequency",
+                      "rhold vcp 0 1e12", "iac 0 vcp dc 0 ac 1", ".control", f"ac lin 1 {frequency:g} {frequency:g}",
+                      "let gain = mag(v(vtune))", 'echo "filter_gain = $&gain"', ".endc", ".end", ""])
+
+
+def filter_gain(frequency=CROSSOVER, name="loop_filter_gain"):
+    """Magnitude of lf's transimpedance in ohms at the crossover, at the present corner."""
+    log = spice.run(filter_deck(frequency), spice.folder(name))
+    return read_filter_gain(spice.figures(log))
+
+
+def read_filter_gain(found):
+    value = found.get("filter_gain")
+    if value is None or not (math.isfinite(value) and value > 0):
+        raise spice.SimulationError("the filter deck gave no gain")
+    return value
+
+
+def window_gains(band):
+    """Local gain in Hz/V at each window point of one band at the present corner."""
+    freqs = np.array(oscillator.measure(band, oscillator.WINDOW, name=f"loop_vco_window{band}")[0]) * 1e9
+    return tuning.slopes((oscillator.WINDOW, freqs))[1]
+
+
+def code_deck(corner, vout):
+    """The pump fed from the bias block with OUT held at vout, up then down at every code."""
+    vdd, vdd33 = corner["vdd"], corner["vdd33"]
+    lines = ["* pump current at every code", spice.header(), spice.cells(["cp", "bias"]),
+             f"vdd33 vdd33 0 {vdd33}", f"vdd vdd 0 {vdd}", "vup UP 0 0", "vupb UPB 0 0", "vdn DN 0 0",
+             "vdnb DNB 0 0", "vpre PRESET 0 0", f"vout OUT 0 {vout}"]
+    lines += [f"vi{k} I{k} 0 0" for k in range(4)]
+    lines += ["xbias VBN IBCP VMID VBVAR vdd33 vdd 0 bias",
+              "xcp UP UPB DN DNB I0 I1 I2 I3 PRESET VMID IBCP OUT vdd33 vdd 0 cp", ".control"]
+    for code in range(PUMP_CODES):
+        lines += [f"alter vi{k} dc = {vdd * b}" for k, b in enumerate(bits(code, 4))]
+        for direction, up in (("up", 1), ("down", 0)):
+            lines += [f"alter vup dc = {vdd * up}", f"alter vupb dc = {vdd * (1 - up)}",
+                      f"alter vdn dc = {vdd * (1 - up)}", f"alter vdnb dc = {vdd * up}",
+                      "op", "let current = i(vout)", f'echo "{direction}{code} = $&current"']
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+def code_currents(corner, vout=tuning.MID):
+    """Mean of the up and down current at every ICP code, from one deck."""
+    log = spice.run(code_deck(corner, vout), spice.folder("loop_pump_codes"))
+    return read_code_currents(spice.figures(log))
+
+
+def read_code_currents(found):
+    try:
+        pairs = [(abs(found[f"up{code}"]), abs(found[f"down{code}"])) for code in range(PUMP_CODES)]
+    except KeyError as missing:
+        raise spice.SimulationError(f"the pump deck gave no current {missing}") from None
+    return np.array([0.5 * (up + down) for up, down in pairs])
 
 
 def pump_current(corner, code, vout, direction):

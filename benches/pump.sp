@@ -13,13 +13,13 @@
 .param vdd=1.2 vdd33=3.3
 .param vt=0.575 early=1.31n lag1=-40p lag2=-13p lag3=13p lag4=40p
 
-* supplies, code 8 and preset level
+* supplies, preset level and code 7, which the ICP table gives band 10, the loop's band at tt
 vdd vdd 0 {vdd}
 vdd33 vdd33 0 {vdd33}
-vi0 i0 0 0
-vi1 i1 0 0
-vi2 i2 0 0
-vi3 i3 0 {vdd}
+vi0 i0 0 {vdd}
+vi1 i1 0 {vdd}
+vi2 i2 0 {vdd}
+vi3 i3 0 0
 vpre preset 0 0
 
 * pump bias and vmid from the bias block

@@ -15,13 +15,13 @@
 .param vdd=1.2 vdd33=3.3
 .param vt=0.575 early=1.31n lag=0 enable=0 kick=0 vprobe=0.575
 
-* supplies, code 8
+* supplies and code 7, which the ICP table gives band 10, the loop's band at tt
 vdd vdd 0 {vdd}
 vdd33 vdd33 0 {vdd33}
-vi0 i0 0 0
-vi1 i1 0 0
-vi2 i2 0 0
-vi3 i3 0 {vdd}
+vi0 i0 0 {vdd}
+vi1 i1 0 {vdd}
+vi2 i2 0 {vdd}
+vi3 i3 0 0
 vpre preset 0 0
 xbias vbn ibcp vmid vbvar vdd33 vdd 0 bias
 cwvbn vbn 0 150f $ wire

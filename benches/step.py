@@ -11,9 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import charge  # noqa: E402
+import feedback_path  # noqa: E402
 import oscillator  # noqa: E402
 import phase  # noqa: E402
 import presets  # noqa: E402
+import ring  # noqa: E402
 import spice  # noqa: E402
 
 SIZE = 50e-12
@@ -277,10 +279,6 @@ def residual_current(offset, up, down, reset, f_ref):
     return -(offset - own) * up * f_ref
 
 
-# the filter design's figure for the dividers' delay, since no short run of the dividers measures it yet
-PATH_DELAY = 0.4e-9
-
-
 def pfd_delay(waves, vdd, start=3e-9, stop=7e-9):
     """Mean delay from REF to UP and from FB to DN in the PFD's own run, edges between start and stop."""
     t = waves["time"]
@@ -300,8 +298,20 @@ def pfd_delay(waves, vdd, start=3e-9, stop=7e-9):
     return float(np.mean(delays))
 
 
-def model_values(corner, band, vtune, code, up, down, f_ref):
-    """Parameters of the behavioural loop from the blocks' own runs at this corner."""
+def path_delay(n, f_ref, ptrim):
+    """The feedback path's mean latency from the tank to FB at the PFD, at the given PTRIM code."""
+    vbn = ring.unit_tail_vbn(spice.folder("loop_path_vbn"))
+    found, _ = feedback_path.path_delay(vbn, ptrim, n * f_ref, spice.folder("loop_path"))
+    _, near = feedback_path.tank_peak()
+    print(f"run loop_path: the feedback path at PTRIM {ptrim}, {found['ring'] * 1e12:.1f} ps in the ring and "
+          f"{found['counters'] * 1e12:.1f} ps from the ring to FB at the PFD"
+          + (f", driven at the {near} corner's tank swing" if near else ""))
+    return found["path_delay"]
+
+
+def model_values(corner, band, vtune, code, up, down, f_ref, delay):
+    """Parameters of the behavioural loop from the blocks' own runs at this corner, with the feedback
+    path's delay from its own run."""
 
     values = vco_curve(band, vtune)
     reset = presets.reset_pulse()
@@ -310,7 +320,8 @@ def model_values(corner, band, vtune, code, up, down, f_ref):
     values.update({
         "up": up, "down": down, "reset": reset, "offset": residual_current(offset, up, down, reset, f_ref),
         "pump_load": pump_load(corner, code, vtune) + wire("VCP"),
-        "load": vtune_load(band, vtune) + wire("VTUNE"), "path_delay": PATH_DELAY, "pfd_delay": delay,
+        "load": vtune_load(band, vtune) + wire("VTUNE"), "path_delay": delay,
+        "pfd_delay": delay,
     })
     return values, offset
 

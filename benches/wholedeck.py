@@ -18,7 +18,8 @@ import spice  # noqa: E402
 import phase  # noqa: E402
 import ring  # noqa: E402
 import step  # noqa: E402
-from presets import bits, preset_band, pump_code, pump_current, read_state  # noqa: E402
+from presets import (bits, code_currents, filter_gain, preset_band, pump_code, pump_current,  # noqa: E402
+                     read_state, window_gains)
 
 BLOCKS = ["refbuf", "pfd", "cp", "lf", "vco", "prescaler", "pcount", "scount",
           "cml2cmos", "div4", "bias", "drv"]
@@ -172,13 +173,17 @@ PRESET_NODES = ["xdut.xrefbuf.a"]
 
 def held_nodes(core):
     """Initial conditions of the ramped deck: the slow nodes at the core's operating point, and the
-    filter's own nodes, VCP, VTUNE and VMID at the core's VMID, which PRESET ties them to."""
+    filter's own nodes, VCP, VTUNE, VMID and VMID's capacitor at the core's VMID, which PRESET ties them to."""
     missing = [node for node in PRESET_NODES + ["xdut.vmid"] if node not in core]
     if missing:
         raise spice.SimulationError(f"{', '.join(missing)} missing from the analog core's operating point")
     vmid = core["xdut.vmid"]
     held = {node: vmid for node in core if node.startswith("xdut.xlf.") and not node.endswith(".dt")}
     held.update({"xdut.vcp": vmid, "xdut.vtune": vmid, "xdut.vmid": vmid})
+
+    # VMID's own capacitor is held with it, since a plate left at zero pulled VMID, and through PRESET the
+    # filter, down to about 0.52 V at the release at ss and -40 C
+    held.update({node: vmid for node in core if node.startswith("xdut.xbias.xcmid.")})
     held.update({node: core[node] for node in PRESET_NODES})
     return held
 
@@ -414,8 +419,10 @@ def block_runs(corner):
         preset = pool.submit(preset_band, N * F_REF)
         vbn = pool.submit(ring.unit_tail_vbn, spice.folder("loop_vbn")).result()
         free = {code: pool.submit(ring.free_running, vbn, code, 2) for code in range(8)}
+        table = pool.submit(code_currents, corner)
+        ohms = pool.submit(filter_gain)
         band, vtune, kvco, kvco2 = preset.result()
-        icp_code = pump_code(kvco)
+        icp_code = pump_code(pool.submit(window_gains, band).result(), table.result(), ohms.result())
         currents = {name: pool.submit(pump_current, corner, icp_code, vtune, name) for name in ("up", "down")}
         ptrim = ring.pick_code({code: run.result()[0] for code, run in free.items()})
         up, down = currents["up"].result(), currents["down"].result()

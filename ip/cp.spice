@@ -94,9 +94,12 @@ xhnr hns VSS VSS rppd w=4e-6 l=8.2e-6 $ about 0.23 V
 xchn vhn VSS cap_cmim w=40e-6 l=40e-6
 
 * up steering level
+* The sink copies n0, not the down sources. Fed from vbn it held the replica loop off after a start at
+* ss and -40 C: with vbn low, vlp sat near 0.7 V and cut off the replica's up switch, so rep stayed
+* below OUT and the amplifier kept vbn low.
 xhpr VDD hps VSS rppd w=4e-6 l=10e-6 $ about 0.28 V
 xhpd vlp vlp hps VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8 $ the current density of the up switches
-xhps vlp vbn VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=120 $ 400 uA
+xhps vlp vbr VSS VSS sg13_lv_nmos w=8u l=2u ad=2.32p as=2.32p pd=16.58u ps=16.58u m=132 $ 440 uA, what the down-source density gave at tt, for the same vlp and static error
 xchp vlp VSS cap_cmim w=40e-6 l=40e-6
 
 * preset switch
@@ -108,38 +111,38 @@ xpmid OUT presetb VMID VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u 
 * shared source node stays put when the current changes over, so no charge is carried between OUT
 * and the dump node. Rail-to-rail gates put the pair in triode at one end of the window, where its
 * source node followed OUT and halved the pump's gain.
-xpsb pc vbp VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=60
-xps0 pc gp0 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=8
-xps1 pc gp1 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=16
-xps2 pc gp2 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=32
-xps3 pc gp3 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=64
+xpsb pc vbp VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=48 $ puts the codes that serve at every corner near the middle of 0 to 15
+xps0 pc gp0 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=4 $ 4 fingers a code, about 5% of the current at the codes in use
+xps1 pc gp1 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=8
+xps2 pc gp2 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=16
+xps3 pc gp3 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=32
 xpwa OUT sa pc VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
 xpwb dmp sb pc VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
 
 * down path
 xnwa OUT sc nc VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=11
 xnwb dmp sd nc VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=11
-xnsb nc vbn VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=60
-xns0 nc gn0 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
-xns1 nc gn1 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=16
-xns2 nc gn2 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=32
-xns3 nc gn3 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=64
+xnsb nc vbn VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=48
+xns0 nc gn0 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=4
+xns1 nc gn1 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
+xns2 nc gn2 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=16
+xns3 nc gn3 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=32
 
 * replica up path
-xrpsb rpc vbp VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=60
-xrps0 rpc gp0 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=8
-xrps1 rpc gp1 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=16
-xrps2 rpc gp2 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=32
-xrps3 rpc gp3 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=64
+xrpsb rpc vbp VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=48
+xrps0 rpc gp0 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=4
+xrps1 rpc gp1 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=8
+xrps2 rpc gp2 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=16
+xrps3 rpc gp3 VDD VDD sg13_lv_pmos w=6u l=0.6u ad=1.74p as=1.74p pd=12.58u ps=12.58u m=32
 xrpw rep vlp rpc VDD sg13_lv_pmos w=4u l=0.13u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
 
 * replica down path
 xrnw rep vhn rnc VSS sg13_lv_nmos w=2u l=0.13u ad=0.58p as=0.58p pd=4.58u ps=4.58u m=11
-xrnsb rnc vbn VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=60
-xrns0 rnc gn0 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
-xrns1 rnc gn1 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=16
-xrns2 rnc gn2 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=32
-xrns3 rnc gn3 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=64
+xrnsb rnc vbn VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=48
+xrns0 rnc gn0 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=4
+xrns1 rnc gn1 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=8
+xrns2 rnc gn2 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=16
+xrns3 rnc gn3 VSS VSS sg13_lv_nmos w=4u l=1u ad=1.16p as=1.16p pd=8.58u ps=8.58u m=32
 
 * replica amplifier on 3.3 V
 xnt t1 vbr VSS VSS sg13_lv_nmos w=8u l=2u ad=2.32p as=2.32p pd=16.58u ps=16.58u m=3

@@ -82,14 +82,15 @@ def development_curves():
 
 
 def development_params():
-    """Plausible block figures at tt for runs outside the model bench, none of them simulated."""
+    """Plausible block figures at tt for runs outside the model bench. Only the pump's currents follow a
+    run, the pump's code deck at tt on its schematic (48 base and 4 code fingers of about 3.7 uA)."""
     return {
         "tuning": development_curves(),
         "ring": {code: 6.1e9 * (1 + 0.05 * (4 - code)) for code in range(CODES)},
         "edges": (11.7e9, 12.7e9, 4),
         "edges_far": (11.6e9, 12.6e9, 125.0),
-        "pump": {code: ((0.30, 0.575, 0.85), [0.98 * (0.5 + code / 15) * 400e-6] * 3,
-                        [0.98 * (0.5 + code / 15) * 400e-6] * 3) for code in range(PUMP_CODES)},
+        "pump": {code: ((0.30, 0.575, 0.85), [177e-6 + 14.5e-6 * code] * 3, [177e-6 + 14.5e-6 * code] * 3)
+                 for code in range(PUMP_CODES)},
         "reset_pulse": 170e-12,
         "path_delay": 0.4e-9,
         "vco_tc": -60e-6,

@@ -389,7 +389,7 @@ def linear_error(p, times, start_error):
     """
     from scipy import signal
 
-    drawn = filter_design.design() if p["filter"] == "lf" else p["filter"]
+    drawn = filter_design.drawn() if p["filter"] == "lf" else p["filter"]
     values = filter_design.loop_values(dict(drawn, load=p["load"]))
     t1 = values["r1"] * values["c1"]
     t3 = values["r3"] * values["c3"]

@@ -164,6 +164,44 @@ def jitter(f, s_phi, f0, f_low=F_LOW, f_high=F_HIGH):
     return math.sqrt(integrate(f, s_phi, f_low, f_high)) / (2 * math.pi * f0)
 
 
+def edge_phase_noise(f, f_noise, psd, slew, f_ref, f_out, closed):
+    """One-sided output phase noise S_phi (rad^2/Hz) on the grid f from one stage's noise on an edge
+    that reaches the PFD.
+
+    psd is the stage's output noise density (V^2/Hz) over f_noise with the stage held at the bias point
+    of its switching instant, and slew its output's slew there (V/s), so an edge moves by the noise
+    voltage over the slew. The PFD samples the edge once a reference period: the white part of the
+    noise (its level at half the reference frequency), over its whole band, folds flat into 0 to
+    f_ref/2, while the excess below f_ref/2 (flicker) is slow and passes unfolded. A timing error dt
+    at the PFD is an output phase of 2 pi f_out dt through the closed loop (closed, output phase over
+    N times the reference phase, on f).
+    """
+    f, f_noise, psd = (np.asarray(x, float) for x in (f, f_noise, psd))
+    closed = np.asarray(closed, complex)
+    for name, value in (("slew", slew), ("f_ref", f_ref), ("f_out", f_out)):
+        if not (isinstance(value, (int, float, np.floating)) and math.isfinite(value) and value > 0):
+            raise NoiseError(f"{name} must be a positive number, got {value!r}")
+    if f_noise.ndim != 1 or f_noise.shape != psd.shape or f_noise.size < 2:
+        raise NoiseError("noise frequencies and density must be matching 1-d arrays")
+    if not (np.all(np.isfinite(f_noise)) and np.all(f_noise > 0) and np.all(np.diff(f_noise) > 0)):
+        raise NoiseError("noise frequencies must be positive and rise")
+    if not (np.all(np.isfinite(psd)) and np.all(psd >= 0)):
+        raise NoiseError("noise density must be finite and not negative")
+    if f.ndim != 1 or closed.shape != f.shape or not np.all(np.isfinite(closed)):
+        raise NoiseError("the closed-loop transfer must be finite and on the output grid")
+    nyquist = f_ref / 2
+    if f_noise[0] > F_LOW * (1 + 1e-9) or f_noise[-1] < nyquist:
+        raise NoiseError(f"noise covers {f_noise[0]:.3g} to {f_noise[-1]:.3g} Hz, not {F_LOW:.3g} Hz to f_ref/2")
+
+    floor = log_interp([nyquist], f_noise, psd)[0]
+    excess = np.where(f_noise <= nyquist, np.maximum(psd - floor, 0.0), 0.0)
+    total = integrate(f_noise, psd, f_noise[0], f_noise[-1])
+    slow = integrate(f_noise, excess, f_noise[0], f_noise[-1])
+    folded = max(total - slow, 0.0) / nyquist
+    timing = (folded + log_interp(f, f_noise, excess)) / slew ** 2
+    return (2 * np.pi * f_out) ** 2 * timing * np.abs(closed) ** 2
+
+
 def write(path, f, sources):
     """Single-sideband phase noise L(f) in dBc/Hz by source, one column each."""
     names = list(sources)

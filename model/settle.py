@@ -18,9 +18,10 @@ import phase  # noqa: E402
 import spice  # noqa: E402
 from model import loop as model  # noqa: E402
 
+# ICP code 9 drives about 310 uA at tt, which is the pump trim's code for 600 MHz/V
 DEFAULTS = {
     "f_ref": 400e6, "n": 31, "kvco": 600e6, "f0": 12.4e9, "v0": 0.575, "kvco2": 0.0,
-    "icp_code": 8, "vtune": 0.575, "error": 50e-12, "path_delay": 0.4e-9,
+    "icp_code": 9, "vtune": 0.575, "error": 50e-12, "path_delay": 0.4e-9,
     "stop": 300e-9, "max_step": 10e-12,
 }
 

@@ -27,10 +27,29 @@ module registers (
   localparam logic [4:0] CTRL = 5'h00, BAND = 5'h01, PTRIM = 5'h02, STATUS = 5'h03,
                          COUNT_LOW = 5'h04, COUNT_HIGH = 5'h05;
 
-  // Pump trim defaults hold Icp x Kvco near 400 uA x 450 MHz/V with the slope
-  // of each band around VMID in the vco bench at tt (schematic).
+  // Pump trim defaults, one code a band, by the pump trim rule (presets.pump_code) from tt runs of
+  // the schematics: the model bench's vco decks at the five window points of every band, the pump's
+  // code deck and lf's gain of 8918 ohm at 8 MHz. Their figures are kept in tests/cases/trim_tt.json.
   function automatic logic [3:0] icp_default(input int index);
-    return (index < 4) ? 4'd5 : 4'd4;
+    case (index)
+      0 : return 4'd12;
+      1 : return 4'd11;
+      2 : return 4'd10;
+      3 : return 4'd10;
+      4 : return 4'd9;
+      5 : return 4'd9;
+      6 : return 4'd8;
+      7 : return 4'd8;
+      8 : return 4'd7;
+      9 : return 4'd7;
+      10: return 4'd7;
+      11: return 4'd6;
+      12: return 4'd6;
+      13: return 4'd6;
+      14: return 4'd6;
+      15: return 4'd6;
+      default: return 4'd8;
+    endcase
   endfunction
 
   logic [3:0] icp_table[16];

@@ -59,8 +59,3 @@ def test_garbled_source_fails():
 def test_bits_least_significant_first():
     assert presets.bits(0b1011, 4) == [1, 1, 0, 1]
     assert presets.bits(2, 3) == [0, 1, 0]
-
-
-@pytest.mark.parametrize("kvco, code", [(600e6, 4), (500e6, 6), (1000e6, 0), (250e6, 15)])
-def test_pump_code_holds_the_product(kvco, code):
-    assert presets.pump_code(kvco) == code

@@ -138,5 +138,5 @@ wrdata impedance.txt vr(vtune) vi(vtune)
     data = np.loadtxt(tmp_path / "impedance.txt")
     assert data.shape[0] == 41
     drawn = data[:, 1] + 1j * data[:, 3]
-    ideal = fd.transimpedance(data[:, 0], **fd.loop_values(fd.design()))
+    ideal = fd.transimpedance(data[:, 0], **fd.loop_values(fd.drawn()))
     assert np.max(np.abs(drawn / ideal - 1)) < 0.01

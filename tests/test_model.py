@@ -66,11 +66,12 @@ def test_linear_loop_of_half_the_gain_is_told_apart(late):
     assert phase.agreement_pct(times, errors, times, linear, errors[0]) > 20
 
 
-def test_drawn_filter_gives_the_same_response(early, tmp_path):
-    drawn = loop.run({"error": -100e-12, "stop": 40e-9, "filter": "lf"}, tmp_path)
-    size = min(drawn["error"].size, early["error"].size)
+def test_drawn_filter_gives_the_same_response(tmp_path):
+    ideal = loop.run({"error": -100e-12, "stop": 40e-9, "filter": loop.filter_design.drawn()}, tmp_path / "ideal")
+    drawn = loop.run({"error": -100e-12, "stop": 40e-9, "filter": "lf"}, tmp_path / "drawn")
+    size = min(drawn["error"].size, ideal["error"].size)
     assert size >= 14
-    assert np.max(np.abs(drawn["error"][:size] - early["error"][:size])) < 2e-12
+    assert np.max(np.abs(drawn["error"][:size] - ideal["error"][:size])) < 2e-12
 
 
 def test_bad_parameters_raise(tmp_path):

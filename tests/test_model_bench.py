@@ -254,17 +254,23 @@ def test_ramp_budget_at_the_corner_temperature_needs_nothing():
 
 # pump currents
 
-PUMP_LOG = """up0 = -3.4691e-04
-up1 = -3.4295e-04
-up2 = -3.3486e-04
-down0 = 3.4879e-04
-down1 = 3.4334e-04
-down2 = 3.3583e-04
+PUMP_LOG = """up4_0 = -3.4691e-04
+up4_1 = -3.4295e-04
+up4_2 = -3.3486e-04
+down4_0 = 3.4879e-04
+down4_1 = 3.4334e-04
+down4_2 = 3.3583e-04
+up5_0 = -3.6191e-04
+up5_1 = -3.5795e-04
+up5_2 = -3.4986e-04
+down5_0 = 3.6379e-04
+down5_1 = 3.5834e-04
+down5_2 = 3.5083e-04
 """
 
 
 def test_pump_currents_are_read_per_point_and_direction(monkeypatch):
-    monkeypatch.setattr(model_bench, "pump_deck", lambda code, points: "")
+    monkeypatch.setattr(model_bench, "pump_deck", lambda codes, points: "")
     monkeypatch.setattr(spice, "run", lambda deck, path, **_: PUMP_LOG)
     currents = model_bench.pump_currents(4, (0.30, 0.575, 0.85))
     assert currents.shape == (3, 2)
@@ -272,19 +278,45 @@ def test_pump_currents_are_read_per_point_and_direction(monkeypatch):
     assert currents[2] == pytest.approx([3.3486e-4, 3.3583e-4])
 
 
+def test_pump_table_keeps_each_code_apart(monkeypatch):
+    monkeypatch.setattr(model_bench, "pump_deck", lambda codes, points: "")
+    monkeypatch.setattr(spice, "run", lambda deck, path, **_: PUMP_LOG)
+    table = model_bench.pump_table([5, 4], (0.30, 0.575, 0.85))
+    assert sorted(table) == [4, 5]
+    assert table[5][1] == pytest.approx([3.5795e-4, 3.5834e-4])
+    assert table[4][1] == pytest.approx([3.4295e-4, 3.4334e-4])
+
+
 def test_pump_currents_with_a_point_missing_fail(monkeypatch):
-    monkeypatch.setattr(model_bench, "pump_deck", lambda code, points: "")
-    monkeypatch.setattr(spice, "run", lambda deck, path, **_: PUMP_LOG.replace("down2", "dn2"))
-    with pytest.raises(spice.SimulationError, match="down2"):
+    monkeypatch.setattr(model_bench, "pump_deck", lambda codes, points: "")
+    monkeypatch.setattr(spice, "run", lambda deck, path, **_: PUMP_LOG.replace("down4_2", "dn4_2"))
+    with pytest.raises(spice.SimulationError, match="down4_2"):
         model_bench.pump_currents(4, (0.30, 0.575, 0.85))
 
 
+def test_pump_table_with_a_code_missing_fails(monkeypatch):
+    monkeypatch.setattr(model_bench, "pump_deck", lambda codes, points: "")
+    monkeypatch.setattr(spice, "run", lambda deck, path, **_: PUMP_LOG)
+    with pytest.raises(spice.SimulationError, match="up6_0"):
+        model_bench.pump_table([4, 5, 6], (0.30, 0.575, 0.85))
+
+
 def test_pump_deck_sweeps_exactly_the_points():
-    deck = model_bench.pump_deck(5, (0.30, 0.575, 0.85))
+    deck = model_bench.pump_deck([5], (0.30, 0.575, 0.85))
     assert deck.count("dc vout 0.3 0.9875 0.275") == 2
-    assert "vi0 i0 0 1.2" in deck and "vi2 i2 0 1.2" in deck and "vi1 i1 0 0.0" in deck
+    assert "alter vi0 dc = 1.2" in deck and "alter vi2 dc = 1.2" in deck and "alter vi1 dc = 0.0" in deck
+
+
+def test_pump_deck_steps_every_code_in_turn():
+    deck = model_bench.pump_deck(range(16), (0.30, 0.575, 0.85))
+    assert deck.count("dc vout 0.3 0.9875 0.275") == 32
+    settings = re.findall(r"^alter vi(\d) dc = (\S+)$", deck, re.M)
+    codes = [sum(int(float(settings[4 * n + k][1]) > 0) << int(settings[4 * n + k][0]) for k in range(4))
+             for n in range(16)]
+    assert codes == list(range(16))
+    assert 'echo "down15_2 = $&current"' in deck
 
 
 def test_pump_deck_with_uneven_points_fails():
     with pytest.raises(ValueError):
-        model_bench.pump_deck(5, (0.30, 0.5, 0.85))
+        model_bench.pump_deck([5], (0.30, 0.5, 0.85))

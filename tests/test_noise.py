@@ -197,3 +197,65 @@ def test_vco_without_a_cross_coupled_pair_fails():
         bench().vco_groups(text)
     with pytest.raises(bench().spice.SimulationError):
         bench().vco_groups("* no vco here\n")
+
+
+# edge timing noise at the PFD
+
+EDGE_NOISE = np.geomspace(1e3, 2e10, 301)
+F_OUT, F_REF_EDGE = 12.4e9, 400e6
+
+
+def edge_jitter(psd, slew, closed=1.0):
+    s_phi = noise.edge_phase_noise(F, EDGE_NOISE, psd, slew, F_REF_EDGE, F_OUT, np.full(F.size, closed, complex))
+    return noise.jitter(F, s_phi, F_OUT), s_phi
+
+
+def test_white_edge_noise_folds_into_half_the_reference():
+    level, slew = 1e-16, 2e10
+    sigma = math.sqrt(level * (EDGE_NOISE[-1] - EDGE_NOISE[0])) / slew
+    got, s_phi = edge_jitter(np.full(EDGE_NOISE.size, level), slew)
+    assert np.allclose(s_phi, (2 * np.pi * F_OUT * sigma) ** 2 / (F_REF_EDGE / 2), rtol=1e-6)
+    band = (noise.F_HIGH - noise.F_LOW) / (F_REF_EDGE / 2)
+    assert got == pytest.approx(sigma * math.sqrt(band), rel=1e-6)
+
+
+def test_twice_the_slew_halves_the_jitter_either_way_round():
+    psd = np.full(EDGE_NOISE.size, 1e-16)
+    slow, _ = edge_jitter(psd, 1e10)
+    fast, _ = edge_jitter(psd, 2e10)
+    assert slow / fast == pytest.approx(2.0, rel=1e-9)
+    assert fast / slow == pytest.approx(0.5, rel=1e-9)
+
+
+def test_closed_loop_shapes_the_edge_noise():
+    psd = np.full(EDGE_NOISE.size, 1e-16)
+    whole, _ = edge_jitter(psd, 1e10)
+    half, _ = edge_jitter(psd, 1e10, closed=0.5)
+    assert half / whole == pytest.approx(0.5, rel=1e-9)
+
+
+def test_flicker_is_not_folded():
+    white, corner, slew = 1e-16, 1e6, 2e10
+    _, plain = edge_jitter(np.full(EDGE_NOISE.size, white), slew)
+    _, both = edge_jitter(white + white * corner / EDGE_NOISE, slew)
+    at = np.argmin(np.abs(F - 1e4))
+    expected = (2 * np.pi * F_OUT) ** 2 * white * corner / F[at] / slew ** 2
+    assert both[at] - plain[at] == pytest.approx(expected, rel=0.02)
+    # well above the corner only the folded tail of the flicker is left, a few percent of the white fold
+    far = np.argmin(np.abs(F - 1e8))
+    assert both[far] / plain[far] == pytest.approx(1.0, abs=0.05)
+
+
+@pytest.mark.parametrize("change", [
+    {"slew": 0.0}, {"slew": -1e10}, {"slew": float("nan")}, {"f_ref": 0.0},
+    {"psd": -np.ones(EDGE_NOISE.size) * 1e-16}, {"psd": np.full(EDGE_NOISE.size - 1, 1e-16)},
+    {"psd": np.where(EDGE_NOISE > 1e6, np.nan, 1e-16)}, {"f_noise": EDGE_NOISE[::-1]},
+    {"f_noise": np.geomspace(1e3, 1e8, EDGE_NOISE.size)}, {"f_noise": np.geomspace(1e5, 2e10, EDGE_NOISE.size)},
+    {"closed": np.ones(F.size - 1)},
+])
+def test_edge_noise_refuses_missing_or_garbled_input(change):
+    args = {"f_noise": EDGE_NOISE, "psd": np.full(EDGE_NOISE.size, 1e-16), "slew": 1e10, "f_ref": F_REF_EDGE,
+            "closed": np.ones(F.size)}
+    args.update(change)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_phase_noise(F, args["f_noise"], args["psd"], args["slew"], args["f_ref"], F_OUT, args["closed"])

@@ -233,7 +233,7 @@ def test_held_nodes_preset_the_slow_nodes_and_tie_the_filter_to_vmid():
     for node in wholedeck.PRESET_NODES:
         assert held[node] == core[node]
     assert held["xdut.xrefbuf.a"] == pytest.approx(1.3)
-    for node in ("xdut.xlf.n1", "xdut.vcp", "xdut.vtune", "xdut.vmid"):
+    for node in ("xdut.xlf.n1", "xdut.vcp", "xdut.vtune", "xdut.vmid", "xdut.xbias.xcmid.1"):
         assert held[node] == 0.573
     assert "xdut.xlf.xr1.dt" not in held
     assert "xdut.vbn" not in held and "xdut.xvco.vp" not in held

@@ -134,6 +134,20 @@ def design(fc=PLAN["fc"], zero_ratio=PLAN["zero_ratio"], pole2_ratio=PLAN["pole2
     return values
 
 
+# lf departs from the design for phase margin with the pump's and the VCO's real loads: C1 is the largest MIM
+# pair, which moves the zero from 1.6 to 1.05 MHz, and the drawn C3 is cut from 88 to 45 fF
+C1_SCALE = (75 / 60.7) ** 2
+C3_CUT = 43.7e-15
+
+
+def drawn():
+    """The values that lf draws."""
+    values = design()
+    values["c1"] *= C1_SCALE
+    values["c3"] -= C3_CUT
+    return values
+
+
 def loop_values(values):
     """The filter as the loop sees it, with the VCO's load added to C3."""
     out = {k: values[k] for k in ("r1", "c1", "c2", "r3", "c3")}

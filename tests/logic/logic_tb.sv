@@ -134,8 +134,12 @@ module logic_tb;
   localparam logic [7:0] EN = 8'h01, S = 8'h02, RESTART = 8'h04, MANUAL = 8'h08;
   localparam logic [3:0] LOCKED = 4'd7, FAILED = 4'd8;
 
+  // the ICP table of registers.sv, band 15 first
+  localparam logic [63:0] ICP_TABLE = {4'd6, 4'd6, 4'd6, 4'd6, 4'd6, 4'd7, 4'd7, 4'd7,
+                                       4'd8, 4'd8, 4'd9, 4'd9, 4'd10, 4'd10, 4'd11, 4'd12};
+
   function automatic int icp_default(input int code);
-    return code < 4 ? 5 : 4;
+    return ICP_TABLE[4 * code +: 4];
   endfunction
 
   // nearest codes by the model
@@ -373,7 +377,7 @@ module logic_tb;
     #1;
     check(vco_en === 1'b0 && preset === 1'b1 && lock === 1'b0 && s_out === 1'b0,
           "control outputs reset at once");
-    check(band === 4'd8 && ptrim === 3'd3 && icp === 4'd4 && rdata === 8'd0, "codes reset at once");
+    check(band === 4'd8 && ptrim === 3'd3 && icp === icp_default(8) && rdata === 8'd0, "codes reset at once");
     #200;
     rst_n = 1;
     released = $realtime;

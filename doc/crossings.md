@@ -1,6 +1,6 @@
 # Crossings
 
-The specification's ranges of process, supply, temperature and passives allow corners that the table's tt, slow and fast do not reach. The crossing runs hold the vco, prescaler, pump and driver benches at four of them: the slow transistors cold, the fast transistors hot at low supply, and the passives at the opposite extreme of the transistors at typical supply and temperature. Every figure here comes from the schematic netlists with estimated wire loads.
+The specification's ranges of process, supply, temperature and passives allow corners that the table's tt, slow and fast do not reach. The crossing runs hold the vco, prescaler, pump and driver benches at four of them: the slow transistors cold, the fast transistors hot at low supply, and the passives at the opposite extreme of the transistors at typical supply and temperature. The closed loop runs at slow_cold as well. Every figure here comes from the schematic netlists with estimated wire loads.
 
 | corner | MOS | vdd (V) | vdd33 (V) | temp (°C) | rppd, MIM | HBT |
 |---|---|---|---|---|---|---|
@@ -33,6 +33,25 @@ A figure is judged against the specification's row where one exists. The driver 
 | drv | power | 29.55 mW | 33 mW | met |
 
 With the cascoded tail the VCO finds its operating point in every band at slow_cold, where the previous VCO stopped in band 0.
+
+## Closed loop at slow_cold
+
+`make crossings` ends with the loop bench at slow_cold (`signoff sim benches/crossings.toml loop --corner slow_cold --samples 0`, folder build/crossings/slow_cold_loop). The figures below come from that command with `--out build/cold/fix2_slow_cold` and `CLOCKGEN_JOBS=1`, on the pump whose up steering level is mirrored from the pump's reference (schematic of every block, no layout). The bench picked band 13, ICP code 9 (266.1 µA up, 266.2 µA down), PTRIM 3 and a VTUNE preset of 0.5709 V.
+
+| figure | value | limit | result |
+|---|---|---|---|
+| locked | 1 | ≥ 1 | met |
+| agreement | 3.56% | ≤ 20% | met |
+| power | 97.50 mW | ≤ 140 mW | met |
+| transistor error, first and last of 12 cycles | +51.33 and +37.58 ps | | |
+| count of 31 in every cycle, right sign | 1, 1 | | |
+| settling run's final error | 13.75 ps | | |
+| start_settle_ns, release | 135.1 ns, 127.9 ns | | |
+| bench_cpu_s (transistor run) | 1180 s (846 s) | 1500 s (1200 s) | met |
+
+Before that change the same command gave `locked = 0`, with `transistor_right_sign = 0`, an error that grew from +49.5 to +89.3 ps, and 80.24% agreement, because the pump stayed off after the supplies' ramp at this corner (see the failure note on the pump held off after the start at slow_cold). The error after the reference step still rises by about 2 ps a cycle, turning, because VCP is released about 0.05 V below the band's preset.
+
+The pump bench on the same pump at slow_cold (`--samples 0`, build/cold/pump2_slow_cold) gives a static error of −5.70, 4.78 and 8.19 ps at 0.30, 0.575 and 0.85 V, against the 4.22 ps in the table above, which came from the previous pump.
 
 ## fast_hot_low
 
@@ -106,3 +125,4 @@ Each cell is the CPU time that the bench printed, in seconds.
 | prescaler | 678 | 517 | 548 | 512 |
 | pump | 22 | 21 | 24 | 21 |
 | drv | not printed | not printed | not printed | not printed |
+| loop | 1180 | not run | not run | not run |

@@ -111,12 +111,17 @@ COUNT is the last window count, from the searches and, once locked, from a windo
 
 ## Pump trim defaults
 
-The pump delivers (0.5 + code/15) × 400 µA. The defaults hold Icp·Kvco near 400 µA × 450 MHz/V, the rule of the loop bench, with the slope of each band's tuning curve between 0.44 and 0.71 V read from the tuning plot of the vco bench's CI run (tt, schematic). That slope is about 545 MHz/V in bands 0 to 3 and 580 to 610 MHz/V in bands 4 to 15. The loop bench's own short VCO runs at tt measured 614 MHz/V at the preset of band 9, which gives code 3.49, at the boundary between codes 3 and 4. The model bench's per-band codes will replace these defaults.
+The pump delivers 48 fingers of current plus 4 fingers a code, which measured 177 µA plus 14.5 µA a code at tt (schematic, the pump's code deck of `benches/presets.py`), a step of 4.7% to 5.5% over the codes that serve. Each band's default is the code whose current, times the geometric mean of the band's local Kvco at the five window points and lf's transimpedance at 8 MHz, lies nearest the loop gain that centres the crossover on 8 MHz (`presets.pump_code`). The model bench and the loop bench apply the same rule to their own runs at the corner. The defaults below come from a tt run of the schematics, whose figures are kept in `tests/cases/trim_tt.json` (lf's gain 8918 Ω at 8 MHz).
 
-| bands | ICP code | Icp |
+| band | ICP code | Icp at tt |
 |---|---|---|
-| 0 to 3 | 5 | 333 µA |
-| 4 to 15 | 4 | 307 µA |
+| 0 | 12 | 351 µA |
+| 1 | 11 | 337 µA |
+| 2, 3 | 10 | 322 µA |
+| 4, 5 | 9 | 308 µA |
+| 6, 7 | 8 | 293 µA |
+| 8 to 10 | 7 | 279 µA |
+| 11 to 15 | 6 | 265 µA |
 
 ## Verification
 

@@ -52,7 +52,7 @@ The CML tails of every 3.3 V block are biased from one line, VBN. At every corne
 | Q0, Q1 | div4 | Johnson state, Q1 is the divided clock |
 | OUT | refbuf | REFCK, CMOS |
 | UP, UPB, DN, DNB | pfd, cp | pump commands and their complements |
-| I0 to I3 | cp | pump current, (0.5 + code/15) × 400 µA |
+| I0 to I3 | cp | pump current, 48 plus 4 × code fingers of about 3.6 µA (177 µA plus 14.5 µA a code at tt) |
 | PRESET | cp | high disables the pump and ties OUT to VMID |
 | IBCP | cp, bias | 50 µA from the bias block into a diode-connected sg13_lv_nmos of the pump |
 | VMID | cp, bias | 0.575 V, the centre of the tuning window |

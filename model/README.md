@@ -32,7 +32,7 @@ The filter values default to those of `tools/filter_design.py`. With `filter="lf
 | icp, mismatch | 400 µA, 0 | pump current and relative DN excess |
 | filter | design values | dict of r1, c1, c2, r3, c3, or "lf" |
 | load | 0.1 pF | VCO's capacitance on VTUNE |
-| path_delay | 0.4 ns | divider delay |
+| path_delay | 0.4 ns | latency from the VCO edge that ends the count to FB at the PFD; the model and loop benches set it from a run of the feedback path |
 | reset_delay | 150 ps | PFD reset delay |
 | vtune | 0.575 V | initial VTUNE |
 | error | 100 ps | initial FB minus REF time |
@@ -79,7 +79,7 @@ Each ratio (N = 30 with S = 0, N = 31 with S = 1) runs as one deck. Once LOCK is
 | edges | low and high lock edge at the VCO input (Hz), and the code at which they were measured |
 | edges_far | low and high lock edge at the VCO input (Hz) at the same code with the die at another temperature, and that temperature (°C) |
 | pump | per ICP code, VCP points and the up and down currents |
-| reset_pulse, path_delay | PFD reset pulse and divider delay (s) |
+| reset_pulse, path_delay | PFD reset pulse and the feedback path's latency from the VCO edge to FB at the PFD (s) |
 | vco_tc, ring_tc | drift a degree |
 | temp, preset_resistance, ramp_rate, hold, max_step | optional |
 
