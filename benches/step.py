@@ -309,7 +309,7 @@ def path_delay(n, f_ref, ptrim):
     return found["path_delay"]
 
 
-def model_values(corner, band, vtune, code, up, down, f_ref, delay):
+def model_values(corner, band, vtune, code, up, down, f_ref, path_delay_s):
     """Parameters of the behavioural loop from the blocks' own runs at this corner, with the feedback
     path's delay from its own run."""
 
@@ -320,7 +320,7 @@ def model_values(corner, band, vtune, code, up, down, f_ref, delay):
     values.update({
         "up": up, "down": down, "reset": reset, "offset": residual_current(offset, up, down, reset, f_ref),
         "pump_load": pump_load(corner, code, vtune) + wire("VCP"),
-        "load": vtune_load(band, vtune) + wire("VTUNE"), "path_delay": delay,
+        "load": vtune_load(band, vtune) + wire("VTUNE"), "path_delay": path_delay_s,
         "pfd_delay": delay,
     })
     return values, offset

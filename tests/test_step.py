@@ -260,3 +260,17 @@ def test_step_values_are_those_of_the_source_line():
     assert step.source(0.624e-9, at, 50e-12, F_REF) == \
         f"vstep refstep refsrc sin(0 {height:.9g} {F_REF:g} {at:.9e} 0 {theta:.6f})"
     assert height == pytest.approx(0.8 * math.sin(math.pi * 50e-12 * F_REF), rel=1e-12)
+
+
+def test_model_values_keep_the_path_delay_apart_from_the_pfd_delay(monkeypatch):
+    monkeypatch.setattr(step, "vco_curve", lambda band, vtune: {"f0": 12.4e9, "kvco": 650e6})
+    monkeypatch.setattr(step.presets, "reset_pulse", lambda: 150e-12)
+    monkeypatch.setattr(step.spice, "table", lambda path: {})
+    monkeypatch.setattr(step, "pfd_delay", lambda waves, vdd: 259e-12)
+    monkeypatch.setattr(step, "pump_offset", lambda corner, code, vtune: 5e-12)
+    monkeypatch.setattr(step, "pump_load", lambda corner, code, vtune: 100e-15)
+    monkeypatch.setattr(step, "vtune_load", lambda band, vtune: 120e-15)
+    values, offset = step.model_values({"vdd": 1.2}, 10, 0.48, 7, 280e-6, 281e-6, 400e6, 186e-12)
+    assert values["path_delay"] == 186e-12
+    assert values["pfd_delay"] == 259e-12
+    assert offset == 5e-12

@@ -36,7 +36,7 @@ Model bench on this revision (signoff sim, schematic blocks, measured path delay
 | slow | 62.42 | 7.147 | 8.562 | 236 ps |
 | fast | 63.83 | 7.629 | 8.574 | 141 ps |
 
-The pump and spur decks now hold code 7, the code of band 10 at tt, which drives 279 µA instead of the 455 µA of the old code 8, a current that the loop never served. The table below compares, on the netlists of this revision's pump and spur runs without mismatch, the new pump at code 7 with the same pump with its old fingers at code 8 and at code 2 (about 280 µA, the old loop's code for band 10). Every row has the new lf and the up steering level's sink as it stands in this revision (on the gate of n0).
+The pump and spur decks now hold code 7, the code of band 10 at tt, which drives 279 µA instead of the 455 µA of the old code 8, a current that the loop never served. The table below compares, on the netlists of this revision's pump and spur runs without mismatch, the new pump at code 7 with the same pump with its old fingers at code 8 and at code 2 (about 280 µA, the old loop's code for band 10). Every row has the new lf and the up steering level's sink on the gate of n0 with 120 fingers, the count that the slow_cold fix tried before it settled on 132. The final pump's figures are in doc/failures/loop-slow-cold.md.
 
 | pump | tt static error, spur | slow static error, spur | fast static error, spur |
 |---|---|---|---|
