@@ -14,8 +14,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spice  # noqa: E402
 import step  # noqa: E402
 import wholedeck  # noqa: E402
-from wholedeck import F_REF, N, PERIOD, block_power, cycle_mean, loop_edges, start_error  # noqa: E402
+from wholedeck import F_REF, N, PERIOD, block_power, loop_edges, start_error  # noqa: E402
 from model import settle  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import filter_design  # noqa: E402
 
 STOP = 300e-9
 WINDOW = 20
@@ -77,13 +80,16 @@ def main():
     count_ok = int(np.all(counts == N) and counts.size >= 10)
     settle_s, settle_each = wholedeck.start_settle(waves, corner, release)
 
-    # fb lagging ref must pump charge up with a positive gain: compare the integrating capacitor's
-    # mean over the first and the last reference cycle with the mean error between. VTUNE's own
-    # cycle mean also carries the proportional path's kick, which follows each cycle's error.
-    integral = waves["v(xdut.xlf.n1)"]
-    first_mean = cycle_mean(waves["time"], integral, times[0], times[1])
-    last_mean = cycle_mean(waves["time"], integral, times[-2], times[-1])
-    right_sign = int(np.sign(last_mean - first_mean) == np.sign(errors.mean()) * np.sign(kvco))
+    # FB lagging REF must pump charge up: the filter's charge per cycle must rise with the cycle's error.
+    # The errors cross the pump's own zero, which lies some picoseconds from zero error, so the sign of
+    # their mean alone does not tell the pump's sign.
+    filter_values = filter_design.drawn()
+    capacitances = {"v(xdut.xlf.n1)": filter_values["c1"], "v(xdut.vcp)": filter_values["c2"],
+                    "v(xdut.vtune)": filter_values["c3"] + filter_values["load"]}
+    pump_gain, pump_zero, pump_fit = wholedeck.pump_charge(
+        times, errors, waves["time"], {node: waves[node] for node in capacitances}, capacitances)
+    right_sign = int(np.sign(pump_gain) == np.sign(kvco)
+                     and pump_fit * np.sign(kvco) >= wholedeck.LEAST_CORRELATION)
     power = block_power(waves, corner, waves["time"][-1] - 5 * PERIOD)
     tail = settled["error"][-WINDOW:]
 
@@ -124,6 +130,9 @@ def main():
     print(f"transistor_end_error_ps = {errors[-1] * 1e12:.2f}")
     print(f"transistor_cycles = {counts.size}")
     print(f"transistor_count_ok = {count_ok}")
+    print(f"transistor_pump_gain_ua = {pump_gain * 1e6:.1f}")
+    print(f"transistor_pump_zero_ps = {pump_zero * 1e12:.2f}")
+    print(f"transistor_pump_correlation = {pump_fit:.3f}")
     print(f"transistor_right_sign = {right_sign}")
     print(f"transistor_run_cpu_s = {transistor_cpu:.0f}")
     print(f"run loop_settling: transistor front end, behavioural oscillator and dividers, 300 ns from "

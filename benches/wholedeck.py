@@ -474,6 +474,39 @@ def cycle_mean(t, v, start, stop):
     return float(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
 
 
+# Least spread of the counted errors for the pump's charge to be judged against them, and the least
+# correlation. The reference's step alone spreads them by 50 ps.
+LEAST_SPREAD = 20e-12
+LEAST_CORRELATION = 0.5
+
+
+def pump_charge(times, errors, t, nodes, capacitances, period=PERIOD):
+    """Net charge into the filter in each counted cycle against that cycle's error, as a straight line.
+
+    The filter's charge is the sum of each capacitor times its node voltage, sampled half a period before
+    each REF edge, away from the pump's pulses, so the charge that moves between the capacitors through
+    R1 and R3 drops out. Returns the slope in amperes (charge per cycle over error), the error of zero
+    charge and the correlation coefficient."""
+    times, errors = np.asarray(times, dtype=float), np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.shape != errors.shape or times.size < 4:
+        raise spice.SimulationError("need at least four counted REF edges with their errors")
+    if set(nodes) != set(capacitances) or not nodes:
+        raise spice.SimulationError("every filter node needs its capacitance")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors)) and np.all(np.diff(times) > 0)):
+        raise spice.SimulationError("REF edges must rise and errors be finite")
+    at = times - period / 2
+    if at[0] < t[0] or times[-1] > t[-1]:
+        raise spice.SimulationError("the waveforms do not cover the counted cycles")
+    if np.ptp(errors[:-1]) < LEAST_SPREAD:
+        raise spice.SimulationError(f"errors spread over {np.ptp(errors[:-1]) * 1e12:.1f} ps, too little to "
+                                    "judge the pump's sign")
+    charge = sum(capacitances[name] * np.interp(at, t, nodes[name]) for name in nodes)
+    per_cycle = np.diff(charge)
+    slope, intercept = np.polyfit(errors[:-1], per_cycle, 1)
+    correlation = float(np.corrcoef(errors[:-1], per_cycle)[0, 1])
+    return float(slope), float(-intercept / slope), correlation
+
+
 def block_power(waves, corner, start):
     """Mean supply power of each block from start to the end of the run, in mW."""
     t = waves["time"]
