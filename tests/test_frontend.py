@@ -146,19 +146,18 @@ def test_raw_file_reads_back(tmp_path):
         feedback_path.vector(waves, "c")
 
 
-def test_missing_or_garbled_raw_file_fails(tmp_path):
-    with pytest.raises(feedback_path.PathError):
-        feedback_path.read_raw(tmp_path / "none.raw")
+@pytest.mark.parametrize("damage", ["missing", "short", "complex", "text"])
+def test_missing_or_garbled_raw_file_fails(tmp_path, damage):
     rows = [[0.0, 1.0], [1e-12, 2.0]]
-    write_raw(tmp_path / "short.raw", ["time", "v(a)"], rows, points=3)
+    path = tmp_path / f"{damage}.raw"
+    if damage == "short":
+        write_raw(path, ["time", "v(a)"], rows, points=3)
+    elif damage == "complex":
+        write_raw(path, ["time", "v(a)"], rows, flags="complex")
+    elif damage == "text":
+        path.write_text("Title: x\nValues:\n0 1\n")
     with pytest.raises(feedback_path.PathError):
-        feedback_path.read_raw(tmp_path / "short.raw")
-    write_raw(tmp_path / "complex.raw", ["time", "v(a)"], rows, flags="complex")
-    with pytest.raises(feedback_path.PathError):
-        feedback_path.read_raw(tmp_path / "complex.raw")
-    (tmp_path / "text.raw").write_text("Title: x\nValues:\n0 1\n")
-    with pytest.raises(feedback_path.PathError):
-        feedback_path.read_raw(tmp_path / "text.raw")
+        feedback_path.read_raw(path)
 
 
 # switching instants and points of the edge-noise stages
