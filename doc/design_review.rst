@@ -235,3 +235,58 @@ The CI run of the first loop took 84 minutes on 8 cores against the 30 aimed at,
      - serious
      - The locked row draws its ten samples at tt, slow and fast. Open on the worst sample, five recorded attempts.
      - pump bench: 24.8, 34.8 and 27.8 ps at tt, slow and fast. Pending row ``static_phase_error``.
+
+Review of the loop's margins
+----------------------------
+
+The loop met its margin and crossover rows by about half a degree and half a megahertz, carried two terms of its model from the plan rather than from runs, and did not lock at slow_cold. Each finding has its covering run, which is the clean-clone CI run of commit c6ea867 (1427 s of wall time and 8555 CPU seconds on 8 cores, schematic netlists) unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or state
+     - covering test or run
+   * - M1
+     - The pump's code step was 8.7% to 10.5% of the current at the codes in use, and the trim took the slope at VMID and the design current per code, so most bands ran one code high. The worst margin was 56.8°, 55.5° and 56.6° at tt, slow and fast and the highest crossover 9.44 to 9.46 MHz, against the 58° and 7 to 9 MHz of the Margins table.
+     - serious
+     - The code step is 4 fingers (14.5 µA at tt, 4.7% to 5.5%) on every up, down and replica path. Each band's code is aimed at a loop gain of 1.61 × 10⁹ Hz from the pump's measured current per code, the geometric mean of the band's local Kvco at the five window points and lf's gain at 8 MHz, because lf's resistors alone move the gain by −10% to +12% over the corners. The RTL's default table, the model bench and the loop bench use the rule.
+     - model bench: ``pm_deg`` 63.87, 62.49 and 63.88° and crossover 7.64 to 8.68, 7.16 to 8.57 and 7.64 to 8.58 MHz at tt, slow and fast. ``tests/test_trim.py``. ``doc/failures/loop-trim-step.md``.
+   * - M2
+     - With the crossover centred, the loads on VCP and VTUNE left the worst margin at 57.9° at tt.
+     - serious
+     - lf's C1 is the largest MIM pair, which moves the zero from 1.6 to 1.05 MHz, and the drawn C3 falls from 88 to 45 fF. The pump and spur benches hold code 7, the loop's code at tt. The spur rose to −69.56, −71.85 and −64.06 dBc, inside the −42 dBc limit, and the PFD reset-length slip is no longer caught (pending row).
+     - model bench as in M1. spur bench ``ref_spur_dbc``. ``tests/test_filter.py``, ``tests/test_model.py``.
+   * - M3
+     - The model's path delay was the plan's 400 ps.
+     - minor
+     - Two short runs at the corner, in the model bench and the loop bench alike: the ring's latency from four 4 ps delay steps of the drive into two prescaler copies, and the latency from the ring's edge that clocks pcount's retiming latch to FB at the PFD in a 32 ns run of the whole path. The loop bench first passed the PFD's own delay in its place, found from the printed figure and mended.
+     - ``path_delay_ps`` 185.5, 235.8 and 141.3 ps (model bench) and ``model_path_delay_ps`` 186, 236 and 141 ps (loop bench). ``tests/test_frontend.py``, ``tests/test_step.py``. ``doc/failures/model-path-delay-settling.md``.
+   * - M4
+     - The jitter estimate carried 250 fs for refbuf, the PFD and the dividers, a plan figure, and the phase-noise plot did not draw it.
+     - serious
+     - Each stage on the way to the PFD is held where its operating point crosses its middle on the edge, found by a DC sweep of its inputs along the transient, and ``.noise`` at its output over its slew gives the edge's timing noise. White noise is folded into 0 to 200 MHz and the result passes the closed loop. Every source is drawn.
+     - model bench at tt: ``jitter_ps`` 0.422, of which refbuf 269.2, PFD 195.8, cml2cmos 62.3, pcount 31.0 and prescaler 24.1 fs. ``tests/test_noise.py``, ``tests/test_frontend.py``. ``doc/phase_noise.png``. ``doc/failures/model-edge-noise-operating-point.md``.
+   * - M5
+     - At slow_cold the loop bench counted 31 in every cycle but pumped no net charge, so it did not lock. The up steering level's sink took its gate from the replica amplifier's output, which starts low, and held the replica's up switch off, a second stable state after the supplies' ramp.
+     - serious
+     - The sink mirrors the pump's reference (gate vbr, 132 fingers of w=8u l=2u), so the level is set as soon as the reference is. ``make crossings`` ends with the loop bench at slow_cold.
+     - loop bench at slow_cold, the last command of ``make crossings`` run alone on commit c6ea867: ``locked`` 1, agreement 2.11%, 97.50 mW (``doc/crossings.md``). ``doc/failures/loop-slow-cold.md``.
+   * - M6
+     - The whole deck preset VMID but not its capacitor's plate, so VMID fell to a few millivolts at the start and reached only about 0.52 V at the release, and pulled the filter down through PRESET's switch. At slow the loop then started about 0.1 V low, which was the agreement miss.
+     - serious
+     - VMID's capacitor is preset with VMID. The loop now starts from VMID, about 65 MHz from the target at tt, which the loop pulls in after the release.
+     - loop bench ``agreement_pct`` 9.00, 10.95 and 4.82% at tt, slow and fast, all met. ``tests/test_settle.py``.
+   * - M7
+     - With the loop started from VMID, the sign check read the integrating node's change against the sign of the mean error, and at fast and slow_cold the errors crossed the pump's own zero near +10 ps, so a working loop read as the wrong sign.
+     - minor
+     - The filter's net charge per cycle (each capacitor times its node voltage, half a period before each REF edge) is fitted against the cycle's error. The slope must have Kvco's sign with a correlation of at least 0.5, and errors spread over less than 20 ps are not judged.
+     - loop bench ``transistor_pump_gain_ua`` 265.9, 133.9 and 350.0 µA with correlations of 0.991, 0.844 and 0.965 at tt, slow and fast. ``tests/test_pump_charge.py``. ``doc/failures/loop-right-sign-offset.md``.
+   * - M8
+     - The lock plot drew the transistor run and the behavioural loop through the 50 ps reference step without marking it, so the fall in the first 10 ns read as the loop's own settling.
+     - minor
+     - The step is marked with its time and size, and the settling run is drawn from its own start in a panel of its own.
+     - ``doc/lock.png``. ``tests/test_plot_lock.py``.

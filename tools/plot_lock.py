@@ -57,7 +57,7 @@ def main(folder, out):
     step_axis.set_xlabel("time from the first valid FB edge (ns)")
     step_axis.set_ylabel("FB − REF (ps)")
     step_axis.set_title("reference phase step", fontsize=9)
-    step_axis.legend(fontsize=7, loc="upper right")
+    step_axis.legend(fontsize=7, loc="lower left")
 
     # settling run from its own start, without a step
     settle_axis.plot((t_settle - t_settle[0]) * 1e9, e_settle * 1e12, "-", color="tab:green")

@@ -36,20 +36,21 @@ With the cascoded tail the VCO finds its operating point in every band at slow_c
 
 ## Closed loop at slow_cold
 
-`make crossings` ends with the loop bench at slow_cold (`signoff sim benches/crossings.toml loop --corner slow_cold --samples 0`, folder build/crossings/slow_cold_loop). The figures below come from that command with `--out build/cold/fix2_slow_cold` and `CLOCKGEN_JOBS=1`, on the pump whose up steering level is mirrored from the pump's reference (schematic of every block, no layout). The bench picked band 13, ICP code 9 (266.1 µA up, 266.2 µA down), PTRIM 3 and a VTUNE preset of 0.5709 V.
+`make crossings` ends with the loop bench at slow_cold (`signoff sim benches/crossings.toml loop --corner slow_cold --samples 0`, folder build/crossings/slow_cold_loop). The figures below come from that command alone, run with `CLOCKGEN_JOBS=4` on commit c6ea867 (schematic of every block, no layout), not from a whole `make crossings`. The bench picked band 13, ICP code 9 (266.1 µA up, 266.2 µA down), PTRIM 3 and a VTUNE preset of 0.5709 V, and took the feedback path's delay from its own run (217 ps, with the ring driven at the slow corner's tank swing).
 
 | figure | value | limit | result |
 |---|---|---|---|
 | locked | 1 | ≥ 1 | met |
-| agreement | 3.56% | ≤ 20% | met |
+| agreement | 2.11% | ≤ 20% | met |
 | power | 97.50 mW | ≤ 140 mW | met |
-| transistor error, first and last of 12 cycles | +51.33 and +37.58 ps | | |
-| count of 31 in every cycle, right sign | 1, 1 | | |
+| transistor error, first and last of 12 cycles | +47.74 and −17.30 ps | | |
+| count of 31 in every cycle | 1 | | |
+| pump's charge against the error: slope, zero, correlation | 211.2 µA, 9.97 ps, 0.958 | correlation ≥ 0.5 | met |
 | settling run's final error | 13.75 ps | | |
-| start_settle_ns, release | 135.1 ns, 127.9 ns | | |
-| bench_cpu_s (transistor run) | 1180 s (846 s) | 1500 s (1200 s) | met |
+| start_settle_ns, release | 134.5 ns, 127.3 ns | | |
+| bench_cpu_s (transistor run) | 1117 s (797 s) | 1500 s (1200 s) | met |
 
-Before that change the same command gave `locked = 0`, with `transistor_right_sign = 0`, an error that grew from +49.5 to +89.3 ps, and 80.24% agreement, because the pump stayed off after the supplies' ramp at this corner (see the failure note on the pump held off after the start at slow_cold). The error after the reference step still rises by about 2 ps a cycle, turning, because VCP is released about 0.05 V below the band's preset.
+Before the pump's start-up fix the same command gave `locked = 0`, with the pump's net charge unchanged by the error, an error that grew from +49.5 to +89.3 ps, and 80.24% agreement, because the pump stayed off after the supplies' ramp at this corner (doc/failures/loop-slow-cold.md). With the fix and before VMID's capacitor was preset, the loop started from about 0.52 V and the error rose after the step (3.56% agreement, build/cold/fix2_slow_cold).
 
 The pump bench on the same pump at slow_cold (`--samples 0`, build/cold/pump2_slow_cold) gives a static error of −5.70, 4.78 and 8.19 ps at 0.30, 0.575 and 0.85 V, against the 4.22 ps in the table above, which came from the previous pump.
 
@@ -125,4 +126,4 @@ Each cell is the CPU time that the bench printed, in seconds.
 | prescaler | 678 | 517 | 548 | 512 |
 | pump | 22 | 21 | 24 | 21 |
 | drv | not printed | not printed | not printed | not printed |
-| loop | 1180 | not run | not run | not run |
+| loop | 1117 | not run | not run | not run |

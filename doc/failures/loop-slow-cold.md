@@ -57,3 +57,5 @@ The loop bench (`signoff sim benches/crossings.toml loop --corner CORNER --sampl
 ## Remaining
 
 VCP is still about 0.05 V below the band's preset at the release, which the loop must pull in. The loop bench presets VMID's node but not the internal plate of its capacitor (xbias.xcmid), so VMID falls to a few millivolts at the start, is 0.39 V at 20 ns and 0.52 V at the release, against its operating point of 0.570 V, and pulls VCP and the filter down with it through PRESET's switch. This is the bench's start and not the design's, and it is not mended here.
+
+The whole deck now presets VMID's capacitor with VMID. On commit c6ea867 the loop bench at slow_cold locks with the error running from +47.74 to −17.30 ps and 2.11% agreement (build/crossings/slow_cold_loop, schematic).

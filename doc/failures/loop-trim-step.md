@@ -45,3 +45,7 @@ The pump and spur decks now hold code 7, the code of band 10 at tt, which drives
 | old fingers, code 2 | 12.24 ps, -66.41 dBc | 14.29 ps, -70.19 dBc | 14.38 ps, -59.15 dBc |
 
 At the loop's own current the new step lowers the static error at every corner. With mismatch (10 samples at tt, pump bench) the static error reaches 28.39 ps at code 7, with 3 samples above 20 ps. The pump and filter of the previous revision at code 8 reach 24.77 ps on the same draws, with 4 samples above 20 ps, so the static_phase_error row was already missed with mismatch before this change.
+
+## The PFD reset-length slip
+
+The planted slip that lengthens the PFD's clear (xnr0b at l=1.3u) was caught by the spur row while the spur bench held 455 µA, with −41.6 dBc at tt and −40.1 dBc at slow. At code 7 of the new step (279 µA) it gives −44.04, −42.07 and −45.79 dBc at tt, slow and fast in the clean-clone CI of commit c6ea867, inside the −42 dBc limit, so the faults check no longer catches it. The slip stays as it was planted and stands on the pending list.
