@@ -181,8 +181,8 @@ def instants(waves, chain, anchor, vdd):
     before = anchor
     for k in range(len(chain) - 1, -1, -1):
         wave = signal(waves, chain[k], vdd)
-        cross = np.concatenate([phase.edges(t, wave, 0.0), phase.edges(t, wave, 0.0, rising=False)])
-        cross = np.sort(cross[cross <= before])
+        cross = feedback_path.crossings(t, wave)
+        cross = cross[cross <= before]
         if cross.size == 0:
             raise EdgeError(f"{chain[k]['name']}: no crossing of its middle ahead of the next stage's")
         at = float(cross[-1])

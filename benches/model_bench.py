@@ -30,7 +30,7 @@ F_REF = 400e6
 OUTPUT_RANGE = (11.90e9, 12.50e9)
 TARGET = 12.4e9
 WINDOW = oscillator.WINDOW
-PUMP_POINTS = (0.30, 0.575, 0.85)
+PUMP_POINTS = presets.PUMP_POINTS
 BANDS = 16
 
 # the PFD samples once a reference period, which the loop takes as half a period of delay
@@ -199,45 +199,6 @@ def local_gain(vtunes, freqs, at):
     """Local slope in Hz/V at the given VTUNE values, between the sampled points by interpolation."""
     points, slopes = tuning.slopes((vtunes, freqs))
     return np.interp(at, points, slopes)
-
-
-def pump_deck(codes, points):
-    """The pump fed from the bias block with OUT held at each point, up then down, at each code, in one deck."""
-    c = spice.corner()
-    lines = ["* pump currents", spice.header(), spice.cells(["cp", "bias"]),
-             f"vdd33 vdd33 0 {c['vdd33']}", f"vdd vdd 0 {c['vdd']}",
-             "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0", "vpre preset 0 0", f"vout out 0 {points[0]}"]
-    lines += [f"vi{k} i{k} 0 0" for k in range(4)]
-    lines += ["xbias vbn ibcp vmid vbvar vdd33 vdd 0 bias",
-              "xcp up upb dn dnb i0 i1 i2 i3 preset vmid ibcp out vdd33 vdd 0 cp", ".control"]
-    step = (points[-1] - points[0]) / (len(points) - 1)
-    if not np.allclose(np.diff(points), step):
-        raise ValueError("the pump's points must be evenly spaced for one dc sweep")
-    for code in codes:
-        lines += [f"alter vi{k} dc = {level(b)}" for k, b in enumerate(presets.bits(code, 4))]
-        for direction, up in (("up", 1), ("down", 0)):
-            lines += [f"alter vup dc = {level(up)}", f"alter vupb dc = {level(1 - up)}",
-                      f"alter vdn dc = {level(1 - up)}", f"alter vdnb dc = {level(up)}",
-                      f"dc vout {points[0]:.6g} {points[-1] + step / 2:.6g} {step:.6g}"]
-            for k in range(len(points)):
-                lines += [f"let current = i(vout)[{k}]", f'echo "{direction}{code}_{k} = $&current"']
-    return "\n".join(lines + [".endc", ".end", ""])
-
-
-def pump_table(codes, points, name="pump_codes"):
-    """Up and down currents of the pump at each VCP point, for each code."""
-    log = spice.run(pump_deck(codes, points), folder(name))
-    found = spice.figures(log)
-    try:
-        return {code: np.array([[abs(found[f"{direction}{code}_{k}"]) for direction in ("up", "down")]
-                                for k in range(len(points))]) for code in codes}
-    except KeyError as missing:
-        raise spice.SimulationError(f"{name}: no pump current {missing}") from None
-
-
-def pump_currents(code, points):
-    """Up and down currents of the pump at each VCP point for one code."""
-    return pump_table([code], points, f"pump_code{code}")[code]
 
 
 def interpolate_pump(points, currents, at):
@@ -623,7 +584,7 @@ def block_runs(with_noise):
     runs = {"curves": curves}
     with ThreadPoolExecutor(spice.jobs()) as pool:
         reset = pool.submit(presets.reset_pulse)
-        pump = pool.submit(pump_table, range(presets.PUMP_CODES), PUMP_POINTS)
+        pump = pool.submit(presets.pump_table, name="model/pump_codes")
         filter_ohms = pool.submit(presets.filter_gain, name="model/filter_gain")
         bands = serving_bands(curves, pool)
         list(pool.map(lambda b: curves.measure(b, WINDOW), bands))
@@ -633,7 +594,7 @@ def block_runs(with_noise):
         # the ICP table's rule; every code is measured because the cold start takes the table's codes
         runs["pump"] = table = pump.result()
         runs["filter_ohms"] = ohms = filter_ohms.result()
-        at_mid = [float(table[code][PUMP_POINTS.index(tuning.MID)].mean()) for code in range(presets.PUMP_CODES)]
+        at_mid = presets.currents_at(table)
         runs["codes"] = codes = {b: presets.pump_code(local_gain(*curves.curve(b), WINDOW), at_mid, ohms)
                                  for b in bands}
         centre = {b: float(np.interp(tuning.MID, *curves.curve(b))) for b in bands}
@@ -816,8 +777,8 @@ def vco_at(band, vtune, temp):
     return tuning.frequency(wave["time"], wave[list(wave)[1]])
 
 
-def ring_search(temp, far):
-    """Ring codes that the PTRIM search counts, the code it picks, and the ring's drift at that code."""
+def ring_search():
+    """Tail bias of the free ring, the ring codes that the PTRIM search counts and the code it picks."""
     vbn = ring.unit_tail_vbn(folder("ring_vbn"))
     ring_hz = {}
 
@@ -828,11 +789,14 @@ def ring_search(temp, far):
 
     # the search code is PTRIM upside down
     chosen, _ = search(lambda c: ring_count(ring_at(RING_CODES - 1 - c)), 4, 2, RING_CODES - 1, RING_TARGET)
-    ptrim = RING_CODES - 1 - chosen
+    return vbn, ring_hz, RING_CODES - 1 - chosen
 
+
+def ring_drift(temp, far, ring_hz, ptrim):
+    """Tail bias at the far temperature and the ring's drift a degree at the picked code."""
     far_vbn = ring.unit_tail_vbn(folder(f"ring_vbn_{far:g}c"), far)
     ring_tc = (ring.free_running(far_vbn, ptrim, 2, far)[0] * 1e9 / ring_hz[ptrim] - 1) / (far - temp)
-    return vbn, ring_hz, ptrim, far_vbn, ring_tc
+    return far_vbn, ring_tc
 
 
 def coldstart_params(runs, pool):
@@ -842,7 +806,8 @@ def coldstart_params(runs, pool):
     curves = runs["curves"]
     operating = runs["operating"]
     hot = pool.submit(vco_at, operating, tuning.MID, far)
-    vbn, ring_hz, ptrim, far_vbn, ring_tc = pool.submit(ring_search, temp, far).result()
+    vbn, ring_hz, ptrim = runs["ring"]
+    far_vbn, ring_tc = pool.submit(ring_drift, temp, far, ring_hz, ptrim).result()
 
     # lock edges that the ramp needs at both ends
     shift = [1 + ring_tc * (end - temp) for end in coldstart.TEMP_RANGE]
@@ -885,10 +850,6 @@ def coldstart_params(runs, pool):
     table = {b: curves.curve(b) for b in at_mid}
     table.update({b: (vt, shape + f) for b, f in standin_bands.items()})
     standin_codes = fill(ring_hz, range(RING_CODES))
-
-    # pump codes that the ICP table holds for the counted bands
-    for code in sorted({5 if b < 4 else 4 for b in at_mid} - set(runs["pump"])):
-        runs["pump"][code] = pump_currents(code, PUMP_POINTS)
 
     print(f"cold start inputs at {temp:g} C, drift from one run at {far:g} C")
     for code in range(RING_CODES):
@@ -985,24 +946,10 @@ def coldstart_figures(runs):
             print(f"ramp_reach_{side}_mhz_n{n} = {reach / 1e6:.1f}")
 
 
-def sequencer_ptrim(vbn):
-    """PTRIM code that the sequencer's search picks on the free ring."""
-    ring_hz = {}
-
-    def count(searched):
-        code = RING_CODES - 1 - searched
-        if code not in ring_hz:
-            ring_hz[code] = ring.free_running(vbn, code, 2)[0] * 1e9
-        return ring_count(ring_hz[code])
-    chosen, _ = search(count, 4, 2, RING_CODES - 1, RING_TARGET)
-    return RING_CODES - 1 - chosen
-
-
 def frontend_runs(runs, with_noise):
     """The feedback path's delay at the sequencer's PTRIM code and, where asked, the noise of every stage on
     the edges that reach the PFD."""
-    vbn = ring.unit_tail_vbn(folder("path_vbn"))
-    ptrim = sequencer_ptrim(vbn)
+    vbn, _, ptrim = runs["ring"]
     edges = []
     with ThreadPoolExecutor(spice.jobs()) as pool:
         found, waves = feedback_path.path_delay(vbn, ptrim, TARGET, folder("path"), pool)
@@ -1028,6 +975,7 @@ def main():
     with_noise = spice.corner()["corner"] == "tt"
     runs = block_runs(with_noise)
     print("figures from the schematic netlists of the blocks at this corner, through the loop model")
+    runs["ring"] = ring_search()
     runs["path_delay"], edges = frontend_runs(runs, with_noise)
     margin_figures(runs)
 

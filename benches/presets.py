@@ -90,6 +90,7 @@ def preset_band(target):
 LOOP_GAIN = 1.61e9
 CROSSOVER = 8e6
 PUMP_CODES = 16
+PUMP_POINTS = (0.30, tuning.MID, 0.85)
 
 
 def pump_code(gains, currents, filter_ohms, target=LOOP_GAIN):
@@ -137,36 +138,48 @@ def window_gains(band):
     return tuning.slopes((oscillator.WINDOW, freqs))[1]
 
 
-def code_deck(corner, vout):
-    """The pump fed from the bias block with OUT held at vout, up then down at every code."""
-    vdd, vdd33 = corner["vdd"], corner["vdd33"]
-    lines = ["* pump current at every code", spice.header(), spice.cells(["cp", "bias"]),
-             f"vdd33 vdd33 0 {vdd33}", f"vdd vdd 0 {vdd}", "vup UP 0 0", "vupb UPB 0 0", "vdn DN 0 0",
-             "vdnb DNB 0 0", "vpre PRESET 0 0", f"vout OUT 0 {vout}"]
-    lines += [f"vi{k} I{k} 0 0" for k in range(4)]
-    lines += ["xbias VBN IBCP VMID VBVAR vdd33 vdd 0 bias",
-              "xcp UP UPB DN DNB I0 I1 I2 I3 PRESET VMID IBCP OUT vdd33 vdd 0 cp", ".control"]
-    for code in range(PUMP_CODES):
-        lines += [f"alter vi{k} dc = {vdd * b}" for k, b in enumerate(bits(code, 4))]
+def pump_deck(codes, points):
+    """The pump fed from the bias block with OUT held at each point, up then down, at each code, in one deck."""
+    c = spice.corner()
+
+    def level(bit):
+        return c["vdd"] if bit else 0.0
+
+    lines = ["* pump currents", spice.header(), spice.cells(["cp", "bias"]),
+             f"vdd33 vdd33 0 {c['vdd33']}", f"vdd vdd 0 {c['vdd']}",
+             "vup up 0 0", "vupb upb 0 0", "vdn dn 0 0", "vdnb dnb 0 0", "vpre preset 0 0", f"vout out 0 {points[0]}"]
+    lines += [f"vi{k} i{k} 0 0" for k in range(4)]
+    lines += ["xbias vbn ibcp vmid vbvar vdd33 vdd 0 bias",
+              "xcp up upb dn dnb i0 i1 i2 i3 preset vmid ibcp out vdd33 vdd 0 cp", ".control"]
+    step = (points[-1] - points[0]) / (len(points) - 1)
+    if not np.allclose(np.diff(points), step):
+        raise ValueError("the pump's points must be evenly spaced for one dc sweep")
+    for code in codes:
+        lines += [f"alter vi{k} dc = {level(b)}" for k, b in enumerate(bits(code, 4))]
         for direction, up in (("up", 1), ("down", 0)):
-            lines += [f"alter vup dc = {vdd * up}", f"alter vupb dc = {vdd * (1 - up)}",
-                      f"alter vdn dc = {vdd * (1 - up)}", f"alter vdnb dc = {vdd * up}",
-                      "op", "let current = i(vout)", f'echo "{direction}{code} = $&current"']
+            lines += [f"alter vup dc = {level(up)}", f"alter vupb dc = {level(1 - up)}",
+                      f"alter vdn dc = {level(1 - up)}", f"alter vdnb dc = {level(up)}",
+                      f"dc vout {points[0]:.6g} {points[-1] + step / 2:.6g} {step:.6g}"]
+            for k in range(len(points)):
+                lines += [f"let current = i(vout)[{k}]", f'echo "{direction}{code}_{k} = $&current"']
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def code_currents(corner, vout=tuning.MID):
-    """Mean of the up and down current at every ICP code, from one deck."""
-    log = spice.run(code_deck(corner, vout), spice.folder("loop_pump_codes"))
-    return read_code_currents(spice.figures(log))
-
-
-def read_code_currents(found):
+def pump_table(codes=range(PUMP_CODES), points=PUMP_POINTS, name="loop_pump_codes"):
+    """Up and down currents of the pump at each VCP point, for each code."""
+    log = spice.run(pump_deck(codes, points), spice.folder(name))
+    found = spice.figures(log)
     try:
-        pairs = [(abs(found[f"up{code}"]), abs(found[f"down{code}"])) for code in range(PUMP_CODES)]
+        return {code: np.array([[abs(found[f"{direction}{code}_{k}"]) for direction in ("up", "down")]
+                                for k in range(len(points))]) for code in codes}
     except KeyError as missing:
-        raise spice.SimulationError(f"the pump deck gave no current {missing}") from None
-    return np.array([0.5 * (up + down) for up, down in pairs])
+        raise spice.SimulationError(f"{name}: no pump current {missing}") from None
+
+
+def currents_at(table, vtune=tuning.MID, points=PUMP_POINTS):
+    """Mean of the up and down current at one of the table's points, for every code in order."""
+    k = points.index(vtune)
+    return np.array([table[code][k].mean() for code in sorted(table)])
 
 
 def pump_current(corner, code, vout, direction):

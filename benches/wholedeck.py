@@ -18,8 +18,8 @@ import spice  # noqa: E402
 import phase  # noqa: E402
 import ring  # noqa: E402
 import step  # noqa: E402
-from presets import (bits, code_currents, filter_gain, preset_band, pump_code, pump_current,  # noqa: E402
-                     read_state, window_gains)
+from presets import (bits, currents_at, filter_gain, preset_band, pump_code, pump_current,  # noqa: E402
+                     pump_table, read_state, window_gains)
 
 BLOCKS = ["refbuf", "pfd", "cp", "lf", "vco", "prescaler", "pcount", "scount",
           "cml2cmos", "div4", "bias", "drv"]
@@ -419,10 +419,10 @@ def block_runs(corner):
         preset = pool.submit(preset_band, N * F_REF)
         vbn = pool.submit(ring.unit_tail_vbn, spice.folder("loop_vbn")).result()
         free = {code: pool.submit(ring.free_running, vbn, code, 2) for code in range(8)}
-        table = pool.submit(code_currents, corner)
+        table = pool.submit(pump_table)
         ohms = pool.submit(filter_gain)
         band, vtune, kvco, kvco2 = preset.result()
-        icp_code = pump_code(pool.submit(window_gains, band).result(), table.result(), ohms.result())
+        icp_code = pump_code(pool.submit(window_gains, band).result(), currents_at(table.result()), ohms.result())
         currents = {name: pool.submit(pump_current, corner, icp_code, vtune, name) for name in ("up", "down")}
         ptrim = ring.pick_code({code: run.result()[0] for code, run in free.items()})
         up, down = currents["up"].result(), currents["down"].result()

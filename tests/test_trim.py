@@ -78,36 +78,82 @@ def test_garbled_filter_gain_fails(ohms):
 
 # code deck
 
-def test_code_deck_steps_every_code_both_ways():
-    deck = presets.code_deck(dict(spice.TYPICAL), 0.575)
-    assert deck.count("\nop\n") == 32
-    assert "vout OUT 0 0.575" in deck
+PUMP_LOG = """up4_0 = -3.4691e-04
+up4_1 = -3.4295e-04
+up4_2 = -3.3486e-04
+down4_0 = 3.4879e-04
+down4_1 = 3.4334e-04
+down4_2 = 3.3583e-04
+up5_0 = -3.6191e-04
+up5_1 = -3.5795e-04
+up5_2 = -3.4986e-04
+down5_0 = 3.6379e-04
+down5_1 = 3.5834e-04
+down5_2 = 3.5083e-04
+"""
+
+
+def test_pump_currents_are_read_per_point_and_direction(monkeypatch):
+    monkeypatch.setattr(presets, "pump_deck", lambda codes, points: "")
+    monkeypatch.setattr(spice, "run", lambda deck, path, **_: PUMP_LOG)
+    currents = presets.pump_table([4], (0.30, 0.575, 0.85))[4]
+    assert currents.shape == (3, 2)
+    assert currents[0] == pytest.approx([3.4691e-4, 3.4879e-4])
+    assert currents[2] == pytest.approx([3.3486e-4, 3.3583e-4])
+
+
+def test_pump_table_keeps_each_code_apart(monkeypatch):
+    monkeypatch.setattr(presets, "pump_deck", lambda codes, points: "")
+    monkeypatch.setattr(spice, "run", lambda deck, path, **_: PUMP_LOG)
+    table = presets.pump_table([5, 4], (0.30, 0.575, 0.85))
+    assert sorted(table) == [4, 5]
+    assert table[5][1] == pytest.approx([3.5795e-4, 3.5834e-4])
+    assert table[4][1] == pytest.approx([3.4295e-4, 3.4334e-4])
+
+
+def test_pump_currents_with_a_point_missing_fail(monkeypatch):
+    monkeypatch.setattr(presets, "pump_deck", lambda codes, points: "")
+    monkeypatch.setattr(spice, "run", lambda deck, path, **_: PUMP_LOG.replace("down4_2", "dn4_2"))
+    with pytest.raises(spice.SimulationError, match="down4_2"):
+        presets.pump_table([4], (0.30, 0.575, 0.85))[4]
+
+
+def test_pump_table_with_a_code_missing_fails(monkeypatch):
+    monkeypatch.setattr(presets, "pump_deck", lambda codes, points: "")
+    monkeypatch.setattr(spice, "run", lambda deck, path, **_: PUMP_LOG)
+    with pytest.raises(spice.SimulationError, match="up6_0"):
+        presets.pump_table([4, 5, 6], (0.30, 0.575, 0.85))
+
+
+def test_pump_deck_sweeps_exactly_the_points():
+    deck = presets.pump_deck([5], (0.30, 0.575, 0.85))
+    assert deck.count("dc vout 0.3 0.9875 0.275") == 2
+    assert "alter vi0 dc = 1.2" in deck and "alter vi2 dc = 1.2" in deck and "alter vi1 dc = 0.0" in deck
+
+
+def test_pump_deck_steps_every_code_in_turn():
+    deck = presets.pump_deck(range(16), (0.30, 0.575, 0.85))
+    assert deck.count("dc vout 0.3 0.9875 0.275") == 32
     settings = re.findall(r"^alter vi(\d) dc = (\S+)$", deck, re.M)
     codes = [sum(int(float(settings[4 * n + k][1]) > 0) << int(settings[4 * n + k][0]) for k in range(4))
              for n in range(16)]
     assert codes == list(range(16))
-    up = deck.index('echo "up9 = $&current"')
-    assert deck.rindex("alter vup dc = 1.2", 0, up) > deck.rindex("alter vup dc = 0", 0, up)
+    assert 'echo "down15_2 = $&current"' in deck
 
 
-def code_log(skip=None):
-    lines = []
-    for code in range(16):
-        for name, sign in (("up", 1), ("down", -1)):
-            if f"{name}{code}" != skip:
-                lines.append(f"{name}{code} = {sign * (200 + 10 * code + (2 if name == 'up' else 0)) * 1e-6:.6e}")
-    return "\n".join(lines) + "\n"
+def test_pump_deck_with_uneven_points_fails():
+    with pytest.raises(ValueError):
+        presets.pump_deck([5], (0.30, 0.5, 0.85))
 
 
-def test_code_currents_are_the_mean_of_up_and_down():
-    currents = presets.read_code_currents(spice.figures(code_log()))
-    assert currents[0] == pytest.approx(201e-6)
-    assert currents[15] == pytest.approx(351e-6)
-
-
-def test_code_currents_with_one_missing_fail():
-    with pytest.raises(spice.SimulationError, match="down7"):
-        presets.read_code_currents(spice.figures(code_log(skip="down7")))
+def test_currents_at_vmid_are_the_mean_of_up_and_down_in_code_order(monkeypatch):
+    monkeypatch.setattr(presets, "pump_deck", lambda codes, points: "")
+    monkeypatch.setattr(spice, "run", lambda deck, path, **_: PUMP_LOG)
+    table = presets.pump_table([5, 4], (0.30, 0.575, 0.85))
+    assert presets.currents_at(table, 0.575, (0.30, 0.575, 0.85)) == pytest.approx(
+        [0.5 * (3.4295e-4 + 3.4334e-4), 0.5 * (3.5795e-4 + 3.5834e-4)])
+    with pytest.raises(ValueError):
+        presets.currents_at(table, 0.5, (0.30, 0.575, 0.85))
 
 
 # filter deck
