@@ -264,7 +264,7 @@ The loop met its margin and crossover rows by about half a degree and half a meg
      - The model's path delay was the plan's 400 ps.
      - minor
      - Two short runs at the corner, in the model bench and the loop bench alike: the ring's latency from four 4 ps delay steps of the drive into two prescaler copies, and the latency from the ring's edge that clocks pcount's retiming latch to FB at the PFD in a 32 ns run of the whole path. The loop bench first passed the PFD's own delay in its place, found from the printed figure and mended.
-     - ``path_delay_ps`` 185.5, 235.8 and 141.3 ps (model bench) and ``model_path_delay_ps`` 186, 236 and 141 ps (loop bench). ``tests/test_frontend.py``, ``tests/test_step.py``. ``doc/failures/model-path-delay-settling.md``.
+     - ``path_delay_ps`` 185.5, 235.8 and 141.3 ps (model bench) and ``model_path_delay_ps`` 186, 236 and 141 ps (loop bench). ``tests/test_frontend.py``, ``tests/test_step.py``. ``doc/failures/model-path-delay-settling.md``, ``doc/failures/loop-path-delay-name.md``.
    * - M4
      - The jitter estimate carried 250 fs for refbuf, the PFD and the dividers, a plan figure, and the phase-noise plot did not draw it.
      - serious
@@ -279,7 +279,7 @@ The loop met its margin and crossover rows by about half a degree and half a meg
      - The whole deck preset VMID but not its capacitor's plate, so VMID fell to a few millivolts at the start and reached only about 0.52 V at the release, and pulled the filter down through PRESET's switch. At slow the loop then started about 0.1 V low, which was the agreement miss.
      - serious
      - VMID's capacitor is preset with VMID. The loop now starts from VMID, about 65 MHz from the target at tt, which the loop pulls in after the release.
-     - loop bench ``agreement_pct`` 9.00, 10.95 and 4.82% at tt, slow and fast, all met. ``tests/test_settle.py``.
+     - loop bench ``agreement_pct`` 9.00, 10.95 and 4.82% at tt, slow and fast, all met. ``tests/test_settle.py``. ``doc/failures/loop-vmid-preset.md``.
    * - M7
      - With the loop started from VMID, the sign check read the integrating node's change against the sign of the mean error, and at fast and slow_cold the errors crossed the pump's own zero near +10 ps, so a working loop read as the wrong sign.
      - minor
