@@ -236,10 +236,11 @@ xrvtn vbn2 0 0 rppd w=2u l=1.7u
 cwpsp psp 0 8f $ wire
 cwpsn psn 0 8f $ wire
 vps33 ps33 0 pwl(0 0 1n {vdd33})
-xps psp psn mcp mcn pt0 pt1 pt2 ckp ckn vbn ps33 vdd 0 prescaler
+xps psp psn mcp mcn pt0 pt1 pt2 pt3 ckp ckn vbn ps33 vdd 0 prescaler
 vpt0 pt0 0 {pt0}
 vpt1 pt1 0 {pt1}
 vpt2 pt2 0 {pt2}
+vpt3 pt3 0 {pt3}
 """
 
 SAVED = ("v(ckp) v(ckn) v(fbp) v(fbn) v(frp) v(frn) v(mcp) v(mcn) v(fbck) "
@@ -322,7 +323,7 @@ def analyse_converter(waves, corner, settle=0.5):
 
 def prescaler_deck(corner, s, freq, ptrim, frames=10):
     c = CORNERS[corner]
-    codes = {f"pt{i}": c["vdd"] if (ptrim >> i) & 1 else 0 for i in range(3)}
+    codes = {f"pt{i}": c["vdd"] if (ptrim >> i) & 1 else 0 for i in range(4)}
     stage = VCO_STAGE.format(vdd33=c["vdd33"], peak=0.4, minus=-0.4, freq=f"{freq:.6g}", **codes)
     period = 1 / freq
     return deck(corner, s, stage, frames * (30 + s) * period, period / 50, extra_cells=("prescaler",),
@@ -464,7 +465,7 @@ def main(argv=None):
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--freq", type=float, default=None, help="prescaler output clock in GHz")
     parser.add_argument("--prescaler", action="store_true", help="behind ip/prescaler.spice at twice the clock")
-    parser.add_argument("--ptrim", type=int, default=3, help="prescaler trim code with --prescaler")
+    parser.add_argument("--ptrim", type=int, default=7, help="prescaler trim code with --prescaler")
     args = parser.parse_args(argv)
 
     freq = (args.freq or (6.2 if args.corner == "tt" else 6.35)) * 1e9

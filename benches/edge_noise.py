@@ -339,7 +339,7 @@ def run_chain(waves, chain, anchor, circuit, prefixes, folder, pool, title, top)
 def path_circuit(vdd33, vdd, vbn, code, cells):
     """The feedback path without its follower copy, and with only the given cell instances where they are
     given, for the noise decks."""
-    bits = [vdd if (code >> k) & 1 else 0.0 for k in range(3)]
+    bits = [vdd if (code >> k) & 1 else 0.0 for k in range(4)]
     follower = ("rtank", "xqf", "xrc", "xqt", "xrt", "cwin")
     lines = [spice.header(), spice.cells(feedback_path.BLOCKS)]
     for line in feedback_path.path_subckt():
@@ -349,7 +349,7 @@ def path_circuit(vdd33, vdd, vbn, code, cells):
         lines.append(line)
     lines += [f"vdd33 VDD33 0 {vdd33}", f"vdd VDD 0 {vdd}", f"vbn VBN 0 {vbn:.5f}", f"vs S 0 {vdd}", "vref REF 0 0",
               *[f"vpt{k} PT{k} 0 {b}" for k, b in enumerate(bits)],
-              "x0 tankp0 tankn0 REF fbck0 PT0 PT1 PT2 S VBN VDD33 VDD fbpath",
+              "x0 tankp0 tankn0 REF fbck0 PT0 PT1 PT2 PT3 S VBN VDD33 VDD fbpath",
               "rtp tankp0 0 1g noisy=0", "rtn tankn0 0 1g noisy=0"]
     return lines
 

@@ -13,6 +13,7 @@ sys.path.insert(0, str(HERE))
 import phase  # noqa: E402
 import ring  # noqa: E402
 import spice  # noqa: E402
+import tank_swing  # noqa: E402
 
 BLOCKS = ["prescaler", "pcount", "scount", "cml2cmos", "pfd", "div4"]
 N = 31
@@ -35,23 +36,15 @@ PATH_STOP = 32e-9
 KEEP_FRAMES = 2.3
 DRIFT = 2e-12
 
-# a tank swing is measured at tt, slow and fast only; a crossing takes the one of its process
-PROCESS_CORNER = {"tt": "tt", "ss": "slow", "ff": "fast"}
-
-
 class PathError(spice.SimulationError):
     pass
 
 
-def tank_peak():
-    """Tank swing a side for this corner, and whether it stands in for another corner's."""
-    c = spice.corner()
-    if c["corner"] in ring.TANK_PEAKS:
-        return ring.TANK_PEAKS[c["corner"]], None
-    near = PROCESS_CORNER.get(c["process"])
-    if near is None:
-        raise PathError(f"no tank swing for corner {c['corner']} (process {c['process']})")
-    return ring.TANK_PEAKS[near], near
+def tank_peak(temp=None):
+    """The loaded VCO's tank swing a side at this corner, with the die at temp when one is given, and the
+    corner whose band a crossing borrows for it."""
+    _, near = tank_swing.band()
+    return tank_swing.peak(temp), near
 
 
 def step_times(fin, count=STEPS):
@@ -73,7 +66,7 @@ def supplies(vbn, code, swallow):
     """Ramped supplies, tail bias and codes, from zero, since the operating point of these decks fails at
     some corners."""
     c, high, low = ring.levels()
-    bits = [c["vdd"] if (code >> k) & 1 else 0.0 for k in range(3)]
+    bits = [c["vdd"] if (code >> k) & 1 else 0.0 for k in range(4)]
 
     def level(value):
         return f"pwl(0 0 {ring.RAMP_NS}n {value})"
@@ -101,15 +94,15 @@ def ring_deck(vbn, code, fin, steps, stop):
     peak, _ = tank_peak()
     lines = [f"* ring response, ptrim {code}, input {fin:.6g} Hz, drive delayed {STEP * 1e12:g} ps a step",
              ring.header(), spice.cells(["prescaler"]),
-             ".subckt ring tankp tankn OUTP OUTN MCP MCN PT0 PT1 PT2 VBN VDD33 VDD",
+             ".subckt ring tankp tankn OUTP OUTN MCP MCN PT0 PT1 PT2 PT3 VBN VDD33 VDD",
              *ring.follower("p"), *ring.follower("n"),
-             "xps INP INN MCP MCN PT0 PT1 PT2 OUTP OUTN VBN VDD33 VDD 0 prescaler",
+             "xps INP INN MCP MCN PT0 PT1 PT2 PT3 OUTP OUTN VBN VDD33 VDD 0 prescaler",
              "cwoutp OUTP 0 10f $ wire", "cwoutn OUTN 0 10f $ wire",
              *ring.clock_loads(), ".ends ring", "",
              *supplies(vbn, code, False)]
     for k, times in enumerate(([], steps)):
         lines += drive(str(k), fin, peak, times)
-        lines += [f"x{k} tankp{k} tankn{k} outp{k} outn{k} MCP MCN PT0 PT1 PT2 VBN VDD33 VDD ring",
+        lines += [f"x{k} tankp{k} tankn{k} outp{k} outn{k} MCP MCN PT0 PT1 PT2 PT3 VBN VDD33 VDD ring",
                   f".ic v(x{k}.xps.ap)=0.2 v(x{k}.xps.an)=0"]
     lines.append(".save time v(outp0) v(outn0) v(outp1) v(outn1)")
     return "\n".join(lines + transient(fin, stop))
@@ -117,10 +110,10 @@ def ring_deck(vbn, code, fin, steps, stop):
 
 def path_subckt():
     """The feedback path as the top level wires it, behind the VCO's follower copy, into the PFD's FB input."""
-    lines = [".subckt fbpath tankp tankn REF FBCK PT0 PT1 PT2 S VBN VDD33 VDD"]
+    lines = [".subckt fbpath tankp tankn REF FBCK PT0 PT1 PT2 PT3 S VBN VDD33 VDD"]
     lines += ring.follower("p") + ring.follower("n")
     lines += [
-        "xps INP INN MCP MCN PT0 PT1 PT2 PCKP PCKN VBN VDD33 VDD 0 prescaler",
+        "xps INP INN MCP MCN PT0 PT1 PT2 PT3 PCKP PCKN VBN VDD33 VDD 0 prescaler",
         "xpc PCKP PCKN FBP FBN FRP FRN VBN VDD33 0 pcount",
         "xsc PCKP PCKN FRP FRN S MCP MCN VBN VDD33 VDD 0 scount",
         "xc2c FBP FBN FBCK VBN VDD33 VDD 0 cml2cmos",
@@ -151,7 +144,7 @@ def path_deck(vbn, code, fin, stop, keep_from):
     peak, _ = tank_peak()
     lines = [f"* feedback path, ptrim {code}, input {fin:.6g} Hz", ring.header(), spice.cells(BLOCKS),
              *path_subckt(), "", *supplies(vbn, code, True), *drive("0", fin, peak, []),
-             "x0 tankp0 tankn0 REF fbck0 PT0 PT1 PT2 S VBN VDD33 VDD fbpath",
+             "x0 tankp0 tankn0 REF fbck0 PT0 PT1 PT2 PT3 S VBN VDD33 VDD fbpath",
              ".ic v(x0.xps.ap)=0.2 v(x0.xps.an)=0"]
     return "\n".join(lines + transient(fin, stop, keep_from))
 

@@ -3,6 +3,7 @@ shared by the prescaler bench and the ISF run outside CI."""
 
 import re
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -21,13 +22,13 @@ LOADS = ["ap", "bp", "cp", "dp", "ep", "fp"]
 STAGES = {2: "abcd", 3: "abcdef"}
 TARGET = 12.2e9
 KICKS = 20
-SPACING = 6.618
+SETTLE = 2
+GOLDEN = 0.618
 START_CYCLES = 16
+CLOSING_CYCLES = SETTLE + 4
 CHARGE = 0.02
 STEPS = 200
 FEMTO = 1e-15
-# the prescaler bench's tank swing, so that the prediction and the simulated edges see the same drive
-TANK_PEAK = ring.TANK_PEAK
 VBN = {}
 
 
@@ -75,7 +76,7 @@ def levels(divide, ptrim):
     c = spice.corner()
     high, low = c["vdd33"] - 0.85, c["vdd33"] - 1.15
     mcp, mcn = (high, low) if divide == 3 else (low, high)
-    bits = [c["vdd"] if (ptrim >> i) & 1 else 0.0 for i in range(3)]
+    bits = [c["vdd"] if (ptrim >> i) & 1 else 0.0 for i in range(4)]
     return c, mcp, mcn, bits
 
 
@@ -149,21 +150,23 @@ def deck(header, cells_text, divide, ptrim, nodes, stop, step, kick=None, drive=
         "cwoutp OUTP 0 10f $ wire",
         "cwoutn OUTN 0 10f $ wire",
         "",
-        f"xps INP INN MCP MCN PT0 PT1 PT2 OUTP OUTN VBN VDD33 VDD 0 {probes} prescaler_probe",
+        f"xps INP INN MCP MCN PT0 PT1 PT2 PT3 OUTP OUTN VBN VDD33 VDD 0 {probes} prescaler_probe",
         "",
         "* start-up nudge",
         "istart 0 p_ap pwl(0 0 5p 200u 30p 200u 35p 0)",
     ]
     if kick:
-        node, times, width, charge = kick
+        schedule, width, charge = kick
         current = charge / (0.9 * width)
         edge = 0.1 * width
-        points = []
-        for t in times:
-            start = t - width / 2
-            points += [start, 0, start + edge, current, start + width - edge, current, start + width, 0]
-        pwl = " ".join(f"{value:.6e}" for value in points)
-        lines += ["", "* kicks", f"ikick 0 p_{node} pwl(0 0 {pwl})"]
+        lines += ["", "* kicks"]
+        for node, times in schedule.items():
+            points = []
+            for t in times:
+                start = t - width / 2
+                points += [start, 0, start + edge, current, start + width - edge, current, start + width, 0]
+            pwl = " ".join(f"{value:.6e}" for value in points)
+            lines.append(f"ikick_{node} 0 p_{node} pwl(0 0 {pwl})")
     if ac:
         lines += ["", "* node impedance"]
         lines += [f"iac{node} 0 p_{node} dc 0 ac 0" for node in nodes]
@@ -206,17 +209,27 @@ def deck(header, cells_text, divide, ptrim, nodes, stop, step, kick=None, drive=
 # the ring's balanced operating point sits at the edge of convergence, and which netlists reach it
 # changes with small edits. Decks start with a 1 Tohm shunt on every node, far below any conductance
 # that the ring sees at its frequency, and without the plain first Newton attempt, which gives NaN in
-# the HBT self-heating. The other sets are tried only where that operating point fails.
-OPERATING_POINT_AIDS = (".options rshunt=1e12 noopiter", "", ".options rshunt=1e12")
+# the HBT self-heating. The other sets are tried only where that operating point fails; a 100 Gohm
+# shunt is the only one that brings in the divide-by-3 probe at PTRIM 10 on the four-bit ring at tt.
+OPERATING_POINT_AIDS = (".options rshunt=1e12 noopiter", ".options rshunt=1e11 noopiter", "", ".options rshunt=1e12")
 OPERATING_POINT_FAILED = ("operating point could not be simulated", "transient op failed",
                           "ac operating point failed")
 
 
-def run(text, folder, minutes=30):
-    for aid in OPERATING_POINT_AIDS:
+def run(text, folder, minutes=30, first=0):
+    """Log of a deck run with the first option set that finds its operating point."""
+    return run_aided(text, folder, minutes, first)[0]
+
+
+def run_aided(text, folder, minutes=30, first=0):
+    """Log of a deck run and the index of the option set that found its operating point, trying the set
+    first first and then the others in order."""
+    order = [first] + [k for k in range(len(OPERATING_POINT_AIDS)) if k != first]
+    for index in order:
+        aid = OPERATING_POINT_AIDS[index]
         try:
             aided = text.replace("\n.control\n", f"\n{aid}\n.control\n", 1) if aid else text
-            return spice.run(aided, folder, minutes=minutes)
+            return spice.run(aided, folder, minutes=minutes), index
         except spice.SimulationError as error:
             failure = error
             log = Path(folder) / "deck.sp.log"
@@ -234,12 +247,12 @@ def frequency(times, voltage, skip=0.5):
 
 
 def probe(header, cells_text, divide, ptrim, folder, nodes):
-    """Free-running frequency, node swings and node capacitances at one code."""
+    """Free-running frequency, node swings, node capacitances and the option set that served, at one code."""
     guess = 6e9 if divide == 2 else 4e9
     stop = (START_CYCLES + 10) / guess
     ac = 3 * guess
     text = deck(header, cells_text, divide, ptrim, nodes, stop, 1 / (STEPS * guess), ac=ac)
-    log = run(text, folder)
+    log, aid = run_aided(text, folder)
     data = spice.table(Path(folder) / "wave.txt")
     times = data[next(iter(data))]
     f0 = frequency(times, data["out"])
@@ -252,32 +265,85 @@ def probe(header, cells_text, divide, ptrim, folder, nodes):
         # an emitter node can look inductive, and then has no capacitance to normalize by
         cap = found.get(f"cap_{node}")
         caps[node] = cap if cap is not None and cap > 0 else None
-    return f0, swings, caps
+    return f0, swings, caps, aid
 
 
-def kicked(header, cells_text, divide, ptrim, folder, nodes, node, f0, charge):
-    """ISF in rad/fC at one node from one transient with KICKS kicks."""
+def spacing(count, settle=None):
+    """Cycles between successive kicks when count nodes are kicked in turn.
+
+    Each gap holds the settle cycles and two output crossings that the extraction needs, with a tenth of a
+    cycle to spare. The kicks at any one node then lie a whole number of cycles and a golden fraction
+    apart, so that its kicks fill the cycle evenly.
+    """
+    if count < 1:
+        raise isf.IsfError(f"{count} kicked nodes")
+    least = (SETTLE if settle is None else settle) + 2.1
+    return (np.ceil(count * least - GOLDEN) + GOLDEN) / count
+
+
+def schedule(nodes, f0, kicks=KICKS):
+    """Kick times and the node each is aimed at, the nodes taken in turn from START_CYCLES."""
+    nodes = list(nodes)
+    if not nodes or len(set(nodes)) != len(nodes):
+        raise isf.IsfError(f"kicked nodes must be distinct and at least one, not {nodes}")
+    count = kicks * len(nodes)
+    times = (START_CYCLES + spacing(len(nodes)) * np.arange(count)) / f0
+    owners = [nodes[k % len(nodes)] for k in range(count)]
+    return times, owners
+
+
+def kick_run(header, cells_text, divide, ptrim, folder, nodes, kicked_nodes, f0, charge, first=0):
+    """ISF in rad/fC at each kicked node, from one transient that kicks the nodes in turn, KICKS kicks each."""
     period = 1 / f0
-    times = (START_CYCLES + SPACING * np.arange(KICKS)) * period
-    stop = times[-1] + 12 * period
-    kick = (node, times, period / 60, charge)
-    text = deck(header, cells_text, divide, ptrim, nodes, stop, period / STEPS, kick=kick)
-    run(text, folder, minutes=60)
+    times, owners = schedule(kicked_nodes, f0)
+    owners = np.array(owners)
+    aimed = {node: times[owners == node] for node in kicked_nodes}
+    stop = times[-1] + CLOSING_CYCLES * period
+    text = deck(header, cells_text, divide, ptrim, nodes, stop, period / STEPS, kick=(aimed, period / 60, charge))
+    run(text, folder, minutes=60, first=first)
     data = spice.table(Path(folder) / "wave.txt")
     scale = data[next(iter(data))]
-    phases, values = isf.extract_isf(scale, data["out"], times, charge, FEMTO, settle=2)
-    np.savetxt(Path(folder) / "isf.txt", np.column_stack([phases, values]), fmt="%.6e")
-    return phases, values
+    # the kicks are close enough that the drift term needs the crossings of the neighbouring gaps as well
+    phases, values = isf.kick_response(scale, data["out"], times, charge, FEMTO, settle=SETTLE, reach=1)
+    measured = {}
+    for node in kicked_nodes:
+        mine = owners == node
+        order = np.argsort(phases[mine])
+        measured[node] = phases[mine][order], values[mine][order]
+        np.savetxt(Path(folder) / f"isf_{node}.txt", np.column_stack(measured[node]), fmt="%.6e")
+    return measured
 
 
-def injection(header, cells_text, divide, ptrim, folder, nodes, f0, sites, amplitude=TANK_PEAK, periods=12):
+KICK_RUNS = {}
+KICK_GUARD = threading.Lock()
+
+
+def kicked(header, cells_text, divide, ptrim, folder, nodes, node, f0, charge, together=(), first=0):
+    """ISF in rad/fC at one node, from the transient that kicks it in turn with the nodes in together.
+
+    The ratio's kicked nodes share one transient, so the first call for them runs it and the others wait
+    for it; settling the ring and closing the run then cost once a ratio rather than once a node.
+    """
+    kicked_nodes = tuple(sorted(set(together) | {node}))
+    key = (str(folder), kicked_nodes, divide, ptrim, f0, charge)
+    with KICK_GUARD:
+        lock = KICK_RUNS.setdefault(key, {"lock": threading.Lock()})["lock"]
+    with lock:
+        entry = KICK_RUNS[key]
+        if "measured" not in entry:
+            entry["measured"] = kick_run(header, cells_text, divide, ptrim, folder, nodes, kicked_nodes, f0, charge,
+                                         first=first)
+    return entry["measured"][node]
+
+
+def injection(header, cells_text, divide, ptrim, folder, nodes, f0, sites, amplitude, periods=12, first=0):
     """Current into each injection node, folded over one input period, with the ring driven at divide times f0."""
     f_in = divide * f0
     saves = [f"@r.xps.{cap}.r1[i]" for cap, _ in sites.values()]
     stop = (20 * divide + periods) / f_in
     text = deck(header, cells_text, divide, ptrim, nodes, stop, 1 / (STEPS * f_in / divide),
                 drive=(f_in, amplitude), saves=saves)
-    run(text, folder)
+    run(text, folder, first=first)
     data = spice.table(Path(folder) / "wave.txt")
     scale = data[next(iter(data))]
     waveforms = {}
@@ -290,21 +356,12 @@ def injection(header, cells_text, divide, ptrim, folder, nodes, f0, sites, ampli
 
 
 def pick_ptrim(header, cells_text, folder, nodes):
-    """The sequencer's rule: largest code whose doubled divide-by-2 frequency still reaches the target, or the nearer neighbour."""
-    measured = {}
+    """The sequencer's rule by ring.search_code, on the probe deck's free-running divide-by-2 ring."""
+    def free_ghz(code):
+        return probe(header, cells_text, 2, code, Path(folder) / f"pick{code}", nodes)[0] / 1e9
 
-    def measure(code):
-        if code not in measured:
-            measured[code] = probe(header, cells_text, 2, code, Path(folder) / f"pick{code}", nodes)[0]
-        return measured[code]
-
-    code = 0
-    for bit in (4, 2, 1):
-        if 2 * measure(code | bit) >= TARGET:
-            code |= bit
-    if code < 7 and abs(2 * measure(code + 1) - TARGET) < abs(2 * measure(code) - TARGET):
-        code += 1
-    return code, measured
+    code, free = ring.search_code(free_ghz)
+    return code, {run: ghz * 1e9 for run, ghz in free.items()}
 
 
 def sites_for(cells_text, divide):
@@ -325,25 +382,27 @@ def isf_at(node, measured):
     return np.mod(phases + np.pi, 2 * np.pi), values
 
 
-def predict_sites(header, cells_text, divide, ptrim, folder, jobs=1, extra=(), amplitude=TANK_PEAK):
+def predict_sites(header, cells_text, divide, ptrim, folder, jobs=1, extra=(), *, amplitude):
     """Kicks at every injection node of the ring (and extra nodes), then the predicted input edges."""
     folder = Path(folder)
     sites = sites_for(cells_text, divide)
     kick_nodes = sorted({node if node in TAILS or node in LOADS else mirror(node) for node in sites} | set(extra))
     nodes = sorted(set(candidates(divide)) | set(sites) | set(kick_nodes))
-    f0, swings, caps = probe(header, cells_text, divide, ptrim, folder / f"probe{divide}", nodes)
+    # the ratio's other decks try the probe's option set first, since a failed set costs each of them
+    # a failed operating point
+    f0, swings, caps, aid = probe(header, cells_text, divide, ptrim, folder / f"probe{divide}", nodes)
     q_swing = {node: caps[node] * swings[node] for node in nodes if caps[node]}
     # one charge for every node, so that the tails, with a small swing of their own, still move the phase well
     # above the simulator's crossing noise
     charge = CHARGE * max(q_swing[node] for node in candidates(divide) if node in q_swing and node in LOADS)
 
     def work(node):
-        return node, kicked(header, cells_text, divide, ptrim, folder / f"kick{divide}_{node}", nodes, node, f0,
-                            charge)
+        return node, kicked(header, cells_text, divide, ptrim, folder / f"kick{divide}", nodes, node, f0,
+                            charge, kick_nodes, first=aid)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         driven = pool.submit(injection, header, cells_text, divide, ptrim, folder / f"inject{divide}", nodes, f0,
-                             sites, amplitude)
+                             sites, amplitude, first=aid)
         measured = dict(pool.map(work, kick_nodes))
         waveforms = driven.result()
     chosen = []
@@ -356,6 +415,6 @@ def predict_sites(header, cells_text, divide, ptrim, folder, jobs=1, extra=(), a
             "sites": sorted(sites), "low": low, "high": high}
 
 
-def predict(ptrim, divide, header_text, cells_text, folder, jobs=1, amplitude=TANK_PEAK):
+def predict(ptrim, divide, header_text, cells_text, folder, jobs=1, *, amplitude):
     result = predict_sites(header_text, cells_text, divide, ptrim, folder, jobs=jobs, amplitude=amplitude)
     return result["low"] / 1e9, result["high"] / 1e9

@@ -14,7 +14,8 @@ sys.path.insert(0, str(HERE.parent / "tools"))
 
 import isf  # noqa: E402
 import spice  # noqa: E402
-from injection import FEMTO, TANK_PEAK, candidates, injection_sites, pick_ptrim, predict_sites  # noqa: E402
+import tank_swing  # noqa: E402
+from injection import FEMTO, candidates, injection_sites, pick_ptrim, predict_sites  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser()
@@ -22,7 +23,8 @@ def main():
     parser.add_argument("--divide", type=int, choices=(2, 3), action="append")
     parser.add_argument("--jobs", type=int, default=spice.jobs())
     parser.add_argument("--all-nodes", action="store_true", help="kick every candidate node, not only injected ones")
-    parser.add_argument("--amplitude", type=float, default=TANK_PEAK, help="tank swing in V peak a side")
+    parser.add_argument("--amplitude", type=float,
+                        help="tank swing in V peak a side, the loaded VCO's at the corner when omitted")
     options = parser.parse_args()
 
     header = spice.header()
@@ -36,11 +38,12 @@ def main():
     else:
         ptrim = options.ptrim
     print(f"ptrim = {ptrim}")
-    print(f"tank_peak_v = {options.amplitude:g}")
+    amplitude = tank_swing.peak() if options.amplitude is None else options.amplitude
+    print(f"tank_peak_v = {amplitude:.4f}")
 
     for divide in options.divide or (2, 3):
         result = predict_sites(header, cells_text, divide, ptrim, folder, jobs=options.jobs,
-                               extra=candidates(divide) if options.all_nodes else (), amplitude=options.amplitude)
+                               extra=candidates(divide) if options.all_nodes else (), amplitude=amplitude)
         print(f"div{divide}_f0_ghz = {result['f0'] / 1e9:.4f}")
         print(f"div{divide}_kick_charge_fc = {result['charge'] / FEMTO:.4f}")
         for node, (phases, values) in sorted(result["isf"].items()):

@@ -68,7 +68,7 @@ SENSE = 1.0
 COUNT_WINDOW = 256 / 100e6
 BAND_TARGET = 1024
 RING_TARGET = 1041
-RING_CODES = 8
+RING_CODES = 16
 SOFT = 1e6
 
 # Divide-by-3 is the narrower static ratio, so its lock at a few points stands in for both lock edges.
@@ -700,6 +700,13 @@ def fill(measured, codes):
     return {c: float(np.polyval(fit, c)) for c in codes if c not in measured}
 
 
+def ring_standins(measured):
+    """Frequencies of the ring codes that were not run. The codes step the delay by a constant ratio, so the
+    stand-ins lie on the straight line through the measured codes in log frequency, which stays positive."""
+    logs = fill({code: math.log(freq) for code, freq in measured.items()}, range(RING_CODES))
+    return {code: math.exp(value) for code, value in logs.items()}
+
+
 def edge_checks(need_low, need_high):
     """Static check points in GHz for each side, outermost first, on a 0.1 GHz grid."""
     low = sorted({min(GRID_EDGES[0], math.floor(need_low * 10) / 10), *GRID_EDGES[:1], WINDOW_EDGES[0]})
@@ -727,7 +734,8 @@ def outermost(points, locks):
 
 def static_lock_at(vbn, code, fin_ghz, temp):
     """Divide-by-3 static lock on the prescaler bench's deck with the die at temp."""
-    deck = ring.deck(vbn, code, 3, fin_ghz * 1e9, ring.STATIC_NS * 1e-9, temp=temp)
+    deck = ring.deck(vbn, code, 3, fin_ghz * 1e9, ring.STATIC_NS * 1e-9, temp=temp,
+                     peak=feedback_path.tank_peak(temp)[0])
     data = ring.simulate(f"div3_{temp:g}c_{fin_ghz:.1f}", deck)
     time_axis = data[next(iter(data))]
     return ring.lockcheck.judge(time_axis, data["input"], data["output"], 3)["locked"]
@@ -788,7 +796,7 @@ def ring_search():
         return ring_hz[ptrim]
 
     # the search code is PTRIM upside down
-    chosen, _ = search(lambda c: ring_count(ring_at(RING_CODES - 1 - c)), 4, 2, RING_CODES - 1, RING_TARGET)
+    chosen, _ = search(lambda c: ring_count(ring_at(RING_CODES - 1 - c)), 8, 4, RING_CODES - 1, RING_TARGET)
     return vbn, ring_hz, RING_CODES - 1 - chosen
 
 
@@ -815,7 +823,7 @@ def coldstart_params(runs, pool):
     far_checks = far_edge_checks()
 
     def near(points):
-        return outermost(points, lambda f: ring.static_lock(vbn, ptrim, 3, f))
+        return outermost(points, lambda f: ring.static_lock(vbn, ptrim, 3, f, feedback_path.tank_peak()[0]))
 
     def distant(points):
         return outermost(points, lambda f: static_lock_at(far_vbn, ptrim, f, far))
@@ -849,7 +857,7 @@ def coldstart_params(runs, pool):
     standin_bands = fill(at_mid, range(BANDS))
     table = {b: curves.curve(b) for b in at_mid}
     table.update({b: (vt, shape + f) for b, f in standin_bands.items()})
-    standin_codes = fill(ring_hz, range(RING_CODES))
+    standin_codes = ring_standins(ring_hz)
 
     print(f"cold start inputs at {temp:g} C, drift from one run at {far:g} C")
     for code in range(RING_CODES):
@@ -872,8 +880,8 @@ def coldstart_params(runs, pool):
                   f"{edges[1] * (1 + edge_tc[1] * (end - temp)):.2f} GHz")
     print(f"vco_tc_ppm_per_c = {vco_tc * 1e6:.1f}")
     print(f"ring_tc_ppm_per_c = {ring_tc * 1e6:.1f}")
-    print(f"stand-in: ring codes {sorted(standin_codes)} lie on the line through the measured codes "
-          f"{sorted(ring_hz)}, because the PTRIM search never counts them")
+    print(f"stand-in: ring codes {sorted(standin_codes)} lie on the line in log frequency through the measured "
+          f"codes {sorted(ring_hz)}, because the PTRIM search never counts them")
     print(f"stand-in: bands {sorted(standin_bands)} are band {operating}'s curve moved to a VMID frequency "
           "on the line through the measured ones, because the band search never counts them")
     print(f"stand-in: the lock edges are the outermost of {checks[0]} and {checks[1]} GHz at {temp:g} C, and of "
@@ -897,7 +905,7 @@ def counted_codes(path, run_end):
     """Bands and PTRIM codes that the logic held long enough to count, from one cold start's listing."""
     flat = coldstart.read_events(path / "codes.txt", coldstart.EVENTS["codes"])
     bands = held_values(*coldstart.word(flat, ["b3", "b2", "b1", "b0"]), run_end)
-    ptrims = held_values(*coldstart.word(flat, ["p2", "p1", "p0"]), run_end)
+    ptrims = held_values(*coldstart.word(flat, ["p3", "p2", "p1", "p0"]), run_end)
     return bands, ptrims
 
 
@@ -960,7 +968,7 @@ def frontend_runs(runs, with_noise):
     peak, near = feedback_path.tank_peak()
     print(f"run model/path: the feedback path from a copy of the VCO's follower to FB at the PFD, PTRIM {ptrim}, "
           f"{TARGET / 1e9:.1f} GHz at {peak:.3f} V a side"
-          + (f" (the {near} corner's swing, none is measured at this one)" if near else ""))
+          + (f" (measured here in the {near} corner's band)" if near else ""))
     print("path delay: the mean latency of the ring's edges after a step delay of the tank, from four steps "
           f"of {feedback_path.STEP * 1e12:.0f} ps, and the time from the ring's edge that clocks FB's retiming "
           "latch to FB at the PFD once the path has settled")

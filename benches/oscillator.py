@@ -21,7 +21,7 @@ COARSE = (0.30, 0.575, 0.85)
 FINE = (0.36875, 0.50625, 0.64375, 0.78125)
 BANDS = 16
 TARGETS = (12.0, 12.4)
-PTRIM = 4
+PTRIM = 8
 PAD = "150f"
 
 # trap at 1.5 ps keeps about 50 steps a cycle at 13.3 GHz
@@ -64,18 +64,31 @@ _vbn = {}
 _vbn_lock = threading.Lock()
 
 
-def unit_vbn():
-    """VBN at which a unit tail (npn13G2 over the 500 ohm rppd) sinks 0.5 mA, for the prescaler's own tails."""
+def unit_vbn(temp=None):
+    """VBN at which a unit tail (npn13G2 over the 500 ohm rppd) sinks 0.5 mA, for the prescaler's own tails,
+    with the die at temp when one is given."""
+    key = "value" if temp is None else float(temp)
     with _vbn_lock:
-        if "value" not in _vbn:
-            _vbn["value"] = _unit_vbn()
-    return _vbn["value"]
+        if key not in _vbn:
+            _vbn[key] = _unit_vbn(temp)
+    return _vbn[key]
 
 
-def _unit_vbn():
-    path = spice.folder("vco_unit_tail")
+def header(temp=None):
+    """The corner's model lines, with the die at temp when one is given."""
+    text = spice.header()
+    if temp is None:
+        return text
+    line = f".temp {temp:g}"
+    if re.search(r"^\.temp\b.*$", text, re.I | re.M):
+        return re.sub(r"^\.temp\b.*$", line, text, flags=re.I | re.M)
+    return text.rstrip("\n") + "\n" + line + "\n"
+
+
+def _unit_vbn(temp=None):
+    path = spice.folder("vco_unit_tail" if temp is None else f"vco_unit_tail_{temp:g}c")
     spice.run(f"""* unit tail
-{spice.header()}
+{header(temp)}
 vbn base 0 1.1
 vcol col 0 {spice.corner()["vdd33"] - 1.2}
 xq col base emitter 0 npn13G2 Nx=1
@@ -96,15 +109,16 @@ wrdata unit.txt current
     return float(np.interp(0.5e-3, current, sweep))
 
 
-def deck(band, vtunes, options="", indices=None, nodeset=None, prescaler=True, run=LONG, held=None):
+def deck(band, vtunes, options="", indices=None, nodeset=None, prescaler=True, run=LONG, held=None, temp=None):
     """One ngspice deck that runs every VTUNE point of one band in sequence, or without the
-    prescaler and its loads, the operating point that seeds it."""
+    prescaler and its loads, the operating point that seeds it. With temp, the die is at temp and the
+    prescaler's tail bias is set there too."""
     level = spice.corner()
     vdd33, vdd = level["vdd33"], level["vdd"]
     high, low = vdd33 - 0.85, vdd33 - 1.15
     bits = [vdd if band >> b & 1 else 0.0 for b in range(4)]
-    trim = [vdd if PTRIM >> b & 1 else 0.0 for b in range(3)]
-    lines = [f"* vco band {band}", spice.header(), spice.cells(["vco", "bias", "prescaler", "drv"]),
+    trim = [vdd if PTRIM >> b & 1 else 0.0 for b in range(4)]
+    lines = [f"* vco band {band}", header(temp), spice.cells(["vco", "bias", "prescaler", "drv"]),
              (ROOT / "ip" / "coil.spice").read_text()]
 
     lines.append(f"""
@@ -142,13 +156,14 @@ cwvbn vbn VSS 150f $ wire
     if prescaler:
         lines.append(f"""
 * prescaler held in divide-by-2
-xps psp psn mcp mcn pt0 pt1 pt2 pckp pckn vbn_ps vcc_ps vdd_ps VSS prescaler
-vbn_ps vbn_ps VSS {ramp(f"{unit_vbn():.4f}")}
+xps psp psn mcp mcn pt0 pt1 pt2 pt3 pckp pckn vbn_ps vcc_ps vdd_ps VSS prescaler
+vbn_ps vbn_ps VSS {ramp(f"{unit_vbn(temp):.4f}")}
 vcc_ps vcc_ps VSS {ramp(vdd33)}
 vdd_ps vdd_ps VSS {ramp(vdd)}
 vpt0 pt0 VSS {ramp(trim[0])}
 vpt1 pt1 VSS {ramp(trim[1])}
 vpt2 pt2 VSS {ramp(trim[2])}
+vpt3 pt3 VSS {ramp(trim[3])}
 vmcp mcp VSS {ramp(f"{low:.4f}")}
 vmcn mcn VSS {ramp(f"{high:.4f}")}
 cw2 psp VSS 8f $ wire
@@ -214,10 +229,10 @@ def complete(path, stop=seconds(STOP)):
     return bool(last) and float(last[0]) > 0.99 * stop
 
 
-def operating_point(band, vtune, path):
+def operating_point(band, vtune, path, temp=None):
     """Node voltages of the deck without the prescaler, or None where that fails too."""
     try:
-        log = spice.run(deck(band, [vtune], prescaler=False), path, name="seed.sp")
+        log = spice.run(deck(band, [vtune], prescaler=False, temp=temp), path, name="seed.sp")
     except spice.SimulationError:
         return None
     found = {}
@@ -248,10 +263,11 @@ def held_nodes(band, vtune, path, first=0):
     raise spice.SimulationError(f"{path}: no operating point for band {band} at VTUNE {vtune}")
 
 
-def sweep(band, vtunes, name=None, run=LONG, first=0, held=None):
+def sweep(band, vtunes, name=None, run=LONG, first=0, held=None, temp=None):
     """Frequency in GHz and VCO power in mW at each VTUNE of one band at the present corner, and the
     attempt that brought in the last points (None where the held nodes served every point). The held
-    nodes are tried first, then the attempts from first on and the rest in order."""
+    nodes are tried first, then the attempts from first on and the rest in order. With temp, the die
+    is at temp."""
     vtunes = [float(v) for v in vtunes]
     path = spice.folder(name or f"vco_band{band}")
     for old in path.glob("point*.txt"):
@@ -262,10 +278,10 @@ def sweep(band, vtunes, name=None, run=LONG, first=0, held=None):
     for attempt in ([None] if held else []) + attempts(first):
         seeded, options = ATTEMPTS[attempt] if attempt is not None else (False, "")
         if seeded and seed is None:
-            seed = operating_point(band, vtunes[pending[0]], path) or {}
+            seed = operating_point(band, vtunes[pending[0]], path, temp) or {}
         try:
             spice.run(deck(band, [vtunes[i] for i in pending], options, pending, seed if seeded else None, run=run,
-                           held=held if attempt is None else None),
+                           held=held if attempt is None else None, temp=temp),
                       path, name="held.sp" if attempt is None else f"deck{attempt}.sp")
         except spice.SimulationError:
             if attempt == attempts(first)[-1]:

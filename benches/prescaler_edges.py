@@ -10,15 +10,16 @@ from concurrent.futures import ThreadPoolExecutor
 import lockcheck
 import ring
 import spice
+import tank_swing
 from ring import MAX_RUNS, EdgeError, find_edge, static_check
 
 
-def static_edges(vbn, code, pool, folder="prescaler_edges", inside=ring.TARGET, max_runs=MAX_RUNS,
+def static_edges(vbn, code, pool, peak, folder="prescaler_edges", inside=ring.TARGET, max_runs=MAX_RUNS,
                  divides=(2, 3)):
     """Edges of each ratio as {(divide, side): (locked, unlocked, runs)}, the searches side by side."""
     searches = {}
     for divide in divides:
-        check = static_check(vbn, code, divide, folder)
+        check = static_check(vbn, code, divide, folder, peak)
         if not check(inside):
             raise EdgeError(f"divide-by-{divide} does not lock at {inside} GHz")
         for side, direction in (("low", -1), ("high", 1)):
@@ -38,30 +39,29 @@ def report(edges):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--ptrim", type=int, choices=range(8), help="trim code, by the sequencer's rule when omitted")
+    parser.add_argument("--ptrim", type=int, choices=ring.CODES, help="trim code, by the sequencer's rule when omitted")
     parser.add_argument("--divide", type=int, choices=(2, 3), action="append")
-    parser.add_argument("--peak", type=float, help="tank swing in V peak a side, the bench's own when omitted")
+    parser.add_argument("--peak", type=float, help="tank swing in V peak a side, the loaded VCO's when omitted")
     parser.add_argument("--jobs", type=int, default=spice.jobs())
     options = parser.parse_args(arguments)
     start = time.process_time()
 
-    # the bench's deck reads its drive from the module
     folder = "prescaler_edges"
-    if options.peak is not None:
-        ring.TANK_PEAK = options.peak
-        folder = f"prescaler_edges/peak{options.peak:g}"
-    print(f"tank_peak_v = {ring.TANK_PEAK:g}")
+    peak = options.peak
+    if peak is None:
+        peak = tank_swing.peak()
+    else:
+        folder = f"prescaler_edges/peak{peak:g}"
+    print(f"tank_peak_v = {peak:.4f}")
 
     vbn = ring.unit_tail_vbn(spice.folder("prescaler_edges/vbn"))
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         if options.ptrim is None:
-            free = dict(zip(ring.CODES,
-                            pool.map(lambda code: ring.free_running(vbn, code, 2)[0], ring.CODES)))
-            code = ring.pick_code(free)
+            code, _ = ring.search_code(lambda code: ring.free_running(vbn, code, 2)[0])
         else:
             code = options.ptrim
         print(f"ptrim = {code}")
-        report(static_edges(vbn, code, pool, folder, divides=options.divide or (2, 3)))
+        report(static_edges(vbn, code, pool, peak, folder, divides=options.divide or (2, 3)))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {time.process_time() - start + usage.ru_utime + usage.ru_stime:.0f}")

@@ -17,19 +17,11 @@ import spice  # noqa: E402
 
 GRID = (11.1, 11.4, 11.7, 12.2, 12.7, 13.0, 13.3)
 TARGET = 12.2
-CODES = range(8)
+CODES = range(16)
 # steps are counted on the divide-by-2 output, the fastest signal that the judgement reads,
 # which leaves 25 a cycle for the input sine
 STEPS = 50
 OUTPUT_RATIO = 2
-# Tank swing in V peak a side at the follower bases, as the loaded tank in the deck of benches/vco.py gives it
-# from 1.0 to 1.6 ns in the band that serves 12.2 GHz at VMID, at the corner's own conditions (tt band 9,
-# slow band 12, fast band 5). The bench must not drive harder than the vco does, because the lock edges
-# widen with the swing, and it runs the prescaler at the corner's own temperature only, so the swing is taken
-# there too. Over -40 to 125 C it moves by at most 7 % and is least at the slow corner's own 125 C.
-# The figures must be measured again whenever the vco or its loads change.
-TANK_PEAKS = {"tt": 0.304, "slow": 0.263, "fast": 0.338}
-TANK_PEAK = TANK_PEAKS.get(spice.corner()["corner"])
 FREE_NS = 4.0
 STATIC_NS = 10.0
 # a swallow run settles within 0.6 of a frame at every corner, so one frame is left to settle and three are
@@ -41,8 +33,8 @@ SETTLE_FRAMES = 1
 RAMP_NS = 1
 # the swallow pattern is judged inside the specification window only, so its edges never read wider than 11.7 to 12.7 GHz
 SWALLOW_GRID = tuple(round(11.7 + 0.1 * k, 1) for k in range(11))
-# a code picked at one end of the temperature range is held at the corner's own temperature
-HOLD_PICK_TEMP = {"slow": -40.0, "fast": 125.0}
+# a code picked at either end of the temperature range is held at the other end
+HOLD_TEMPS = (-40.0, 125.0)
 EDGE_RUNS = 12
 
 
@@ -116,13 +108,14 @@ def clock_loads():
         ]
     return lines
 
-def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False, temp=None):
-    """One transient of the prescaler behind a copy of the vco follower."""
+def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False, temp=None, peak=None):
+    """One transient of the prescaler behind a copy of the vco follower, its tank driven at fin with peak
+    volts a side, or held at DC without fin."""
     c, high, low = levels()
-    if fin and TANK_PEAK is None:
-        raise spice.SimulationError(f"no tank swing for corner {c['corner']}")
+    if fin and not (peak and peak > 0):
+        raise spice.SimulationError(f"a driven prescaler deck needs the tank swing, not {peak}")
     vdd33 = c["vdd33"]
-    bits = [c["vdd"] if (code >> k) & 1 else 0.0 for k in range(3)]
+    bits = [c["vdd"] if (code >> k) & 1 else 0.0 for k in range(4)]
     step = float(f"{OUTPUT_RATIO / (STEPS * (fin or TARGET * 1e9)):.4e}")
     # a stop time that falls just past a whole step leaves a last step of almost nothing, which ngspice
     # can refuse with a timestep too small at the very end, so the stop is moved to half a step past one
@@ -147,14 +140,15 @@ def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False, temp=None):
         f"vpt0 PT0 0 {level(bits[0])}",
         f"vpt1 PT1 0 {level(bits[1])}",
         f"vpt2 PT2 0 {level(bits[2])}",
+        f"vpt3 PT3 0 {level(bits[3])}",
         "",
         "* vco follower copy, driven by the tank",
         f"vtank tank 0 {level(vdd33)}",
     ]
     for side, sign in (("p", 1), ("n", -1)):
-        swing = f"sin(0 {sign * TANK_PEAK} {fin:.6g} 0 0 0)" if fin else "0"
+        swing = f"sin(0 {sign * peak:.4f} {fin:.6g} 0 0 0)" if fin else "0"
         lines += [f"vtank{side} tank{side} tank {swing}"] + follower(side)
-    lines += ["", "xps INP INN MCP MCN PT0 PT1 PT2 OUTP OUTN VBN VDD33PS VDD 0 prescaler",
+    lines += ["", "xps INP INN MCP MCN PT0 PT1 PT2 PT3 OUTP OUTN VBN VDD33PS VDD 0 prescaler",
               "cwoutp OUTP 0 10f $ wire", "cwoutn OUTN 0 10f $ wire", ""]
 
     if swallow:
@@ -240,16 +234,17 @@ def free_running(vbn, code, divide, temp=None):
     return (edges.size - 1) / (edges[-1] - edges[0]) / 1e9, float(np.mean(data["supply"][late]))
 
 
-def static_lock(vbn, code, divide, fin_ghz, tag=""):
-    data = simulate(f"div{divide}{tag}_{fin_ghz:.1f}", deck(vbn, code, divide, fin_ghz * 1e9, STATIC_NS * 1e-9))
+def static_lock(vbn, code, divide, fin_ghz, peak, tag="", temp=None):
+    text = deck(vbn, code, divide, fin_ghz * 1e9, STATIC_NS * 1e-9, temp=temp, peak=peak)
+    data = simulate(f"div{divide}{tag}_{fin_ghz:.1f}", text)
     time_axis = data[next(iter(data))]
     return lockcheck.judge(time_axis, data["input"], data["output"], divide)["locked"]
 
 
-def swallow_run(vbn, code, fin_ghz):
+def swallow_run(vbn, code, fin_ghz, peak, tag=""):
     """Lock of the swallow pattern and the least select margin in seconds, over the frames after settling."""
     stop = FRAMES * FRAME_INPUTS / (fin_ghz * 1e9)
-    data = simulate(f"swallow_{fin_ghz:.1f}", deck(vbn, code, 2, fin_ghz * 1e9, stop, swallow=True))
+    data = simulate(f"swallow{tag}_{fin_ghz:.1f}", deck(vbn, code, 2, fin_ghz * 1e9, stop, swallow=True, peak=peak))
     return swallow_verdict(data)
 
 
@@ -292,6 +287,44 @@ def search(check, grid, pool=None):
 def pick_code(free):
     """Code whose doubled free-running divide-by-2 frequency is nearest the target."""
     return min(free, key=lambda code: (abs(2 * free[code] - TARGET), code))
+
+
+def search_code(free_ghz, codes=CODES):
+    """The code that pick_code would take among all codes, by bisection on a ring that slows with the code.
+
+    free_ghz(code) gives the divide-by-2 free-running frequency in GHz. Returns the code and the frequency
+    of every code that was run. The bisection keeps the last code at or above the target and the first code
+    below it, so the two neighbours of the target are always among the runs and about log2 of the codes
+    are run. A run that does not fall with the code raises, because the bisection would then pick blind.
+    """
+    codes = list(codes)
+    if not codes or codes != sorted(set(codes)):
+        raise ValueError(f"codes must be distinct and rising, not {codes}")
+    free = {}
+
+    def run(index):
+        code = codes[index]
+        free[code] = float(free_ghz(code))
+        if not np.isfinite(free[code]):
+            raise ValueError(f"free-running frequency at code {code} is {free[code]}")
+        return free[code]
+
+    # fast is the last index at or above the target, slow the first below it; the ends stand outside
+    fast, slow = -1, len(codes)
+    while slow - fast > 1:
+        middle = (fast + slow) // 2
+        if 2 * run(middle) >= TARGET:
+            fast = middle
+        else:
+            slow = middle
+
+    ran = sorted(free)
+    falling = [free[a] > free[b] for a, b in zip(ran, ran[1:])]
+    if not all(falling):
+        table = ", ".join(f"{code}: {free[code]:.4f}" for code in ran)
+        raise ValueError(f"free-running frequency does not fall with the code ({table} GHz)")
+    near = {codes[i]: free[codes[i]] for i in (fast, slow) if 0 <= i < len(codes)}
+    return pick_code(near), free
 
 
 # bisection of a static lock edge
@@ -354,10 +387,10 @@ def find_edge(check, inside, direction, step=FIRST_STEP, resolution=RESOLUTION, 
     return round(locked, 4), round(unlocked, 4), runs
 
 
-def static_check(vbn, code, divide, folder):
+def static_check(vbn, code, divide, folder, peak):
     """Lock of one static run at fin GHz, judged as the prescaler bench judges its grid points."""
     def check(fin_ghz):
-        text = deck(vbn, code, divide, fin_ghz * 1e9, STATIC_NS * 1e-9)
+        text = deck(vbn, code, divide, fin_ghz * 1e9, STATIC_NS * 1e-9, peak=peak)
         path = spice.folder(f"{folder}/div{divide}_{fin_ghz:.4f}".replace(".", "p"))
         spice.run(text, path)
         data = drop_repeats(spice.table(path / "wave.txt"))

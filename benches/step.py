@@ -305,7 +305,7 @@ def path_delay(n, f_ref, ptrim):
     _, near = feedback_path.tank_peak()
     print(f"run loop_path: the feedback path at PTRIM {ptrim}, {found['ring'] * 1e12:.1f} ps in the ring and "
           f"{found['counters'] * 1e12:.1f} ps from the ring to FB at the PFD"
-          + (f", driven at the {near} corner's tank swing" if near else ""))
+          + (f", driven at the tank swing measured here in the {near} corner's band" if near else ""))
     return found["path_delay"]
 
 

@@ -89,7 +89,7 @@ def frame(corner, cells, codes, top, ramp=False):
     With ramp, supplies and codes rise from zero and PRESET is held high until it is moved."""
     vdd, vdd33 = corner["vdd"], corner["vdd33"]
     coil = (spice.ROOT / "ip" / "coil.spice").read_text()
-    band, icp, ptrim = bits(codes["band"], 4), bits(codes["icp"], 4), bits(codes["ptrim"], 3)
+    band, icp, ptrim = bits(codes["band"], 4), bits(codes["icp"], 4), bits(codes["ptrim"], 4)
 
     def level(value):
         return f"pwl(0 0 {RAMP:.3e} {value})" if ramp else f"{value}"
@@ -131,7 +131,7 @@ def frame(corner, cells, codes, top, ramp=False):
         "clq1 FBQ1 0 5f",
     ]
 
-    ports = ("REFIN CKOUTP CKOUTN S B0 B1 B2 B3 VCO_EN I0 I1 I2 I3 PT0 PT1 PT2 PRESET CLK100 FBQ0 FBQ1 "
+    ports = ("REFIN CKOUTP CKOUTN S B0 B1 B2 B3 VCO_EN I0 I1 I2 I3 PT0 PT1 PT2 PT3 PRESET CLK100 FBQ0 FBQ1 "
              + " ".join(port for port, _ in SUPPLIES) + " 0")
     lines.append(f"xdut {ports} clockgen")
     return lines
@@ -413,18 +413,18 @@ def waveforms(path):
 def block_runs(corner):
     """Band, preset VTUNE, local gain, pump code and currents, and PTRIM from the blocks' own runs.
 
-    The VCO's band search is sequential, so the ring's free-running runs and the pump's two runs
-    share the other workers."""
+    The VCO's band search and the ring's PTRIM search are sequential, so the two run side by side and the
+    pump's runs share the other workers."""
     with ThreadPoolExecutor(max_workers=spice.jobs()) as pool:
         preset = pool.submit(preset_band, N * F_REF)
         vbn = pool.submit(ring.unit_tail_vbn, spice.folder("loop_vbn")).result()
-        free = {code: pool.submit(ring.free_running, vbn, code, 2) for code in range(8)}
+        trim = pool.submit(ring.search_code, lambda code: ring.free_running(vbn, code, 2)[0])
         table = pool.submit(pump_table)
         ohms = pool.submit(filter_gain)
         band, vtune, kvco, kvco2 = preset.result()
         icp_code = pump_code(pool.submit(window_gains, band).result(), currents_at(table.result()), ohms.result())
         currents = {name: pool.submit(pump_current, corner, icp_code, vtune, name) for name in ("up", "down")}
-        ptrim = ring.pick_code({code: run.result()[0] for code, run in free.items()})
+        ptrim, _ = trim.result()
         up, down = currents["up"].result(), currents["down"].result()
     return {"band": band, "vtune": vtune, "kvco": kvco, "kvco2": kvco2, "icp": icp_code, "ptrim": ptrim,
             "up": up, "down": down}

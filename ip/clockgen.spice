@@ -1,7 +1,7 @@
 * clockgen top level
 * each block has supply pins of its own, so that its current is measured and the vco's supply stays quiet
 
-.subckt clockgen REFIN CKOUTP CKOUTN S B0 B1 B2 B3 VCO_EN I0 I1 I2 I3 PT0 PT1 PT2 PRESET
+.subckt clockgen REFIN CKOUTP CKOUTN S B0 B1 B2 B3 VCO_EN I0 I1 I2 I3 PT0 PT1 PT2 PT3 PRESET
 + CLK100 FBQ0 FBQ1
 + VDD33_VCO VDD33_PS VDD33_PC VDD33_SC VDD33_C2C VDD33_DRV VDD33_BIAS VDD33_CP
 + VDD_VCO VDD_PS VDD_SC VDD_C2C VDD_REF VDD_PFD VDD_CP VDD_D4R VDD_D4F VDD_BIAS VSS
@@ -19,7 +19,7 @@ xcoil TANKP TANKN VDD33_VCO VSS coil
 xdrv DRP DRN CKOUTP CKOUTN VBN VDD33_DRV VSS drv
 
 * feedback path
-xps PSP PSN MCP MCN PT0 PT1 PT2 PCKP PCKN VBN VDD33_PS VDD_PS VSS prescaler
+xps PSP PSN MCP MCN PT0 PT1 PT2 PT3 PCKP PCKN VBN VDD33_PS VDD_PS VSS prescaler
 xpc PCKP PCKN FBP FBN FRP FRN VBN VDD33_PC VSS pcount
 xsc PCKP PCKN FRP FRN S MCP MCN VBN VDD33_SC VDD_SC VSS scount
 xc2c FBP FBN FBCK VBN VDD33_C2C VDD_C2C VSS cml2cmos

@@ -28,7 +28,7 @@ TOP = "coldstart_logic"
 
 F_REF = 400e6
 BANDS = 16
-CODES = 8
+CODES = 16
 PUMP_CODES = 16
 TEMP_RANGE = (-40.0, 125.0)
 
@@ -56,11 +56,11 @@ LOGIC_DELAY = 10e-12
 
 LEAST_CYCLES = 100
 
-OUTPUTS = ("p2 p1 p0 en b3 b2 b1 b0 i3 i2 i1 i0 preset s lock lol st3 st2 st1 st0").split()
-ANALOG = ("p2 p1 p0 en b3 b2 b1 b0 i3 i2 i1 i0 preset s lock").split()
+OUTPUTS = ("p3 p2 p1 p0 en b3 b2 b1 b0 i3 i2 i1 i0 preset s lock lol st3 st2 st1 st0").split()
+ANALOG = ("p3 p2 p1 p0 en b3 b2 b1 b0 i3 i2 i1 i0 preset s lock").split()
 EVENTS = {
     "ref": ["refd"], "fb": ["fbd"], "lock": ["lock", "lol"], "state": ["st3", "st2", "st1", "st0"],
-    "codes": ["b3", "b2", "b1", "b0", "p2", "p1", "p0", "i3", "i2", "i1", "i0", "preset"],
+    "codes": ["b3", "b2", "b1", "b0", "p3", "p2", "p1", "p0", "i3", "i2", "i1", "i0", "preset"],
     "pfd": ["up", "dn"],
 }
 PTRIM_SEARCH = 2
@@ -83,11 +83,12 @@ def development_curves():
 
 def development_params():
     """Plausible block figures at tt for runs outside the model bench. Only the pump's currents follow a
-    run, the pump's code deck at tt on its schematic (48 base and 4 code fingers of about 3.7 uA)."""
+    run, the pump's code deck at tt on its schematic (48 base and 4 code fingers of about 3.7 uA). The ring's
+    delay runs from 0.7 to 1.5 times its nominal in equal ratios of 5.2 % a code, with PTRIM 7 at 6.1 GHz."""
     return {
         "tuning": development_curves(),
-        "ring": {code: 6.1e9 * (1 + 0.05 * (4 - code)) for code in range(CODES)},
-        "edges": (11.7e9, 12.7e9, 4),
+        "ring": {code: 6.1e9 * (1.5 / 0.7) ** ((7 - code) / 15) for code in range(CODES)},
+        "edges": (11.7e9, 12.7e9, 7),
         "edges_far": (11.6e9, 12.6e9, 125.0),
         "pump": {code: ((0.30, 0.575, 0.85), [177e-6 + 14.5e-6 * code] * 3, [177e-6 + 14.5e-6 * code] * 3)
                  for code in range(PUMP_CODES)},
@@ -295,7 +296,7 @@ def deck(p, n, osdi):
         "",
         "* oscillator, prescaler and counters as a rate",
         f"bband bandkey 0 v = {KEY_STEP:g} * (v(b0a) + 2 * v(b1a) + 4 * v(b2a) + 8 * v(b3a)) + v(vtune)",
-        "bring ringkey 0 v = v(p0a) + 2 * v(p1a) + 4 * v(p2a)",
+        "bring ringkey 0 v = v(p0a) + 2 * v(p1a) + 4 * v(p2a) + 8 * v(p3a)",
         "avco %v(bandkey) %v(fvco) vcotable",
         _pwl("vcotable", vco_x, vco_y),
         "aring %v(ringkey) %v(fring) ringtable",
@@ -573,7 +574,7 @@ def measure(folder, p, n):
     pulse = min(pulse_width(*flat[node], locked_at, locked_at + p["hold"]) for node in ("up", "dn"))
 
     code_times, band = word(flat, ["b3", "b2", "b1", "b0"])
-    _, ptrim = word(flat, ["p2", "p1", "p0"])
+    _, ptrim = word(flat, ["p3", "p2", "p1", "p0"])
     _, icp = word(flat, ["i3", "i2", "i1", "i0"])
     codes = {key: int(level_at(code_times, value, locked_at)) for key, value in
              (("band", band), ("ptrim", ptrim), ("icp", icp))}

@@ -7,6 +7,7 @@ module coldstart_logic (
     input  logic FBQ1,
     input  logic FBQ0,
     input  logic SWALLOW,
+    output logic PTRIM3,
     output logic PTRIM2,
     output logic PTRIM1,
     output logic PTRIM0,
@@ -30,8 +31,7 @@ module coldstart_logic (
 );
 
   // d_cosim maps the vectors of a port bit by bit in an order that is not documented, so every port is a scalar
-  logic [2:0] ptrim;
-  logic [3:0] band, icp;
+  logic [3:0] ptrim, band, icp;
   logic [2:0] step;
   logic       write;
 
@@ -48,7 +48,7 @@ module coldstart_logic (
 
   assign write = (step == 3'd4);
 
-  assign {PTRIM2, PTRIM1, PTRIM0} = ptrim;
+  assign {PTRIM3, PTRIM2, PTRIM1, PTRIM0} = ptrim;
   assign {BAND3, BAND2, BAND1, BAND0} = band;
   assign {ICP3, ICP2, ICP1, ICP0} = icp;
   assign LOL = core.bus.lol;

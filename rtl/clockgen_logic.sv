@@ -9,7 +9,7 @@ module clockgen_logic (
     input  logic [7:0] WDATA,
     input  logic       WE,
     output logic [7:0] RDATA,
-    output logic [2:0] PTRIM,
+    output logic [3:0] PTRIM,
     output logic       VCO_EN,
     output logic [3:0] BAND,
     output logic [3:0] ICP,
@@ -22,7 +22,7 @@ module clockgen_logic (
   logic [11:0] count, last_count;
   logic        enable, swallow, manual, restart, retune, lol_set, cal_fail;
   logic [3:0]  manual_band, state;
-  logic [2:0]  manual_ptrim;
+  logic [3:0]  manual_ptrim;
 
   reset_sync clock_reset (.clock(CLK100), .reset_n(RST_N), .synced_n(reset_n));
   reset_sync feedback_reset (.clock(FB100), .reset_n(RST_N), .synced_n(fb_reset_n));

@@ -8,7 +8,7 @@ module registers (
     input  logic        write_enable,
     output logic [7:0]  read_data,
     input  logic [3:0]  band,
-    input  logic [2:0]  ptrim,
+    input  logic [3:0]  ptrim,
     input  logic        lock,
     input  logic        lol_set,
     input  logic        cal_fail,
@@ -18,7 +18,7 @@ module registers (
     output logic        swallow,
     output logic        manual,
     output logic [3:0]  manual_band,
-    output logic [2:0]  manual_ptrim,
+    output logic [3:0]  manual_ptrim,
     output logic        restart,
     output logic        retune,
     output logic [3:0]  icp
@@ -62,7 +62,7 @@ module registers (
       swallow      <= 1'b0;
       manual       <= 1'b0;
       manual_band  <= 4'd8;
-      manual_ptrim <= 3'd3;
+      manual_ptrim <= 4'd7;
       restart      <= 1'b0;
       retune       <= 1'b0;
       lol          <= 1'b0;
@@ -79,7 +79,7 @@ module registers (
         retune  <= (write_data[1] != swallow) || (write_data[3] != manual);
       end
       if (write_enable && address == BAND) manual_band <= write_data[3:0];
-      if (write_enable && address == PTRIM) manual_ptrim <= write_data[2:0];
+      if (write_enable && address == PTRIM) manual_ptrim <= write_data[3:0];
       if (write_enable && address[4]) icp_table[address[3:0]] <= write_data[3:0];
 
       // a new loss wins over a clear in the same cycle
@@ -102,7 +102,7 @@ module registers (
         case (address)
           CTRL:       read_data <= {4'd0, manual, 1'b0, swallow, enable};
           BAND:       read_data <= {4'd0, band};
-          PTRIM:      read_data <= {5'd0, ptrim};
+          PTRIM:      read_data <= {4'd0, ptrim};
           STATUS:     read_data <= {state, 1'b0, cal_fail, lol, lock};
           COUNT_LOW:  read_data <= last_count[7:0];
           COUNT_HIGH: read_data <= {4'd0, count_high};

@@ -8,11 +8,11 @@ module sequencer (
     input  logic        swallow,
     input  logic        manual,
     input  logic [3:0]  manual_band,
-    input  logic [2:0]  manual_ptrim,
+    input  logic [3:0]  manual_ptrim,
     input  logic        restart,
     input  logic        retune,
     output logic [3:0]  band,
-    output logic [2:0]  ptrim,
+    output logic [3:0]  ptrim,
     output logic        vco_en,
     output logic        preset,
     output logic        s_out,
@@ -44,7 +44,7 @@ module sequencer (
 
   // window arithmetic
   logic        is_band, low, now_nearer, fails;
-  logic [3:0]  top, next_code, chosen;
+  logic [3:0]  next_code, chosen;
   logic [11:0] window, target, error_now, error_tested, error_best, spread, difference;
 
   function automatic logic [11:0] distance(input logic [11:0] a, input logic [11:0] b);
@@ -55,7 +55,6 @@ module sequencer (
 
   always_comb begin
     is_band      = (state == BAND_SEARCH);
-    top          = is_band ? 4'd15 : 4'd7;
     target       = is_band ? BAND_TARGET : RING_TARGET;
     window       = count - window_start;
     low          = window < target;
@@ -69,7 +68,7 @@ module sequencer (
     difference   = count - reference;
 
     if (step != 4'd0) next_code = low ? code + step : code - step;
-    else if (low && code != top) next_code = code + 4'd1;
+    else if (low && code != 4'd15) next_code = code + 4'd1;
     else next_code = code - 4'd1;
   end
 
@@ -77,12 +76,12 @@ module sequencer (
   // so that a higher search code always counts more, as for the band.
   task automatic apply(input logic [3:0] value);
     if (is_band) band <= value;
-    else ptrim <= ~value[2:0];
+    else ptrim <= ~value;
   endtask
 
-  task automatic begin_search(input logic for_band);
-    code      <= for_band ? 4'd8 : 4'd4;
-    step      <= for_band ? 4'd4 : 4'd2;
+  task automatic begin_search;
+    code      <= 4'd8;
+    step      <= 4'd4;
     neighbour <= 1'b0;
     counting  <= 1'b0;
     timer     <= COUNT_SETTLE;
@@ -99,9 +98,9 @@ module sequencer (
       timer  <= TRIM_TIME;
     end else begin
       vco_en <= 1'b0;
-      ptrim  <= 3'd3;
+      ptrim  <= 4'd7;
       state  <= PTRIM_SEARCH;
-      begin_search(1'b0);
+      begin_search();
     end
   endtask
 
@@ -133,7 +132,7 @@ module sequencer (
       lost_once    <= 1'b0;
       last_count   <= '0;
       band         <= 4'd8;
-      ptrim        <= 3'd3;
+      ptrim        <= 4'd7;
       vco_en       <= 1'b0;
       preset       <= 1'b1;
       s_out        <= 1'b0;
@@ -198,7 +197,7 @@ module sequencer (
                 end else begin
                   vco_en <= 1'b1;
                   state  <= BAND_SEARCH;
-                  begin_search(1'b1);
+                  begin_search();
                   band <= 4'd8;
                 end
               end

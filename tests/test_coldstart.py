@@ -52,22 +52,22 @@ def test_bus_word_puts_the_first_name_highest():
 
 # lock time
 
-STATE_TIMES = np.array([0, 4.061e-9, 2.114061e-6, 14.354061e-6, 29.654061e-6, 37.874061e-6])
+STATE_TIMES = np.array([0, 4.061e-9, 2.114061e-6, 17.414061e-6, 32.714061e-6, 40.934061e-6])
 STATES = np.array([0, 1, 2, 3, 4, 7])
 
 
 def test_lock_time_counts_from_the_ptrim_search():
-    lock_times = np.array([0, 37.874061e-6])
+    lock_times = np.array([0, 40.934061e-6])
     elapsed, start, locked = coldstart.lock_time(STATE_TIMES, STATES, lock_times, np.array([0, 1]))
-    assert elapsed == pytest.approx(35.76e-6, abs=1e-12)
+    assert elapsed == pytest.approx(38.82e-6, abs=1e-12)
     assert start == pytest.approx(2.114061e-6)
-    assert locked == pytest.approx(37.874061e-6)
+    assert locked == pytest.approx(40.934061e-6)
 
 
 def test_lock_before_the_search_is_not_counted():
-    lock_times = np.array([0, 1e-6, 1.5e-6, 40e-6])
+    lock_times = np.array([0, 1e-6, 1.5e-6, 42e-6])
     elapsed, _, _ = coldstart.lock_time(STATE_TIMES, STATES, lock_times, np.array([0, 1, 0, 1]))
-    assert elapsed == pytest.approx(40e-6 - 2.114061e-6, abs=1e-12)
+    assert elapsed == pytest.approx(42e-6 - 2.114061e-6, abs=1e-12)
 
 
 def test_no_lock_fails():
@@ -176,8 +176,41 @@ def test_worst_of_nothing_fails():
 
 def test_typical_parameters_pass():
     p = coldstart.settings(coldstart.development_params())
-    assert p["edges"] == (11.7e9, 12.7e9, 4)
+    assert p["edges"] == (11.7e9, 12.7e9, 7)
     assert p["edges_far"] == (11.6e9, 12.6e9, 125.0)
+
+
+def test_development_ring_spans_sixteen_codes_of_five_percent():
+    ring = coldstart.development_params()["ring"]
+    assert sorted(ring) == list(range(16))
+    assert ring[7] == pytest.approx(6.1e9)
+    assert ring[0] / ring[15] == pytest.approx(1.5 / 0.7)
+    ratios = [ring[code] / ring[code + 1] for code in range(15)]
+    assert ratios == pytest.approx([(1.5 / 0.7) ** (1 / 15)] * 15)
+    assert 1.04 < ratios[0] < 1.06
+
+
+@pytest.mark.parametrize("codes", [range(8), range(1, 17), range(17)])
+def test_ring_table_of_other_codes_fails(codes):
+    params = dict(coldstart.development_params(), ring={code: 6.1e9 for code in codes})
+    with pytest.raises(ValueError, match="PTRIM codes 0 to 15"):
+        coldstart.settings(params)
+
+
+def test_deck_keys_the_ring_table_by_four_trim_bits():
+    p = coldstart.settings(coldstart.development_params())
+    text = coldstart.deck(p, 30, {"feedback": "f.osdi", "pumpcode": "p.osdi"})
+    assert "bring ringkey 0 v = v(p0a) + 2 * v(p1a) + 4 * v(p2a) + 8 * v(p3a)\n" in text
+    table = re.search(r"^\.model ringtable pwl\(x_array=\[([^]]*)\] y_array=\[([^]]*)\]", text, re.M)
+    keys = [float(v) for v in table.group(1).split()]
+    values = [float(v) for v in table.group(2).split()]
+    assert keys == list(range(-1, 17))
+    # MHz from 6.1 GHz, code 15 the slowest and held flat beyond it
+    assert values[1 + 7] == pytest.approx(0.0, abs=1e-3)
+    assert values[1 + 15] == pytest.approx((0.7 / 1.5) ** (8 / 15) * 6100 - 6100, rel=1e-6)
+    assert values[-1] == values[-2] and values[0] == values[1]
+    bridged = re.search(r"^acodes \[([^]]*)\] \[([^]]*)\]", text, re.M)
+    assert "p3" in bridged.group(1).split() and "p3a" in bridged.group(2).split()
 
 
 def test_band_without_vmid_fails():

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import edge_noise  # noqa: E402
 import feedback_path  # noqa: E402
+import spice  # noqa: E402
 
 
 # mean latency of a step response
@@ -114,16 +115,44 @@ def set_corner(monkeypatch, name, process):
         monkeypatch.setenv(key, value)
 
 
+def measured_swing(monkeypatch, runs):
+    """A stand-in for the swing run that gives the band and the die's temperature back as the swing."""
+    def measure(temp=None):
+        number, _ = feedback_path.tank_swing.band()
+        runs.append((spice.corner()["corner"], number, temp))
+        return 0.01 * number + (0 if temp is None else 0.001 * temp)
+
+    monkeypatch.setattr(feedback_path.tank_swing, "measure", measure)
+    monkeypatch.setattr(feedback_path.tank_swing, "_found", {})
+
+
 def test_tank_swing_of_a_corner_and_of_a_crossing(monkeypatch):
+    runs = []
+    measured_swing(monkeypatch, runs)
     set_corner(monkeypatch, "slow", "ss")
-    assert feedback_path.tank_peak() == (feedback_path.ring.TANK_PEAKS["slow"], None)
+    assert feedback_path.tank_peak() == (pytest.approx(0.12), None)
     set_corner(monkeypatch, "slow_cold", "ss")
-    assert feedback_path.tank_peak() == (feedback_path.ring.TANK_PEAKS["slow"], "slow")
+    assert feedback_path.tank_peak() == (pytest.approx(0.12), "slow")
     set_corner(monkeypatch, "fast_hot_low", "ff")
-    assert feedback_path.tank_peak() == (feedback_path.ring.TANK_PEAKS["fast"], "fast")
+    assert feedback_path.tank_peak() == (pytest.approx(0.05), "fast")
+    set_corner(monkeypatch, "tt", "tt")
+    assert feedback_path.tank_peak() == (pytest.approx(0.09), None)
+    assert runs == [("slow", 12, None), ("slow_cold", 12, None), ("fast_hot_low", 5, None), ("tt", 9, None)]
     set_corner(monkeypatch, "odd", "nokit")
-    with pytest.raises(feedback_path.PathError):
+    with pytest.raises(spice.SimulationError, match="nokit"):
         feedback_path.tank_peak()
+
+
+def test_tank_swing_at_another_temperature_runs_once(monkeypatch):
+    runs = []
+    measured_swing(monkeypatch, runs)
+    set_corner(monkeypatch, "tt", "tt")
+    assert feedback_path.tank_peak(125.0)[0] == pytest.approx(0.215)
+    assert feedback_path.tank_peak(-40.0)[0] == pytest.approx(0.05)
+    assert feedback_path.tank_peak(125)[0] == pytest.approx(0.215)
+    # the corner's own temperature is the corner's own run
+    assert feedback_path.tank_peak(27.0)[0] == feedback_path.tank_peak()[0] == pytest.approx(0.09)
+    assert runs == [("tt", 9, 125.0), ("tt", 9, -40.0), ("tt", 9, None)]
 
 
 # raw files

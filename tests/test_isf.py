@@ -20,7 +20,9 @@ def sampled(function, points=720):
 
 
 def kicked_oscillator(gamma, kicks=40, spacing=9.37, charge_ratio=0.02, seed=1, drift=0.0):
-    # phase model d(phi)/dt = w(t) + gamma(phi) i(t) / q_swing, pulses integrated by rk4
+    # phase model d(phi)/dt = w(t) + gamma(phi) i(t) / q_swing, pulses integrated by rk4; a list of
+    # gammas is taken in turn, one kick each, as for nodes kicked in turn in one run
+    gammas = gamma if isinstance(gamma, (list, tuple)) else [gamma]
     rng = np.random.default_rng(seed)
     period = 1 / F0
     omega = 2 * np.pi * F0
@@ -31,10 +33,10 @@ def kicked_oscillator(gamma, kicks=40, spacing=9.37, charge_ratio=0.02, seed=1, 
     times = np.cumsum(steps)
     times = times[times < kick_times[-1] + 20 * period]
     free = lambda t: omega * t * (1 + drift * t / times[-1])
-    rate = lambda p, t: omega * (1 + 2 * drift * t / times[-1]) + gamma(p) * current / Q_SWING
-
     shifts = []
-    for start in kick_times - width / 2:
+    for index, start in enumerate(kick_times - width / 2):
+        aimed = gammas[index % len(gammas)]
+        rate = lambda p, t: omega * (1 + 2 * drift * t / times[-1]) + aimed(p) * current / Q_SWING
         phi = free(start) + sum(shifts)
         step = width / 200
         for j in range(200):
@@ -144,6 +146,50 @@ def test_extract_with_period_drift():
     times, voltage, kicks, charge = kicked_oscillator(gamma, spacing=6.618, drift=2e-3)
     phases, values = isf.extract_isf(times, voltage, kicks, charge, Q_SWING, settle=2)
     assert abs(isf.harmonics(phases, values, 1)[1] - np.exp(0.3j)) < 0.03
+
+
+def test_nodes_kicked_in_turn_at_the_least_spacing():
+    # two nodes at 20 kicks each, at the spacing that the prescaler's kicked runs use for two nodes
+    first = lambda p: np.cos(p + 0.3)
+    second = lambda p: -0.5 * np.cos(2 * p)
+    spacing = 4.309
+    times, voltage, kicks, charge = kicked_oscillator([first, second], kicks=40, spacing=spacing, drift=2e-3)
+
+    phases, values = isf.kick_response(times, voltage, kicks, charge, Q_SWING, settle=2, reach=1)
+
+    assert abs(isf.harmonics(phases[0::2], values[0::2], 2)[1] - np.exp(0.3j)) < 0.03
+    assert abs(isf.harmonics(phases[0::2], values[0::2], 2)[2]) < 0.03
+    assert abs(isf.harmonics(phases[1::2], values[1::2], 2)[2] + 0.5) < 0.03
+    assert abs(isf.harmonics(phases[1::2], values[1::2], 2)[1]) < 0.03
+
+
+def test_drift_needs_the_neighbouring_gaps_at_the_least_spacing():
+    # two crossings a side leave no room for the drift term, which then reads as a false step
+    gamma = lambda p: np.cos(p + 0.3)
+    times, voltage, kicks, charge = kicked_oscillator(gamma, kicks=40, spacing=4.309, drift=2e-3)
+    alone = isf.harmonics(*isf.kick_response(times, voltage, kicks, charge, Q_SWING, settle=2), 1)[1]
+    spanned = isf.harmonics(*isf.kick_response(times, voltage, kicks, charge, Q_SWING, settle=2, reach=1), 1)[1]
+    assert abs(spanned - np.exp(0.3j)) < 0.01
+    assert abs(alone - np.exp(0.3j)) > 2 * abs(spanned - np.exp(0.3j))
+
+
+def test_kick_response_keeps_the_given_order():
+    gamma = lambda p: np.cos(p + 0.3)
+    times, voltage, kicks, charge = kicked_oscillator(gamma, kicks=24)
+    phases, values = isf.kick_response(times, voltage, kicks, charge, Q_SWING)
+    reversed_phases, reversed_values = isf.kick_response(times, voltage, kicks[::-1], charge, Q_SWING)
+    assert np.ptp(values) > 0.5
+    assert np.array_equal(reversed_phases, phases[::-1])
+    assert np.array_equal(reversed_values, values[::-1])
+    sorted_phases, sorted_values = isf.extract_isf(times, voltage, kicks, charge, Q_SWING)
+    assert np.array_equal(sorted_phases, np.sort(phases))
+    assert np.array_equal(sorted_values, values[np.argsort(phases)])
+
+
+def test_kicks_closer_than_settle_and_two_crossings_fail():
+    times, voltage, kicks, charge = kicked_oscillator(np.cos, kicks=24, spacing=3.3)
+    with pytest.raises(isf.IsfError, match="too few output crossings"):
+        isf.kick_response(times, voltage, kicks, charge, Q_SWING, settle=2)
 
 
 def test_extract_sign_follows_charge():

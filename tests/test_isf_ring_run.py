@@ -37,11 +37,12 @@ def test_first_run_has_the_shunt_and_no_plain_newton_attempt(monkeypatch, tmp_pa
 
 def test_failed_operating_point_tries_the_other_sets_in_order(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, [FAILED_OP, ("Error: Transient op failed, timestep too small", True),
-                                    ("done", False)])
+                                    FAILED_OP, ("done", False)])
     assert injection.run(DECK, tmp_path) == "done"
-    assert len(decks) == 3
-    assert decks[1] == DECK
-    assert "\n.options rshunt=1e12\n.control\n" in decks[2]
+    assert len(decks) == 4
+    assert "\n.options rshunt=1e11 noopiter\n.control\n" in decks[1]
+    assert decks[2] == DECK
+    assert "\n.options rshunt=1e12\n.control\n" in decks[3]
 
 
 def test_other_failure_is_not_retried(monkeypatch, tmp_path):
@@ -52,17 +53,17 @@ def test_other_failure_is_not_retried(monkeypatch, tmp_path):
 
 
 def test_operating_point_that_no_set_finds_fails(monkeypatch, tmp_path):
-    decks = fake_runs(monkeypatch, [FAILED_OP] * 3)
+    decks = fake_runs(monkeypatch, [FAILED_OP] * 4)
     with pytest.raises(spice.SimulationError):
         injection.run(DECK, tmp_path)
-    assert len(decks) == 3
+    assert len(decks) == 4
 
 
 def test_failed_ac_operating_point_tries_the_next_set(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, [("AC operating point failed at p_ap", True), ("done", False)])
     assert injection.run(DECK, tmp_path) == "done"
     assert len(decks) == 2
-    assert decks[1] == DECK
+    assert decks[1] == DECK.replace("\n.control\n", "\n.options rshunt=1e11 noopiter\n.control\n")
 
 
 def test_probe_deck_quits_at_the_first_failed_ac_point(monkeypatch):

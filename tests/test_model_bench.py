@@ -31,9 +31,54 @@ def test_search_keeps_the_tested_code_when_it_is_nearer():
 
 
 def test_search_at_the_top_steps_down():
-    chosen, visited = model_bench.search(lambda c: 100 * c, 4, 2, 7, 2000)
-    assert visited == [4, 6, 7, 6]
-    assert chosen == 7
+    chosen, visited = model_bench.search(lambda c: 100 * c, 8, 4, 15, 2000)
+    assert visited == [8, 12, 14, 15, 14]
+    assert chosen == 15
+
+
+def test_search_at_the_bottom_counts_code_one():
+    chosen, visited = model_bench.search(lambda c: 100 * c, 8, 4, 15, -50)
+    assert visited == [8, 4, 2, 1, 0]
+    assert chosen == 0
+
+
+# PTRIM search on the ring's free-running runs
+
+def ring_table(monkeypatch, tmp_path, ghz):
+    """The ring's divide-by-2 frequency per PTRIM code in place of its runs, and the codes that were run."""
+    run = []
+
+    def free_running(vbn, code, divide, temp=None):
+        run.append(code)
+        return ghz(code), 0.01
+
+    monkeypatch.setattr(model_bench.ring, "unit_tail_vbn", lambda folder, temp=None: 1.0)
+    monkeypatch.setattr(model_bench.ring, "free_running", free_running)
+    monkeypatch.setattr(model_bench, "folder", lambda name: tmp_path)
+    return run
+
+
+# codes of 5.2 % from 0.7 to 1.5 times the delay, each table with its nearest code 2 % off 6.1 GHz
+@pytest.mark.parametrize("nearest, off", [(0, 0.98), (3, 1.02), (7, 0.98), (8, 1.02), (12, 0.98), (15, 1.02)])
+def test_ring_search_picks_the_nearest_of_sixteen_codes(monkeypatch, tmp_path, nearest, off):
+    run = ring_table(monkeypatch, tmp_path, lambda code: off * 6.1 * (1.5 / 0.7) ** ((nearest - code) / 15))
+    vbn, ring_hz, ptrim = model_bench.ring_search()
+    assert ptrim == nearest
+    assert vbn == 1.0
+    assert run[0] == 7
+    assert len(run) == len(set(run)) <= 5
+    assert sorted(ring_hz) == sorted(run)
+    assert ring_hz[nearest] == pytest.approx(off * 6.1e9)
+
+
+def test_ring_search_prefers_the_nearer_count_over_the_nearer_frequency_ratio(monkeypatch, tmp_path):
+    # 1041 counts is 6.0996 GHz: code 9 counts 1051 and code 10 counts 1030, so code 9 is kept
+    table = {code: 7.0 - 0.1 * code for code in range(16)}
+    table.update({9: 6.158, 10: 6.035})
+    ring_table(monkeypatch, tmp_path, table.get)
+    assert model_bench.ring_search()[2] == 9
+    table.update({9: 6.180, 10: 6.040})
+    assert model_bench.ring_search()[2] == 10
 
 
 # window counts
@@ -65,6 +110,26 @@ def test_fill_extends_the_line_through_the_measured_codes():
     assert filled[0] == pytest.approx(7.3e9)
 
 
+def test_ring_standins_keep_the_ratio_a_code():
+    filled = model_bench.ring_standins({7: 6.1e9, 9: 6.1e9 / 1.05 ** 2})
+    assert sorted(filled) == [c for c in range(16) if c not in (7, 9)]
+    assert filled[8] == pytest.approx(6.1e9 / 1.05)
+    assert filled[0] == pytest.approx(6.1e9 * 1.05 ** 7)
+    assert filled[15] == pytest.approx(6.1e9 / 1.05 ** 8)
+
+
+def test_ring_standins_of_a_steep_ring_stay_positive():
+    # a straight line in frequency through these would reach -5.6 GHz at code 15
+    filled = model_bench.ring_standins({1: 12.0e9, 2: 10.6e9})
+    assert all(freq > 0 for freq in filled.values())
+    assert filled[15] == pytest.approx(12.0e9 * (10.6 / 12.0) ** 14)
+
+
+def test_ring_standins_from_one_code_fail():
+    with pytest.raises(ValueError, match="two"):
+        model_bench.ring_standins({7: 6.1e9})
+
+
 def test_fill_from_one_code_fails():
     with pytest.raises(ValueError, match="two"):
         model_bench.fill({4: 6.1e9}, range(8))
@@ -92,7 +157,7 @@ def test_counted_codes_from_a_listing(tmp_path):
     shutil.copy(CASES / "coldstart_codes.txt", tmp_path / "codes.txt")
     bands, ptrims = model_bench.counted_codes(tmp_path, 20e-6)
     assert bands == {8, 12, 10}
-    assert ptrims == {3, 5, 4}
+    assert ptrims == {7, 11, 9}
 
 
 def listing(tmp_path):
@@ -105,25 +170,25 @@ def listing(tmp_path):
 
 def test_counted_codes_that_were_measured_pass(tmp_path):
     result = listing(tmp_path)
-    model_bench.check_counted(result, tmp_path, {8, 10, 12}, {3, 4, 5}, {9, 10})
+    model_bench.check_counted(result, tmp_path, {8, 10, 12}, {7, 9, 11}, {9, 10})
 
 
 def test_counted_band_that_stands_in_fails(tmp_path):
     result = listing(tmp_path)
     with pytest.raises(spice.SimulationError, match=r"bands \[12\]"):
-        model_bench.check_counted(result, tmp_path, {8, 10}, {3, 4, 5}, {9, 10})
+        model_bench.check_counted(result, tmp_path, {8, 10}, {7, 9, 11}, {9, 10})
 
 
 def test_counted_ring_code_that_stands_in_fails(tmp_path):
     result = listing(tmp_path)
-    with pytest.raises(spice.SimulationError, match=r"codes \[5\]"):
-        model_bench.check_counted(result, tmp_path, {8, 10, 12}, {3, 4}, {9, 10})
+    with pytest.raises(spice.SimulationError, match=r"codes \[11\]"):
+        model_bench.check_counted(result, tmp_path, {8, 10, 12}, {7, 9}, {9, 10})
 
 
 def test_lock_outside_the_serving_bands_fails(tmp_path):
     result = listing(tmp_path)
     with pytest.raises(spice.SimulationError, match="band 10"):
-        model_bench.check_counted(result, tmp_path, {8, 10, 12}, {3, 4, 5}, {8, 9})
+        model_bench.check_counted(result, tmp_path, {8, 10, 12}, {7, 9, 11}, {8, 9})
 
 
 def test_missing_listing_fails(tmp_path):
@@ -177,13 +242,15 @@ def test_far_lock_check_runs_the_deck_at_that_temperature(monkeypatch):
 
     monkeypatch.setattr(model_bench.ring, "simulate", simulate)
     monkeypatch.setattr(model_bench.ring.lockcheck, "judge", judge)
+    swings = {125.0: 0.25, -40.0: 0.31}
+    monkeypatch.setattr(model_bench.feedback_path, "tank_peak", lambda temp=None: (swings[temp], None))
     assert model_bench.static_lock_at(0.97, 6, 12.4, 125.0) is True
     assert model_bench.static_lock_at(0.97, 6, 12.0, -40.0) is False
     (hot_name, hot), (cold_name, cold) = runs
     assert hot_name == "div3_125c_12.4" and cold_name == "div3_-40c_12.0"
     assert re.findall(r"^\.temp .*$", hot, re.M) == [".temp 125"]
     assert re.findall(r"^\.temp .*$", cold, re.M) == [".temp -40"]
-    assert f"sin(0 {model_bench.ring.TANK_PEAK:g} 1.24e+10 " in hot
+    assert "sin(0 0.2500 1.24e+10 " in hot and "sin(0 0.3100 1.2e+10 " in cold
     assert "vbn VBN 0 pwl(0 0 1n 0.97000)" in hot
 
 

@@ -1,4 +1,3 @@
-import importlib
 import re
 import sys
 from pathlib import Path
@@ -12,13 +11,6 @@ sys.path.insert(0, str(ROOT / "tools"))
 import injection  # noqa: E402
 import ring  # noqa: E402
 import spice  # noqa: E402
-
-CORNERS = {
-    "tt": {"SIGNOFF_VDD": "1.2", "SIGNOFF_VDD33": "3.3", "SIGNOFF_TEMP": "27"},
-    "slow": {"SIGNOFF_VDD": "1.14", "SIGNOFF_VDD33": "3.135", "SIGNOFF_TEMP": "125"},
-    "fast": {"SIGNOFF_VDD": "1.26", "SIGNOFF_VDD33": "3.465", "SIGNOFF_TEMP": "-40"},
-}
-
 
 def devices(text, cell=None):
     """Instance lines of one subcircuit, or of the top level, as lower-case word lists without comments."""
@@ -67,38 +59,18 @@ def wire(text, node, cell=None):
     return caps[0][3]
 
 
-@pytest.fixture
-def corner_env(monkeypatch, tmp_path):
-    header = tmp_path / "header.sp"
-    header.write_text("* models\n.temp 27\n")
-
-    def set_corner(name):
-        monkeypatch.setenv("SIGNOFF_CORNER", name)
-        for key in ("SIGNOFF_PROCESS", "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_HBT"):
-            monkeypatch.setenv(key, "typ")
-        for key, value in CORNERS.get(name, CORNERS["tt"]).items():
-            monkeypatch.setenv(key, value)
-        monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-        monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-        return importlib.reload(ring)
-
-    yield set_corner
-    monkeypatch.undo()
-    importlib.reload(ring)
-
-
 def vco_text():
     return (ROOT / "ip" / "vco.spice").read_text()
 
 
 @pytest.mark.parametrize("side", ["p", "n"])
 def test_bench_follower_is_the_vco_follower(side):
-    deck = ring.deck(1.0, 3, 2, 12.2e9)
+    deck = ring.deck(1.0, 3, 2, 12.2e9, peak=0.3)
     assert follower(deck, f"in{side}") == follower(vco_text(), f"ps{side}", "vco")
 
 
 def test_bench_wire_is_the_top_level_wire():
-    deck = ring.deck(1.0, 3, 2, 12.2e9)
+    deck = ring.deck(1.0, 3, 2, 12.2e9, peak=0.3)
     top = (ROOT / "ip" / "clockgen.spice").read_text()
     assert wire(deck, "INP") == wire(top, "PSP", "clockgen")
     assert wire(deck, "INN") == wire(top, "PSN", "clockgen")
@@ -112,35 +84,59 @@ def test_follower_without_collector_resistor_is_told_apart():
     assert follower(wider, "psp", "vco") != follower(vco_text(), "psp", "vco")
 
 
-@pytest.mark.parametrize("name, peak", [("tt", 0.304), ("slow", 0.263), ("fast", 0.338)])
-def test_drive_by_corner(corner_env, name, peak):
-    module = corner_env(name)
-    deck = module.deck(1.0, 3, 2, 12.2e9)
-    assert re.search(rf"^vtankp tankp tank sin\(0 {peak} 1\.22e\+10 ", deck, re.M)
-    assert re.search(rf"^vtankn tankn tank sin\(0 -{peak} 1\.22e\+10 ", deck, re.M)
+@pytest.mark.parametrize("peak", [0.15, 0.3])
+def test_deck_drives_its_own_amplitude(peak):
+    deck = ring.deck(1.0, 3, 2, 12.2e9, peak=peak)
+    assert re.findall(r"^vtankp tankp tank (.*)$", deck, re.M) == [f"sin(0 {peak:.4f} 1.22e+10 0 0 0)"]
+    assert re.findall(r"^vtankn tankn tank (.*)$", deck, re.M) == [f"sin(0 {-peak:.4f} 1.22e+10 0 0 0)"]
 
 
-def test_drive_order_of_corners(corner_env):
-    peaks = {name: corner_env(name).TANK_PEAK for name in CORNERS}
-    assert peaks["slow"] < peaks["tt"] < peaks["fast"]
-    assert 0.2 < peaks["slow"] and peaks["fast"] < 0.4
+def test_swallow_and_held_decks_drive_their_own_amplitude():
+    swallow = ring.deck(1.0, 3, 2, 12.4e9, 1e-9, swallow=True, peak=0.24)
+    held = ring.deck(1.0, 3, 3, 12.4e9, 1e-9, temp=125.0, peak=0.26)
+    assert "vtankp tankp tank sin(0 0.2400 1.24e+10 " in swallow
+    assert "vtankn tankn tank sin(0 -0.2600 1.24e+10 " in held
+    assert re.findall(r"^\.temp .*$", held, re.M) == [".temp 125"]
 
 
-def test_unknown_corner_has_no_drive(corner_env):
-    module = corner_env("typo")
-    with pytest.raises(spice.SimulationError, match="no tank swing for corner typo"):
-        module.deck(1.0, 3, 2, 12.2e9)
-    assert "vtankp tankp tank 0" in module.deck(1.0, 3, 2)
+@pytest.mark.parametrize("peak", [None, 0.0, -0.3])
+def test_driven_deck_without_a_swing_fails(peak):
+    with pytest.raises(spice.SimulationError, match="tank swing"):
+        ring.deck(1.0, 3, 2, 12.2e9, peak=peak)
+
+
+def test_free_running_deck_needs_no_swing():
+    deck = ring.deck(1.0, 3, 2)
+    assert "vtankp tankp tank 0" in deck and "vtankn tankn tank 0" in deck
+    assert "sin(" not in deck
+
+
+def test_no_typed_swing_is_left():
+    assert not hasattr(ring, "TANK_PEAK") and not hasattr(ring, "TANK_PEAKS")
+    assert not hasattr(injection, "TANK_PEAK")
 
 
 def test_isf_ring_shares_the_drive(monkeypatch):
     header = spice.header()
     monkeypatch.setitem(injection.VBN, (header, spice.corner()["vdd33"]), 1.0)
     cells_text = (ROOT / "ip" / "prescaler.spice").read_text()
-    deck = injection.deck(header, cells_text, 2, 3, [], 1e-9, 1e-12, drive=(12.2e9, injection.TANK_PEAK))
-    assert injection.TANK_PEAK == ring.TANK_PEAK
+    deck = injection.deck(header, cells_text, 2, 3, [], 1e-9, 1e-12, drive=(12.2e9, 0.27))
     vdd33 = spice.corner()["vdd33"]
-    assert f"vtankp tankp 0 dc {vdd33:.4f} sin({vdd33:.4f} {ring.TANK_PEAK:.4f} " in deck
-    assert f"vtankn tankn 0 dc {vdd33:.4f} sin({vdd33:.4f} {-ring.TANK_PEAK:.4f} " in deck
+    assert f"vtankp tankp 0 dc {vdd33:.4f} sin({vdd33:.4f} 0.2700 " in deck
+    assert f"vtankn tankn 0 dc {vdd33:.4f} sin({vdd33:.4f} -0.2700 " in deck
     for side in "pn":
         assert follower(deck, f"in{side}") == follower(vco_text(), f"ps{side}", "vco")
+
+
+def test_isf_prediction_takes_the_swing(monkeypatch, tmp_path):
+    given = []
+
+    def predict_sites(header, cells_text, divide, ptrim, folder, jobs=1, extra=(), *, amplitude):
+        given.append(amplitude)
+        return {"low": 11.0e9, "high": 13.5e9}
+
+    monkeypatch.setattr(injection, "predict_sites", predict_sites)
+    assert injection.predict(4, 3, "", "", tmp_path, amplitude=0.31) == (11.0, 13.5)
+    assert given == [0.31]
+    with pytest.raises(TypeError):
+        injection.predict(4, 3, "", "", tmp_path)

@@ -61,7 +61,8 @@ def test_swallow_deck_runs_the_judged_frames(monkeypatch):
         return swallow_run()
 
     monkeypatch.setattr(ring, "simulate", simulate)
-    locked, _ = ring.swallow_run(1.0, 4, FIN / 1e9)
+    locked, _ = ring.swallow_run(1.0, 4, FIN / 1e9, 0.24)
     assert locked
+    assert "vtankp tankp tank sin(0 0.2400 1.24e+10 " in decks[0]
     step, stop = (float(x) for x in re.search(r"^tran (\S+) (\S+) ", decks[0], re.M).groups())
     assert stop == pytest.approx(ring.FRAMES * ring.FRAME_INPUTS / FIN, abs=2 * step)

@@ -320,3 +320,36 @@ def test_frame_holds_preset_low_without_the_ramp():
     corner = dict(spice.TYPICAL)
     lines = wholedeck.frame(corner, "* cells\n", {"band": 9, "icp": 3, "ptrim": 4}, "* top\n")
     assert "vcpreset PRESET 0 0.0" in lines
+
+
+def test_frame_sets_the_fourth_trim_bit():
+    import wholedeck
+    lines = wholedeck.frame(dict(spice.TYPICAL), "* cells\n", {"band": 9, "icp": 3, "ptrim": 11}, "* top\n")
+    assert {"vcpt0 PT0 0 1.2", "vcpt1 PT1 0 1.2", "vcpt2 PT2 0 0.0", "vcpt3 PT3 0 1.2"} <= set(lines)
+    ports = next(line for line in lines if line.startswith("xdut ")).split()
+    assert ports[ports.index("PT2") + 1] == "PT3"
+
+
+@pytest.mark.parametrize("nearest", [2, 9, 13])
+def test_block_runs_pick_ptrim_by_the_search(monkeypatch, tmp_path, nearest):
+    import wholedeck
+    run = []
+
+    def free_running(vbn, code, divide, temp=None):
+        assert (vbn, divide, temp) == (0.97, 2, None)
+        run.append(code)
+        return 6.1 * 1.02 * (1.5 / 0.7) ** ((nearest - code) / 15), 0.01
+
+    monkeypatch.setattr(wholedeck, "preset_band", lambda f: (9, 0.6, 700e6, 1e8))
+    monkeypatch.setattr(wholedeck.ring, "unit_tail_vbn", lambda folder, temp=None: 0.97)
+    monkeypatch.setattr(wholedeck.ring, "free_running", free_running)
+    monkeypatch.setattr(wholedeck.spice, "folder", lambda name: tmp_path)
+    monkeypatch.setattr(wholedeck, "pump_table", lambda: "table")
+    monkeypatch.setattr(wholedeck, "filter_gain", lambda: 8918.0)
+    monkeypatch.setattr(wholedeck, "window_gains", lambda band: [700e6])
+    monkeypatch.setattr(wholedeck, "currents_at", lambda table: {7: 280e-6})
+    monkeypatch.setattr(wholedeck, "pump_code", lambda gains, currents, ohms: 7)
+    monkeypatch.setattr(wholedeck, "pump_current", lambda corner, code, vtune, name: 280e-6)
+    blocks = wholedeck.block_runs(dict(spice.TYPICAL))
+    assert blocks["ptrim"] == nearest
+    assert len(run) == len(set(run)) <= 5

@@ -58,6 +58,21 @@ def rising_crossings(times, voltage, level=None):
 def extract_isf(times, voltage, kick_times, kick_charge, q_swing, settle=3, window=8, tolerance=2e-3,
                 min_kicks=MIN_KICKS):
     """Phases (rad, 0 at the output's rising mid crossing) of the kicks and the normalized ISF, phase shift over kick_charge/q_swing."""
+    phases, isf = kick_response(times, voltage, kick_times, kick_charge, q_swing, settle, window, tolerance,
+                                min_kicks)
+    order = np.argsort(phases)
+    return phases[order], isf[order]
+
+
+def kick_response(times, voltage, kick_times, kick_charge, q_swing, settle=3, window=8, tolerance=2e-3,
+                  min_kicks=MIN_KICKS, reach=0):
+    """Phase and normalized ISF of each kick, in the order of kick_times.
+
+    Each kick needs two crossings between the end of its own settling and the next kick, and two after the
+    previous kick's. With reach above 0 the fit also spans up to reach kicks on each side within the window,
+    with a step of its own at each of them, so that closely spaced kicks still leave enough crossings for
+    the drift term.
+    """
     crossings = rising_crossings(times, voltage)
     kicks = _vector(kick_times, "kick times", minimum=1)
     if kicks.size < min_kicks:
@@ -89,17 +104,39 @@ def extract_isf(times, voltage, kick_times, kick_charge, q_swing, settle=3, wind
             raise IsfError(f"kick {k} at {kick:.6g} s: too few output crossings before or after it "
                            f"({np.count_nonzero(before)} and {np.count_nonzero(after)}), "
                            "so its phase shift cannot be measured")
+        used = before | after
+
+        # neighbouring kicks within the window, each with its own step, and no crossing of their settling
+        steps = []
+        if reach:
+            first = max(0, k - reach - 1)
+            start = max(kicks[first] + settle * period_guess if first < k - reach else -np.inf,
+                        kick - window * period_guess)
+            stop = min(kicks[k + reach + 1] if k + reach + 1 < kicks.size else np.inf,
+                       kick + (settle + window) * period_guess)
+            near = [j for j in range(k - reach, k + reach + 1) if j != k and 0 <= j < kicks.size]
+            wide = (crossings > start) & (crossings < stop - guard)
+            for j in near:
+                wide &= ~((crossings > kicks[j] - guard) & (crossings < kicks[j] + settle * period_guess))
+            wide &= ~((crossings > kick - guard) & (crossings < kick + settle * period_guess))
+            used = wide
+            for j in near:
+                # earlier segments carry the earlier kicks' steps, so that the intercept stays the one
+                # just before this kick
+                side = crossings[used] < kicks[j] if j < k else crossings[used] > kicks[j]
+                if 0 < np.count_nonzero(side) < used.sum():
+                    steps.append(side.astype(float))
+        after = after | (used & (crossings > kick))
 
         # common period and drift, separate intercepts before and after the kick
-        used = before | after
         cycles = count[used] - count[used].mean()
-        columns = [cycles, np.ones(used.sum()), after[used].astype(float)]
-        if used.sum() >= 6:
+        columns = [cycles, np.ones(used.sum()), after[used].astype(float)] + steps
+        if used.sum() >= len(columns) + 3:
             columns.append(cycles ** 2)
         design = np.column_stack(columns)
         solution, *_ = np.linalg.lstsq(design, crossings[used], rcond=None)
         period, intercept, delay = solution[:3]
-        drift = solution[3] if solution.size > 3 else 0.0
+        drift = solution[-1] if len(columns) > 3 + len(steps) else 0.0
         residual = crossings[used] - design @ solution
         if np.sqrt(np.mean(residual ** 2)) > tolerance * period:
             raise IsfError(f"kick {k} at {kick:.6g} s: output period not steady around the kick "
@@ -111,9 +148,10 @@ def extract_isf(times, voltage, kick_times, kick_charge, q_swing, settle=3, wind
         phases[k] = TWO_PI * np.mod(landed + count[used].mean(), 1.0)
         shifts[k] = -TWO_PI * delay / local
 
+    given = np.empty(kicks.size, dtype=int)
+    given[order] = np.arange(kicks.size)
     isf = shifts * q_swing / charge
-    order = np.argsort(phases)
-    return phases[order], isf[order]
+    return phases[given], isf[given]
 
 
 def fourier_fit(phases, values, order=None):
@@ -286,7 +324,8 @@ def predict_prescaler(ptrim, divide, header_text, cells_text, folder, jobs=1, am
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
     import injection
     if amplitude is None:
-        amplitude = injection.TANK_PEAK
+        import tank_swing
+        amplitude = tank_swing.peak()
     return injection.predict(ptrim, divide, header_text, cells_text, folder, jobs=jobs, amplitude=amplitude)
 
 

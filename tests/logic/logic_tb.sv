@@ -7,6 +7,7 @@ module logic_tb;
   localparam real VMID = 0.575, WINDOW_LOW = 0.30, WINDOW_HIGH = 0.85;
   localparam real BAND_BASE = 11.35, BAND_STEP = 0.1265, KVCO = 0.56;  // GHz, GHz/V at VMID
   localparam real RING_NOMINAL = 6.3;  // GHz, the ring's divide-by-2 output at unit delay
+  localparam real DELAY_FASTEST = 0.7, DELAY_SLOWEST = 1.5;  // PTRIM 0 and 15, in unit delays
   localparam real GAIN_PROPORTIONAL = 3.2, GAIN_INTEGRAL = 0.107;  // V per cycle of phase
 
   real vco_offset = 0.0;  // GHz
@@ -24,8 +25,7 @@ module logic_tb;
   logic rst_n = 0, we = 0;
   logic [4:0] addr = 0;
   logic [7:0] wdata = 0, rdata;
-  logic [2:0] ptrim;
-  logic [3:0] band, icp;
+  logic [3:0] ptrim, band, icp;
   logic vco_en, preset, s_out, lock;
 
   clockgen_logic dut (
@@ -43,8 +43,12 @@ module logic_tb;
     return BAND_BASE + BAND_STEP * code + vco_offset;
   endfunction
 
+  function automatic real ring_delay(input int code);
+    return DELAY_FASTEST * (DELAY_SLOWEST / DELAY_FASTEST) ** (code / 15.0);
+  endfunction
+
   function automatic real ring_frequency(input int code);
-    return ring_scale * RING_NOMINAL / (0.7 + 0.8 * code / 7.0);
+    return ring_scale * RING_NOMINAL / ring_delay(code);
   endfunction
 
   function automatic real clamp(input real value, input real low, input real high);
@@ -108,6 +112,12 @@ module logic_tb;
   always @(negedge lock) lock_drops++;
   always @(posedge preset) preset_rises++;
 
+  // end of the PTRIM search and the codes it applies
+  real search_end;
+  int trim_moves = 0;
+  always @(posedge vco_en) search_end = $realtime;
+  always @(ptrim) trim_moves++;
+
   task automatic bus_write(input logic [4:0] address, input logic [7:0] data);
     @(posedge user_clock);
     #0.2;
@@ -153,7 +163,7 @@ module logic_tb;
 
   function automatic int nearest_ptrim();
     int best = 0;
-    for (int code = 1; code < 8; code++)
+    for (int code = 1; code < 16; code++)
       if ($abs(2 * ring_frequency(code) - 12.2) < $abs(2 * ring_frequency(best) - 12.2)) best = code;
     return best;
   endfunction
@@ -203,7 +213,7 @@ module logic_tb;
 
   // locked loop checks
   task automatic check_locked(input int ratio);
-    logic [7:0] status;
+    logic [7:0] status, trim;
     int count;
     real output_frequency;
     $display("%s: band %0d, PTRIM %0d, ICP %0d, VTUNE %0.3f V, %0.2f us after the last reset release",
@@ -219,6 +229,8 @@ module logic_tb;
           $sformatf("VCO at %0.4f GHz", output_frequency));
     bus_read(STATUS, status);
     check(status[0] && status[7:4] == LOCKED && !status[2], $sformatf("STATUS %02h", status));
+    bus_read(PTRIM, trim);
+    check(trim == {4'd0, ptrim}, $sformatf("PTRIM read back %02h", trim));
     #3000;
     read_count(count);
     check(count >= 1023 && count <= 1025, $sformatf("COUNT %0d in lock", count));
@@ -251,7 +263,7 @@ module logic_tb;
   int drops, rises;
   logic [7:0] data, status;
   logic [3:0] held_band;
-  logic [2:0] held_ptrim;
+  logic [3:0] held_ptrim;
   bit [3:0] phases;
 
   initial begin
@@ -348,9 +360,27 @@ module logic_tb;
     reset_dut(2'b00);
     wait_until_locked(60, ok);
     check(ok, "locks");
-    check(band == 0 && ptrim == 7, "lowest band and slowest ring code");
+    check(band == 0 && ptrim == 15, "lowest band and slowest ring code");
     check_locked(30);
     vco_offset = 0.0;
+
+    // Every code as the nearest, the ring 2% off its aim alternately low and high. The search
+    // ends 2 us of bias and five counts of 3.06 us after the release.
+    for (int code = 0; code < 16; code++) begin
+      case_name  = $sformatf("ptrim_sweep%0d", code);
+      ring_scale = 12.2 * ring_delay(code) / (2.0 * RING_NOMINAL) * (code % 2 ? 1.02 : 0.98);
+      reset_dut(2'b00);
+      trim_moves = 0;
+      for (int cycle = 0; cycle < 2500 && vco_en !== 1'b1; cycle++) @(posedge clk100);
+      check(vco_en === 1'b1, "search ends");
+      check(nearest_ptrim() == code && ptrim == code,
+            $sformatf("PTRIM %0d, nearest %0d, aimed at %0d", ptrim, nearest_ptrim(), code));
+      check($abs((search_end - released) / 1000.0 - 17.3) < 0.1,
+            $sformatf("search ends %0.2f us after reset release", (search_end - released) / 1000.0));
+      check(trim_moves <= 5, $sformatf("%0d code changes", trim_moves));
+      bus_read(PTRIM, data);
+      check(data == code, $sformatf("PTRIM read back %02h", data));
+    end
 
     // unreachable ring
     case_name = "ring_unreachable";
@@ -377,10 +407,12 @@ module logic_tb;
     #1;
     check(vco_en === 1'b0 && preset === 1'b1 && lock === 1'b0 && s_out === 1'b0,
           "control outputs reset at once");
-    check(band === 4'd8 && ptrim === 3'd3 && icp === icp_default(8) && rdata === 8'd0, "codes reset at once");
+    check(band === 4'd8 && ptrim === 4'd7 && icp === icp_default(8) && rdata === 8'd0, "codes reset at once");
     #200;
     rst_n = 1;
     released = $realtime;
+    bus_read(PTRIM, data);
+    check(data == 8'd7, $sformatf("PTRIM reads %02h before the search", data));
     wait_until_locked(60, ok);
     check(ok, "locks after reset");
     check_locked(30);
@@ -432,11 +464,13 @@ module logic_tb;
     // manual codes and disable
     case_name = "manual";
     bus_write(BAND, 8'd6);
-    bus_write(PTRIM, 8'd2);
+    bus_write(PTRIM, 8'hfb);
     bus_write(CTRL, EN | MANUAL);
     #1000;
     wait_until_locked(30, ok);
-    check(ok && band == 6 && ptrim == 2, $sformatf("locks on manual codes %0d, %0d", band, ptrim));
+    check(ok && band == 6 && ptrim == 11, $sformatf("locks on manual codes %0d, %0d", band, ptrim));
+    bus_read(PTRIM, data);
+    check(data == 8'h0b, $sformatf("manual PTRIM read back %02h", data));
     bus_write(CTRL, 8'd0);
     #100;
     check(vco_en === 1'b0 && preset === 1'b1 && lock === 1'b0, "EN low stops the loop");

@@ -6,8 +6,7 @@ module reset_tb;
   logic [1:0] fbq = 2'b00;
   logic [4:0] addr = 0;
   logic [7:0] wdata = 0, rdata;
-  logic [2:0] ptrim;
-  logic [3:0] band, icp;
+  logic [3:0] ptrim, band, icp;
   logic vco_en, preset, s_out, lock;
 
   clockgen_logic dut (

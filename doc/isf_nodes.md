@@ -2,7 +2,7 @@
 
 The prescaler is injection-locked at the nodes that its input networks feed. In the 4-stage ring (a to d, divide by 2) these are the tails of b and d (eb, ed) and the loads of b and d (bp, bn, dp, dn), because the divide-by-3 networks of b and d stay connected. In the 6-stage ring (a to f, divide by 3) the loads of f (fp, fn) are added. The impulse sensitivity function (ISF) is measured at each of these nodes at the trim code that the sequencer's rule picks at typical (PTRIM 4). A negative load node is taken as its positive node half a cycle later, which holds for a balanced differential ring, so the kicked nodes are eb, ed, bp and dp for divide by 2 and eb, ed, bp, dp and fp for divide by 3.
 
-Each kicked node gets one free-running transient of the ring with 20 charge kicks of equal size, 6.618 cycles apart from cycle 16, so that they land evenly over the cycle. The phase shift of each kick is read from the rising crossings of OUTP − OUTN before and after it, and the ISF is that shift per injected charge (Hong, Periodically Disturbed Oscillators, Section 4.2). The kicked runs of one ratio run side by side, one folder each. Every node of one ratio gets the same kick, 2% of the largest load-node charge swing, and the largest phase shift of any run is 12.5 mrad.
+The kicked nodes of one ratio share one free-running transient of the ring, with 20 charge kicks of equal size at each node. From cycle 16 the nodes are kicked in turn, one kick every 4.1545 cycles for divide by 2 and every 4.1236 cycles for divide by 3. Each gap holds the 2 cycles that a kick is left to settle and two rising crossings of OUTP − OUTN, and the kicks at any one node then lie a whole number of cycles and 0.618 of a cycle apart, so that they land evenly over the cycle. The phase shift of each kick is read from the crossings between it and its neighbours, and the fit also spans the gaps next to them, with a step of their own at the neighbouring kicks, because two crossings a side leave no room for the ring's slow period drift. The ISF is that shift per injected charge (Hong, Periodically Disturbed Oscillators, Section 4.2). Every node of one ratio gets the same kick, 2% of the largest load-node charge swing, and the largest phase shift of any run is 12.5 mrad.
 
 The inputs INP and INN are driven by the prescaler bench's copy of the VCO's followers (a 50 Ω source, an npn13G2 follower with a 1 mA tail, 0.4 V peak a side), so that the prediction and the simulated lock range see the same drive. The current that each injection network carries is folded over one input period with the follower driven at N times the ring's free-running frequency. The lock characteristics of all injected nodes are summed and the lock range is read from their extremes (Hong, Periodically Disturbed Oscillators, Sections 4.3, 6.7 and 8.4). The tools are `tools/isf.py` and `benches/isf_ring.py`.
 
@@ -50,4 +50,31 @@ The prediction is wider than the simulation at both ends, by far more than the u
 
 All figures come from the schematic at tt (typical models, 3.3 V and 1.2 V, 27 °C) with ip/prescaler.spice as it stands with the 19 fF and 540 Ω divide-by-3 injection into f. The ISF tables and the predicted ranges come from `python3 benches/isf_ring.py --ptrim 4` (872 CPU seconds for both ratios on two workers, files under build/runs/isf_ring). The first simulated column comes from `python3 benches/prescaler_edges.py --ptrim 4` (40 runs, 356 CPU seconds, files under build/runs/prescaler_edges). Without `--ptrim`, as `make isf` and `make prescaler-edges` run them, both scripts pick the code themselves. The rule of the prescaler bench, which `benches/prescaler_edges.py` uses, picked PTRIM 4 in the bench's run at tt. The weak-drive figures come from `python3 benches/isf_ring.py --ptrim 4 --divide 2 --amplitude 0.15` and `python3 benches/prescaler_edges.py --ptrim 4 --divide 2 --peak 0.15`. The second simulated column and the errors come from `signoff sim signoff/clockgen.toml prescaler --corner tt`. The 20 ns runs were made once, outside any make target, with the bench's deck and judgement and a longer stop time.
 
-The prescaler bench prints `isf_error_pct` at tt only. There it bisects the static divide-by-2 and divide-by-3 edges outward from the ends of its grid (at most 12 runs an edge), predicts both ratios from the kicked runs on three workers, and prints the worse of the two errors. The row is a stretch row, which signoff judges at every corner where its figure is printed, so the comparison is made once, at typical. A search that reaches no unlocked point fails the figure. At tt the whole bench took 1753 CPU seconds, of which the kicked runs and the injection runs take about 870.
+The prescaler bench prints `isf_error_pct` at tt only. There it bisects the static divide-by-2 and divide-by-3 edges outward from the ends of its grid (at most 12 runs an edge), predicts both ratios from one kicked run and one injection run a ratio, and prints the worse of the two errors. The row is a stretch row, which signoff judges at every corner where its figure is printed, so the comparison is made once, at typical. A search that reaches no unlocked point fails the figure. At tt the whole bench took 1200 CPU s, of which the ISF comparison took 573 s (`isf_cpu_s`).
+
+## Kick arrangement check
+
+The shared transient replaced one transient a node, whose kicks were 6.618 cycles apart. Both arrangements were run once on the same copy of the netlist at tt, at the picked code (PTRIM 8), with the VCO's own swing of 0.304 V a side. The table gives Γ1 to Γ4 in rad/fC, one transient a node first.
+
+| ratio | node | Γ1 | Γ2 | Γ3 | Γ4 |
+|---|---|---|---|---|---|
+| 2 | bp | 0.0983 / 0.0993 | 0.0107 / 0.0108 | 0.0311 / 0.0337 | 0.0044 / 0.0038 |
+| 2 | dp | 0.0988 / 0.0991 | 0.0023 / 0.0024 | 0.0289 / 0.0265 | 0.0001 / 0.0036 |
+| 2 | eb | 0.0017 / 0.0021 | 0.0674 / 0.0655 | 0.0015 / 0.0020 | 0.0229 / 0.0227 |
+| 2 | ed | 0.0010 / 0.0005 | 0.0738 / 0.0735 | 0.0010 / 0.0007 | 0.0254 / 0.0250 |
+| 3 | bp | 0.0382 / 0.0391 | 0.0024 / 0.0031 | 0.0170 / 0.0216 | 0.0018 / 0.0031 |
+| 3 | dp | 0.0418 / 0.0385 | 0.0006 / 0.0037 | 0.0161 / 0.0100 | 0.0006 / 0.0040 |
+| 3 | eb | 0.0011 / 0.0008 | 0.0247 / 0.0313 | 0.0009 / 0.0005 | 0.0184 / 0.0176 |
+| 3 | ed | 0.0004 / 0.0006 | 0.0301 / 0.0243 | 0.0004 / 0.0006 | 0.0187 / 0.0185 |
+| 3 | fp | 0.0404 / 0.0378 | 0.0025 / 0.0011 | 0.0181 / 0.0143 | 0.0022 / 0.0047 |
+
+No harmonic moved by more than 0.0035 rad/fC at divide by 2 or 0.0066 rad/fC at divide by 3. That is the scatter of 20 kicks a node. The kicks of the old runs scatter about their own four-harmonic fit by 0.0031 to 0.0076 rad/fC rms, and the new kicks scatter about the old fit by 0.0026 to 0.0081 rad/fC rms. Re-reading the old runs with 3 or 4 settling cycles instead of 2, or with fit windows of 2.1 instead of 8 cycles, moves no harmonic by more than 0.0008 rad/fC, so the differences are not a settling bias of the shorter gaps. The tolerance of the check is therefore 0.007 rad/fC on any harmonic and 0.25 GHz on a predicted edge.
+
+| ratio | predicted, one run a node (GHz) | predicted, shared run (GHz) | simulated edges (GHz) |
+|---|---|---|---|
+| 2 | 6.931 to 17.183 | 7.029 to 17.094 | 7.850 to 16.581 |
+| 3 | 7.633 to 14.505 | 7.880 to 14.260 | 7.756 to 14.269 |
+
+The errors against the simulated edges are 10.5% and 3.6% for one run a node and 9.4% and 1.9% for the shared run. The simulated edges come from the bench's own bisection, which is unchanged. A first bracketing step of 1.6 GHz instead of 1 GHz was also run and gave edges within 0.031 GHz of these, but it took the same 33 runs, because the edges lie 3.2 to 3.4 GHz beyond the grid except the divide-by-3 high edge, so it was not kept.
+
+The ISF decks took 222 and 305 CPU s for divide by 2 and 3 with one transient a node, and 149 and 222 CPU s with the shared run, each including its probe and injection decks. The bisection took 174 CPU s. The figures come from the schematic at tt, from a script under build/isf_cpu that calls the bench's functions with `SIGNOFF_NETLIST` set to a copy of the netlist, two decks at once.

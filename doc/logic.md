@@ -22,7 +22,7 @@ The logic calibrates the loop and watches its lock. It is synthesisable SystemVe
 | WDATA | in | 8 | write data |
 | WE | in | 1 | write enable |
 | RDATA | out | 8 | read data |
-| PTRIM | out | 3 | prescaler trim |
+| PTRIM | out | 4 | prescaler trim, PTRIM[3:0] |
 | VCO_EN | out | 1 | VCO tail on |
 | BAND | out | 4 | VCO band |
 | ICP | out | 4 | pump current code |
@@ -38,7 +38,7 @@ After reset release the sequencer waits 2 µs for the bias and then calibrates. 
 |---|---|---|---|---|
 | idle (EN low) | 0 | low | high | until EN is set |
 | bias settle | 1 | low | high | 200 (2 µs) |
-| PTRIM search | 2 | low | high | 4 counts of 306 (12.24 µs) |
+| PTRIM search | 2 | low | high | 5 counts of 306 (15.3 µs) |
 | band search | 3 | high | high | 5 counts of 306 (15.3 µs) |
 | trim | 4 | high | high | 10 (0.1 µs) |
 | settle | 5 | high | low | 300 (3 µs) |
@@ -46,7 +46,7 @@ After reset release the sequencer waits 2 µs for the bias and then calibrates. 
 | locked | 7 | high | low | |
 | failed | 8 | held | held | until RESTART |
 
-From the start of a calibration to LOCK takes 3576 CLK100 cycles (35.8 µs) when lock is detected at the first attempt, plus a few cycles of synchroniser latency. S is held low during the PTRIM search and follows CTRL.S otherwise. ICP always follows the table entry of the present band, so a write to that entry takes effect at once.
+From the start of a calibration to LOCK takes 3882 CLK100 cycles (38.8 µs) when lock is detected at the first attempt, plus a few cycles of synchroniser latency. The two searches take 30.6 µs of it. S is held low during the PTRIM search and follows CTRL.S otherwise. ICP always follows the table entry of the present band, so a write to that entry takes effect at once.
 
 With MANUAL set, the searches are skipped. BAND and PTRIM are taken from their registers, and the sequence continues at trim.
 
@@ -56,13 +56,13 @@ Every count is the number of FBCK cycles in a window of 256 CLK100 cycles (2.56 
 
 In the PTRIM search the VCO is off and the counters divide the ring's free-running divide-by-2 output by 15, so FBCK is a fifteenth of it. S is held low to keep the ring in its divide-by-2 configuration. The search aims twice the ring's divide-by-2 frequency at 30.5 times the reference (12.2 GHz with a 400 MHz reference), halfway between the two ratios. One code then serves both ratios, and it is the code that the prescaler bench judges. The target count is 1024 × 30.5 / 30 = 1041.
 
-Both searches run the same binary search on a code that rises with the count. For the band the code is BAND itself. For the ring it is 7 − PTRIM, because PTRIM 0 is the fastest ring.
+Both searches run the same binary search over 16 codes on a code that rises with the count. For the band the code is BAND itself. For the ring it is 15 − PTRIM, because PTRIM 0 is the fastest ring. PTRIM resets to 7, and every calibration sets it to 7 again, which is the first code of the search.
 
 | | PTRIM search | band search |
 |---|---|---|
-| first code | 4 (PTRIM 3) | 8 |
-| binary steps | 2, 1 after the first count | 4, 2, 1 after the first count |
-| counts | 3 binary and 1 neighbour | 4 binary and 1 neighbour |
+| first code | 8 (PTRIM 7) | 8 |
+| binary steps | 4, 2, 1 after the first count | 4, 2, 1 after the first count |
+| counts | 4 binary and 1 neighbour | 4 binary and 1 neighbour |
 | target count | 1041 | 1024 |
 | fails when the kept code misses the target by more than | 104 counts (10%) | the difference of the two last counts |
 
@@ -101,7 +101,7 @@ The port (ADDR, WDATA, WE, RDATA) is synchronous to CLK100, which is a top port 
 |---|---|---|---|---|
 | 0x00 | CTRL | 0 EN, 1 S, 2 RESTART, 3 MANUAL | read and write, RESTART reads 0 | 0x01 |
 | 0x01 | BAND | 3:0 | write the manual band, read the present band | 8 |
-| 0x02 | PTRIM | 2:0 | write the manual trim, read the present trim | 3 |
+| 0x02 | PTRIM | 3:0 | write the manual trim, read the present trim | 7 |
 | 0x03 | STATUS | 0 LOCK, 1 LOL, 2 CAL_FAIL, 7:4 state | read, write 1 to bit 1 to clear LOL | 0x10 |
 | 0x04 | COUNT_LOW | 7:0 (COUNT 7:0) | read | 0 |
 | 0x05 | COUNT_HIGH | 3:0 (COUNT 11:8) | read | 0 |
@@ -133,38 +133,39 @@ The self-checking testbench `tests/logic/logic_tb.sv` closes the logic's loops a
 |---|---|
 | reference | 400 MHz, with CLK100 its Johnson ÷4, 0.3 ns after the reference edge |
 | VCO | 11.35 GHz + 126.5 MHz per band at VMID, 560 MHz/V, with an offset that a case can step |
-| ring | 6.3 GHz / (0.7 + 0.8 × PTRIM / 7) at the divide-by-2 output, times a factor set by the case |
+| ring | 6.3 GHz / (0.7 × (1.5 / 0.7)^(PTRIM / 15)) at the divide-by-2 output, 16 codes of 5.2%, times a factor set by the case |
 | counters | VCO ÷ (30 + S) with the VCO on, ring ÷ (15 + S/2) with the VCO off |
 | loop | type II, updated each reference cycle from the FBCK phase, VTUNE clamped to 0.30 to 0.85 V and held at VMID by PRESET |
 | feedback div4 | Johnson counter from FBCK, FBQ 0.1 ns after FBCK, FB100 a further 0.15 ns (0.8 ns in the skew case), 0 to 0.4 ns of jitter in the skew case |
 | user's bus clock | CLK100 delayed by 0 to 3 reference periods and 0.1 ns, bus inputs driven 0.2 ns after its edge |
 
-Codes are checked against the nearest band and trim code that the model itself gives, and the locked VCO against N times the reference within 0.02%.
+Codes are checked against the nearest band and trim code that the model itself gives, and the locked VCO against N times the reference within 0.02%. Every check of a locked loop also reads PTRIM back over the bus.
 
 | case | stimulus | checked |
 |---|---|---|
 | calibrate_n30 | reset, S = 0 | lock within 52 µs of reset release, band, PTRIM, ICP, VCO_EN, PRESET, S, VCO frequency, STATUS, COUNT 1023 to 1025, lock held 10 µs without LOL |
 | s_written_locked | S written while locked | LOCK falls at once, lock at N = 31 with its band, LOL clear |
-| calibrate_n31 | reset, S written during bias settle, slower ring | as calibrate_n30 at N = 31, PTRIM 2 |
+| calibrate_n31 | reset, S written during bias settle, slower ring | as calibrate_n30 at N = 31, PTRIM 5 |
 | loss_of_lock | VCO stepped down 250 MHz in lock | LOCK falls, LOL set without CAL_FAIL, relock on a higher band, LOL sticky, cleared by writing 1 |
 | second_loss | VCO stepped down again | CAL_FAIL, failed state, codes and S held for 10 µs through a write of S, lock after RESTART |
 | band_unreachable | VCO 1.5 GHz low | CAL_FAIL on band 15, codes held 10 µs, lock after RESTART |
-| search_ends | VCO 0.6 GHz high, slowest ring | lock on band 0 and PTRIM 7 |
+| search_ends | VCO 0.6 GHz high, fast ring | lock on band 0 and PTRIM 15 |
+| ptrim_sweep0 to 15 | ring scaled so that each code in turn lies 2% from the target, low for even codes and high for odd ones | PTRIM is that code, read back over the bus, the search ends 17.3 µs after reset release (2 µs of bias and five counts) and changes PTRIM at most five times |
 | ring_unreachable | ring 40% slow | CAL_FAIL with PTRIM 0 and the VCO off, lock after RESTART |
-| reset_mid_search | RST_N pulled low 5.1 µs into the band search | outputs at their reset values within 1 ns, lock at N = 30 after release |
+| reset_mid_search | RST_N pulled low 5.1 µs into the band search | outputs at their reset values within 1 ns, PTRIM reads 7 after release, lock at N = 30 |
 | count_skew_phase0 to 3 | FB100 0.8 ns behind FBQ with jitter, feedback div4 started in each of its four states | lock, codes and COUNT as calibrate_n30, lock held 20 µs without LOL, all four Johnson states seen at the CLK100 edge in lock |
 | bus_phase0 to 3 | user's bus clock at each of the four phases of CLK100 | ICP table write and read-back, ICP output follows its entry, CTRL read-back, exactly one restart for one write of RESTART, relock, LOL cleared |
-| manual | MANUAL with band 6 and PTRIM 2, then EN cleared | lock on the manual codes, VCO off, PRESET high and idle state with EN low |
+| manual | MANUAL with band 6 and 0xFB written to PTRIM, then EN cleared | lock on band 6 and PTRIM 11, PTRIM reads 0x0B, VCO off, PRESET high and idle state with EN low |
 
 A watchdog ends the testbench after 3 ms of simulated time and counts that as a failure, so a hung case still reports. The reset test `tests/logic/reset_tb.sv` asserts RST_N from an unknown level before the first clock edge, holds it for five cycles, releases it and reads every address, first with FB100 still and then with FB100 and FBQ running. It counts every output that is X or Z at any of these checks.
 
 | figure | limit | result | run |
 |---|---|---|---|
-| failures | 0 | 0 of 190 checks | logic bench, `signoff sim`, RTL in Icarus |
+| failures | 0 | 0 of 285 checks | logic bench, `signoff sim`, RTL in Icarus |
 | unknown_outputs | 0 | 0 | logic bench, `signoff sim`, RTL in Icarus |
-| lock after reset release | | 37.8 µs (2 µs of bias settle and 35.8 µs of calibration) in every case that calibrates from reset | logic bench, model |
-| CPU time | 1 min | 6 to 10 s over the runs made | logic bench, `signoff sim` |
+| lock after reset release | | 40.85 µs (2 µs of bias settle and 38.8 µs of calibration) in every case that calibrates from reset | logic bench, model |
+| CPU time | 1 min | 4.8 s | logic bench, `signoff sim` |
 
-The planted fault `tests/faults/logic_farther_code.patch` reverses the last comparison of a search, so the sequencer keeps the farther of the last two codes. On a patched copy the testbench reports 132 failures.
+The planted fault `tests/faults/logic_farther_code.patch` reverses the last comparison of a search, so the sequencer keeps the farther of the last two codes. On a patched copy the testbench reports 69 failures of 285 checks.
 
-Yosys reads and synthesises `rtl/` with `read_slang` and `synth -top clockgen_logic` without errors or latches, into 1798 generic cells of which 227 are flip-flops. Mapped onto the typical SG13G2 standard cells by `dfflibmap` and `abc` alone, outside the flow, it takes 1578 cells and 25,300 µm². The timing of the port and the power of the logic come from the flow, which is not built yet. In the typical Liberty the clock pin of `sg13g2_dfrbpq_1` takes about 32 fJ a cycle, so the flip-flops' clock pins alone take about 0.7 mW at 100 MHz, before the clock tree and the logic. The 1 mW budget is therefore tight, and the ICP table and the control registers, which change only on a bus write, are the first candidates for clock gating.
+Yosys reads and synthesises `rtl/` with `read_slang` and `synth -top clockgen_logic` without errors or latches, into 1795 generic cells of which 229 are flip-flops. Mapped onto the typical SG13G2 standard cells by `dfflibmap` and `abc` alone, outside the flow, it takes 1650 cells and 25,500 µm². The timing of the port and the power of the logic come from the flow, which is not built yet. In the typical Liberty the clock pin of `sg13g2_dfrbpq_1` takes about 32 fJ a cycle, so the flip-flops' clock pins alone take about 0.7 mW at 100 MHz, before the clock tree and the logic. The 1 mW budget is therefore tight, and the ICP table and the control registers, which change only on a bus write, are the first candidates for clock gating.

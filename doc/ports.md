@@ -10,7 +10,7 @@ Every block is one subcircuit in `ip/`, named as its file. Ports are listed in s
 | CML | differential pair after an emitter follower, high about VDD33 − 0.85 V, low about VDD33 − 1.15 V, so about 300 mV single-ended and 600 mV peak-to-peak differential. Every CML input works with its common mode anywhere from VDD33 − 1.3 V to VDD33 − 0.7 V |
 | codes | BAND, ICP, PTRIM, S, VCO_EN and PRESET are static CMOS levels. Bit 0 is the least significant |
 
-The CML tails of every 3.3 V block are biased from one line, VBN. At every corner, VBN sets a unit tail of one npn13G2 (Nx=1) over a 500 Ω rppd emitter resistor (w=1u l=1.7u) to 0.5 mA. A tail of k units is one npn13G2 with Nx=k over an emitter resistor of 500/k Ω, or k repeated unit tails.
+The CML tails of every 3.3 V block are biased from one line, VBN. At every corner, VBN sets a unit tail of one npn13G2 (Nx=1) over a 500 Ω rppd emitter resistor (w=1u l=1.7u) to 0.5 mA. A tail of k units is one npn13G2 with Nx=k over an emitter resistor of 500/k Ω, or k repeated unit tails. The one exception is the prescaler's ring, whose tails hang on a line of the prescaler's own (VT), built from VBN's reference current with a current that rises 2.2 times from −40 to 125 °C, because the ring's HBTs slow with heat. The prescaler's output buffer stays on VBN.
 
 ## Blocks
 
@@ -18,7 +18,7 @@ The CML tails of every 3.3 V block are biased from one line, VBN. At every corne
 |---|---|
 | coil | TP TN CT VSS |
 | vco | TANKP TANKN VTUNE B0 B1 B2 B3 VCO_EN VBN VBVAR PSP PSN DRP DRN VDD33 VDD VSS |
-| prescaler | INP INN MCP MCN PT0 PT1 PT2 OUTP OUTN VBN VDD33 VDD VSS |
+| prescaler | INP INN MCP MCN PT0 PT1 PT2 PT3 OUTP OUTN VBN VDD33 VDD VSS |
 | pcount | CKP CKN FBP FBN FRP FRN VBN VDD33 VSS |
 | scount | CKP CKN FRP FRN S MCP MCN VBN VDD33 VDD VSS |
 | cml2cmos | INP INN OUT VBN VDD33 VDD VSS |
@@ -43,7 +43,7 @@ The CML tails of every 3.3 V block are biased from one line, VBN. At every corne
 | PSP, PSN | vco | followers to the prescaler's injection inputs, INP and INN |
 | DRP, DRN | vco | followers to the driver's inputs |
 | MCP, MCN | prescaler, scount | modulus control, CML, high asks for division by 3 |
-| PT0 to PT2 | prescaler | load trim PTRIM, code 0 is the fastest ring, code 7 the slowest |
+| PT0 to PT3 | prescaler | load trim PTRIM[3:0], code 0 is the fastest ring and code 15 the slowest, in 16 codes of about 5% over 0.7 to 1.5 times the delay |
 | OUTP, OUTN | prescaler | divided clock (5.95 to 6.25 GHz), CML, to pcount and scount |
 | FBP, FBN | pcount | feedback clock at 400 MHz, CML, high for at least 1 ns |
 | FRP, FRN | pcount, scount | frame pulse, one prescaler cycle wide, CML |

@@ -75,7 +75,7 @@ Each ratio (N = 30 with S = 0, N = 31 with S = 1) runs as one deck. Once LOCK is
 | key of run(params, folder) | meaning |
 |---|---|
 | tuning | per band, VTUNE points and frequencies (Hz); every band needs VMID |
-| ring | per PTRIM code, the free-running ÷2 output (Hz) |
+| ring | per PTRIM code 0 to 15, the free-running ÷2 output (Hz) |
 | edges | low and high lock edge at the VCO input (Hz), and the code at which they were measured |
 | edges_far | low and high lock edge at the VCO input (Hz) at the same code with the die at another temperature, and that temperature (°C) |
 | pump | per ICP code, VCP points and the up and down currents |
@@ -83,4 +83,4 @@ Each ratio (N = 30 with S = 0, N = 31 with S = 1) runs as one deck. Once LOCK is
 | vco_tc, ring_tc | drift a degree |
 | temp, preset_resistance, ramp_rate, hold, max_step | optional |
 
-The model bench measures these at its corner, names every stand-in in its log, and prints the worse of the two ratios. Its edges are the outermost divide-by-3 static check points that lock on the prescaler bench's deck, on a 0.1 GHz grid. At the far temperature the checks go inwards from the grid end and the window end to the ratios' own frequencies (12.4 and 12.0 GHz), When the held code does not lock at a ratio's frequency there, the model's edge lies inside that frequency and the loop loses lock during the ramp. The model has no noise source, so once it settles the feedback edges are exactly periodic and `lock_error_ps` reads close to zero. `python3 model/coldstart.py FOLDER` runs with plausible figures at tt that are not simulated.
+The model bench measures these at its corner, names every stand-in in its log, and prints the worse of the two ratios. Its PTRIM search is a copy of the sequencer's, on the count that each code's free-running run gives, so only the five or fewer codes that the logic counts are run, and the other ring codes stand in on the straight line through them in log frequency, since each code steps the delay by about the same ratio. The bench fails where the logic holds a stand-in code or band long enough to count it. Its edges are the outermost divide-by-3 static check points that lock on the prescaler bench's deck, on a 0.1 GHz grid. At the far temperature the checks go inwards from the grid end and the window end to the ratios' own frequencies (12.4 and 12.0 GHz). When the held code does not lock at a ratio's frequency there, the model's edge lies inside that frequency and the loop loses lock during the ramp. The model has no noise source, so once it settles the feedback edges are exactly periodic and `lock_error_ps` reads close to zero. `python3 model/coldstart.py FOLDER` runs with plausible figures at tt that are not simulated, among them a ring of 16 codes 5.2% apart with PTRIM 7 at 6.1 GHz. With them both ratios lock on PTRIM 7, 38.82 µs after the start of the PTRIM search, and hold lock over the ramp, in 15 CPU seconds a ratio.
