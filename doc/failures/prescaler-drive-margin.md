@@ -9,3 +9,7 @@ The prescaler bench runs the swallow pattern at the corner's code and temperatur
 | fast | 12 | 0.325 | none |
 
 The ring's drift at a held code is now small (4.9, −131 and 103 ppm/°C at tt, slow and fast), so the held codes equal or neighbour the corner's own and the loss comes from the width of divide-by-3's lock at 125 °C, not from the drift. No fix was made here, since the ring's trim, tail bias and injection belong to other tasks. The figures come from the prescaler bench on the schematic (`signoff sim`, the bench's netlist extended by the VCO's blocks), with the ring of this revision, the tt run on a later edit of it than the slow and fast runs.
+
+## Fix
+
+The divide-by-2 injection now sets a current almost in phase with the input and the injection into the loads of b and d is stronger (see the note "Swallow pattern and held divide-by-3 lost with 0.8 of the VCO's swing"). With it the prescaler bench prints `drive_margin_ok` = 1 at tt, slow and fast on the schematic (development runs of commit 3099892, and the clean-clone CI run given in the README).

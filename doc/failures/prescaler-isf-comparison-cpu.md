@@ -6,6 +6,6 @@ The kicked nodes of one ratio now share one transient and are kicked in turn, ab
 
 In the prescaler bench at tt the comparison then took 573 CPU s (`isf_cpu_s`) and the whole bench 1200 CPU s in 12 min 54 s, against 678 s and 1194 s before. The rest of the bench took 627 s in this run against 516 s in the earlier one, while the machine ran the other benches of the team. The bench printed the same edges (7.850 to 16.581 GHz and 7.756 to 14.269 GHz) and predictions as the comparison script, and `isf_error_pct` = 9.4.
 
-The budget is still not met. The bisection needs about seven decks an edge, because the edges lie 3.2 to 3.4 GHz beyond the grid's ends and are found to 50 MHz, and a first step of 1.6 GHz instead of 1 GHz took the same 33 decks. The kicked runs need at least 20 kicks at each of nine nodes with a gap of about 4.1 cycles. Together with the probe and injection decks these came to 573 CPU s in the bench, so the 300 s budget cannot be met by arranging the runs alone. It needs either a larger budget or the comparison in a bench of its own.
+The budget is still not met. The bisection needs about seven decks an edge, because the edges lie 3.2 to 3.4 GHz beyond the grid's ends and are found to 50 MHz, and a first step of 1.6 GHz instead of 1 GHz took the same 33 decks. The kicked runs need at least 20 kicks at each of nine nodes with a gap of about 4.1 cycles. Together with the probe and injection decks these came to 573 CPU s in the bench, so the 300 s budget cannot be met by arranging the runs alone. The budget is not eased and the row's figure belongs to the prescaler bench, so the miss stands on the pending list with its figure.
 
 All figures come from the schematic at tt, PTRIM 8, with two decks at once, from a script under build/isf_cpu that calls the bench's functions on a copy of the netlist (the old and the new arrangement on the same copy), and from `signoff sim signoff/clockgen.toml prescaler --corner tt`.
