@@ -759,30 +759,11 @@ def far_temperature(temp):
 
 
 def vco_at(band, vtune, temp):
-    """Loaded VCO frequency in Hz at one point with the die at temp, from the vco bench's own deck."""
-    path = folder(f"vco_{temp:g}c")
-    vbn = ring.unit_tail_vbn(folder(f"vbn_{temp:g}c"), temp)
-    text = oscillator.deck(band, [vtune]).replace(spice.header(), ring.header(temp), 1)
-    text, found = re.subn(r"^(vbn_ps vbn_ps VSS pwl\(0 0 \S+ )[-+0-9.e]+\)", rf"\g<1>{vbn:.4f})", text,
-                          flags=re.M)
-    if found != 1 or f".temp {temp:g}" not in text:
-        raise spice.SimulationError("the vco deck has no temperature or prescaler tail line to set")
-
-    # the vco bench's unseeded settings, in its order
-    for attempt, (seeded, options) in enumerate(oscillator.ATTEMPTS):
-        if seeded:
-            continue
-        try:
-            spice.run(text.replace(".options method=trap ", f".options method=trap {options}", 1), path,
-                      name=f"deck{attempt}.sp")
-        except spice.SimulationError:
-            pass
-        if oscillator.complete(path / "point0.txt"):
-            break
-    else:
-        raise spice.SimulationError(f"{path}: no waveform at {temp:g} C")
-    wave = spice.table(path / "point0.txt")
-    return tuning.frequency(wave["time"], wave[list(wave)[1]])
+    """Loaded VCO frequency in Hz at one point with the die at temp, from the vco bench's own deck and its
+    attempts, seeded ones included, because the unseeded ones alone found no operating point at slow and -40 C
+    once the prescaler carried its own tail bias."""
+    freqs, _, _ = oscillator.sweep(band, [vtune], f"model/vco_{temp:g}c", temp=temp)
+    return freqs[0] * 1e9
 
 
 def ring_search():

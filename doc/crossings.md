@@ -11,7 +11,7 @@ The specification's ranges of process, supply, temperature and passives allow co
 
 ## Runs
 
-The results below were run on this revision's blocks (the VCO with its cascoded tail and 0.25 pF taps, the prescaler with the half-cycle select, the pump and PFD of the previous revision) with `signoff sim benches/crossings.toml BENCH --corner CORNER -j 1`, one bench and one corner at a time. The pump bench ran with `--samples 0`, so its static phase error has no mismatch, and the prescaler bench ran with one ngspice run at a time, which changes the order of its decks and not the decks. `make crossings` runs the four benches of a corner together with their own pools. The run folders are kept in build/crossings/CORNER/BENCH. The prescaler runs used the bench's drive of 0.4 V a side at the tank (see the README for the drive at the VCO's own swing).
+The results below come from the commands of `make crossings` on commit 3099892: the prescaler with its ring tails on a bias line of its own, 4-bit PTRIM and the divide-by-2 injection in phase with the input, and the VCO, pump and driver of the previous revision. Two corners ran at a time, each as `signoff sim benches/crossings.toml vco prescaler pump drv --corner CORNER --samples 0`, so the pump's static phase error has no mismatch. The run folders are kept in build/crossings/CORNER. The prescaler bench drives its follower copy at the tank swing that the VCO's own deck gives at the crossing and at −40 and 125 °C, in the band of the crossing's process corner, and it picks PTRIM at the crossing, at −40 °C and at 125 °C, holds each end's code at the other end, and runs the swallow pattern and the held divide-by-3 at 0.8 of the swing (`drive_margin_ok`).
 
 A figure is judged against the specification's row where one exists. The driver has no row, so its swing and power are held to the architecture's block targets (at least 400 mV peak-to-peak differential into 100 Ω at 12.5 GHz, and 33 mW). The prescaler's ISF comparison runs at tt only and is not printed here.
 
@@ -19,90 +19,96 @@ A figure is judged against the specification's row where one exists. The driver 
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| vco | range_low | 10.654 GHz | ≤ 11.90 GHz | met |
-| vco | range_high | 12.909 GHz | ≥ 12.50 GHz | met |
+| vco | range_low | 10.645 GHz | ≤ 11.90 GHz | met |
+| vco | range_high | 12.890 GHz | ≥ 12.50 GHz | met |
 | vco | band_overlap | 93.8% of a step | ≥ 30% | met |
-| vco | kvco_ratio, power | 1.27, 19.66 mW | | |
+| vco | kvco_ratio, power | 1.30, 19.10 mW |  |  |
 | prescaler | lock_low_ghz | 11.70 GHz | ≤ 11.7 GHz | met |
 | prescaler | lock_high_ghz | 12.70 GHz | ≥ 12.7 GHz | met |
-| prescaler | swallow_margin_ps (least, at 11.7 GHz) | 21.8 ps | none | |
-| prescaler | PTRIM, power | 3, 10.89 mW | | |
-| pump | static_error_ps (worst, at 0.30 V) | 4.22 ps | ≤ 20 ps | met |
+| prescaler | swallow_margin_ps (least) | 19.8 ps | none |  |
+| prescaler | PTRIM at the crossing, −40 °C, 125 °C; least distance to an end | 3, 3, 3; 3 | ≥ 2 | met |
+| prescaler | ring_drift_ppm_per_c | −140.0 |  |  |
+| prescaler | drive_margin_ok | 1 | 1 | met |
+| prescaler | tank swing at the crossing, −40 °C, 125 °C | 0.281, 0.281, 0.264 V a side |  |  |
+| prescaler | power | 10.55 mW |  |  |
+| pump | static_error_ps (worst, at 0.85 V) | 8.19 ps | ≤ 20 ps | met |
 | drv | swing at 12.5 GHz | 421.5 mV | ≥ 400 mV | met |
 | drv | swing at 12.5 GHz, 0.3 V input peak | 418.7 mV | ≥ 400 mV | met |
 | drv | power | 29.55 mW | 33 mW | met |
 
-With the cascoded tail the VCO finds its operating point in every band at slow_cold, where the previous VCO stopped in band 0.
-
 ## Closed loop at slow_cold
 
-`make crossings` ends with the loop bench at slow_cold (`signoff sim benches/crossings.toml loop --corner slow_cold --samples 0`, folder build/crossings/slow_cold_loop). The figures below come from that command alone, run with `CLOCKGEN_JOBS=4` on commit c6ea867 (schematic of every block, no layout), not from a whole `make crossings`. The bench picked band 13, ICP code 9 (266.1 µA up, 266.2 µA down), PTRIM 3 and a VTUNE preset of 0.5709 V, and took the feedback path's delay from its own run (217 ps, with the ring driven at the slow corner's tank swing).
+`make crossings` ends with the loop bench at slow_cold (`signoff sim benches/crossings.toml loop --corner slow_cold --samples 0`, folder build/crossings/slow_cold_loop). The figures below come from that command on commit 3099892 (schematic of every block, no layout), run beside the other crossings and a clean-clone CI. The bench picked band 13, ICP code 9 (266.2 µA down), PTRIM 3 and a VTUNE preset of 0.5723 V, and took the feedback path's delay from its own run (204 ps, with the ring driven at the tank swing that the VCO's deck gives at slow_cold in the slow corner's band).
 
 | figure | value | limit | result |
 |---|---|---|---|
 | locked | 1 | ≥ 1 | met |
-| agreement | 2.11% | ≤ 20% | met |
+| agreement | 4.82% | ≤ 20% | met |
 | power | 97.50 mW | ≤ 140 mW | met |
-| transistor error, first and last of 12 cycles | +47.74 and −17.30 ps | | |
+| transistor error, first and last of 12 cycles | +51.04 and −17.43 ps | | |
 | count of 31 in every cycle | 1 | | |
-| pump's charge against the error: slope, zero, correlation | 211.2 µA, 9.97 ps, 0.958 | correlation ≥ 0.5 | met |
-| settling run's final error | 13.75 ps | | |
-| start_settle_ns, release | 134.5 ns, 127.3 ns | | |
-| bench_cpu_s (transistor run) | 1117 s (797 s) | 1500 s (1200 s) | met |
+| pump's charge against the error: slope, zero, correlation | 194.9 µA, 10.74 ps, 0.951 | correlation ≥ 0.5 | met |
+| start_settle_ns, release | 133.8 ns, 126.6 ns | | |
+| bench_cpu_s | 1426 s | 1500 s | met |
 
-Before the pump's start-up fix the same command gave `locked = 0`, with the pump's net charge unchanged by the error, an error that grew from +49.5 to +89.3 ps, and 80.24% agreement, because the pump stayed off after the supplies' ramp at this corner (doc/failures/loop-slow-cold.md). With the fix and before VMID's capacitor was preset, the loop started from about 0.52 V and the error rose after the step (3.56% agreement, build/cold/fix2_slow_cold).
-
-The pump bench on the same pump at slow_cold (`--samples 0`, build/cold/pump2_slow_cold) gives a static error of −5.70, 4.78 and 8.19 ps at 0.30, 0.575 and 0.85 V, against the 4.22 ps in the table above, which came from the previous pump.
+Before the pump's start-up fix the same command gave `locked = 0`, with the pump's net charge unchanged by the error, because the pump stayed off after the supplies' ramp at this corner (doc/failures/loop-slow-cold.md).
 
 ## fast_hot_low
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| vco | range_low | 11.616 GHz | ≤ 11.90 GHz | met |
-| vco | range_high | 13.768 GHz | ≥ 12.50 GHz | met |
-| vco | band_overlap | 169.4% of a step | ≥ 30% | met |
-| vco | kvco_ratio, power | 1.43, 24.05 mW | | |
+| vco | range_low | 11.615 GHz | ≤ 11.90 GHz | met |
+| vco | range_high | 13.770 GHz | ≥ 12.50 GHz | met |
+| vco | band_overlap | 171.0% of a step | ≥ 30% | met |
+| vco | kvco_ratio, power | 1.46, 23.82 mW |  |  |
 | prescaler | lock_low_ghz | 11.70 GHz | ≤ 11.7 GHz | met |
 | prescaler | lock_high_ghz | 12.70 GHz | ≥ 12.7 GHz | met |
-| prescaler | swallow_margin_ps (least, at 11.7 GHz) | 16.3 ps | none | |
-| prescaler | PTRIM, power | 5, 10.26 mW | | |
-| pump | static_error_ps (worst, at 0.30 V) | 65.73 ps | ≤ 20 ps | missed |
+| prescaler | swallow_margin_ps (least) | 16.4 ps | none |  |
+| prescaler | PTRIM at the crossing, −40 °C, 125 °C; least distance to an end | 11, 11, 11; 4 | ≥ 2 | met |
+| prescaler | ring_drift_ppm_per_c | +38.7 |  |  |
+| prescaler | drive_margin_ok | 1 | 1 | met |
+| prescaler | tank swing at the crossing, −40 °C, 125 °C | 0.317, 0.331, 0.317 V a side |  |  |
+| prescaler | power | 14.25 mW |  |  |
+| pump | static_error_ps (worst, at 0.30 V) | 64.28 ps | ≤ 20 ps | missed |
 | drv | swing at 12.5 GHz | 477.2 mV | ≥ 400 mV | met |
 | drv | swing at 12.5 GHz, 0.3 V input peak | 472.9 mV | ≥ 400 mV | met |
 | drv | power | 36.67 mW | 33 mW | over |
 
-The pump's static phase error without mismatch is 65.73 ps at 0.30 V, 12.08 ps at 0.575 V and 32.64 ps at 0.85 V. The driver draws 11.7 mA.
+The pump's static phase error without mismatch is 64.28 ps at 0.30 V, 12.92 ps at 0.575 V and 41.50 ps at 0.85 V. The driver draws 11.7 mA.
 
 ## ff_wcs
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| vco | range_low | 10.689 GHz | ≤ 11.90 GHz | met |
-| vco | range_high | 13.041 GHz | ≥ 12.50 GHz | met |
-| vco | band_overlap | 141.9% of a step | ≥ 30% | met |
-| vco | kvco_ratio, power | 1.35, 20.76 mW | | |
-| prescaler | lock_low_ghz | 11.70 GHz | ≤ 11.7 GHz | met |
-| prescaler | lock_high_ghz | 12.70 GHz | ≥ 12.7 GHz | met |
-| prescaler | swallow_margin_ps (least, at 11.7 GHz) | 16.3 ps | none | |
-| prescaler | PTRIM, power | 4, 10.89 mW | | |
-| pump | static_error_ps (worst, at 0.85 V) | 10.43 ps | ≤ 20 ps | met |
+| vco | range_low | 10.686 GHz | ≤ 11.90 GHz | met |
+| vco | range_high | 13.033 GHz | ≥ 12.50 GHz | met |
+| vco | band_overlap | 139.9% of a step | ≥ 30% | met |
+| vco | kvco_ratio, power | 1.38, 19.99 mW |  |  |
+| prescaler | every row | not measured |  | failed |
+| pump | static_error_ps (worst, at 0.85 V) | 14.68 ps | ≤ 20 ps | met |
 | drv | swing at 12.5 GHz | 422.3 mV | ≥ 400 mV | met |
 | drv | swing at 12.5 GHz, 0.3 V input peak | 418.9 mV | ≥ 400 mV | met |
 | drv | power | 31.34 mW | 33 mW | met |
+
+The prescaler bench stopped in its first runs: the VCO's deck that measures the tank swing with the die at −40 °C found no operating point at ff_wcs in its seed run or in any of its five option sets (timestep too small at the VCO's xq1), so no prescaler row was measured at this crossing. The vco bench at ff_wcs runs at the crossing's own 27 °C, and the fast corner (ff, bcs, −40 °C) finds its operating point. The case is on the pending list.
 
 ## ss_bcs
 
 | bench | figure | value | limit | result |
 |---|---|---|---|---|
-| vco | range_low | 11.587 GHz | ≤ 11.90 GHz | met |
-| vco | range_high | 13.764 GHz | ≥ 12.50 GHz | met |
-| vco | band_overlap | 130.3% of a step | ≥ 30% | met |
-| vco | kvco_ratio, power | 1.15, 25.46 mW | | |
+| vco | range_low | 11.583 GHz | ≤ 11.90 GHz | met |
+| vco | range_high | 13.760 GHz | ≥ 12.50 GHz | met |
+| vco | band_overlap | 130.5% of a step | ≥ 30% | met |
+| vco | kvco_ratio, power | 1.22, 25.22 mW |  |  |
 | prescaler | lock_low_ghz | 11.70 GHz | ≤ 11.7 GHz | met |
 | prescaler | lock_high_ghz | 12.70 GHz | ≥ 12.7 GHz | met |
-| prescaler | swallow_margin_ps (least, at 11.7 GHz) | 20.1 ps | none | |
-| prescaler | PTRIM, power | 4, 11.19 mW | | |
-| pump | static_error_ps (worst, at 0.30 V) | 3.73 ps | ≤ 20 ps | met |
+| prescaler | swallow_margin_ps (least) | 19.2 ps | none |  |
+| prescaler | PTRIM at the crossing, −40 °C, 125 °C; least distance to an end | 8, 8, 8; 7 | ≥ 2 | met |
+| prescaler | ring_drift_ppm_per_c | −118.9 |  |  |
+| prescaler | drive_margin_ok | 1 | 1 | met |
+| prescaler | tank swing at the crossing, −40 °C, 125 °C | 0.368, 0.379, 0.344 V a side |  |  |
+| prescaler | power | 13.00 mW |  |  |
+| pump | static_error_ps (worst, at 0.85 V) | 3.18 ps | ≤ 20 ps | met |
 | drv | swing at 12.5 GHz | 480.8 mV | ≥ 400 mV | met |
 | drv | swing at 12.5 GHz, 0.3 V input peak | 477.3 mV | ≥ 400 mV | met |
 | drv | power | 38.74 mW | 33 mW | over |
@@ -111,10 +117,11 @@ The pump's static phase error without mismatch is 65.73 ps at 0.30 V, 12.08 ps a
 
 | case | corner | figure |
 |---|---|---|
-| pump static phase error without mismatch | fast_hot_low | 65.73 ps at 0.30 V |
+| pump static phase error without mismatch | fast_hot_low | 64.28 ps at 0.30 V |
 | driver power above its budget | fast_hot_low, ss_bcs | 36.67 and 38.74 mW |
+| prescaler rows not measured: the VCO's swing run at −40 °C finds no operating point | ff_wcs | none |
 
-The earlier revision's open cases at these corners are closed on this one: the VCO now runs in every band at slow_cold, the swallow pattern locks at 11.7 GHz at fast_hot_low, and the least swallow margin is 16.3 ps or more at every crossing.
+The prescaler's crossings at the old 0.4 V drive are replaced by these runs at the VCO's own swing. At every crossing where it ran, the prescaler meets both rows with the code held in both directions and locks every drive-margin case.
 
 ## CPU time
 
@@ -122,8 +129,8 @@ Each cell is the CPU time that the bench printed, in seconds.
 
 | bench | slow_cold | fast_hot_low | ff_wcs | ss_bcs |
 |---|---|---|---|---|
-| vco | 1046 | 746 | 659 | 724 |
-| prescaler | 678 | 517 | 548 | 512 |
-| pump | 22 | 21 | 24 | 21 |
+| vco | 917 | 223 | 281 | 179 |
+| prescaler | 539 | 478 | stopped | 552 |
+| pump | 13.5 | 13.6 | 13.7 | 12.9 |
 | drv | not printed | not printed | not printed | not printed |
-| loop | 1117 | not run | not run | not run |
+| loop | 1426 | not run | not run | not run |
