@@ -29,7 +29,7 @@ First review
      - A stage delay of R_L·C moves about 1.2 times at the slow corner, so the first-cut lock range of 10.6 to 13.9 GHz drops to 8.8 to 11.6 GHz.
      - serious
      - PTRIM switches load-resistor segments with the tail scaled, 8 codes over 0.7 to 1.5 times the delay, picked from the free-running count.
-     - prescaler bench: ``ptrim`` and ``free_ghz_code0`` to ``free_ghz_code7`` at every corner, rows ``prescaler_low`` and ``prescaler_high`` at the picked code.
+     - prescaler bench: ``ptrim`` and the free-running frequencies of the codes that its search runs at every corner, rows ``prescaler_low`` and ``prescaler_high`` at the picked code. PTRIM became 4 bits in the review of the prescaler's range (P4).
    * - R4
      - At the fast corner band 8 sits near 12.80 GHz, the pulled ring makes the count read low, and the search climbs to band 15.
      - serious
@@ -88,7 +88,7 @@ A second reading of the plan gave four more cases. Each was checked with the sho
    * - S1
      - PTRIM is picked at one temperature and held while the die warms or cools, and 8 codes about 11% apart leave the ring up to 6% off target before the drift, so a ring calibrated at −40 °C may lose injection lock at 125 °C.
      - serious
-     - The prescaler bench picks PTRIM at one end of the temperature range and holds it at the other, at slow (picked at −40 °C) and fast (picked at 125 °C), and now drives the prescaler at the VCO's own swing. At fast the held code locks the whole grid. At slow divide-by-3 locks only to 12.2 GHz at 0.263 V a side and needs 0.40 V at 12.7 GHz (``doc/failures/prescaler-vco-swing.md``). The reverse directions are not run in the prescaler bench. The model bench's static checks run the code picked at −40 °C at fast (PTRIM 6) at 125 °C, where divide-by-3 no longer locks at 12.0 GHz or above, so the model's ramp loses lock there (``doc/failures/model-ramp-held-ptrim-fast.md``). No trim follows temperature and the ring drifts by about −1000 ppm/°C at a held code. Open.
+     - The prescaler bench picks PTRIM at one end of the temperature range and holds it at the other, at slow (picked at −40 °C) and fast (picked at 125 °C), and now drives the prescaler at the VCO's own swing. At fast the held code locks the whole grid. At slow divide-by-3 locks only to 12.2 GHz at 0.263 V a side and needs 0.40 V at 12.7 GHz (``doc/failures/prescaler-vco-swing.md``). The reverse directions are not run in the prescaler bench. The model bench's static checks run the code picked at −40 °C at fast (PTRIM 6) at 125 °C, where divide-by-3 no longer locks at 12.0 GHz or above, so the model's ramp loses lock there (``doc/failures/model-ramp-held-ptrim-fast.md``). No trim follows temperature and the ring drifts by about −1000 ppm/°C at a held code. Open. Superseded by P1 and P2 of the review of the prescaler's range, where both directions run at every corner and the held cases lock.
      - prescaler bench ``div2_held`` and ``div3_held`` at slow and fast, counted in ``lock_low_ghz`` and ``lock_high_ghz``.
    * - S2
      - The Gray count of FB100 changes later than the Johnson bits wrap, so a CLK100 sample between the two reads four FBCK cycles low, which refuses lock or forces recalibration of a good loop.
@@ -290,3 +290,48 @@ The loop met its margin and crossover rows by about half a degree and half a meg
      - minor
      - The step is marked with its time and size, and the settling run is drawn from its own start in a panel of its own.
      - ``doc/lock.png``. ``tests/test_plot_lock.py``.
+
+Review of the prescaler's range
+-------------------------------
+
+The prescaler met its rows only at a drive a third harder than the VCO gives, its ring drifted by about −1150 ppm/°C at a held PTRIM, and its eight codes left the picked code one code from an end at slow and fast. Each finding has its covering run, which is the clean-clone CI run of commit 7909b01 (schematic netlists) unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or state
+     - covering test or run
+   * - P1
+     - At a held PTRIM the ring's free-running frequency fell by about 1150 ppm/°C at every corner and code, 19% over −40 to 125 °C. Ideal resistors and capacitors still gave −900 ppm/°C, and holding the prescaler's HBTs at −40 °C removed three quarters of it, so the cause is the HBTs and not R·C. The model's temperature ramp lost lock at fast at 57.3 °C (N = 31) and 99.1 °C (N = 30).
+     - serious
+     - The ring's tails hang on a line VT of the prescaler's own: one Vbe plus the drop of a ΔVbe current (8:1 emitters, fed from VBN's reference current) across 2.2 kΩ of rsil and 1.5 kΩ of rppd, behind a follower and a 0.1 pF MIM. The tail current rises 2.2 times from −40 to 125 °C. The output buffer stays on VBN. The tail was chosen over the loads because it scales every code alike and leaves the load switches digital, and the cell needs no start-up device because it runs from VBN's reference.
+     - prescaler bench ``ring_drift_ppm_per_c`` −54.9, −140.0 and +97.9 at tt, slow and fast. Model bench ``ramp_locked_n30`` and ``ramp_locked_n31`` 1 at every corner. ``doc/failures/prescaler-ring-drift.md``, ``prescaler-bias-start.md``, ``prescaler-cold-swing.md``.
+   * - P2
+     - The bench held the code in one direction a corner (picked at −40 °C at slow, at 125 °C at fast), so the case that the model's ramp found at fast, picked at −40 °C and held at 125 °C, was never run.
+     - serious
+     - At every corner the bench picks PTRIM at the corner, at −40 °C and at 125 °C, and holds each end's code at the other end over the static grid for both ratios. The held cases enter ``lock_low_ghz`` and ``lock_high_ghz``.
+     - prescaler bench ``lockdiv2_held_hot``, ``lockdiv3_held_hot``, ``lockdiv2_held_cold`` and ``lockdiv3_held_cold`` at every corner, rows ``prescaler_low`` 11.7 and ``prescaler_high`` 12.7 GHz at tt, slow and fast. ``tests/test_prescaler_bench.py``.
+   * - P3
+     - At slow with the VCO's own swing (0.263 V a side) the swallow pattern did not lock at 11.7 and 11.8 GHz. The divide-by-2 injection's 38 fF led the input by about 20°, and each swallow's 6-stage cycle then pulled back to the old phase.
+     - serious
+     - The divide-by-2 capacitors are 0.22 pF, so the 1 kΩ sets a current almost in phase with the input, and the divide-by-3 injection into b and d goes through 540 Ω. The bench runs the swallow pattern and each held divide-by-3 at 11.7, 12.0, 12.4 and 12.7 GHz at 0.8 of the swing of their temperature.
+     - prescaler bench ``drive_margin_ok`` 1 at tt, slow and fast. ``doc/failures/prescaler-drive.md``, ``prescaler-drive-margin.md``.
+   * - P4
+     - Eight codes about 11% apart left the picked code at 1 of 0 to 7 at slow and 6 at fast, before any layout slows the ring.
+     - serious
+     - PTRIM is 4 bits: a fixed 1.30 kΩ load and four switched segments, code 15 at 0.47 times the frequency of code 0, in steps of 2.9% near code 0 to 9% at code 15. The logic searches it in four steps and a neighbour count, as it searches the band, and the model takes 16 codes. Lock takes 38.82 µs from the start of the search.
+     - prescaler bench ``ptrim``, ``ptrim_cold`` and ``ptrim_hot`` 8, 3 and 11 at tt, slow and fast, the same at both ends of the temperature range, ``ptrim_end_distance`` 7, 3 and 4. Logic bench (0 failures, ``ptrim_sweep`` cases). Model bench ``lock_time_us`` 38.82.
+   * - P5
+     - The bench took the VCO's swing from a typed table measured once in another bench's deck.
+     - minor
+     - ``benches/tank_swing.py`` runs the VCO's own deck at VMID in the band that serves 12.2 GHz, at the corner and at −40 and 125 °C, in every bench that drives the prescaler's follower copy.
+     - prescaler bench ``tank_peak_v``, ``tank_peak_cold_v`` and ``tank_peak_hot_v``. ``tests/test_tank_swing.py``.
+   * - P6
+     - The prescaler bench at tt needs more CPU time than its budget with the ISF comparison.
+     - minor
+     - The ISF comparison's kicked nodes share one transient a ratio. The comparison still takes about 500 s against 300, because the four static edges lie about 3.3 GHz beyond the grid and the kicks need about 4.1 cycles each. Unmet, on the pending list.
+     - prescaler bench ``isf_cpu_s`` and ``bench_cpu_s`` at tt. ``tests/test_isf_schedule.py``. ``doc/failures/prescaler-bench-tt-budget.md``, ``prescaler-isf-comparison-cpu.md``.

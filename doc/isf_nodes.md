@@ -48,6 +48,8 @@ The prediction is wider than the simulation at both ends, by far more than the u
 
 ## Runs
 
+The tables of this page were made on the ring before it took its own tail bias and 4-bit PTRIM and before the divide-by-2 injection was brought into phase with the input, and `make isf` and `make prescaler-edges` were not run again on the present ring. The present ring's prediction and simulated edges at tt come from the prescaler bench in CI and are given in the README.
+
 All figures come from the schematic at tt (typical models, 3.3 V and 1.2 V, 27 °C) with ip/prescaler.spice as it stands with the 19 fF and 540 Ω divide-by-3 injection into f. The ISF tables and the predicted ranges come from `python3 benches/isf_ring.py --ptrim 4` (872 CPU seconds for both ratios on two workers, files under build/runs/isf_ring). The first simulated column comes from `python3 benches/prescaler_edges.py --ptrim 4` (40 runs, 356 CPU seconds, files under build/runs/prescaler_edges). Without `--ptrim`, as `make isf` and `make prescaler-edges` run them, both scripts pick the code themselves. The rule of the prescaler bench, which `benches/prescaler_edges.py` uses, picked PTRIM 4 in the bench's run at tt. The weak-drive figures come from `python3 benches/isf_ring.py --ptrim 4 --divide 2 --amplitude 0.15` and `python3 benches/prescaler_edges.py --ptrim 4 --divide 2 --peak 0.15`. The second simulated column and the errors come from `signoff sim signoff/clockgen.toml prescaler --corner tt`. The 20 ns runs were made once, outside any make target, with the bench's deck and judgement and a longer stop time.
 
 The prescaler bench prints `isf_error_pct` at tt only. There it bisects the static divide-by-2 and divide-by-3 edges outward from the ends of its grid (at most 12 runs an edge), predicts both ratios from one kicked run and one injection run a ratio, and prints the worse of the two errors. The row is a stretch row, which signoff judges at every corner where its figure is printed, so the comparison is made once, at typical. A search that reaches no unlocked point fails the figure. At tt the whole bench took 1200 CPU s, of which the ISF comparison took 573 s (`isf_cpu_s`).

@@ -12,3 +12,7 @@ The bench now copies the VCO's prescaler follower exactly and drives it with the
 So prescaler_low reads 11.9 GHz (at most 11.7) and prescaler_high 12.2 GHz (at least 12.7). The swallow run at 11.7 GHz locks from 0.30 V a side (not at 0.29 V), with 18.6 ps of select margin at 0.30 V. The held divide-by-3 run at 12.7 GHz locks only at 0.40 V (not at 0.39 V), which is the case of the note "Divide-by-3 lost with PTRIM held from −40 °C at the slow corner", covered up by the old drive. Neither passes at 0.281 V, the most that the VCO gives at the slow corner over temperature. The figures come from the prescaler bench on the schematic at the slow corner, and the drive sweep repeated the bench's own swallow and static runs with only the swing changed.
 
 No fix has been made. The bench keeps the VCO's swing, and the prescaler is unchanged because the loop's lock edges depend on it. A fix needs more swing from the VCO at the slow corner, more injection into the ring for the swallow pattern at the low end, or a trim that follows the die temperature for the held code. The swing figures must be measured again whenever the VCO or its loads change.
+
+## Fix
+
+The bench now measures the swing in the VCO's own deck at the corner and at −40 and 125 °C (`benches/tank_swing.py`), the ring's tails take a current of the prescaler's own that cancels its drift over temperature, and the divide-by-2 injection is in phase with the input. At slow the swallow pattern then locks at every 0.1 GHz from 11.7 to 12.7 GHz at 0.264 V a side and at 0.8 of it, and divide-by-3 with the code held from either end of the range locks over the whole grid (notes "Prescaler ring drift over temperature" and "Swallow pattern and held divide-by-3 lost with 0.8 of the VCO's swing"). prescaler_low and prescaler_high read 11.7 and 12.7 GHz at every corner in the clean-clone CI run given in the README.
