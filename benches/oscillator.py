@@ -74,15 +74,7 @@ def unit_vbn(temp=None):
     return _vbn[key]
 
 
-def header(temp=None):
-    """The corner's model lines, with the die at temp when one is given."""
-    text = spice.header()
-    if temp is None:
-        return text
-    line = f".temp {temp:g}"
-    if re.search(r"^\.temp\b.*$", text, re.I | re.M):
-        return re.sub(r"^\.temp\b.*$", line, text, flags=re.I | re.M)
-    return text.rstrip("\n") + "\n" + line + "\n"
+header = spice.header
 
 
 def _unit_vbn(temp=None):

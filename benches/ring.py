@@ -2,7 +2,6 @@
 swallow pattern, the sequencer's trim rule and the bisection of a lock edge. Shared by the prescaler, model and
 loop benches and by the runs outside CI."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -43,15 +42,7 @@ def levels():
     return c, c["vdd33"] - 0.85, c["vdd33"] - 1.15
 
 
-def header(temp=None):
-    """The corner's model lines, at another temperature if one is given."""
-    text = spice.header()
-    if temp is None:
-        return text
-    line = f".temp {temp:g}"
-    if re.search(r"^\.temp\b.*$", text, re.I | re.M):
-        return re.sub(r"^\.temp\b.*$", line, text, flags=re.I | re.M)
-    return text.rstrip("\n") + "\n" + line + "\n"
+header = spice.header
 
 
 def unit_tail_vbn(folder, temp=None):

@@ -33,8 +33,18 @@ def corner():
     }
 
 
-def header():
-    """Model and corner lines for a deck."""
+def header(temp=None):
+    """Model and corner lines for a deck, with the die at temp when one is given."""
+    text = corner_header()
+    if temp is None:
+        return text
+    line = f".temp {temp:g}"
+    if re.search(r"^\.temp\b.*$", text, re.I | re.M):
+        return re.sub(r"^\.temp\b.*$", line, text, flags=re.I | re.M)
+    return text.rstrip("\n") + "\n" + line + "\n"
+
+
+def corner_header():
     if os.environ.get("SIGNOFF_HEADER"):
         return Path(os.environ["SIGNOFF_HEADER"]).read_text()
     c = TYPICAL
