@@ -93,7 +93,7 @@ def ring_deck(vbn, code, fin, steps, stop):
     second with its drive delayed at each step."""
     peak, _ = tank_peak()
     lines = [f"* ring response, ptrim {code}, input {fin:.6g} Hz, drive delayed {STEP * 1e12:g} ps a step",
-             ring.header(), spice.cells(["prescaler"]),
+             spice.header(), spice.cells(["prescaler"]),
              ".subckt ring tankp tankn OUTP OUTN MCP MCN PT0 PT1 PT2 PT3 VBN VDD33 VDD",
              *ring.follower("p"), *ring.follower("n"),
              "xps INP INN MCP MCN PT0 PT1 PT2 PT3 OUTP OUTN VBN VDD33 VDD 0 prescaler",
@@ -142,7 +142,7 @@ def path_subckt():
 def path_deck(vbn, code, fin, stop, keep_from):
     """The whole path in the swallow mode with REF held low, every node kept from keep_from on."""
     peak, _ = tank_peak()
-    lines = [f"* feedback path, ptrim {code}, input {fin:.6g} Hz", ring.header(), spice.cells(BLOCKS),
+    lines = [f"* feedback path, ptrim {code}, input {fin:.6g} Hz", spice.header(), spice.cells(BLOCKS),
              *path_subckt(), "", *supplies(vbn, code, True), *drive("0", fin, peak, []),
              "x0 tankp0 tankn0 REF fbck0 PT0 PT1 PT2 PT3 S VBN VDD33 VDD fbpath",
              ".ic v(x0.xps.ap)=0.2 v(x0.xps.an)=0"]

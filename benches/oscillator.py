@@ -56,7 +56,10 @@ ATTEMPTS = (
 # corner. VTUNE reaches only varactor gates and the band code only its switches, so these nodes take the
 # same values at every point. The held solve needs far fewer iterations than a free one and converges at
 # fast, where a free one fails without the seed.
-HELD = re.compile(r"((xvco|xbias|xdrv)\.[^.#]+|tankp|tankn|psp|psn|drp|drn|vbn|vbvar|vmid|ibcp|ckoutp|ckoutn)$")
+# The prescaler's own tail bias is held too, at zero with its supplies: left free, it made the held
+# operating point fail at fast.
+HELD = re.compile(r"((xvco|xbias|xdrv|xps\.xbias)\.[^.#]+|xps\.vt|tankp|tankn|psp|psn|drp|drn|vbn|vbvar|vmid|ibcp|ckoutp|"
+                  r"ckoutn)$")
 SWITCHES = re.compile(r"xvco\.(sp|sn|g)\d$")
 
 
@@ -74,13 +77,10 @@ def unit_vbn(temp=None):
     return _vbn[key]
 
 
-header = spice.header
-
-
 def _unit_vbn(temp=None):
     path = spice.folder("vco_unit_tail" if temp is None else f"vco_unit_tail_{temp:g}c")
     spice.run(f"""* unit tail
-{header(temp)}
+{spice.header(temp)}
 vbn base 0 1.1
 vcol col 0 {spice.corner()["vdd33"] - 1.2}
 xq col base emitter 0 npn13G2 Nx=1
@@ -101,25 +101,6 @@ wrdata unit.txt current
     return float(np.interp(0.5e-3, current, sweep))
 
 
-def bias_nodes(cells_text):
-    """The prescaler's tail bias line and the inner nodes of its bias cell, as seen from the prescaler."""
-    found = re.search(r"^\.subckt\s+prescaler_bias\s+(.*)\n((?:(?!\.ends).*\n)*)\.ends", cells_text, re.I | re.M)
-    instance = re.search(r"^(x\S+)\s+(\S+)\s.*\sprescaler_bias\s*$", cells_text, re.I | re.M)
-    if not found or not instance:
-        raise spice.SimulationError("the prescaler has no bias cell to start from zero")
-    ports = {port.lower() for port in found.group(1).split()}
-    inner = set()
-    for line in found.group(2).splitlines():
-        words = line.split("$")[0].split()
-        if not words or words[0][0] in "*.+":
-            continue
-        count = 4 if words[0][0].lower() in "xq" and "npn13g2" in line.lower() else 2
-        count = 4 if words[0][0].lower() == "x" and "mos" in line.lower() else count
-        inner.update(node.lower() for node in words[1:1 + count])
-    inner -= ports | {"0", "vss"}
-    return [instance.group(2).lower()] + [f"{instance.group(1).lower()}.{node}" for node in sorted(inner)]
-
-
 def deck(band, vtunes, options="", indices=None, nodeset=None, prescaler=True, run=LONG, held=None, temp=None):
     """One ngspice deck that runs every VTUNE point of one band in sequence, or without the
     prescaler and its loads, the operating point that seeds it. With temp, the die is at temp and the
@@ -129,7 +110,7 @@ def deck(band, vtunes, options="", indices=None, nodeset=None, prescaler=True, r
     high, low = vdd33 - 0.85, vdd33 - 1.15
     bits = [vdd if band >> b & 1 else 0.0 for b in range(4)]
     trim = [vdd if PTRIM >> b & 1 else 0.0 for b in range(4)]
-    lines = [f"* vco band {band}", header(temp), spice.cells(["vco", "bias", "prescaler", "drv"]),
+    lines = [f"* vco band {band}", spice.header(temp), spice.cells(["vco", "bias", "prescaler", "drv"]),
              (ROOT / "ip" / "coil.spice").read_text()]
 
     lines.append(f"""
@@ -215,10 +196,6 @@ ikick tankp tankn pulse(0 {run.kick} 10p 5p 5p 10p)
     if held:
         values = [f"v({node})={value}" for node, value in held.items()]
         lines.append(".ic " + "\n+ ".join(" ".join(values[k:k + 8]) for k in range(0, len(values), 8)))
-
-        # the prescaler's own tail bias starts at zero with its supplies; left free, its nodes made the
-        # held operating point fail at fast
-        lines.append(".ic " + " ".join(f"v(xps.{node})=0" for node in bias_nodes(spice.cells(["prescaler"]))))
     if not prescaler:
         control = ["op", "print all"]
     else:

@@ -42,14 +42,11 @@ def levels():
     return c, c["vdd33"] - 0.85, c["vdd33"] - 1.15
 
 
-header = spice.header
-
-
 def unit_tail_vbn(folder, temp=None):
     """VBN at which one unit tail (npn13G2 over 500 ohm rppd) sinks 0.5 mA."""
     c = spice.corner()
     text = f"""* unit tail
-{header(temp)}
+{spice.header(temp)}
 vdd33 VDD33 0 {c['vdd33']}
 vbn VBN 0 1.1
 vc VDD33 col 1.1
@@ -120,7 +117,7 @@ def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False, temp=None, peak
 
     lines = [
         f"* prescaler, divide by {divide}, ptrim {code}, input {fin or 0:.4g} Hz",
-        header(temp),
+        spice.header(temp),
         spice.cells(names),
         "",
         "* supplies and codes",

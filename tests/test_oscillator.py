@@ -241,21 +241,3 @@ def test_sweep_falls_back_from_held_nodes_to_the_attempts(monkeypatch, tmp_path,
     assert decks == ["held.sp", "deck3.sp"]
     assert attempt == 3
 
-
-def test_bias_nodes_of_the_prescaler_cell():
-    cells = """.subckt prescaler_bias VT VBN VDD33 VSS
-xq0 i0 VBN e0 VSS npn13G2 Nx=1
-xr0 e0 VSS VSS rppd w=0.5u l=15.1u $ reference
-xma i0 i0 VDD33 VDD33 sg13_hv_pmos w=4u l=0.5u
-xqf VDD33 h VT VSS npn13G2 Nx=1
-.ends prescaler_bias
-.subckt prescaler INP INN VBN VDD33 VSS
-xbias vt VBN VDD33 VSS prescaler_bias
-.ends prescaler
-"""
-    assert oscillator.bias_nodes(cells) == ["vt", "xbias.e0", "xbias.h", "xbias.i0"]
-
-
-def test_bias_nodes_without_a_bias_cell_fails():
-    with pytest.raises(oscillator.spice.SimulationError):
-        oscillator.bias_nodes(".subckt prescaler INP INN VSS\n.ends prescaler\n")
