@@ -3,7 +3,6 @@ shared by the prescaler bench and the ISF run outside CI."""
 
 import re
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -314,28 +313,6 @@ def kick_run(header, cells_text, divide, ptrim, folder, nodes, kicked_nodes, f0,
     return measured
 
 
-KICK_RUNS = {}
-KICK_GUARD = threading.Lock()
-
-
-def kicked(header, cells_text, divide, ptrim, folder, nodes, node, f0, charge, together=(), first=0):
-    """ISF in rad/fC at one node, from the transient that kicks it in turn with the nodes in together.
-
-    The ratio's kicked nodes share one transient, so the first call for them runs it and the others wait
-    for it; settling the ring and closing the run then cost once a ratio rather than once a node.
-    """
-    kicked_nodes = tuple(sorted(set(together) | {node}))
-    key = (str(folder), kicked_nodes, divide, ptrim, f0, charge)
-    with KICK_GUARD:
-        lock = KICK_RUNS.setdefault(key, {"lock": threading.Lock()})["lock"]
-    with lock:
-        entry = KICK_RUNS[key]
-        if "measured" not in entry:
-            entry["measured"] = kick_run(header, cells_text, divide, ptrim, folder, nodes, kicked_nodes, f0, charge,
-                                         first=first)
-    return entry["measured"][node]
-
-
 def injection(header, cells_text, divide, ptrim, folder, nodes, f0, sites, amplitude, periods=12, first=0):
     """Current into each injection node, folded over one input period, with the ring driven at divide times f0."""
     f_in = divide * f0
@@ -396,14 +373,13 @@ def predict_sites(header, cells_text, divide, ptrim, folder, jobs=1, extra=(), *
     # above the simulator's crossing noise
     charge = CHARGE * max(q_swing[node] for node in candidates(divide) if node in q_swing and node in LOADS)
 
-    def work(node):
-        return node, kicked(header, cells_text, divide, ptrim, folder / f"kick{divide}", nodes, node, f0,
-                            charge, kick_nodes, first=aid)
-
+    # every kicked node of the ratio in one transient, so the ring settles and closes once a ratio
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         driven = pool.submit(injection, header, cells_text, divide, ptrim, folder / f"inject{divide}", nodes, f0,
                              sites, amplitude, first=aid)
-        measured = dict(pool.map(work, kick_nodes))
+        kicks = pool.submit(kick_run, header, cells_text, divide, ptrim, folder / f"kick{divide}", nodes,
+                            tuple(kick_nodes), f0, charge, first=aid)
+        measured = kicks.result()
         waveforms = driven.result()
     chosen = []
     for node in sites:

@@ -133,7 +133,7 @@ def test_kicked_and_injection_decks_start_from_the_given_set(monkeypatch, tmp_pa
 
     monkeypatch.setattr(injection, "run_aided", run_aided)
     with pytest.raises(Stop):
-        injection.kicked(header, cells_text, 2, 8, tmp_path, ["ap"], "ap", 6.1e9, 1e-16, first=first)
+        injection.kick_run(header, cells_text, 2, 8, tmp_path, ["ap"], ("ap",), 6.1e9, 1e-16, first=first)
     sites = {"ap": ("xcia", "INP")}
     with pytest.raises(Stop):
         injection.injection(header, cells_text, 2, 8, tmp_path, ["ap"], 6.1e9, sites, 0.3, first=first)
@@ -150,16 +150,16 @@ def test_prediction_hands_the_probes_set_to_the_ratios_other_decks(monkeypatch, 
     def probe(header, cells_text, divide, ptrim, folder, nodes):
         return 4.0e9, {node: 0.2 for node in nodes}, {node: 5e-14 for node in nodes}, 2
 
-    def kicked(*arguments, first=0):
+    def kick_run(header, cells_text, divide, ptrim, folder, nodes, kicked_nodes, f0, charge, first=0):
         given.append(("kick", first))
-        return np.linspace(0, 6, 8), np.ones(8)
+        return {node: (np.linspace(0, 6, 8), np.ones(8)) for node in kicked_nodes}
 
     def driven(*arguments, first=0):
         given.append(("inject", first))
         return {node: (np.linspace(0, 6, 8), np.ones(8)) for node in sites}
 
     monkeypatch.setattr(injection, "probe", probe)
-    monkeypatch.setattr(injection, "kicked", kicked)
+    monkeypatch.setattr(injection, "kick_run", kick_run)
     monkeypatch.setattr(injection, "injection", driven)
     monkeypatch.setattr(injection.isf, "lock_range", lambda f0, divide, sites: (11e9, 13e9))
     result = injection.predict_sites("", cells_text, 3, 8, tmp_path, amplitude=0.3)

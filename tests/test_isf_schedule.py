@@ -1,5 +1,4 @@
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -66,39 +65,42 @@ def test_deck_has_one_kick_source_a_node(monkeypatch):
 
 
 def test_nodes_of_a_ratio_share_one_kicked_run(monkeypatch, tmp_path):
+    cells_text = (ROOT / "ip" / "prescaler.spice").read_text()
+    sites = injection.sites_for(cells_text, 3)
     calls = []
-    gate = threading.Event()
+
+    def probe(header, cells_text, divide, ptrim, folder, nodes):
+        return 4.0e9, {node: 0.2 for node in nodes}, {node: 5e-14 for node in nodes}, 2
 
     def kick_run(header, cells_text, divide, ptrim, folder, nodes, kicked_nodes, f0, charge, first=0):
         calls.append((kicked_nodes, first))
-        gate.wait(5)
-        return {node: (np.array([float(i)]), np.array([1.0])) for i, node in enumerate(kicked_nodes)}
+        return {node: (np.linspace(0, 6, 8), np.ones(8)) for node in kicked_nodes}
 
+    def driven(*arguments, first=0):
+        return {node: (np.linspace(0, 6, 8), np.ones(8)) for node in sites}
+
+    monkeypatch.setattr(injection, "probe", probe)
     monkeypatch.setattr(injection, "kick_run", kick_run)
-    monkeypatch.setattr(injection, "KICK_RUNS", {})
-    together = ["eb", "bp", "dp"]
-    results = {}
-
-    def ask(node):
-        results[node] = injection.kicked("", "", 3, 8, tmp_path, together, node, 4e9, 1e-16, together, first=2)
-
-    threads = [threading.Thread(target=ask, args=(node,)) for node in together]
-    for thread in threads:
-        thread.start()
-    gate.set()
-    for thread in threads:
-        thread.join()
-    assert calls == [(("bp", "dp", "eb"), 2)]
-    assert {node: float(value[0][0]) for node, value in results.items()} == {"bp": 0.0, "dp": 1.0, "eb": 2.0}
+    monkeypatch.setattr(injection, "injection", driven)
+    monkeypatch.setattr(injection.isf, "lock_range", lambda f0, divide, sites: (11e9, 13e9))
+    injection.predict_sites("", cells_text, 3, 8, tmp_path, jobs=2, amplitude=0.3)
+    assert len(calls) == 1
+    kicked_nodes, first = calls[0]
+    assert first == 2 and len(kicked_nodes) == len(set(kicked_nodes)) > 1
 
 
-def test_failed_kicked_run_fails_every_node(monkeypatch, tmp_path):
+def test_failed_kicked_run_fails_the_prediction(monkeypatch, tmp_path):
+    cells_text = (ROOT / "ip" / "prescaler.spice").read_text()
+
+    def probe(header, cells_text, divide, ptrim, folder, nodes):
+        return 6.0e9, {node: 0.2 for node in nodes}, {node: 5e-14 for node in nodes}, 0
+
     def kick_run(*arguments, first=0):
         raise spice.SimulationError("ngspice failed")
 
+    monkeypatch.setattr(injection, "probe", probe)
     monkeypatch.setattr(injection, "kick_run", kick_run)
-    monkeypatch.setattr(injection, "KICK_RUNS", {})
-    for node in ("eb", "bp"):
-        with pytest.raises(spice.SimulationError):
-            injection.kicked("", "", 2, 8, tmp_path, ["eb", "bp"], node, 6e9, 1e-16, ["eb", "bp"])
+    monkeypatch.setattr(injection, "injection", lambda *arguments, first=0: {})
+    with pytest.raises(spice.SimulationError):
+        injection.predict_sites("", cells_text, 2, 8, tmp_path, amplitude=0.3)
 
