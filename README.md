@@ -102,7 +102,7 @@ Agreement is judged on a phase step. Before the third REF edge after the first v
 
 ![lock transient at tt](doc/lock.png) ![tuning curves at tt](doc/tuning.png) ![phase noise by source at tt](doc/phase_noise.png)
 
-The three plots are drawn by `make` (`tools/plot_lock.py`, `tools/plot_tuning.py` and `model/noise.py plot`). `make` was run to its end on a clean clone with an empty HOME at commit 99d09d3 (12 minutes 11 s on 8 cores, every plot drawn, each the same file as the one in `doc/`). The plots in `doc/` were drawn from the CI run above at tt (the loop, vco and model benches' outputs, with the same tools). The lock plot marks the reference's step and draws the settling run from its own start, and the phase-noise plot draws every source that its total holds.
+The three plots are drawn by `make` (`tools/plot_lock.py`, `tools/plot_tuning.py` and `model/noise.py plot`). `make` was run to its end on a clean clone with an empty HOME at commit b6d6cf6 (12 minutes 8 s on 8 cores, every plot drawn, each the same file as the one in `doc/`). The plots in `doc/` were drawn from the CI run above at tt (the loop, vco and model benches' outputs, with the same tools). The lock plot marks the reference's step and draws the settling run from its own start, and the phase-noise plot draws every source that its total holds.
 
 Power at tt by block is printed by the loop bench. In the CI run above it gave 115.0 mW at tt: on 3.3 V the VCO 22.9, prescaler 12.8, pcount 25.2, scount 9.9, cml2cmos 3.3, driver 34.6, bias 3.1 and pump 0.5 mW, and on 1.2 V the pump 2.1, PFD 0.5 and refbuf, cml2cmos and the two div4 0.2 mW together.
 
