@@ -19,7 +19,7 @@ autosync-clockgen is a 12 GHz integer-N charge-pump LC PLL on IHP SG13G2 that cl
 
 ## Results
 
-Every figure comes from the schematic netlists of the blocks with estimated wire loads, since nothing is drawn or extracted yet. The table's figures come from `signoff run signoff/clockgen.toml` in a clean-clone CI run of commit 7909b01 with an empty HOME, and each names its bench. The commits after it change tests, documents and the pending list, and move the deck header's temperature line into `benches/spice.py` without changing any deck (the vco bench at tt gave the same figures after it, in a `signoff sim` run). The pump's ten mismatch samples run at tt, slow and fast. Rows that are not met stand on the pending list with their reason.
+Every figure comes from the schematic netlists of the blocks with estimated wire loads, since nothing is drawn or extracted yet. The table's figures come from `signoff run signoff/clockgen.toml` in a clean-clone CI run of commit 7909b01 with an empty HOME, and each names its bench. A second clean-clone CI run of commit 257707f, after the review's changes to how the VCO decks hold the prescaler's bias nodes and how the ISF's kicked run is started, gave the same row figures (SIGNOFF OPEN, exit 0, 1599 s of wall time and 9310 CPU seconds, prescaler bench 1031 CPU s at tt with the ISF comparison at 471 s, vco bench 244.3 s at slow). The pump's ten mismatch samples run at tt, slow and fast. Rows that are not met stand on the pending list with their reason.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
