@@ -13,7 +13,7 @@ CORES := $(shell nproc)
 SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) * 6 )))
 export CLOCKGEN_JOBS ?= $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
 
-.PHONY: all deps benches loop vco model-bench plots model test pytest signoff isf prescaler-edges crossings pump-sweep loop-full clean
+.PHONY: all deps benches loop vco model-bench plots model layout test pytest signoff isf prescaler-edges prescaler-codes crossings pump-sweep loop-full clean
 
 all: plots
 
@@ -28,22 +28,36 @@ build/deps.stamp: requirements.txt
 model:
 	$(MAKE) -C model
 
+# the drawn prescaler and its picture; the kit's PCells load only inside klayout with the kit's set-up
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
+GDS = build/gds/prescaler.gds
+
+layout: $(GDS) doc/prescaler_layout.png
+
+$(GDS): layout/prescaler.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r layout/prescaler.py
+
+doc/prescaler_layout.png: $(GDS) tools/plot_layout.py
+	$(PYTHON_EXE) tools/plot_layout.py $(GDS) prescaler $@
+
 # closed loop at typical, the tuning curves and the noise budget, side by side
 # A missed row does not stop the main job, since signoff sim prints it and its table lists it. A bench
 # that could not run leaves no waveforms in its emptied folder, so its plot below fails.
 benches:
 	$(MAKE) -j3 loop vco model-bench
 
-loop: model deps
+loop: model deps $(GDS)
 	-$(SIGNOFF) sim signoff/clockgen.toml loop --corner tt $(SIMFLAGS)
 
-vco: deps
+vco: deps $(GDS)
 	-$(SIGNOFF) sim signoff/clockgen.toml vco --corner tt $(SIMFLAGS)
 
-model-bench: model deps
+model-bench: model deps $(GDS)
 	-$(SIGNOFF) sim signoff/clockgen.toml model --corner tt $(SIMFLAGS)
 
-plots: benches deps
+plots: benches deps doc/prescaler_layout.png
 	$(PYTHON) tools/plot_lock.py $(SIM).loop/spec/loop/tt doc/lock.png
 	$(PYTHON) tools/plot_tuning.py $(SIM).vco/spec/vco/tt/vco/tuning.csv doc/tuning.png
 	$(PYTHON) model/noise.py plot $(SIM).model/spec/model/tt/model/noise/phase_noise.csv doc/phase_noise.png
@@ -51,15 +65,25 @@ plots: benches deps
 	@cat $(SIM).loop/spec/table.md $(SIM).vco/spec/table.md $(SIM).model/spec/table.md
 
 # tests, then the sign-off of every configuration
-test: deps model pytest signoff
+test: deps model $(GDS) pytest signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
 
+# the configurations run side by side, each into a log of its own that is printed when it ends
 signoff:
 	@echo "pending rows (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) || exit 1; done
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config -j $(SIGNOFF_JOBS) > build/$$(basename $$config .toml).signoff.log 2>&1 & \
+		eval "pid_$$(basename $$config .toml)=$$!"; \
+	done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); eval "wait \$$pid_$$name" || status=1; \
+		cat build/$$name.signoff.log; \
+	done; \
+	exit $$status
 
 # runs outside CI, with recorded results
 isf:
@@ -75,6 +99,13 @@ crossings:
 		$(SIGNOFF) sim benches/crossings.toml vco prescaler pump drv --corner $$corner --samples 0 --out build/crossings/$$corner; \
 	done; \
 	$(SIGNOFF) sim benches/crossings.toml loop --corner slow_cold --samples 0 --out build/crossings/slow_cold_loop
+
+# free-running frequency at every trim code, extracted and schematic, at each corner
+prescaler-codes: $(GDS)
+	for corner in tt slow fast; do \
+		$(SIGNOFF) sim benches/prescaler_codes.toml codes --corner $$corner --out build/codes/$$corner; \
+		$(SIGNOFF) sim benches/prescaler_codes.toml codes --corner $$corner --schematic --out build/codes/$${corner}_schematic; \
+	done
 
 pump-sweep:
 	$(PYTHON) benches/pump_sweep.py

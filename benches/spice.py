@@ -62,11 +62,17 @@ def corner_header():
     ])
 
 
+# blocks taken from ip/ even when signoff gives a netlist. The drawn prescaler's own configuration lists the
+# prescaler alone, and its bench runs the VCO's deck on these schematics for the tank swing.
+FIXTURES = set()
+
+
 def cells(names):
     """Subcircuit text of the named blocks: signoff's netlist when it runs us, else ip/."""
-    if os.environ.get("SIGNOFF_NETLIST"):
-        return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    return "\n".join((ROOT / "ip" / f"{name}.spice").read_text() for name in names)
+    if not os.environ.get("SIGNOFF_NETLIST"):
+        return "\n".join((ROOT / "ip" / f"{name}.spice").read_text() for name in names)
+    fixtures = [(ROOT / "ip" / f"{name}.spice").read_text() for name in names if name in FIXTURES]
+    return "\n".join([Path(os.environ["SIGNOFF_NETLIST"]).read_text(), *fixtures])
 
 
 def give_way():

@@ -3,16 +3,16 @@
 * load resistor with four switched segments in parallel
 * a segment is on while its trim bit is low, so code 0 gives the lowest load and the fastest ring
 * keep the switches narrow: an off switch hangs its drain capacitance on the ring node through the segment,
-* and wider ones moved the ratio of the two loop frequencies with the code
+* and wider ones moved the ratio of the two loop frequencies with the code. Fingers are 2.6 um as drawn.
 .subckt prescaler_load OUT G0 G1 G2 G3 VDD33 VSS
 xr OUT VDD33 VSS rppd w=1u l=4.79u $ 1.30 k alone at code 15, where the ring runs at 0.47 times code 0
-xm0 s0 G0 VDD33 VDD33 sg13_hv_pmos w=1.65u l=0.45u ng=1 ad=0.5p as=0.5p pd=4.2u ps=4.2u $ about 2.8 k on, a sixth of its segment
+xm0 s0 G0 VDD33 VDD33 sg13_hv_pmos w=1.65u l=0.45u ng=1 ad=0.56p as=0.56p pd=4u ps=4u $ about 2.8 k on, a sixth of its segment
 xr0 OUT s0 VSS rppd w=0.5u l=30.2u $ 18.5 k, a quarter above its binary share because the ring's step for it came out short
-xm1 s1 G1 VDD33 VDD33 sg13_hv_pmos w=2.6u l=0.45u ng=2 ad=0.8p as=0.8p pd=6u ps=6u $ switches scale with their segments
+xm1 s1 G1 VDD33 VDD33 sg13_hv_pmos w=2.6u l=0.45u ng=1 ad=0.49p as=0.88p pd=3u ps=5.9u $ switches scale with their segments
 xr1 OUT s1 VSS rppd w=0.5u l=18.97u $ 11.7 k, 6.2 k and 3.1 k in 1:2:4 conductance
-xm2 s2 G2 VDD33 VDD33 sg13_hv_pmos w=5.2u l=0.45u ng=3 ad=1.6p as=1.6p pd=10u ps=10u
+xm2 s2 G2 VDD33 VDD33 sg13_hv_pmos w=5.2u l=0.45u ng=2 ad=0.99p as=1.77p pd=6u ps=11.8u
 xr2 OUT s2 VSS rppd w=0.5u l=9.95u $ narrow, for the least poly capacitance on the ring node
-xm3 s3 G3 VDD33 VDD33 sg13_hv_pmos w=10.4u l=0.45u ng=6 ad=3.1p as=3.1p pd=18u ps=18u
+xm3 s3 G3 VDD33 VDD33 sg13_hv_pmos w=10.4u l=0.45u ng=4 ad=1.98p as=2.65p pd=12u ps=17.7u
 xr3 OUT s3 VSS rppd w=0.5u l=4.85u
 .ends prescaler_load
 
@@ -85,7 +85,8 @@ xmc b b VDD33 VDD33 sg13_hv_pmos w=4u l=0.5u ng=2 ad=1.2p as=1.2p pd=8u ps=8u
 xmd h b VDD33 VDD33 sg13_hv_pmos w=8u l=0.5u ng=4 ad=2.4p as=2.4p pd=14u ps=14u $ twice the delta-vbe current
 
 * drop that sets the tails' degeneration voltage
-xrs h c VSS rsil w=0.5u l=158u $ 2.2 k of rsil in 3.7 k adds about +1900 ppm/K to the current's own rise
+xrsa h m VSS rsil w=0.5u l=79u $ 2.2 k of rsil in 3.7 k adds about +1900 ppm/K to the current's own rise
+xrsb m c VSS rsil w=0.5u l=79u $ drawn as two halves side by side
 xrp c d VSS rppd w=0.5u l=2.69u
 xq3 d d k VSS npn13G2 Nx=1
 xq4 k k VSS VSS npn13G2 Nx=1
@@ -115,19 +116,11 @@ xd cp cn dp dn ed g0 g1 g2 g3 s0 s1 s2 s3 vt VDD33 VSS prescaler_stage
 xe dp dn ep en ee g0 g1 g2 g3 s0 s1 s2 s3 vt VDD33 VSS prescaler_stage
 xf ep en fp fn ef g0 g1 g2 g3 s0 s1 s2 s3 vt VDD33 VSS prescaler_stage
 
-* delay caps, smaller on e and f, where the divide-by-3 loop runs 1.6 to 1.76 times the divide-by-2 period
-xcap ap VSS cap_cmim w=2.18u l=2.18u $ 7 fF, as the output buffer's input also loads a
-xcan an VSS cap_cmim w=2.18u l=2.18u
-xcbp bp VSS cap_cmim w=2.52u l=2.52u $ 9.5 fF puts the picked code near 3 at slow and 11 at fast
-xcbn bn VSS cap_cmim w=2.52u l=2.52u
-xccp cp VSS cap_cmim w=2.52u l=2.52u
-xccn cn VSS cap_cmim w=2.52u l=2.52u
-xcdp dp VSS cap_cmim w=2.52u l=2.52u
-xcdn dn VSS cap_cmim w=2.52u l=2.52u
-xcep ep VSS cap_cmim w=2.0u l=2.0u $ 6 fF, the detour through e and f that the swallow pattern needs at slow, 125 C
-xcen en VSS cap_cmim w=2.0u l=2.0u
-xcfp fp VSS cap_cmim w=2.0u l=2.0u
-xcfn fn VSS cap_cmim w=2.0u l=2.0u
+* delay capacitor on b alone
+* The drawn ring's wiring takes the place of the delay capacitors. It leaves b the lightest node, and this pair
+* brings both loops to within about 1% of the ring that the wiring estimate had, at the same codes.
+xcbp VSS bp cap_cmim w=1.27u l=1.27u $ 2.6 fF, its top plate on ground
+xcbn VSS bn cap_cmim w=1.27u l=1.27u
 
 * divide-by-2 injection into the tails of b and d, in antiphase
 * The capacitor is large so that the 1 k sets a current almost in phase with the input. With 38 fF it led
@@ -136,8 +129,6 @@ xc2b INP i2b cap_cmim w=12u l=12u $ 0.22 pF, 60 ohm at 12 GHz
 xr2b i2b eb VSS rppd w=1u l=3.6u $ 1 k, about 0.3 mA peak, near a stage's own tail current
 xc2d INN i2d cap_cmim w=12u l=12u
 xr2d i2d ed VSS rppd w=1u l=3.6u
-cwi2b i2b VSS 4f $ bottom plate and wire
-cwi2d i2d VSS 4f $ bottom plate and wire
 
 * divide-by-3 injection into the loads of b, d and f
 xc3bp INP i3bp cap_cmim w=2.5u l=2.5u
@@ -170,22 +161,5 @@ xretp etp VSS VSS rppd w=1u l=1.7u
 xqfn VDD33 bon OUTN VSS npn13G2 Nx=1
 xqtn OUTN VBN etn VSS npn13G2 Nx=1
 xretn etn VSS VSS rppd w=1u l=1.7u
-
-* wire loads
-cwap ap VSS 3f $ wire
-cwan an VSS 3f $ wire
-cwbp bp VSS 3f $ wire
-cwbn bn VSS 3f $ wire
-cwcp cp VSS 4f $ wire
-cwcn cn VSS 4f $ wire
-cwdp dp VSS 4f $ wire
-cwdn dn VSS 4f $ wire
-cwep ep VSS 3f $ wire
-cwen en VSS 3f $ wire
-cwfp fp VSS 5f $ wire
-cwfn fn VSS 5f $ wire
-cwop OUTP VSS 5f $ wire
-cwon OUTN VSS 5f $ wire
-cwvt vt VSS 15f $ wire past every tail and trim decode
 
 .ends prescaler

@@ -39,8 +39,9 @@ def crossings(files, scripts):
 
 
 def test_no_bench_imports_another_bench():
-    scripts = bench_scripts((ROOT / "signoff" / "clockgen.toml").read_text(), (ROOT / "Makefile").read_text())
-    assert {"vco", "prescaler", "loop", "model_bench", "pump_post", "spur_post", "logic"} <= scripts
+    configs = "\n".join(path.read_text() for path in sorted((ROOT / "signoff").glob("*.toml")))
+    scripts = bench_scripts(configs, (ROOT / "Makefile").read_text())
+    assert {"vco", "prescaler", "loop", "model_bench", "pump_post", "spur_post", "logic", "ring_cover"} <= scripts
     files = {str(path.relative_to(ROOT)): path.read_text()
              for folder in ("benches", "model", "tools") for path in (ROOT / folder).glob("*.py")}
     assert crossings(files, scripts) == []
