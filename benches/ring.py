@@ -169,7 +169,8 @@ def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False, temp=None, peak
         "* a start from the ring's balanced point would wait on numerical noise",
         ".ic v(xps.ap)=0.2 v(xps.an)=0",
         f".save {saved}",
-        ".options method=trap",
+        # KLU takes a third off the extracted ring's runs and gave the same edges to the picosecond
+        ".options method=trap klu",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
