@@ -39,6 +39,12 @@ $(GDS): layout/prescaler.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r layout/prescaler.py
 
+# the schematic with the extraction's wire loads, which the benches of signoff/clockgen.toml simulate
+WIRED = build/prescaler_wired.spice
+
+$(WIRED): ip/prescaler.spice layout/prescaler_wires.txt tools/wired_netlist.py
+	$(PYTHON) tools/wired_netlist.py ip/prescaler.spice layout/prescaler_wires.txt $@
+
 doc/prescaler_layout.png: $(GDS) tools/plot_layout.py
 	$(PYTHON_EXE) tools/plot_layout.py $(GDS) prescaler $@
 
@@ -48,13 +54,13 @@ doc/prescaler_layout.png: $(GDS) tools/plot_layout.py
 benches:
 	$(MAKE) -j3 loop vco model-bench
 
-loop: model deps $(GDS)
+loop: model deps $(WIRED)
 	-$(SIGNOFF) sim signoff/clockgen.toml loop --corner tt $(SIMFLAGS)
 
-vco: deps $(GDS)
+vco: deps $(WIRED)
 	-$(SIGNOFF) sim signoff/clockgen.toml vco --corner tt $(SIMFLAGS)
 
-model-bench: model deps $(GDS)
+model-bench: model deps $(WIRED)
 	-$(SIGNOFF) sim signoff/clockgen.toml model --corner tt $(SIMFLAGS)
 
 plots: benches deps doc/prescaler_layout.png
@@ -65,7 +71,7 @@ plots: benches deps doc/prescaler_layout.png
 	@cat $(SIM).loop/spec/table.md $(SIM).vco/spec/table.md $(SIM).model/spec/table.md
 
 # tests, then the sign-off of every configuration
-test: deps model $(GDS) pytest signoff
+test: deps model $(GDS) $(WIRED) pytest signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -94,7 +100,7 @@ prescaler-edges:
 
 # crossings of the specification's ranges, one corner at a time, then the closed loop at slow_cold
 CROSSINGS = slow_cold fast_hot_low ff_wcs ss_bcs
-crossings:
+crossings: $(WIRED)
 	for corner in $(CROSSINGS); do \
 		$(SIGNOFF) sim benches/crossings.toml vco prescaler pump drv --corner $$corner --samples 0 --out build/crossings/$$corner; \
 	done; \

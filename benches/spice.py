@@ -72,7 +72,19 @@ def cells(names):
     if not os.environ.get("SIGNOFF_NETLIST"):
         return "\n".join((ROOT / "ip" / f"{name}.spice").read_text() for name in names)
     fixtures = [(ROOT / "ip" / f"{name}.spice").read_text() for name in names if name in FIXTURES]
-    return "\n".join([Path(os.environ["SIGNOFF_NETLIST"]).read_text(), *fixtures])
+    return "\n".join([inline(Path(os.environ["SIGNOFF_NETLIST"]).read_text()), *fixtures])
+
+
+def inline(text):
+    """Netlist text with each .include replaced by the file's own text. signoff includes a block given by its
+    netlist key rather than copying it, and the benches read the subcircuits from the text."""
+    def read(match):
+        path = Path(match.group(1))
+        if not path.is_file():
+            raise SimulationError(f"the netlist includes {path}, which is not there")
+        return path.read_text()
+
+    return re.sub(r'^\.include\s+"?([^"\n]+?)"?\s*$', read, text, flags=re.I | re.M)
 
 
 def give_way():

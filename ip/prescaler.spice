@@ -8,7 +8,7 @@
 xr OUT VDD33 VSS rppd w=1u l=4.79u $ 1.30 k alone at code 15, where the ring runs at 0.47 times code 0
 xm0 s0 G0 VDD33 VDD33 sg13_hv_pmos w=1.65u l=0.45u ng=1 ad=0.56p as=0.56p pd=4u ps=4u $ about 2.8 k on, a sixth of its segment
 xr0 OUT s0 VSS rppd w=0.5u l=30.2u $ 18.5 k, a quarter above its binary share because the ring's step for it came out short
-xm1 s1 G1 VDD33 VDD33 sg13_hv_pmos w=2.6u l=0.45u ng=1 ad=0.49p as=0.88p pd=3u ps=5.9u $ switches scale with their segments
+xm1 s1 G1 VDD33 VDD33 sg13_hv_pmos w=2.6u l=0.45u ng=1 ad=0.88p as=0.88p pd=5.9u ps=5.9u $ switches scale with their segments
 xr1 OUT s1 VSS rppd w=0.5u l=18.97u $ 11.7 k, 6.2 k and 3.1 k in 1:2:4 conductance
 xm2 s2 G2 VDD33 VDD33 sg13_hv_pmos w=5.2u l=0.45u ng=2 ad=0.99p as=1.77p pd=6u ps=11.8u
 xr2 OUT s2 VSS rppd w=0.5u l=9.95u $ narrow, for the least poly capacitance on the ring node
