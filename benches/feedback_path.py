@@ -36,6 +36,10 @@ PATH_STOP = 32e-9
 KEEP_FRAMES = 2.3
 DRIFT = 2e-12
 
+# a moved edge is matched to a base edge within this share of an input period
+MATCH = 0.4
+
+
 class PathError(spice.SimulationError):
     pass
 
@@ -207,13 +211,20 @@ def matched(base, moved, tolerance):
     return shift
 
 
+def judged(base, steps, end, fin):
+    """The base copy's edges from half a step spacing ahead of the first step, less those so near the run's
+    end that the moved copy's edge may fall after it."""
+    base = np.asarray(base, float)
+    return base[(base > steps[0] - STEP_SPACING / 2) & (base < end - MATCH / fin)]
+
+
 def response(ring_base, ring_moved, steps, step, spacing):
     """The ring output's share of each delay step against the time from the step to each base edge.
 
     Each edge carries the steps that came before it in full, less the part of the last one that has
     not yet reached it."""
     ring_base = np.asarray(ring_base, float)
-    shift = matched(ring_base, ring_moved, 0.4 * spacing) / step
+    shift = matched(ring_base, ring_moved, MATCH * spacing) / step
     lags, shares = [], []
     steps = np.asarray(steps, float)
     for k, at in enumerate(steps):
@@ -269,7 +280,7 @@ def ring_lag(vbn, code, fin, folder):
     t = waves["time"]
     base = crossings(t, vector(waves, "outp0") - vector(waves, "outn0"))
     moved = crossings(t, vector(waves, "outp1") - vector(waves, "outn1"))
-    base = base[base > steps[0] - STEP_SPACING / 2]
+    base = judged(base, steps, t[-1], fin)
     if base.size < 8:
         raise PathError(f"{path}: the ring does not run")
     lags, shares = response(base, moved, steps, STEP, 1 / fin)

@@ -302,3 +302,15 @@ def test_nodes_inside_a_cells_sub_instances_are_told_apart():
     assert edge_noise.inner_node("x0.xpc.xl.t", top, subckts)
     assert not edge_noise.inner_node("x0.xpc.fb", top, subckts)
     assert not edge_noise.inner_node("x0.fb", top, subckts)
+
+
+def test_judged_edges_leave_out_the_start_and_the_last_match_window():
+    fin = 12.5e9
+    steps = [3e-9, 4.25e-9]
+    base = np.arange(0, 6e-9, 1 / fin)
+    kept = feedback_path.judged(base, steps, 5.6e-9, fin)
+    assert kept[0] > steps[0] - feedback_path.STEP_SPACING / 2
+    assert kept[0] - (steps[0] - feedback_path.STEP_SPACING / 2) < 1 / fin
+    # an edge within 0.4 of a period of the end goes, one just before that stays
+    assert kept[-1] < 5.6e-9 - 0.4 / fin <= kept[-1] + 1 / fin
+    assert feedback_path.judged([], steps, 5.6e-9, fin).size == 0
