@@ -115,7 +115,7 @@ BUS_Y = {"vt": 44.8, "s0": 45.4, "s1": 46.0, "s2": 46.6, "s3": 47.2}
 TAIL_Y = 49.5
 ROW1_Y = TAIL_Y + 6.0
 ROW2_Y = TAIL_Y + 12.0
-TRACK_Y0 = 66.0               # ring tracks on m3, p lanes below n lanes
+TRACK_Y0 = 66.0               # ring tracks, p lanes below n lanes
 TRACK_PITCH = 1.0
 TRACK_METAL, TRACK_WIDTH = "m4", 0.24
 CROSS_Y = (71.8, 72.6)        # collector crossings on m4
@@ -143,10 +143,11 @@ EAST_VBN_Y = 116.0
 # tail devices: offset from the stage centre, base line, emitter resistor width and length
 TAILS = [(0.0, "vt", 1.0, 4.6), (-4.5, "s0", 0.5, 42.6), (4.5, "s1", 0.5, 25.6), (-9.0, "s2", 1.0, 25.0),
          (9.0, "s3", 1.0, 12.6)]
-# load segments of one side, outermost first: centre offset, width, length, switch fingers
-# the longest outermost, so that the buffer's pair fits above the short ones in the middle of stage a
+# load resistors of the p side: centre offset, width and length. The longest lie outermost, so that the buffer's
+# pair fits above the short ones in the middle of stage a.
 LOADS = {"seg0": (-10.43, 0.5, 30.2), "seg1": (-9.11, 0.5, 18.97), "seg2": (-7.79, 0.5, 9.95),
          "main": (-6.22, 1.0, 4.79), "seg3": (-4.65, 0.5, 4.85)}
+# load switches, outermost first: segment, gate line, width and fingers
 SWITCHES = [("seg0", "g0", 1.65, 1), ("seg1", "g1", 2.6, 1), ("seg2", "g2", 5.2, 2), ("seg3", "g3", 10.4, 4)]
 
 

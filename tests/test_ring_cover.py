@@ -110,6 +110,7 @@ class Bench:
         self.unlocked, self.broken = set(unlocked), broken
         self.free, self.static, self.swings = [], [], []
         monkeypatch.setattr(ring_cover.spice, "give_way", lambda: None)
+        monkeypatch.setattr(ring_cover.spice, "FIXTURES", set())
         monkeypatch.setattr(ring_cover, "unit_tail_vbn", lambda folder, temp=None: VBN[self.die(temp)])
         monkeypatch.setattr(ring_cover, "free_running", self.free_running)
         monkeypatch.setattr(ring_cover, "static_point", self.static_point)
@@ -149,6 +150,7 @@ def test_codes_and_cover_at_tt(monkeypatch, capsys):
     assert figures["ptrim"] == 5 and figures["ptrim_end_distance"] == 5
     assert figures["covered_pct"] == 100
     assert figures["tank_peak_v"] == PEAK and bench.swings == [None]
+    assert ring_cover.spice.FIXTURES == {"vco", "bias", "drv"}
     assert figures["power_mw"] == pytest.approx(4e-3 * 3.3e3)
     # the bisection's own runs, each once, at the corner's temperature
     ran = [code for code, temp in bench.free]
