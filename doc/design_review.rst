@@ -335,3 +335,77 @@ The prescaler met its rows only at a drive a third harder than the VCO gives, it
      - minor
      - The ISF comparison's kicked nodes share one transient a ratio. The comparison still takes about 500 s against 300, because the four static edges lie about 3.3 GHz beyond the grid and the kicks need about 4.1 cycles each. Unmet, on the pending list.
      - prescaler bench ``isf_cpu_s`` and ``bench_cpu_s`` at tt. ``tests/test_isf_schedule.py``. ``doc/failures/prescaler-bench-tt-budget.md``, ``prescaler-isf-comparison-cpu.md``.
+
+Review of the drawn prescaler
+-----------------------------
+
+The prescaler is the one drawn block. Before it was sized for layout, a ring with its hop wires was drawn and extracted, and each ring node's extracted wiring was set against what the schematic carried for it (its delay capacitor and its estimated wire), since the HBTs, resistor bodies and switch drains are in both netlists. The figures come from ``signoff extract`` of ``layout/prescaler.py`` in development runs, and from the free-running deck of ``benches/ring.py`` on the extracted netlist (ring alone with the schematic's bias and trim cells) against the schematic of commit e63d3ce.
+
+.. list-table:: Ring node capacitance in fF, schematic against extraction
+   :header-rows: 1
+   :widths: 10 18 18 22 16 16
+
+   * - node
+     - schematic delay capacitor
+     - schematic wire estimate
+     - extracted wiring, p and n
+     - drawn delay capacitor
+     - total drawn against schematic
+   * - a
+     - 7.5
+     - 3
+     - 13.4, 13.0
+     - none
+     - 13.2 against 10.5
+   * - b
+     - 9.9
+     - 3
+     - 9.7, 10.7
+     - 2.6
+     - 12.8 against 12.9
+   * - c
+     - 9.9
+     - 4
+     - 11.5, 11.6
+     - none
+     - 11.5 against 13.9
+   * - d
+     - 9.9
+     - 4
+     - 12.1, 13.9
+     - none
+     - 13.0 against 13.9
+   * - e
+     - 6.3
+     - 3
+     - 9.0, 9.0
+     - none
+     - 9.0 against 9.3
+   * - f
+     - 6.3
+     - 5
+     - 11.5, 11.7
+     - none
+     - 11.6 against 11.3
+
+The divide-by-2 loop (a to d) holds 50.5 fF of the four nodes' wiring and delay capacitance against 51.2 fF in the schematic, and the divide-by-3 loop 71.1 against 71.8 fF. The extraction therefore takes the place of the delay capacitors rather than adding to them, and no scaling of the loads and tails was needed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or state
+     - covering test or run
+   * - R17
+     - The drawn ring's wiring is 9 to 14 fF a node, three times the schematic's estimate. Kept on top of the delay capacitors it would have slowed the ring by about a third, beyond the codes that slow leaves (code 3 of 0 to 15 on the schematic). The first drawing ran each node's p and n wires side by side and gave up to 19.5 fF a node (``doc/failures/prescaler-layout-track-coupling.md``).
+     - serious
+     - The tracks keep a node's p and n wires three lanes apart. Every delay capacitor but b's goes, and b keeps 2.6 fF (1.27 µm square, its top plate on ground), which brings b, its lightest node, back to the schematic's balance. Free-running divide-by-2 on the extracted block within −1.1 to +1.1% of the schematic at tt (codes 0, 4, 8 and 12), −2.8 to 0% at fast and +1 to +3.7% at slow. Until the loop's benches take the extraction, they simulate the schematic with the extraction's wiring (``layout/prescaler_wires.txt``, couplings of 0.2 fF or more between ring nodes kept as couplings, the rest to ground), which runs within −0.7 to +3.2% of the extracted block and picks its codes (``doc/failures/prescaler-wired-schematic.md``). A schematic with capacitors that are no kit devices fails LVS, so the wire loads live in that table and ``tools/wired_netlist.py`` adds them to a build copy.
+     - ``signoff run signoff/prescaler.toml``: ``ring.ptrim`` 8, 4 and 11 at tt, slow and fast on the extracted block, ``ring_cover`` 100% at every corner. Prescaler bench on the wired schematic: ``ptrim``, ``ptrim_cold`` and ``ptrim_hot``.
+   * - R18
+     - The drawn block adds its own configuration to CI, and the extracted netlist (1065 fF of wiring in 1974 capacitors and 109 floating nets) slowed every deck that carries it. In development runs of the loop's benches on the extracted block at tt, the vco bench took 1209 CPU s against its 240, the prescaler bench 3296 (ISF comparison 1984, with KLU already in its ring decks) against 900 and printed ``drive_margin_ok`` 0, and the loop bench's transistor run 1685 against 1200, so the loop's benches cannot take the extraction within their ceilings yet.
+     - serious
+     - The ring decks and the VCO's held points run with KLU, which took about two thirds off the VCO's points on the extracted block (1209 to 350 CPU s at tt) with the same frequencies. The two configurations run side by side in ``make test``. The prescaler's own bench runs the sequencer's search and the ten static points only; the free-running frequency at every code is ``make prescaler-codes``. The loop's benches stay on the wired schematic, and the extracted block in them stays on the pending list.
+     - the clean-clone CI run below: the configuration's CPU time and each bench's ``bench_cpu_s``.

@@ -110,14 +110,14 @@ Power at tt by block is printed by the loop bench. In the CI run above it gave 1
 
 The project is judged by `signoff`, a tool installed on the machine that the project needs and does not contain (`signoff help`). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints and which also lists every part not built yet.
 
-`signoff/clockgen.limits.toml` is an exact copy of the locked specification table. `signoff/clockgen.toml` lists the twelve leaf blocks and defines the benches that print the table's figures.
+`signoff/clockgen.limits.toml` is an exact copy of the locked specification table. `signoff/clockgen.toml` lists the twelve leaf blocks and defines the benches that print the table's figures. `signoff/prescaler.toml` judges the drawn prescaler alone, with DRC, LVS, extraction and its row `ring_cover` on the extracted netlist, against `signoff/prescaler.limits.toml`, the exact copy of its locked table. `make test` runs the two configurations side by side.
 
 ## Set-up
 
-On a fresh machine with the tool image (ngspice 45, OpenVAF, signoff and the IHP SG13G2 kit under `$PDK_ROOT`), two commands do all the set-up:
+On a fresh machine with the tool image (ngspice 45, OpenVAF, KLayout, signoff and the IHP SG13G2 kit under `$PDK_ROOT`), two commands do all the set-up:
 
-    make          # the loop, VCO and model benches at typical, with doc/lock.png, doc/tuning.png and doc/phase_noise.png
-    make test     # the Python tests, then signoff run on every configuration in signoff/
+    make          # the loop, VCO and model benches at typical, with doc/lock.png, doc/tuning.png, doc/phase_noise.png and doc/prescaler_layout.png
+    make test     # the prescaler's layout, the Python tests, then signoff run on every configuration in signoff/
 
 Both targets first install the Python packages of `requirements.txt` (scipy, matplotlib, pytest, numpy) from PyPI into the interpreter, so an empty HOME serves. `.ci/run` installs make where it is missing and calls `make test`. It prints its wall time and CPU time at the end.
 
@@ -130,15 +130,18 @@ Runs outside CI, with their results recorded here when they are made:
 | `make pump-sweep` | the pump's DC sweep over the tuning window at typical and at 1.14 V, ss, −40 °C |
 | `make crossings` | the vco, prescaler, pump and driver benches at the crossings of the specification's ranges (`benches/crossings.toml`), then the loop bench at slow_cold, with results in `doc/crossings.md`, last run on commit 3099892, where the prescaler bench stopped at ff_wcs (its −40 °C swing run found no operating point) |
 | `make loop-full` | the closed loop with every block as transistors for 300 ns at typical, about 100 CPU minutes |
+| `make layout` | the prescaler's GDS (`build/gds/prescaler.gds`, never committed) and its picture `doc/prescaler_layout.png` |
+| `make prescaler-codes` | the drawn prescaler's free-running frequency at every PTRIM code at tt, slow and fast, extracted and schematic (`benches/prescaler_codes.toml`) |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `ip/` | one SPICE subcircuit a block, the coil's pi model and the top level `clockgen.spice` |
+| `layout/` | the prescaler's layout script (`prescaler.py`, klayout.db with the kit's PCells and npn13G2 cell) and the table of its extraction's wire loads (`prescaler_wires.txt`) |
 | `benches/` | the benches of `signoff/clockgen.toml` and development benches, in Python around ngspice decks, and the runs that more than one of them takes: the loaded VCO (`oscillator.py`), the prescaler's ring (`ring.py`, `injection.py`), the loop's presets (`presets.py`), the whole deck (`wholedeck.py`) and the pump's zero-charge offset (`charge.py`). No bench imports another. |
 | `rtl/` | the calibration logic in SystemVerilog (sequencer, count of the feedback clock, registers) |
 | `model/` | the behavioural loop (Verilog-A compiled by OpenVAF, XSPICE), the settling run, the cold start with the logic through d_cosim, the loop's transfer functions and the noise budget |
-| `tools/` | filter design, the ISF tool and plotting |
+| `tools/` | filter design, the ISF tool, the wired prescaler netlist and plotting |
 | `tests/` | pytest tests, the logic's testbenches in `tests/logic/`, planted faults in `tests/faults/`, and inputs written here in `tests/cases/` |
 | `doc/` | block ports, the design review, design failures and plots |
