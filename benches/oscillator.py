@@ -61,11 +61,7 @@ ATTEMPTS = (
 # The extracted prescaler is flat, so its bias cell's nets are named xbias_a rather than xbias.a.
 HELD = re.compile(r"((xvco|xbias|xdrv|xps\.xbias)\.[^.#]+|xps\.xbias_[^.#]+|xps\.vt|tankp|tankn|psp|psn|drp|drn|vbn|vbvar|"
                   r"vmid|ibcp|ckoutp|ckoutn)$")
-# the band switches' gates are left free, and so are the nodes between two rppd, because KLU cannot hold a node
-# that has no diagonal entry of its own in the matrix
-UNHELD = re.compile(r"xvco\.((sp|sn|g)\d|s\d)$|xdrv\.cm$")
-# the held points run with KLU, which takes about two thirds off them with the extracted prescaler in the deck
-HELD_OPTIONS = "klu"
+SWITCHES = re.compile(r"xvco\.(sp|sn|g)\d$")
 
 
 _vbn = {}
@@ -254,7 +250,7 @@ def held_nodes(band, vtune, path, first=0):
         except spice.SimulationError:
             continue
         found = {name: value for name, value in re.findall(r"^(\S+) = ([-+0-9.e]+)$", log, re.M)
-                 if HELD.match(name) and not UNHELD.match(name)}
+                 if HELD.match(name) and not SWITCHES.match(name)}
         if "tankp" in found and "xvco.tail" in found:
             return found, attempt
     raise spice.SimulationError(f"{path}: no operating point for band {band} at VTUNE {vtune}")
@@ -273,7 +269,7 @@ def sweep(band, vtunes, name=None, run=LONG, first=0, held=None, temp=None):
     seed = None
     pending = list(range(len(vtunes)))
     for attempt in ([None] if held else []) + attempts(first):
-        seeded, options = ATTEMPTS[attempt] if attempt is not None else (False, HELD_OPTIONS)
+        seeded, options = ATTEMPTS[attempt] if attempt is not None else (False, "")
         if seeded and seed is None:
             seed = operating_point(band, vtunes[pending[0]], path, temp) or {}
         try:

@@ -474,6 +474,28 @@ def cycle_mean(t, v, start, stop):
     return float(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
 
 
+# The tank's swing couples onto VTUNE through the varactors, tens of millivolts at the tank's rate, so a filter
+# voltage sampled at one instant carries a few femtocoulombs of that ripple. It is read as its mean over about
+# five tank cycles instead, short beside the half period that separates the sample from the pump's pulses.
+SAMPLE_WINDOW = 0.4e-9
+
+
+def window_mean(t, v, centres, width=SAMPLE_WINDOW):
+    """Mean of v over a window of the given width around each centre, the trapezoid rule on the samples inside
+    and the window's ends interpolated."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    means = []
+    for centre in np.atleast_1d(centres):
+        low, high = centre - width / 2, centre + width / 2
+        if low < t[0] or high > t[-1]:
+            raise spice.SimulationError("a sampling window lies outside the waveform")
+        inside = (t > low) & (t < high)
+        x = np.concatenate([[low], t[inside], [high]])
+        y = np.concatenate([[np.interp(low, t, v)], v[inside], [np.interp(high, t, v)]])
+        means.append(np.trapezoid(y, x) / width)
+    return np.array(means)
+
+
 # Least spread of the counted errors for the pump's charge to be judged against them, and the least
 # correlation. The reference's step alone spreads them by 50 ps.
 LEAST_SPREAD = 20e-12
@@ -495,12 +517,12 @@ def pump_charge(times, errors, t, nodes, capacitances, period=PERIOD):
     if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors)) and np.all(np.diff(times) > 0)):
         raise spice.SimulationError("REF edges must rise and errors be finite")
     at = times - period / 2
-    if at[0] < t[0] or times[-1] > t[-1]:
+    if at[0] - SAMPLE_WINDOW / 2 < t[0] or times[-1] > t[-1]:
         raise spice.SimulationError("the waveforms do not cover the counted cycles")
     if np.ptp(errors[:-1]) < LEAST_SPREAD:
         raise spice.SimulationError(f"errors spread over {np.ptp(errors[:-1]) * 1e12:.1f} ps, too little to "
                                     "judge the pump's sign")
-    charge = sum(capacitances[name] * np.interp(at, t, nodes[name]) for name in nodes)
+    charge = sum(capacitances[name] * window_mean(t, nodes[name], at) for name in nodes)
     per_cycle = np.diff(charge)
     slope, intercept = np.polyfit(errors[:-1], per_cycle, 1)
     correlation = float(np.corrcoef(errors[:-1], per_cycle)[0, 1])

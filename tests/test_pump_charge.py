@@ -83,3 +83,22 @@ def test_garbled_input_fails(damage):
         nodes = {k: v[-t.size:] for k, v in nodes.items()}
     with pytest.raises(spice.SimulationError):
         wholedeck.pump_charge(times, errors, t, nodes, caps)
+
+
+def test_tank_ripple_on_vtune_is_averaged_out():
+    times, errors, t, nodes = run(np.array(ERRORS) * 1e-12)
+    # 40 mV at 12.4 GHz on VTUNE, as the varactors couple the tank's swing onto it
+    rippled = dict(nodes, vtune=nodes["vtune"] + 0.04 * np.sin(2 * np.pi * 12.4e9 * t + 1.0))
+    gain, zero, fit = wholedeck.pump_charge(times, errors, t, rippled, CAPS)
+    assert gain == pytest.approx(300e-6, rel=0.02) and zero == pytest.approx(10e-12, abs=1e-12) and fit > 0.99
+
+
+def test_window_mean_of_a_known_signal():
+    t = np.linspace(0, 10e-9, 100001)
+    ramp = 2.0 * t / 1e-9
+    assert wholedeck.window_mean(t, ramp, [3e-9, 5e-9]) == pytest.approx([6.0, 10.0], rel=1e-6)
+    # a whole number of periods of a sine averages to its offset, whatever its phase
+    sine = 0.5 + np.sin(2 * np.pi * 10e9 * t + 0.7)
+    assert wholedeck.window_mean(t, sine, [4e-9], width=0.4e-9)[0] == pytest.approx(0.5, abs=1e-4)
+    with pytest.raises(spice.SimulationError):
+        wholedeck.window_mean(t, ramp, [0.1e-9])
