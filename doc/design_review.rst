@@ -407,5 +407,5 @@ The divide-by-2 loop (a to d) holds 50.5 fF of the four nodes' wiring and delay 
    * - R18
      - The drawn block adds its own configuration to CI, and the extracted netlist (1065 fF of wiring in 1974 capacitors and 109 floating nets) slowed every deck that carries it. In development runs of the loop's benches on the extracted block at tt, the vco bench took 1209 CPU s against its 240, the prescaler bench 3296 (ISF comparison 1984, with KLU already in its ring decks) against 900 and printed ``drive_margin_ok`` 0, and the loop bench's transistor run 1685 against 1200, so the loop's benches cannot take the extraction within their ceilings yet.
      - serious
-     - The ring decks and the VCO's held points run with KLU, which took about two thirds off the VCO's points on the extracted block (1209 to 350 CPU s at tt) with the same frequencies. The two configurations run side by side in ``make test``. The prescaler's own bench runs the sequencer's search and the ten static points only; the free-running frequency at every code is ``make prescaler-codes``. The loop's benches stay on the wired schematic, and the extracted block in them stays on the pending list.
+     - The ring decks run with KLU, which takes a third off the extracted ring's runs with the same edges. KLU took about two thirds off the VCO's held points on the extracted block too (1209 to 350 CPU s at tt), but it cannot hold some of the schematic's nodes, so the held points stay on the default solver until the loop's benches take the extraction. The two configurations run side by side in ``make test``. The prescaler's own bench runs the sequencer's search and the ten static points only; the free-running frequency at every code is ``make prescaler-codes``. The loop's benches stay on the wired schematic, and the extracted block in them stays on the pending list.
      - the clean-clone CI run below: the configuration's CPU time and each bench's ``bench_cpu_s``.
