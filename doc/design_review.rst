@@ -403,9 +403,9 @@ The divide-by-2 loop (a to d) holds 50.5 fF of the four nodes' wiring and delay 
      - The drawn ring's wiring is 9 to 14 fF a node, three times the schematic's estimate. Kept on top of the delay capacitors it would have slowed the ring by about a third, beyond the codes that slow leaves (code 3 of 0 to 15 on the schematic). The first drawing ran each node's p and n wires side by side and gave up to 19.5 fF a node (``doc/failures/prescaler-layout-track-coupling.md``).
      - serious
      - The tracks keep a node's p and n wires three lanes apart. Every delay capacitor but b's goes, and b keeps 2.6 fF (1.27 µm square, its top plate on ground), which brings b, its lightest node, back to the schematic's balance. Free-running divide-by-2 on the extracted block within −1.1 to +1.1% of the schematic at tt (codes 0, 4, 8 and 12), −2.8 to 0% at fast and +1 to +3.7% at slow. Until the loop's benches take the extraction, they simulate the schematic with the extraction's wiring (``layout/prescaler_wires.txt``, couplings of 0.2 fF or more between ring nodes kept as couplings, the rest to ground), which runs within −0.7 to +3.2% of the extracted block and picks its codes (``doc/failures/prescaler-wired-schematic.md``). A schematic with capacitors that are no kit devices fails LVS, so the wire loads live in that table and ``tools/wired_netlist.py`` adds them to a build copy.
-     - ``signoff run signoff/prescaler.toml``: ``ring.ptrim`` 8, 4 and 11 at tt, slow and fast on the extracted block, ``ring_cover`` 100% at every corner. Prescaler bench on the wired schematic: ``ptrim``, ``ptrim_cold`` and ``ptrim_hot``.
+     - ``signoff run signoff/prescaler.toml`` in the clean-clone CI run of commit 6074991: ``ring.ptrim`` 8, 4 and 11 at tt, slow and fast on the extracted block, ``ring_cover`` 100% at every corner. Prescaler bench on the wired schematic in the same run: ``ptrim`` 8, 4 and 11, ``ptrim_cold`` 8, 5 and 11, ``ptrim_hot`` 8, 4 and 12, ``drive_margin_ok`` 1, 0 and 0 (pending ``prescaler_drive_margin``).
    * - R18
      - The drawn block adds its own configuration to CI, and the extracted netlist (1065 fF of wiring in 1974 capacitors and 109 floating nets) slowed every deck that carries it. In development runs of the loop's benches on the extracted block at tt, the vco bench took 1209 CPU s against its 240, the prescaler bench 3296 (ISF comparison 1984, with KLU already in its ring decks) against 900 and printed ``drive_margin_ok`` 0, and the loop bench's transistor run 1685 against 1200, so the loop's benches cannot take the extraction within their ceilings yet.
      - serious
      - The ring decks run with KLU, which takes a third off the extracted ring's runs with the same edges. KLU took about two thirds off the VCO's held points on the extracted block too (1209 to 350 CPU s at tt), but it cannot hold some of the schematic's nodes, so the held points stay on the default solver until the loop's benches take the extraction. The two configurations run side by side in ``make test``. The prescaler's own bench runs the sequencer's search and the ten static points only; the free-running frequency at every code is ``make prescaler-codes``. The loop's benches stay on the wired schematic, and the extracted block in them stays on the pending list.
-     - the clean-clone CI run below: the configuration's CPU time and each bench's ``bench_cpu_s``.
+     - The clean-clone CI run of commit 6074991: 2976 s of wall time and 18190 CPU s in all, the prescaler's configuration 1009 s for its ring bench at 227, 216 and 272 CPU s a corner. Every bench of ``signoff/clockgen.toml`` but spur passed its ceiling on that machine (pending rows ``ci_time`` and the benches' CPU rows); the vco bench of commit e63d3ce took 308 CPU s at tt alone on the same machine against 181 in its own CI.

@@ -19,43 +19,44 @@ autosync-clockgen is a 12 GHz integer-N charge-pump LC PLL on IHP SG13G2 that cl
 
 ## Results
 
-Every figure comes from the schematic netlists of the blocks with estimated wire loads, since nothing is drawn or extracted yet. The table's figures come from `signoff run signoff/clockgen.toml` in a clean-clone CI run of commit 7909b01 with an empty HOME, and each names its bench. A second clean-clone CI run of commit 257707f, after the review's changes to how the VCO decks hold the prescaler's bias nodes and how the ISF's kicked run is started, gave the same row figures (SIGNOFF OPEN, exit 0, 1599 s of wall time and 9310 CPU seconds, prescaler bench 1031 CPU s at tt with the ISF comparison at 471 s, vco bench 244.3 s at slow). The pump's ten mismatch samples run at tt, slow and fast. Rows that are not met stand on the pending list with their reason.
+The prescaler is drawn and extracted. `signoff/prescaler.toml` judges the extracted block alone (below), while the benches of `signoff/clockgen.toml` simulate the prescaler's schematic with its extraction's wire loads (the wired schematic, `build/prescaler_wired.spice`) and every other block's schematic with estimated wire loads. The table's figures come from `signoff run signoff/clockgen.toml` in a clean-clone CI run of commit 6074991 with an empty HOME (SIGNOFF OPEN for clockgen and SIGNOFF PASS for prescaler, exit 0), and each names its bench. The pump's ten mismatch samples run at tt, slow and fast. Rows that are not met stand on the pending list with their reason.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| range_low | ≤ 11.90 GHz | 11.105 | 10.602 | 11.653 | vco |
-| range_high | ≥ 12.50 GHz | 13.400 | 12.831 | 13.944 | vco |
-| band_overlap | ≥ 30% of a step | 136.4 | 116.0 | 162.9 | vco |
-| prescaler_low | ≤ 11.7 GHz | 11.7 | 11.7 | 11.7 | prescaler, at the VCO's own swing, PTRIM 8, 3 and 11, with the code held both ways over −40 to 125 °C |
+| range_low | ≤ 11.90 GHz | 11.101 | 10.599 | 11.647 | vco (prescaler as the wired schematic) |
+| range_high | ≥ 12.50 GHz | 13.394 | 12.827 | 13.937 | vco |
+| band_overlap | ≥ 30% of a step | 136.4 | 115.8 | 163.0 | vco |
+| prescaler_low | ≤ 11.7 GHz | 11.7 | 11.7 | 11.7 | prescaler (wired schematic), at the VCO's own swing, PTRIM 8, 4 and 11, with the code held both ways over −40 to 125 °C |
 | prescaler_high | ≥ 12.7 GHz | 12.7 | 12.7 | 12.7 | prescaler, as above |
-| prescaler_isf (stretch) | ≤ 20% | 9.4 | | | prescaler, at tt only |
+| prescaler_isf (stretch) | ≤ 20% | 10.1 | | | prescaler (wired schematic), at tt only |
 | ref_spur | ≤ −42 dBc | −69.6 | −71.9 | −64.1 | spur |
 | static_phase_error | ≤ 20 ps | 29.0 (unmet) | 36.7 (unmet) | 26.0 (unmet) | pump, worst of 10 mismatch samples at each corner |
-| jitter | ≤ 1.5 ps rms | 0.423 | | | model, estimate |
-| phase_margin | ≥ 55° | 63.9 | 62.5 | 63.9 | model, worst over the window and the serving bands |
-| bandwidth | 6 to 10 MHz | 8.69 | 7.10 | 8.77 | model, the crossover nearer an end of the range |
+| jitter | ≤ 1.5 ps rms | 0.421 | | | model, estimate |
+| phase_margin | ≥ 55° | 63.9 | 62.6 | 63.9 | model, worst over the window and the serving bands |
+| bandwidth | 6 to 10 MHz | 8.63 | 7.13 | 8.74 | model, the crossover nearer an end of the range |
 | lock_time | ≤ 50 µs | 38.82 | 38.82 | 38.82 | model, cold start with the logic through d_cosim |
-| lock_error | ≤ 5 ps | 0.010 | 0.159 | 0.000 | model, noiseless |
+| lock_error | ≤ 5 ps | 0.000 | 3.186 | 0.000 | model, noiseless |
 | lock_typical, lock_corners | locked | 1 | 1 | 1 | loop |
-| agreement | ≤ 20% | 8.92 | 11.66 | 5.34 | loop, 50 ps phase step |
-| power | ≤ 140 mW | 115.0 | | | loop |
+| agreement | ≤ 20% | 7.64 | 9.83 | 3.63 | loop, 50 ps phase step |
+| power | ≤ 140 mW | 115.1 | | | loop |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, once |
 | flow rows | | not built | | | pending |
 
-In that run the loop bench made one transistor run at every corner, with PRESET released at 127.4, 125.8 and 127.9 ns at tt, slow and fast. At tt (band 10, ICP code 7, PTRIM 8) the error ran from +46.1 ps at the first counted edge to −124.3 ps at the last, with a count of 31 in all twelve cycles and 115.0 mW. The loop is released from VMID, about 65 MHz above the target in that band, so after the step the error keeps falling while the loop pulls the frequency in. At slow (band 13, PTRIM 3) it ran from +49.5 to +36.2 ps, and at fast (band 5, PTRIM 11) from +48.5 to +3.2 ps. The crossover over the serving bands and the whole window lies within 7.61 to 8.69 MHz at tt, 7.10 to 8.54 MHz at slow and 7.60 to 8.77 MHz at fast, with at least 62.5° of margin, inside the 7 to 9 MHz and 58° of the architecture's Margins table. The temperature ramp held lock at every corner (`ramp_locked`).
+In that run the loop bench made one transistor run at every corner, with PRESET released at 127.8, 125.9 and 125.6 ns at tt, slow and fast. At tt (band 10, ICP code 7, PTRIM 8) the error ran from +50.0 ps at the first counted edge to −115.9 ps at the last, with a count of 31 in all twelve cycles and 115.1 mW. The loop is released from VMID, about 65 MHz above the target in that band, so after the step the error keeps falling while the loop pulls the frequency in. At slow (band 13, PTRIM 4) it ran from +50.7 to +47.0 ps, and at fast (band 5, PTRIM 11) from +46.8 to +9.1 ps. The pump's charge per cycle follows the error with a correlation of 0.996, 0.864 and 0.979, each filter voltage read as its mean over five tank cycles (`doc/failures/loop-pump-sign-tank-ripple.md`). The crossover over the serving bands and the whole window lies within 7.54 to 8.63 MHz at tt, 7.13 to 8.51 MHz at slow and 7.52 to 8.74 MHz at fast, with at least 62.6° of margin, inside the 7 to 9 MHz and 58° of the architecture's Margins table. The temperature ramp held lock at every corner (`ramp_locked`).
 
 ### Verification time
 
-That CI run took 1539 s of wall time on 8 cores and 8952 CPU seconds in all (`.ci/run` prints both, the CPU time from bash's `times` over every process that it waited for). The spec group took 1200 s and the faults group 318 s, where the lf and logic slips were caught and the coil and PFD reset-length slips were not (both on the pending list). Each bench's own CPU seconds a corner (`bench_cpu_s`) were these. The prescaler bench at tt and the vco bench at slow are over their budgets and stand on the pending list.
+That CI run took 2976 s of wall time on 8 cores and 18190 CPU seconds in all (`.ci/run` prints both, the CPU time from bash's `times` over every process that it waited for), against the 30 minutes and about 200 CPU minutes aimed at. The spec group of `signoff/clockgen.toml` took 2328 s and its faults group 601 s, where the lf and logic slips were caught and the coil and PFD reset-length slips were not (both on the pending list). `signoff/prescaler.toml` ran beside it and took 1009 s for its ring bench and 54 s for DRC. Every bench ran over its budget, as the table shows (`bench_cpu_s` a corner), and each stands on the pending list (spur aside). This machine is slower than the one of the earlier CI runs: the vco bench of commit e63d3ce, which took 181 CPU s at tt in its own clean-clone CI, took 308 s here run alone, against 278 s for this commit's.
 
 | bench | tt | slow | fast | budget a corner |
 |---|---|---|---|---|
-| loop | 942 (transistor run 681) | 893 (642) | 1184 (876) | 1500 (1200) |
-| prescaler | 982 (ISF comparison 451, unmet) | 436 | 489 | 600, and 900 at tt (300 of it for the ISF) |
-| model | 433 | 340 | 404 | 480 |
-| vco | 181 | 244 (unmet) | 183 | 240 |
-| spur | 26 | 24 | 25 | 120 |
-| pump | 16 at most a sample | | | 30 a sample |
+| loop | 1886 (transistor run 1375) | 1777 (1273) | 2332 (1730) | 1500 (1200) |
+| prescaler | 1676 (ISF comparison 777) | 846 | 950 | 600, and 900 at tt (300 of it for the ISF) |
+| model | 852 | 719 | 804 | 480 |
+| vco | 375 | 495 | 369 | 240 |
+| spur | 51 | 50 | 51 | 120 |
+| ring (`signoff/prescaler.toml`) | 227 | 216 | 272 | about 240 |
+| pump | at most 34.5 a sample | | | 30 a sample |
 
 signoff takes the benches in the order of the table's rows, one job for each bench and corner, and starts as many jobs at once as it is given cores. The loop bench, the longest run, comes after the block benches in that order, so in the earlier CI runs it started about 20 minutes after them. `make test` now gives signoff six jobs a core (`SIGNOFF_JOBS`), so that every bench of the table starts at once, and the block benches lower their own priority, so the loop bench keeps a core for its transistor run. Each bench keeps `CLOCKGEN_JOBS` ngspice runs going (a quarter of the cores, at least one). In development runs the model bench's path-delay and edge-noise runs cost about 120 to 150 CPU seconds at tt, where the edge-noise runs go, and about 65 at slow and fast. The loop bench's share of its path-delay run was not measured alone.
 
@@ -65,28 +66,51 @@ The vco bench loads PS with the prescaler and its four clock loads and DR with t
 
 The prescaler bench drives the prescaler through an exact copy of the VCO's follower at the tank swing that the VCO's own deck gives in a short run at VMID, in the band that serves 12.2 GHz, with the die at the corner's temperature, at −40 °C and at 125 °C (`benches/tank_swing.py`). It picks PTRIM by the sequencer's rule at each of the three temperatures, runs static ÷2 and ÷3 over 11.1 to 13.3 GHz at the corner's code, and holds the code picked at each end of −40 to 125 °C at the other end for both ratios. It runs the swallow pattern, four frames judged after the first, at every 0.1 GHz from 11.7 to 12.7 GHz and prints the least time between the select's crossing at the ring's input mux and any transition of the two mux inputs. The select is cut to half an output cycle in scount and the output is tapped on ring phase a, so exactly one d edge takes the e/f path in a swallow (`doc/failures/prescaler-swallow-excursion.md`). The swallow pattern and each held ÷3 are also run at 11.7, 12.0, 12.4 and 12.7 GHz at 0.8 of the swing of their temperature (`drive_margin_ok`).
 
-The ring's HBTs slow with heat, so at a fixed tail current the ring drifted by about −1150 ppm/°C and a code held over temperature lost ÷3. The ring's tails now take a current of the prescaler's own that rises 2.2 times from −40 to 125 °C, and the output buffer stays on VBN (`doc/failures/prescaler-ring-drift.md`). PTRIM has 16 codes, from 1 to 0.47 times the frequency of code 0. The divide-by-2 injection is in phase with the input, which keeps the swallow pattern locked at 0.8 of the swing at slow (`doc/failures/prescaler-drive.md`). In the CI run above the bench gave these figures.
+The ring's HBTs slow with heat, so at a fixed tail current the ring drifted by about −1150 ppm/°C and a code held over temperature lost ÷3. The ring's tails now take a current of the prescaler's own that rises 2.2 times from −40 to 125 °C, and the output buffer stays on VBN (`doc/failures/prescaler-ring-drift.md`). PTRIM has 16 codes, from 1 to 0.47 times the frequency of code 0. The divide-by-2 injection is in phase with the input, which keeps the swallow pattern locked at 0.8 of the swing at slow (`doc/failures/prescaler-drive.md`). In the CI run above the bench, on the wired schematic, gave these figures.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| tank swing at the corner, −40 °C, 125 °C (V a side) | 0.304, 0.307, 0.293 | 0.264, 0.281, 0.264 | 0.337, 0.337, 0.326 |
-| PTRIM picked at the corner, −40 °C, 125 °C | 8, 8, 8 | 3, 3, 3 | 11, 11, 11 |
-| least distance of a picked code to an end of 0 to 15 | 7 | 3 | 4 |
-| `ring_drift_ppm_per_c` at the picked code | −54.9 | −140.0 | +97.9 |
+| tank swing at the corner, −40 °C, 125 °C (V a side) | 0.305, 0.308, 0.295 | 0.265, 0.282, 0.265 | 0.339, 0.339, 0.327 |
+| PTRIM picked at the corner, −40 °C, 125 °C | 8, 8, 8 | 4, 5, 4 | 11, 11, 12 |
+| least distance of a picked code to an end of 0 to 15 | 7 | 4 | 3 |
+| `ring_drift_ppm_per_c` at the picked code | −43.1 | −152.6 | +140.3 |
 | lock, every case over 11.7 to 12.7 GHz (GHz) | 11.7 to 12.7 | 11.7 to 12.7 | 11.7 to 12.7 |
-| `drive_margin_ok` | 1 | 1 | 1 |
-| least swallow margin (ps) | 17.6 | 22.2 | 8.3 |
-| prescaler power (mW) | 12.66 | 16.13 | 11.17 |
+| `drive_margin_ok` | 1 | 0 (pending) | 0 (pending) |
+| least swallow margin (ps) | 22.8 | 17.2 | 12.9 |
+| prescaler power (mW) | 12.69 | 15.93 | 11.20 |
 
-The pump bench is a plain ngspice deck (`benches/pump.sp`) with refbuf, PFD, pump, filter and bias as transistors, at most 16 CPU seconds a sample in the CI run above. Without mismatch it gives 0.9, 9.1 and 8.5 ps at tt, slow and fast (worst over the window, `signoff sim`), so the row is missed on the spread between mismatch samples, which comes from the PFD, the steering stages and the pump's sources about equally once the PFD is made faster (`doc/failures/cmos-pump-mismatch-spread.md`).
+The pump bench is a plain ngspice deck (`benches/pump.sp`) with refbuf, PFD, pump, filter and bias as transistors, at most 34.5 CPU seconds a sample in the CI run above. Without mismatch it gives 0.9, 9.1 and 8.5 ps at tt, slow and fast (worst over the window, `signoff sim`), so the row is missed on the spread between mismatch samples, which comes from the PFD, the steering stages and the pump's sources about equally once the PFD is made faster (`doc/failures/cmos-pump-mismatch-spread.md`).
 
-The prescaler's lock range predicted from its ISF is set beside the simulated one below, at tt and PTRIM 8 on the schematic, both from the prescaler bench in the CI run above. The prediction sums the lock characteristics of every injected node from kicked ring runs, all nodes of a ratio kicked in turn in one transient, and the current that the bench's follower copy drives into each injection network at the measured swing. The simulated edges are the static edges, bisected to 50 MHz with the bench's deck and lock judgement. `isf_error_pct` is the larger edge difference as a share of the simulated range for the worse ratio. With the injection in phase and the ring on its own tail bias the error fell from 29.7% to 9.4%. Near the high edges lock is not contiguous, so those edges are known to about 0.15 GHz. `make isf` and `make prescaler-edges` were not run on this ring.
+The prescaler's lock range predicted from its ISF is set beside the simulated one below, at tt and PTRIM 8 on the wired schematic, both from the prescaler bench in the CI run above. The prediction sums the lock characteristics of every injected node from kicked ring runs, all nodes of a ratio kicked in turn in one transient, and the current that the bench's follower copy drives into each injection network at the measured swing. The simulated edges are the static edges, bisected to 50 MHz with the bench's deck and lock judgement. `isf_error_pct` is the larger edge difference as a share of the simulated range for the worse ratio. With the injection in phase and the ring on its own tail bias the error fell from 29.7% to 9.4% on the schematic before the layout, and it is 10.1% on the wired schematic. Near the high edges lock is not contiguous, so those edges are known to about 0.15 GHz. `make isf` and `make prescaler-edges` were not run on this ring, and run outside signoff they take the schematic of `ip/` without wire loads.
 
-| ratio | predicted from the ISF (0.304 V a side) | simulated static edges | error |
+| ratio | predicted from the ISF (0.305 V a side) | simulated static edges | error |
 |---|---|---|---|
-| ÷2 | 7.03 to 17.09 GHz | 7.850 to 16.581 GHz | 9.4% |
-| ÷3 | 7.88 to 14.26 GHz | 7.756 to 14.269 GHz | |
+| ÷2 | 7.13 to 17.05 GHz | 7.975 to 16.300 GHz | 10.1% |
+| ÷3 | 8.42 to 13.60 GHz | 7.787 to 14.050 GHz | |
 | swallow pattern | not predicted | 11.7 to 12.7 GHz (only that window is run) | |
+
+### Drawn prescaler
+
+`layout/prescaler.py` draws the prescaler with klayout.db in the kit's KLayout set-up, from the kit's PCells for the MOS switches, rppd, rsil and cmim and the kit's own npn13G2 cell, with every wire a straight shape. The six stages stand in a row in the order c b d a e f at a 26 µm pitch, so that every ring hop, d to a and f to a included, spans at most two pitches. One function draws a stage: the five tail devices with their emitter resistors below them, the pair (two pairs and the select pair in stage a), the load resistors standing on each output's spine, and their switches above the 3.3 V rail. Each hop leaves its source and reaches its destination at the same offset from the two stage centres, so its p and n wires are of equal length, and no wire runs beside the other wire of its own node. A plain stage crosses its collectors on metal 4, so that its left output is OUTP like its left input INP. The injection networks sit over the stages that they feed, from INP and INN on TopMetal2 lines that enter at the west edge. The output buffer's pair sits in the middle of stage a below the rest of the buffer, with OUTP, OUTN, MCP and MCN at the north edge, and the tail bias and trim decode lie east of the ring with PT0 to PT3, VBN and VDD.
+
+![prescaler layout](doc/prescaler_layout.png)
+
+The ring's extracted wiring took the place of the delay capacitors, and only b keeps a 2.6 fF pair (design review R17). In the CI run above, `signoff run signoff/prescaler.toml` gave zero DRC errors, an LVS match, 1065 fF of extracted wiring (`prescaler.wiring_fF`) and 25913 µm² (`prescaler.area_um2`, 186 × 139 µm), and LVS caught the layout slip (one divide-by-3 injection resistor drawn onto bp instead of bn, `tests/faults/prescaler_injection_node.patch`). The published ring takes 30 × 15 µm² (Periodically Disturbed Oscillators, Section 9.4). This one is larger by two orders because its CML stages carry resistor loads and degenerated tails where the published ring has inverters, the 4-bit trim adds four switched segments and their switches to every load, and the injection networks are MIM capacitors, two of them 0.22 pF.
+
+The configuration's ring bench drives the extracted block behind the copy of the VCO's follower at the VCO's own swing, loaded by the counters' clock inputs, picks PTRIM by the sequencer's rule and judges static ÷2 and ÷3 at 11.7, 11.95, 12.2, 12.45 and 12.7 GHz. The VCO's deck that sets the swing takes the schematics of the vco, bias and drv beside the extracted prescaler. In the CI run above it gave the following, set beside the schematic before the layout (development run of the same bench on the schematic of commit e63d3ce).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| tank swing (V a side) | 0.305 | 0.265 | 0.339 |
+| PTRIM picked on the extracted block (on the schematic) | 8 (8) | 4 (3) | 11 (11) |
+| free-running ÷2 at the extracted block's code, extracted (schematic) (GHz) | 6.053 (6.039) | 6.015 (5.808) | 6.197 (6.168) |
+| static ÷2 and ÷3 locked at the five points | all | all | all |
+| `ring_cover` | 100% | 100% | 100% |
+| `bench_cpu_s` | 227 | 216 | 272 |
+
+The free-running frequency of every code at the three corners, extracted and on the schematic before and after the layout, is in `doc/prescaler_codes.md` (`make prescaler-codes`). Without its wiring the drawn ring's schematic runs 1.6 to 1.7 times as fast as the extracted block, which is why the loop's benches take the wired schematic rather than the bare one.
+
+The loop's benches cannot yet take the extracted block within their CPU budgets, so until they do they simulate the wired schematic: the schematic with the extraction's wiring from `layout/prescaler_wires.txt`, where every coupling of 0.2 fF or more between two ring nodes stays a coupling and the rest goes to ground (`tools/wired_netlist.py`, `make build/prescaler_wired.spice`). Its free-running frequencies lie within −0.7 to +3.2% of the extracted block's in ÷2 and within 0.8% in ÷3 around the picked codes, and it picks the extracted block's codes at the three corners (`doc/failures/prescaler-wired-schematic.md`). Run on the extracted block in development runs, the prescaler bench met `prescaler_low` and `prescaler_high` at every corner with PTRIM 8, 4 and 11 at every temperature, `drive_margin_ok` 1 at slow and fast and 0 at tt, and `isf_error_pct` 12.5% at tt; those runs took 3296, 1076 and 1187 CPU s (pending `prescaler_extracted_in_loop`).
 
 The filter was designed for an 8 MHz crossover with the zero at fc/5 and poles at 6 fc and 16 fc, for 59° to 62° of phase margin over 0.8 to 1.25 times the loop gain with 1.25 ns of sampling delay and 0.4 ns of path delay (`tools/filter_design.py`, model arithmetic). The loads on VCP and VTUNE cost about 3° of that, so the drawn lf departs from the design: C1 is the largest MIM pair, which moves the zero to 1.05 MHz, and C3 is 45 fF instead of 88 fF (`tools/filter_design.py` keeps both departures). The model bench measures the filter's transimpedance with the pump and the VCO's input in place, the pump's currents at every code, the PFD's reset pulse, the feedback path's delay and every serving band's tuning curve at the corner, and judges the margin and crossover over the whole window after the per-band pump trim.
 
@@ -104,7 +128,7 @@ Agreement is judged on a phase step. Before the third REF edge after the first v
 
 The three plots are drawn by `make` (`tools/plot_lock.py`, `tools/plot_tuning.py` and `model/noise.py plot`). `make` was run to its end on a clean clone with an empty HOME at commit b6d6cf6 (12 minutes 8 s on 8 cores, every plot drawn, each the same file as the one in `doc/`). The plots in `doc/` were drawn from the CI run above at tt (the loop, vco and model benches' outputs, with the same tools). The lock plot marks the reference's step and draws the settling run from its own start, and the phase-noise plot draws every source that its total holds.
 
-Power at tt by block is printed by the loop bench. In the CI run above it gave 115.0 mW at tt: on 3.3 V the VCO 22.9, prescaler 12.8, pcount 25.2, scount 9.9, cml2cmos 3.3, driver 34.6, bias 3.1 and pump 0.5 mW, and on 1.2 V the pump 2.1, PFD 0.5 and refbuf, cml2cmos and the two div4 0.2 mW together.
+Power at tt by block is printed by the loop bench. In the CI run above it gave 115.1 mW at tt: on 3.3 V the VCO 22.9, prescaler 12.9, pcount 25.2, scount 9.9, cml2cmos 3.3, driver 34.6, bias 3.1 and pump 0.5 mW, and on 1.2 V the pump 2.1, PFD 0.5 and refbuf, cml2cmos and the two div4 0.2 mW together.
 
 ## Sign-off
 
@@ -131,7 +155,7 @@ Runs outside CI, with their results recorded here when they are made:
 | `make crossings` | the vco, prescaler, pump and driver benches at the crossings of the specification's ranges (`benches/crossings.toml`), then the loop bench at slow_cold, with results in `doc/crossings.md`, last run on commit 3099892, where the prescaler bench stopped at ff_wcs (its −40 °C swing run found no operating point) |
 | `make loop-full` | the closed loop with every block as transistors for 300 ns at typical, about 100 CPU minutes |
 | `make layout` | the prescaler's GDS (`build/gds/prescaler.gds`, never committed) and its picture `doc/prescaler_layout.png` |
-| `make prescaler-codes` | the drawn prescaler's free-running frequency at every PTRIM code at tt, slow and fast, extracted and schematic (`benches/prescaler_codes.toml`) |
+| `make prescaler-codes` | the drawn prescaler's free-running frequency at every PTRIM code at tt, slow and fast, extracted and schematic (`benches/prescaler_codes.toml`), last run on commit 6074991 (`doc/prescaler_codes.md`) |
 
 ## Layout of the repository
 
