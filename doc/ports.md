@@ -39,7 +39,7 @@ The CML tails of every 3.3 V block are biased from one line, VBN. At every corne
 | VTUNE | vco | tuning voltage, 0.30 to 0.85 V usable, frequency rises with VTUNE |
 | B0 to B3 | vco | band code, a higher code gives a higher frequency |
 | VCO_EN | vco | high runs the oscillator, low turns its tail off |
-| VBVAR | vco | varactor bias, 1.0 V from the bias block |
+| VBVAR | vco, bias | varactor bias from the bias block, 1.50 V at tt, falling 1.4 to 1.8 mV/K with temperature, 1.23 to 1.69 V at tt, slow and fast over −40 to 125 °C (schematic operating point with the VCO as its load) |
 | PSP, PSN | vco | followers to the prescaler's injection inputs, INP and INN |
 | DRP, DRN | vco | followers to the driver's inputs |
 | MCP, MCN | prescaler, scount | modulus control, CML, high asks for division by 3 |
