@@ -13,7 +13,7 @@ CORES := $(shell nproc)
 SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) * 6 )))
 export CLOCKGEN_JOBS ?= $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
 
-.PHONY: all deps benches loop vco model-bench plots model layout test pytest signoff isf prescaler-edges prescaler-codes crossings pump-sweep loop-full clean
+.PHONY: all deps benches loop vco model-bench plots model layout test pytest signoff isf prescaler-edges prescaler-codes prescaler-held crossings pump-sweep loop-full clean
 
 all: plots
 
@@ -112,6 +112,16 @@ prescaler-codes: $(GDS)
 		$(SIGNOFF) sim benches/prescaler_codes.toml codes --corner $$corner --out build/codes/$$corner; \
 		$(SIGNOFF) sim benches/prescaler_codes.toml codes --corner $$corner --schematic --out build/codes/$${corner}_schematic; \
 	done
+
+# the drawn prescaler with the code picked at each end of the temperature range held at the other end,
+# the three corners side by side
+prescaler-held: $(GDS) deps
+	status=0; for corner in tt slow fast; do \
+		$(SIGNOFF) sim benches/prescaler_held.toml held --corner $$corner --out build/held/$$corner \
+			> build/held.$$corner.log 2>&1 & eval "pid_$$corner=$$!"; \
+	done; \
+	for corner in tt slow fast; do eval "wait \$$pid_$$corner" || status=1; cat build/held.$$corner.log; done; \
+	exit $$status
 
 pump-sweep:
 	$(PYTHON) benches/pump_sweep.py

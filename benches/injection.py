@@ -79,32 +79,11 @@ def levels(divide, ptrim):
     return c, mcp, mcn, bits
 
 
-def unit_tail_vbn(header, folder):
-    """VBN at which one unit tail (npn13G2 over 500 ohm rppd) sinks 0.5 mA."""
-    key = (header, spice.corner()["vdd33"])
+def bias_vbn(folder):
+    """VBN at the bias block's operating point, as the prescaler bench's decks take it, once a corner."""
+    key = tuple(sorted(spice.corner().items()))
     if key not in VBN:
-        text = "\n".join([
-            "* unit tail bias",
-            header,
-            f"vcol col 0 {spice.corner()['vdd33']}",
-            "vbn VBN 0 1.0",
-            "xq col VBN e 0 npn13G2 Nx=1",
-            "xre e 0 0 rppd w=1u l=1.7u",
-            ".control",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "dc vbn 0.6 1.4 1m",
-            "let tail = -i(vcol)",
-            "wrdata tail.txt tail",
-            ".endc",
-            ".end",
-        ]) + "\n"
-        spice.run(text, folder)
-        data = spice.table(Path(folder) / "tail.txt")
-        level, current = data[next(iter(data))], data["tail"]
-        if not current.min() < 0.5e-3 < current.max():
-            raise isf.IsfError(f"{folder}: unit tail never reaches 0.5 mA")
-        VBN[key] = float(np.interp(0.5e-3, current, level))
+        VBN[key] = ring.bias_vbn(folder)
     return VBN[key]
 
 
@@ -127,7 +106,7 @@ def deck(header, cells_text, divide, ptrim, nodes, stop, step, kick=None, drive=
     lines += [
         "",
         "* tail bias, a stiff level because the trim switches draw base current from VBN",
-        f"vbn VBN 0 {unit_tail_vbn(header, spice.folder('isf_ring/vbn')):.5f}",
+        f"vbn VBN 0 {bias_vbn(spice.folder('isf_ring/vbn')):.5f}",
         "",
         "* follower copy of the vco's prescaler outputs",
     ]

@@ -768,7 +768,7 @@ def vco_at(band, vtune, temp):
 
 def ring_search():
     """Tail bias of the free ring, the ring codes that the PTRIM search counts and the code it picks."""
-    vbn = ring.unit_tail_vbn(folder("ring_vbn"))
+    vbn = ring.bias_vbn(folder("ring_vbn"))
     ring_hz = {}
 
     def ring_at(ptrim):
@@ -783,7 +783,7 @@ def ring_search():
 
 def ring_drift(temp, far, ring_hz, ptrim):
     """Tail bias at the far temperature and the ring's drift a degree at the picked code."""
-    far_vbn = ring.unit_tail_vbn(folder(f"ring_vbn_{far:g}c"), far)
+    far_vbn = ring.bias_vbn(folder(f"ring_vbn_{far:g}c"), far)
     ring_tc = (ring.free_running(far_vbn, ptrim, 2, far)[0] * 1e9 / ring_hz[ptrim] - 1) / (far - temp)
     return far_vbn, ring_tc
 

@@ -15,8 +15,8 @@ sys.path.insert(0, str(HERE.parent / "tools"))
 import lockcheck  # noqa: E402
 import spice  # noqa: E402
 import tank_swing  # noqa: E402
-from ring import (CODES, EDGE_RUNS, GRID, HOLD_TEMPS, SWALLOW_GRID, TARGET, find_edge, free_running,  # noqa: E402
-                  point_name, search, search_code, static_check, static_lock, swallow_run, unit_tail_vbn)
+from ring import (CODES, EDGE_RUNS, GRID, HOLD_TEMPS, SWALLOW_GRID, TARGET, bias_vbn, find_edge,  # noqa: E402
+                  free_running, point_name, search, search_code, static_check, static_lock, swallow_run)
 
 COLD, HOT = HOLD_TEMPS
 # the drive margin: the swallow pattern and each held divide-by-3 at these inputs with the drive cut to
@@ -70,7 +70,7 @@ def label(temp):
 
 def trim(temp):
     """Tail bias, the sequencer's code and the free-running runs that found it, with the die at temp."""
-    vbn = unit_tail_vbn(spice.folder(f"prescaler_bench/vbn{label(temp)}"), temp)
+    vbn = bias_vbn(spice.folder(f"prescaler_bench/vbn{label(temp)}"), temp)
     supply = {}
 
     def free_ghz(code):

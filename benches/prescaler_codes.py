@@ -8,12 +8,14 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spice  # noqa: E402
-from ring import CODES, free_running, unit_tail_vbn  # noqa: E402
+from ring import CODES, bias_vbn, free_running  # noqa: E402
 
 
 def main():
+    # the bias block's schematic sets VBN beside the extracted prescaler
+    spice.FIXTURES.add("bias")
     start = time.process_time()
-    vbn = unit_tail_vbn(spice.folder("prescaler_codes/vbn"))
+    vbn = bias_vbn(spice.folder("prescaler_codes/vbn"))
     with ThreadPoolExecutor(max_workers=spice.jobs()) as pool:
         runs = {(divide, code): pool.submit(free_running, vbn, code, divide) for divide in (2, 3) for code in CODES}
         free = {key: run.result()[0] for key, run in runs.items()}

@@ -54,7 +54,7 @@ def main(arguments=None):
         folder = f"prescaler_edges/peak{peak:g}"
     print(f"tank_peak_v = {peak:.4f}")
 
-    vbn = ring.unit_tail_vbn(spice.folder("prescaler_edges/vbn"))
+    vbn = ring.bias_vbn(spice.folder("prescaler_edges/vbn"))
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         if options.ptrim is None:
             code, _ = ring.search_code(lambda code: ring.free_running(vbn, code, 2)[0])

@@ -42,32 +42,31 @@ def levels():
     return c, c["vdd33"] - 0.85, c["vdd33"] - 1.15
 
 
-def unit_tail_vbn(folder, temp=None):
-    """VBN at which one unit tail (npn13G2 over 500 ohm rppd) sinks 0.5 mA."""
+def bias_vbn(folder, temp=None):
+    """VBN at the bias block's operating point, with the die at temp when one is given.
+
+    The ring's runs last a few nanoseconds against the bias block's start of 30 to 60 ns, and a deck with the
+    prescaler powered has no operating point, so the decks hold VBN at the level that the block settles to.
+    """
     c = spice.corner()
-    text = f"""* unit tail
+    text = f"""* bias block operating point
 {spice.header(temp)}
+{spice.cells(["bias"])}
+xbias VBN IBCP VMID VBVAR VDD33 VDD 0 bias
 vdd33 VDD33 0 {c['vdd33']}
-vbn VBN 0 1.1
-vc VDD33 col 1.1
-xq col VBN e 0 npn13G2 Nx=1
-xr e 0 0 rppd w=1u l=1.7u
+vdd VDD 0 {c['vdd']}
+xmcp IBCP IBCP 0 0 sg13_lv_nmos w=4u l=1u ng=2 ad=0.6p as=0.6p pd=4.6u ps=4.6u $ pump input copy
 .control
-set wr_singlescale
-set wr_vecnames
-dc vbn 0.8 1.4 0.5m
-let current = abs(i(vc))
-wrdata unit.txt current
+op
+let vbn_v = v(vbn)
+print vbn_v
 .endc
 .end
 """
-    spice.run(text, folder)
-    data = spice.table(Path(folder) / "unit.txt")
-    sweep, current = data[next(iter(data))], data["current"]
-    if not current.min() < 0.5e-3 < current.max():
-        raise spice.SimulationError(f"{folder}: unit tail never reaches 0.5 mA")
-    return float(np.interp(0.5e-3, current, sweep))
-
+    found = spice.figures(spice.run(text, folder))
+    if "vbn_v" not in found:
+        raise spice.SimulationError(f"{folder}: the bias block's operating point gave no VBN")
+    return found["vbn_v"]
 
 
 def follower(side):

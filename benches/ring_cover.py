@@ -12,7 +12,7 @@ sys.path.insert(0, str(HERE.parent / "tools"))
 import lockcheck  # noqa: E402
 import spice  # noqa: E402
 import tank_swing  # noqa: E402
-from ring import CODES, STATIC_NS, deck, free_running, search_code, simulate, unit_tail_vbn  # noqa: E402
+from ring import CODES, HOLD_TEMPS, STATIC_NS, bias_vbn, deck, free_running, search_code, simulate  # noqa: E402
 
 POINTS = (11.7, 11.95, 12.2, 12.45, 12.7)
 DIVIDES = (2, 3)
@@ -58,10 +58,15 @@ def least_end_distance(picks, codes=CODES):
     return min(min(code - codes[0], codes[-1] - code) for code in picks)
 
 
-def static_point(vbn, code, divide, fin_ghz, peak):
-    """Lock of one static run at the corner, judged as the prescaler bench judges its grid points."""
-    text = deck(vbn, code, divide, fin_ghz * 1e9, STATIC_NS * 1e-9, peak=peak)
-    data = simulate(f"cover_div{divide}_p{code}_{point_name(fin_ghz)}", text)
+def die_label(temp):
+    return "" if temp is None else f"_{temp:g}c"
+
+
+def static_point(vbn, code, divide, fin_ghz, peak, temp=None):
+    """Lock of one static run, judged as the prescaler bench judges its grid points, with the die at the
+    corner's temperature or at temp."""
+    text = deck(vbn, code, divide, fin_ghz * 1e9, STATIC_NS * 1e-9, temp=temp, peak=peak)
+    data = simulate(f"cover_div{divide}_p{code}_{point_name(fin_ghz)}{die_label(temp)}", text)
     time_axis = data[next(iter(data))]
     return bool(lockcheck.judge(time_axis, data["input"], data["output"], divide)["locked"])
 
@@ -81,7 +86,7 @@ def main():
     pool = ThreadPoolExecutor(max_workers=spice.jobs())
     try:
         swing = pool.submit(tank_swing.peak)
-        vbn = unit_tail_vbn(spice.folder("prescaler_bench/vbn"))
+        vbn = bias_vbn(spice.folder("prescaler_bench/vbn"))
 
         # the sequencer's rule, by its own bisection
         free = {}
@@ -114,9 +119,60 @@ def main():
     return 0
 
 
+def trim_end(temp):
+    """Tail bias and the sequencer's code with the die at temp, where None is the corner's own temperature."""
+    vbn = bias_vbn(spice.folder(f"prescaler_bench/vbn{die_label(temp)}"), temp)
+    free = {}
+
+    def free_ghz(code):
+        free[code] = free_running(vbn, code, 2, temp)
+        return free[code][0]
+
+    code, _ = search_code(free_ghz)
+    return {"temp": temp, "vbn": vbn, "code": code, "free": free}
+
+
+def held_main():
+    """The code that the sequencer picks at each end of the temperature range, held at the other end."""
+    spice.give_way()
+    spice.FIXTURES.update({"vco", "bias", "drv"})
+    start = time.process_time()
+    corner_temp = spice.corner()["temp"]
+    temps = {name: None if temp == corner_temp else temp for name, temp in zip(("cold", "hot"), HOLD_TEMPS)}
+
+    pool = ThreadPoolExecutor(max_workers=spice.jobs())
+    try:
+        swings = {name: pool.submit(tank_swing.peak, temp) for name, temp in temps.items()}
+        searches = {name: pool.submit(trim_end, temp) for name, temp in temps.items()}
+        ends = {name: dict(searches[name].result(), peak=swings[name].result()) for name in temps}
+        cases = {"held_hot": (ends["cold"]["code"], ends["hot"]), "held_cold": (ends["hot"]["code"], ends["cold"])}
+        verdicts = {case: {divide: [pool.submit(static_point, end["vbn"], code, divide, f, end["peak"], end["temp"])
+                                    for f in POINTS] for divide in DIVIDES}
+                    for case, (code, end) in cases.items()}
+        locked = {case: {divide: [future.result() for future in futures] for divide, futures in by_ratio.items()}
+                  for case, by_ratio in verdicts.items()}
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+
+    for name, end in ends.items():
+        print(f"vbn_{name}_v = {end['vbn']:.4f}")
+        print(f"tank_peak_{name}_v = {end['peak']:.4f}")
+        for run, (ghz, _) in sorted(end["free"].items()):
+            print(f"free_{name}_ghz_code{run} = {ghz:.4f}")
+        print(f"ptrim_{name} = {end['code']}")
+    for case, by_ratio in locked.items():
+        for divide, marks in by_ratio.items():
+            for f, ok in zip(POINTS, marks):
+                print(f"{case}_div{divide}_{point_name(f)} = {int(ok)}")
+        print(f"{case}_covered_pct = {covered_pct(POINTS, by_ratio):.0f}")
+    print(f"held_pct = {min(covered_pct(POINTS, by_ratio) for by_ratio in locked.values()):.0f}")
+    print(f"bench_cpu_s = {time.process_time() - start + children_cpu():.0f}")
+    return 0
+
+
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(held_main() if sys.argv[1:] == ["--held"] else main())
     except (spice.SimulationError, lockcheck.WaveformError, ValueError) as error:
         print(f"ring cover bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -300,7 +300,7 @@ def pfd_delay(waves, vdd, start=3e-9, stop=7e-9):
 
 def path_delay(n, f_ref, ptrim):
     """The feedback path's mean latency from the tank to FB at the PFD, at the given PTRIM code."""
-    vbn = ring.unit_tail_vbn(spice.folder("loop_path_vbn"))
+    vbn = ring.bias_vbn(spice.folder("loop_path_vbn"))
     found, _ = feedback_path.path_delay(vbn, ptrim, n * f_ref, spice.folder("loop_path"))
     _, near = feedback_path.tank_peak()
     print(f"run loop_path: the feedback path at PTRIM {ptrim}, {found['ring'] * 1e12:.1f} ps in the ring and "

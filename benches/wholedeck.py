@@ -417,7 +417,7 @@ def block_runs(corner):
     pump's runs share the other workers."""
     with ThreadPoolExecutor(max_workers=spice.jobs()) as pool:
         preset = pool.submit(preset_band, N * F_REF)
-        vbn = pool.submit(ring.unit_tail_vbn, spice.folder("loop_vbn")).result()
+        vbn = pool.submit(ring.bias_vbn, spice.folder("loop_vbn")).result()
         trim = pool.submit(ring.search_code, lambda code: ring.free_running(vbn, code, 2)[0])
         table = pool.submit(pump_table)
         ohms = pool.submit(filter_gain)

@@ -52,7 +52,7 @@ def ring_table(monkeypatch, tmp_path, ghz):
         run.append(code)
         return ghz(code), 0.01
 
-    monkeypatch.setattr(model_bench.ring, "unit_tail_vbn", lambda folder, temp=None: 1.0)
+    monkeypatch.setattr(model_bench.ring, "bias_vbn", lambda folder, temp=None: 1.0)
     monkeypatch.setattr(model_bench.ring, "free_running", free_running)
     monkeypatch.setattr(model_bench, "folder", lambda name: tmp_path)
     return run

@@ -41,7 +41,7 @@ class Bench:
         self.free, self.static, self.swallow, self.swings = [], [], [], []
         monkeypatch.setattr(prescaler.spice, "give_way", lambda: None)
         monkeypatch.setenv("CLOCKGEN_JOBS", "2")
-        monkeypatch.setattr(prescaler, "unit_tail_vbn", lambda folder, temp=None: VBN[self.die(temp)])
+        monkeypatch.setattr(prescaler, "bias_vbn", lambda folder, temp=None: VBN[self.die(temp)])
         monkeypatch.setattr(prescaler, "free_running", self.free_running)
         monkeypatch.setattr(prescaler, "static_lock", self.static_lock)
         monkeypatch.setattr(prescaler, "swallow_run", self.swallow_run)

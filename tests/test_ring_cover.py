@@ -96,6 +96,8 @@ CORNERS = {
 BASE_GHZ = {-40.0: 8.8, 27.0: 8.0, 125.0: 7.0}
 VBN = {-40.0: 1.10, 27.0: 1.00, 125.0: 0.90}
 PEAK = 0.3
+# the held mode's swing falls with heat
+PEAKS = {}
 
 
 class Bench:
@@ -111,7 +113,7 @@ class Bench:
         self.free, self.static, self.swings = [], [], []
         monkeypatch.setattr(ring_cover.spice, "give_way", lambda: None)
         monkeypatch.setattr(ring_cover.spice, "FIXTURES", set())
-        monkeypatch.setattr(ring_cover, "unit_tail_vbn", lambda folder, temp=None: VBN[self.die(temp)])
+        monkeypatch.setattr(ring_cover, "bias_vbn", lambda folder, temp=None: VBN[self.die(temp)])
         monkeypatch.setattr(ring_cover, "free_running", self.free_running)
         monkeypatch.setattr(ring_cover, "static_point", self.static_point)
         monkeypatch.setattr(ring_cover.tank_swing, "peak", self.peak)
@@ -121,7 +123,7 @@ class Bench:
 
     def peak(self, temp=None):
         self.swings.append(temp)
-        return PEAK
+        return PEAKS.get(self.die(temp), PEAK)
 
     def free_running(self, vbn, code, divide, temp=None):
         assert vbn == VBN[self.die(temp)] and divide == 2
@@ -130,12 +132,12 @@ class Bench:
         self.free.append((code, temp))
         return BASE_GHZ[self.die(temp)] * 0.95 ** code, 4e-3
 
-    def static_point(self, vbn, code, divide, fin_ghz, peak):
-        assert vbn == VBN[self.corner] and peak == PEAK
+    def static_point(self, vbn, code, divide, fin_ghz, peak, temp=None):
+        assert vbn == VBN[self.die(temp)] and peak == PEAKS.get(self.die(temp), PEAK)
         if self.broken == ("static", divide, fin_ghz):
             raise spice.SimulationError("timestep too small")
-        self.static.append((code, divide, fin_ghz))
-        return (divide, fin_ghz) not in self.unlocked
+        self.static.append((code, divide, fin_ghz, temp))
+        return (code, divide, fin_ghz) not in self.unlocked and (divide, fin_ghz) not in self.unlocked
 
 
 def run(capsys):
@@ -159,7 +161,7 @@ def test_codes_and_cover_at_tt(monkeypatch, capsys):
     for code in ran:
         assert figures[f"free_ghz_code{code}"] == pytest.approx(8.0 * 0.95 ** code, abs=1e-4)
     # both ratios at every point, at the picked code only
-    assert sorted(bench.static) == sorted((5, d, f) for d in (2, 3) for f in POINTS)
+    assert sorted(bench.static) == sorted((5, d, f, None) for d in (2, 3) for f in POINTS)
 
 
 @pytest.mark.parametrize("corner, code", [("fast", 7), ("slow", 3)])
@@ -167,7 +169,7 @@ def test_the_pick_follows_the_corner(monkeypatch, capsys, corner, code):
     bench = Bench(monkeypatch, corner)
     _, figures = run(capsys)
     assert figures["ptrim"] == code
-    assert {c for c, d, f in bench.static} == {code}
+    assert {c for c, d, f, t in bench.static} == {code}
 
 
 @pytest.mark.parametrize("unlocked, share", [
@@ -205,3 +207,55 @@ def test_the_script_exits_non_zero_when_ngspice_fails(tmp_path, script):
                           capture_output=True, text=True, timeout=120)
     assert done.returncode != 0
     assert "covered_pct" not in done.stdout and "ring cover bench:" in done.stderr
+
+
+# the held mode
+
+HELD_PEAKS = {-40.0: 0.34, 27.0: 0.31, 125.0: 0.29}
+
+
+def held(monkeypatch, capsys, corner, **options):
+    monkeypatch.setattr(sys.modules[__name__], "PEAKS", HELD_PEAKS)
+    bench = Bench(monkeypatch, corner, **options)
+    status = ring_cover.held_main()
+    return bench, status, spice.figures(capsys.readouterr().out)
+
+
+# the corner's own temperature is run as the corner, without a temperature of its own
+@pytest.mark.parametrize("corner, cold, hot", [("tt", -40.0, 125.0), ("fast", None, 125.0), ("slow", -40.0, None)])
+def test_each_end_picks_and_holds_at_the_other(monkeypatch, capsys, corner, cold, hot):
+    bench, status, figures = held(monkeypatch, capsys, corner)
+    assert status == 0
+    # 8.8 and 7.0 GHz at code 0 put the picks at codes 7 and 3
+    assert figures["ptrim_cold"] == 7 and figures["ptrim_hot"] == 3
+    assert figures["vbn_cold_v"] == VBN[-40.0] and figures["vbn_hot_v"] == VBN[125.0]
+    assert figures["tank_peak_cold_v"] == HELD_PEAKS[-40.0] and figures["tank_peak_hot_v"] == HELD_PEAKS[125.0]
+    assert sorted(bench.swings, key=str) == sorted([cold, hot], key=str)
+    # the cold pick at the hot end and the hot pick at the cold end, both ratios at every point
+    expected = [(7, d, f, hot) for d in (2, 3) for f in POINTS] + [(3, d, f, cold) for d in (2, 3) for f in POINTS]
+    assert sorted(bench.static, key=str) == sorted(expected, key=str)
+    assert figures["held_pct"] == 100
+
+
+@pytest.mark.parametrize("unlocked, hot_share, cold_share", [
+    # the hot end's pick held cold misses divide-by-3 at the top point
+    ({(3, 3, 12.7)}, 100, 80),
+    # the cold end's pick held hot misses two points
+    ({(7, 2, 11.7), (7, 3, 12.45)}, 60, 100),
+])
+def test_the_worse_held_case_sets_the_figure(monkeypatch, capsys, unlocked, hot_share, cold_share):
+    _, _, figures = held(monkeypatch, capsys, "fast", unlocked=unlocked)
+    assert figures["held_hot_covered_pct"] == hot_share and figures["held_cold_covered_pct"] == cold_share
+    assert figures["held_pct"] == min(hot_share, cold_share)
+    for code, divide, fin in unlocked:
+        case = "held_hot" if code == 7 else "held_cold"
+        assert figures[f"{case}_div{divide}_{ring_cover.point_name(fin)}"] == 0
+
+
+@pytest.mark.parametrize("broken", [("free", 7), ("static", 3, 12.7)])
+def test_a_failed_held_run_fails_the_bench(monkeypatch, capsys, broken):
+    monkeypatch.setattr(sys.modules[__name__], "PEAKS", HELD_PEAKS)
+    Bench(monkeypatch, "slow", broken=broken)
+    with pytest.raises(spice.SimulationError):
+        ring_cover.held_main()
+    assert "held_pct" not in capsys.readouterr().out

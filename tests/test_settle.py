@@ -341,7 +341,7 @@ def test_block_runs_pick_ptrim_by_the_search(monkeypatch, tmp_path, nearest):
         return 6.1 * 1.02 * (1.5 / 0.7) ** ((nearest - code) / 15), 0.01
 
     monkeypatch.setattr(wholedeck, "preset_band", lambda f: (9, 0.6, 700e6, 1e8))
-    monkeypatch.setattr(wholedeck.ring, "unit_tail_vbn", lambda folder, temp=None: 0.97)
+    monkeypatch.setattr(wholedeck.ring, "bias_vbn", lambda folder, temp=None: 0.97)
     monkeypatch.setattr(wholedeck.ring, "free_running", free_running)
     monkeypatch.setattr(wholedeck.spice, "folder", lambda name: tmp_path)
     monkeypatch.setattr(wholedeck, "pump_table", lambda: "table")
