@@ -13,7 +13,7 @@ CORES := $(shell nproc)
 SIGNOFF_JOBS ?= $(shell echo $$(( $(CORES) * 6 )))
 export CLOCKGEN_JOBS ?= $(shell echo $$(( $(CORES) / 4 > 1 ? $(CORES) / 4 : 1 )))
 
-.PHONY: all deps benches loop vco model-bench plots model layout test pytest signoff isf prescaler-edges prescaler-codes prescaler-held crossings pump-sweep loop-full clean
+.PHONY: all deps benches loop vco model-bench plots model layout wires wires-current test pytest signoff isf prescaler-edges prescaler-codes prescaler-held crossings pump-sweep loop-full clean
 
 all: plots
 
@@ -41,6 +41,19 @@ $(GDS): layout/prescaler.py
 
 # the schematic with the extraction's wire loads, which the benches of signoff/clockgen.toml simulate
 WIRED = build/prescaler_wired.spice
+
+# the wire table, written from the extraction of the drawn prescaler and committed; make test stops where the
+# committed table is not the one of the layout, and make wires writes it again
+build/prescaler_wires.txt: $(GDS) tools/wire_table.py
+	$(SIGNOFF) extract signoff/prescaler.toml prescaler
+	$(PYTHON) tools/wire_table.py build/extracted/prescaler.spice $@
+
+wires: build/prescaler_wires.txt
+	cp build/prescaler_wires.txt layout/prescaler_wires.txt
+
+wires-current: build/prescaler_wires.txt
+	@cmp -s build/prescaler_wires.txt layout/prescaler_wires.txt || \
+		{ echo "layout/prescaler_wires.txt is not the table of the drawn layout: run make wires" >&2; exit 1; }
 
 $(WIRED): ip/prescaler.spice layout/prescaler_wires.txt tools/wired_netlist.py
 	$(PYTHON) tools/wired_netlist.py ip/prescaler.spice layout/prescaler_wires.txt $@
@@ -71,7 +84,7 @@ plots: benches deps doc/prescaler_layout.png
 	@cat $(SIM).loop/spec/table.md $(SIM).vco/spec/table.md $(SIM).model/spec/table.md
 
 # tests, then the sign-off of every configuration
-test: deps model $(GDS) $(WIRED) pytest signoff
+test: deps model $(GDS) wires-current $(WIRED) pytest signoff
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests

@@ -37,6 +37,12 @@ HOLD_TEMPS = (-40.0, 125.0)
 EDGE_RUNS = 12
 
 
+OPTIONS = ".options method=trap klu"
+# KLU stalls on a single time point in a few runs of the drawn ring ('timestep too small'), and the default
+# solver gets past it at about twice the CPU time, so a run that stalls so is made again with that solver
+FALLBACK = ".options method=trap"
+
+
 def levels():
     c = spice.corner()
     return c, c["vdd33"] - 0.85, c["vdd33"] - 1.15
@@ -169,7 +175,7 @@ def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False, temp=None, peak
         ".ic v(xps.ap)=0.2 v(xps.an)=0",
         f".save {saved}",
         # KLU takes a third off the extracted ring's runs and gave the same edges to the picosecond
-        ".options method=trap klu",
+        OPTIONS,
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -192,9 +198,20 @@ def deck(vbn, code, divide, fin=None, stop=10e-9, swallow=False, temp=None, peak
     return "\n".join(lines) + "\n"
 
 
+def run(text, folder):
+    """One deck of this module in its folder, made again with the default solver where KLU stalls."""
+    try:
+        spice.run(text, folder)
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower() or OPTIONS not in text:
+            raise
+        print(f"{folder}: timestep too small, run again without KLU", file=sys.stderr)
+        spice.run(text.replace(OPTIONS, FALLBACK), folder)
+
+
 def simulate(name, text):
     folder = spice.folder(f"prescaler_bench/{name}")
-    spice.run(text, folder)
+    run(text, folder)
     return drop_repeats(spice.table(folder / "wave.txt"))
 
 
@@ -275,6 +292,16 @@ def search(check, grid, pool=None):
 def pick_code(free):
     """Code whose doubled free-running divide-by-2 frequency is nearest the target."""
     return min(free, key=lambda code: (abs(2 * free[code] - TARGET), code))
+
+
+def neighbours(free):
+    """The codes on either side of the target among a search's runs, {code: divide-by-2 GHz}. A small shift of
+    the ring moves the rule's pick between these two."""
+    if not free:
+        raise ValueError("no free-running runs")
+    above = [code for code, ghz in free.items() if 2 * ghz >= TARGET]
+    below = [code for code, ghz in free.items() if 2 * ghz < TARGET]
+    return sorted(({max(above)} if above else set()) | ({min(below)} if below else set()))
 
 
 def search_code(free_ghz, codes=CODES):
@@ -380,7 +407,7 @@ def static_check(vbn, code, divide, folder, peak):
     def check(fin_ghz):
         text = deck(vbn, code, divide, fin_ghz * 1e9, STATIC_NS * 1e-9, peak=peak)
         path = spice.folder(f"{folder}/div{divide}_{fin_ghz:.4f}".replace(".", "p"))
-        spice.run(text, path)
+        run(text, path)
         data = drop_repeats(spice.table(path / "wave.txt"))
         time_axis = data[next(iter(data))]
         locked = lockcheck.judge(time_axis, data["input"], data["output"], divide)["locked"]

@@ -12,7 +12,8 @@ sys.path.insert(0, str(HERE.parent / "tools"))
 import lockcheck  # noqa: E402
 import spice  # noqa: E402
 import tank_swing  # noqa: E402
-from ring import CODES, HOLD_TEMPS, STATIC_NS, bias_vbn, deck, free_running, search_code, simulate  # noqa: E402
+from ring import (CODES, HOLD_TEMPS, STATIC_NS, bias_vbn, deck, free_running, neighbours, search_code,  # noqa: E402
+                  simulate)
 
 POINTS = (11.7, 11.95, 12.2, 12.45, 12.7)
 DIVIDES = (2, 3)
@@ -133,7 +134,8 @@ def trim_end(temp):
 
 
 def held_main():
-    """The code that the sequencer picks at each end of the temperature range, held at the other end."""
+    """Each code that the sequencer can pick at one end of the temperature range, held at the other end: the
+    code on either side of the target, since a small shift of the ring moves the pick between them."""
     spice.give_way()
     spice.FIXTURES.update({"vco", "bias", "drv"})
     start = time.process_time()
@@ -145,7 +147,10 @@ def held_main():
         swings = {name: pool.submit(tank_swing.peak, temp) for name, temp in temps.items()}
         searches = {name: pool.submit(trim_end, temp) for name, temp in temps.items()}
         ends = {name: dict(searches[name].result(), peak=swings[name].result()) for name in temps}
-        cases = {"held_hot": (ends["cold"]["code"], ends["hot"]), "held_cold": (ends["hot"]["code"], ends["cold"])}
+        cases = {}
+        for name, pick, hold in (("held_hot", "cold", "hot"), ("held_cold", "hot", "cold")):
+            free = {code: ghz for code, (ghz, _) in ends[pick]["free"].items()}
+            cases.update({f"{name}_p{code}": (code, ends[hold]) for code in neighbours(free)})
         verdicts = {case: {divide: [pool.submit(static_point, end["vbn"], code, divide, f, end["peak"], end["temp"])
                                     for f in POINTS] for divide in DIVIDES}
                     for case, (code, end) in cases.items()}

@@ -15,6 +15,7 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "psd": (14, 0), "via1": (19, 0),
     "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "via3": (49, 0), "m4": (50, 0),
     "via4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0), "tv2": (133, 0), "tm2": (134, 0),
+    "nbulay": (32, 0),
 }
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1", "tm2"]
 VIAS = ["via1", "via2", "via3", "via4", "tv1", "tv2"]
@@ -96,12 +97,12 @@ def collector_via(x, y):
     rect("m2", x - 0.3, y - 0.1, x + 0.3, y + 0.1)
 
 
-def base_tap(device, side=1):
+def base_tap(device, side=1, reach=1.3):
     """Base brought out beside the device on m2, clear of the emitter's m2."""
     x, y = device["b"]
-    rect("m1", x, y - 0.12, x + side * 1.55, y + 0.12)
-    via("m1", "m2", x + side * 1.3, y)
-    return x + side * 1.3, y
+    rect("m1", x, y - 0.12, x + side * (reach + 0.25), y + 0.12)
+    via("m1", "m2", x + side * reach, y)
+    return x + side * reach, y
 
 
 # floorplan, in um
@@ -121,8 +122,7 @@ TRACK_METAL, TRACK_WIDTH = "m4", 0.24
 CROSS_Y = (71.8, 72.6)        # collector crossings on m4
 SPINE_Y = 73.6
 RAIL_VDD33 = (SPINE_Y + 32.1, SPINE_Y + 34.1)
-SWITCH_Y = SPINE_Y + 35.1
-GATE_Y = {"g0": SWITCH_Y + 4.0, "g1": SWITCH_Y + 4.6, "g2": SWITCH_Y + 5.2, "g3": SWITCH_Y + 5.8}
+GATE_Y = {"g0": RAIL_VDD33[1] + 5.0, "g1": RAIL_VDD33[1] + 5.6, "g2": RAIL_VDD33[1] + 6.2, "g3": RAIL_VDD33[1] + 6.8}
 
 # injection lines on TopMetal2, and the divide-by-3 capacitors' sizes and inputs of their p and n nodes
 LINES = {"INP": SPINE_Y + 14.5, "INN": SPINE_Y + 20.5}
@@ -131,6 +131,7 @@ DIVIDE2 = {"b": "INP", "d": "INN"}
 # delay capacitors, where the drawn wiring leaves a node lighter than the ring's balance needs
 DELAY = {"b": 1.27}
 # output buffer, above stage a
+BUFFER_PAIR = 20.0
 VSS_NORTH = (115.1, 116.1)
 VBN_Y = 117.0
 BUFFER_TAIL_Y = 124.0
@@ -147,8 +148,13 @@ TAILS = [(0.0, "vt", 1.0, 4.6), (-4.5, "s0", 0.5, 42.6), (4.5, "s1", 0.5, 25.6),
 # pair fits above the short ones in the middle of stage a.
 LOADS = {"seg0": (-10.43, 0.5, 30.2), "seg1": (-9.11, 0.5, 18.97), "seg2": (-7.79, 0.5, 9.95),
          "main": (-6.22, 1.0, 4.79), "seg3": (-4.65, 0.5, 4.85)}
-# load switches, outermost first: segment, gate line, width and fingers
-SWITCHES = [("seg0", "g0", 1.65, 1), ("seg1", "g1", 2.6, 1), ("seg2", "g2", 5.2, 2), ("seg3", "g3", 10.4, 4)]
+# load switches: segment, gate line, width, fingers, the active's left edge from the stage centre and its bottom
+# above the segment's top, whether the device is flipped so that its source is on the right, and the side of its
+# well tie. Each switch stands just above its own segment's top, because wire on the node between them hangs on
+# the ring node through the segment while the switch is off, and 2.5 to 4.4 fF there moved the ratio of the two
+# loop frequencies by 0.3 over the codes.
+SWITCHES = [("seg0", "g0", 1.65, 1, -11.41, 1.29, False, -1), ("seg1", "g1", 2.6, 1, -9.06, 1.32, True, 1),
+            ("seg2", "g2", 5.2, 2, -7.74, 1.34, False, 1), ("seg3", "g3", 10.4, 4, -5.32, 1.64, False, 1)]
 
 
 def tail(cx):
@@ -173,7 +179,7 @@ def to_tail_bar(x, y_from):
 
 
 def load(cx, side):
-    """One side's load resistors on the spine, their switches above the supply rail. The n side is the
+    """One side's load resistors on the spine, each switch just above its segment's top. The n side is the
     mirror image of the p side about the stage centre."""
     def at(x):
         return x if side == "p" else 2 * cx - x
@@ -181,65 +187,76 @@ def load(cx, side):
     def box(name, x1, y1, x2, y2):
         rect(name, at(x1), y1, at(x2), y2)
 
-    tops = {}
+    tops, wells = {}, {}
     for name, (offset, width, length) in LOADS.items():
         _, high = rppd(at(cx + offset) - width / 2, SPINE_Y + 0.43, width, length)
         via("m1", "m2", *high)
         tops[name] = cx + offset, high[1]
 
-    # main segment to the supply
-    x, y = tops["main"]
-    vwire("m2", at(x), y, RAIL_VDD33[0] + 0.5)
-    via("m2", "m3", at(x), RAIL_VDD33[0] + 0.5)
+    # main segment to the supply, through the seg3 switch's source line
+    mx, my = tops["main"]
+    via("m2", "m3", at(mx), my)
 
-    # switches, outermost first
-    x0 = cx - 12.6
-    sources = []
-    for segment, gate, width, fingers in SWITCHES:
-        finger = width / fingers
-        span = 0.83 * fingers + 0.3
-        place(pcell("pmosHV", w=f"{width}u", l="0.45u", ng=fingers), at(x0), SWITCH_Y, mirror=(side == "n"))
-        stripes = [x0 + 0.15 + 0.83 * k for k in range(fingers + 1)]
-        drains, own = stripes[1::2], stripes[0::2]
-        for x in own:
-            box("m1", x - 0.08, RAIL_VDD33[1] - 0.5, x + 0.08, SWITCH_Y + finger)
-        sources += own
-        mid = SWITCH_Y + finger / 2
+    for segment, gate, width, fingers, offset, rise, flip, tie_side in SWITCHES:
+        finger, x0, span = width / fingers, cx + offset, 0.83 * fingers + 0.3
+        y0 = round(tops[segment][1] + rise, 2)
+        sign = -1 if flip else 1
+        # a flipped device is placed by its right edge and runs leftwards
+        origin = x0 + (span if flip else 0)
+        place(pcell("pmosHV", w=f"{width}u", l="0.45u", ng=fingers), at(origin), y0, mirror=(side == "n") != flip)
+        stripes = [origin + sign * (0.15 + 0.83 * k) for k in range(fingers + 1)]
+        drains, sources = stripes[1::2], stripes[0::2]
+
+        # drains to the segment's top
+        top_y = y0 + finger - 0.35
         for x in drains:
-            box("m1", x - 0.145, mid - 0.3, x + 0.145, mid + 0.3)
-            via("m1", "m2", at(x), mid)
+            via("m1", "m2", at(x), top_y)
         if len(drains) > 1:
-            hwire("m2", at(drains[0]), at(drains[-1]), mid)
-
-        # drain down across the rail, then a jog on m2 to its resistor's top; the longest segment's top
-        # reaches the jogs' height, so it jogs at its own top
+            hwire("m2", at(drains[0]), at(drains[-1]), top_y)
         rx, ry = tops[segment]
         dx = min(drains, key=lambda x: abs(x - rx))
-        jog = ry if ry > RAIL_VDD33[0] - 2.0 else RAIL_VDD33[0] - 0.5
-        vwire("m2", at(dx), mid, jog)
-        vwire("m2", at(rx), ry, jog)
-        hwire("m2", at(rx), at(dx), jog)
+        vwire("m2", at(dx), top_y, ry)
+        hwire("m2", at(rx), at(dx), ry)
 
-        # gate bar and contact above the fingers
-        gx0, gx1 = x0 + 0.34, x0 + 0.34 + 0.83 * (fingers - 1) + 0.45
-        box("poly", gx0, SWITCH_Y + finger + 0.1, gx1, SWITCH_Y + finger + 0.65)
-        gx, gy = at((gx0 + gx1) / 2), SWITCH_Y + finger + 0.45
+        # sources to the supply on m3, and the well tie beside the outer source
+        low_y = y0 + 0.35
+        for x in sources:
+            via("m1", "m3", at(x), low_y)
+        if len(sources) > 1:
+            hwire("m3", at(sources[0]), at(sources[-1]), low_y)
+        outer = max(sources) if tie_side > 0 else min(sources)
+        tie = x0 + span + 0.4 if tie_side > 0 else x0 - 1.4
+        place(pcell("ntap1", w="1u", l="1u"), min(at(tie), at(tie + 1.0)), y0)
+        box("m1", outer, y0, tie + 0.5, y0 + 0.3)
+
+        # one well over the device and its tie, with the buried layer that the tie draws, so that the two
+        # merge; the seg3 wells of the two sides meet at the stage centre
+        west, east = min(x0 - 0.62, tie - 0.24), max(x0 + span + 0.62, tie + 1.24)
+        if segment == "seg3":
+            east = cx
+        wells[segment] = west, y0 - 0.62, east, y0 + finger + 0.62
+        for name in ("nwell", "nbulay"):
+            box(name, *wells[segment])
+        if segment == "seg3":
+            hwire("m3", at(mx), at(outer), low_y)
+            vwire("m3", at(mx), my, low_y)
+        if y0 < RAIL_VDD33[0]:
+            vwire("m3", at(outer), low_y, RAIL_VDD33[0] + 0.5)
+
+        # gate bar above the fingers, contacted over the first finger and taken up to its line
+        gx0, gx1 = origin + sign * 0.34, origin + sign * (0.34 + 0.83 * (fingers - 1) + 0.45)
+        box("poly", gx0, y0 + finger + 0.1, gx1, y0 + finger + 0.65)
+        gx, gy = at(origin + sign * 0.565), y0 + finger + 0.45
         rect("cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)
         rect("m1", gx - 0.2, gy - 0.13, gx + 0.2, gy + 0.4)
         via("m1", "m2", gx, gy + 0.2)
         vwire("m2", gx, gy, GATE_Y[gate])
         via("m2", "m3", gx, GATE_Y[gate])
-        x0 += span + 0.5
-    box("psd", cx - 12.6 - 0.18, SWITCH_Y - 0.4, x0 - 0.18, SWITCH_Y + 3.0)
 
-    # sources to the rail through a bar under the switches, with the well tie
-    low, high = min(sources), max(sources)
-    tie = cx - 2.8
-    place(pcell("ntap1", w="1u", l="1u"), at(tie) - (1.0 if side == "n" else 0.0), SWITCH_Y + 0.3)
-    box("m1", tie + 0.08, RAIL_VDD33[1] - 0.5, tie + 0.92, SWITCH_Y + 1.0)
-    box("m1", low - 0.08, RAIL_VDD33[1] - 0.5, tie + 0.92, RAIL_VDD33[1] + 0.1)
-    for x in (low, high):
-        via("m1", "m3", at(x), RAIL_VDD33[1] - 0.2)
+    # the seg2 and seg3 wells lie closer than their buried layers may, so they are joined
+    upper, lower = wells["seg2"], wells["seg3"]
+    for name in ("nwell", "nbulay"):
+        box(name, max(upper[0], lower[0]), lower[3], min(upper[2], lower[2]), upper[1])
     return {name: (at(x), y) for name, (x, y) in tops.items()}
 
 
@@ -315,7 +332,6 @@ def rails(x1, x2):
         place(pcell("ptap1", w="10u", l="1u"), x, RAIL_VSS[0] + 1.0)
         x += 12.0
     rect("m3", x1, RAIL_VDD33[0], x2, RAIL_VDD33[1])
-    rect("nwell", x1 + 0.2, SWITCH_Y - 0.9, x2 - 0.2, SWITCH_Y + 3.3)
     for bus, y in BUS_Y.items():
         hwire("m3", x1, x2, y)
     for gate, y in GATE_Y.items():
@@ -393,14 +409,15 @@ def divide2(cx, source):
 
 
 def buffer(cx):
-    """Output buffer of ring node a: its pair in the middle of stage a's loads, the rest above the switches."""
-    qop, qon = npn(cx - 2.25, SPINE_Y + 13.5), npn(cx + 2.25, SPINE_Y + 13.5)
-    for device, side in ((qop, -1), (qon, 1)):
-        bx, by = base_tap(device, side)
+    """Output buffer of ring node a: its pair in the middle of stage a's loads, the rest above the gate lines."""
+    # the pair stands above the seg2 switches, its bases tapped towards the centre onto the hop drops of a
+    qop, qon = npn(cx - 2.25, SPINE_Y + BUFFER_PAIR), npn(cx + 2.25, SPINE_Y + BUFFER_PAIR)
+    for device, side in ((qop, 1), (qon, -1)):
+        bx, by = base_tap(device, side, reach=1.35)
         vwire("m2", bx, SPINE_Y, by)
         via("m1", "m2", bx, SPINE_Y)
-    hwire("m2", cx - 2.25, cx + 2.25, SPINE_Y + 13.5)
-    via("m2", "m5", cx, SPINE_Y + 13.5)
+    hwire("m2", cx - 2.25, cx + 2.25, SPINE_Y + BUFFER_PAIR)
+    via("m2", "m5", cx, SPINE_Y + BUFFER_PAIR)
 
     # tails, each emitter resistor below its device
     tails = [npn(cx + offset, BUFFER_TAIL_Y) for offset in (-4.5, 0.0, 4.5)]
@@ -418,7 +435,7 @@ def buffer(cx):
     collector_via(x, y)
     vwire("m2", x, y + 0.05, y + 1.1)
     via("m2", "m5", x, y + 1.1)
-    vwire("m5", cx, SPINE_Y + 13.5, y + 1.1)
+    vwire("m5", cx, SPINE_Y + BUFFER_PAIR, y + 1.1)
 
     # followers, their loads and the outputs
     followers = {"n": npn(cx - 4.5, FOLLOWER_Y), "p": npn(cx + 4.5, FOLLOWER_Y)}

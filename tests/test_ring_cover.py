@@ -226,29 +226,36 @@ def held(monkeypatch, capsys, corner, **options):
 def test_each_end_picks_and_holds_at_the_other(monkeypatch, capsys, corner, cold, hot):
     bench, status, figures = held(monkeypatch, capsys, corner)
     assert status == 0
-    # 8.8 and 7.0 GHz at code 0 put the picks at codes 7 and 3
+    # 8.8 and 7.0 GHz at code 0 put the picks at codes 7 and 3, with 8 and 2 on the target's other side
     assert figures["ptrim_cold"] == 7 and figures["ptrim_hot"] == 3
     assert figures["vbn_cold_v"] == VBN[-40.0] and figures["vbn_hot_v"] == VBN[125.0]
     assert figures["tank_peak_cold_v"] == HELD_PEAKS[-40.0] and figures["tank_peak_hot_v"] == HELD_PEAKS[125.0]
     assert sorted(bench.swings, key=str) == sorted([cold, hot], key=str)
-    # the cold pick at the hot end and the hot pick at the cold end, both ratios at every point
-    expected = [(7, d, f, hot) for d in (2, 3) for f in POINTS] + [(3, d, f, cold) for d in (2, 3) for f in POINTS]
+    # both codes beside the target at each end, held at the other end, both ratios at every point
+    expected = [(code, d, f, hot) for code in (7, 8) for d in (2, 3) for f in POINTS]
+    expected += [(code, d, f, cold) for code in (2, 3) for d in (2, 3) for f in POINTS]
     assert sorted(bench.static, key=str) == sorted(expected, key=str)
+    for case in ("held_hot_p7", "held_hot_p8", "held_cold_p2", "held_cold_p3"):
+        assert figures[f"{case}_covered_pct"] == 100
     assert figures["held_pct"] == 100
 
 
-@pytest.mark.parametrize("unlocked, hot_share, cold_share", [
+@pytest.mark.parametrize("unlocked, shares", [
     # the hot end's pick held cold misses divide-by-3 at the top point
-    ({(3, 3, 12.7)}, 100, 80),
-    # the cold end's pick held hot misses two points
-    ({(7, 2, 11.7), (7, 3, 12.45)}, 60, 100),
+    ({(3, 3, 12.7)}, {"held_hot_p7": 100, "held_hot_p8": 100, "held_cold_p2": 100, "held_cold_p3": 80}),
+    # the cold end's other code held hot misses two points
+    ({(8, 2, 11.7), (8, 3, 12.45)}, {"held_hot_p7": 100, "held_hot_p8": 60, "held_cold_p2": 100, "held_cold_p3": 100}),
+    # both, the first case the worse
+    ({(7, 2, 11.7), (7, 2, 11.95), (2, 3, 12.7)},
+     {"held_hot_p7": 60, "held_hot_p8": 100, "held_cold_p2": 80, "held_cold_p3": 100}),
 ])
-def test_the_worse_held_case_sets_the_figure(monkeypatch, capsys, unlocked, hot_share, cold_share):
+def test_the_worst_held_case_sets_the_figure(monkeypatch, capsys, unlocked, shares):
     _, _, figures = held(monkeypatch, capsys, "fast", unlocked=unlocked)
-    assert figures["held_hot_covered_pct"] == hot_share and figures["held_cold_covered_pct"] == cold_share
-    assert figures["held_pct"] == min(hot_share, cold_share)
+    for case, share in shares.items():
+        assert figures[f"{case}_covered_pct"] == share
+    assert figures["held_pct"] == min(shares.values())
     for code, divide, fin in unlocked:
-        case = "held_hot" if code == 7 else "held_cold"
+        case = next(name for name in shares if name.endswith(f"_p{code}"))
         assert figures[f"{case}_div{divide}_{ring_cover.point_name(fin)}"] == 0
 
 

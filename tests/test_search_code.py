@@ -113,3 +113,21 @@ def test_run_error_is_passed_on():
 def test_unsorted_codes_fail():
     with pytest.raises(ValueError):
         ring.search_code(lambda code: 6.1, codes=[3, 1, 2])
+
+
+# the codes beside the target
+
+@pytest.mark.parametrize("free, codes", [
+    ({7: 6.2, 8: 5.9, 3: 7.4, 5: 6.8}, [7, 8]),     # 12.4 above and 11.8 below the target
+    ({8: 5.9, 7: 6.2}, [7, 8]),                      # the same in the other order
+    ({4: 6.1, 5: 5.8}, [4, 5]),                      # 12.2 exactly counts as at the target
+    ({0: 5.0, 1: 4.8}, [0]),                         # every code below: the fastest alone
+    ({14: 7.0, 15: 6.5}, [15]),                      # every code above: the slowest alone
+])
+def test_neighbours_of_the_target(free, codes):
+    assert ring.neighbours(free) == codes
+
+
+def test_neighbours_of_nothing_fail():
+    with pytest.raises(ValueError):
+        ring.neighbours({})

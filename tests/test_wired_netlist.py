@@ -61,4 +61,5 @@ def test_the_prescaler_table_fits_its_schematic(tmp_path):
     wired_netlist.main(ROOT / "ip" / "prescaler.spice", ROOT / "layout" / "prescaler_wires.txt", out)
     text = out.read_text()
     assert text.startswith("* prescaler.spice with the wire loads of prescaler_wires.txt")
-    assert text.count("cw_") == len(wired_netlist.read_table((ROOT / "layout" / "prescaler_wires.txt").read_text())["prescaler"]) + 6
+    table = wired_netlist.read_table((ROOT / "layout" / "prescaler_wires.txt").read_text())
+    assert text.count("cw_") == sum(len(loads) for loads in table.values())
