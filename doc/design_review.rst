@@ -409,3 +409,8 @@ The divide-by-2 loop (a to d) holds 50.5 fF of the four nodes' wiring and delay 
      - serious
      - The ring decks run with KLU, which takes a third off the extracted ring's runs with the same edges. KLU took about two thirds off the VCO's held points on the extracted block too (1209 to 350 CPU s at tt), but it cannot hold some of the schematic's nodes, so the held points stay on the default solver until the loop's benches take the extraction. The two configurations run side by side in ``make test``. The prescaler's own bench runs the sequencer's search and the ten static points only; the free-running frequency at every code is ``make prescaler-codes``. The loop's benches stay on the wired schematic, and the extracted block in them stays on the pending list.
      - The clean-clone CI run of commit 6074991: 2976 s of wall time and 18190 CPU s in all, the prescaler's configuration 1009 s for its ring bench at 227, 216 and 272 CPU s a corner. Every bench of ``signoff/clockgen.toml`` but spur passed its ceiling on that machine (pending rows ``ci_time`` and the benches' CPU rows); the vco bench of commit e63d3ce took 308 CPU s at tt alone on the same machine against 181 in its own CI.
+   * - R19
+     - At fast, code 12 picked hot lost divide-by-3 at 12.7 GHz when held at −40 °C.
+     - serious
+     - Load switches beside their segments' tops, so the loops' ratio no longer climbs to 1.82 with code.
+     - ``make prescaler-held``, 100% at every corner.

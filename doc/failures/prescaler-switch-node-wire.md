@@ -6,6 +6,6 @@ The ratio of the divide-by-2 to the divide-by-3 free-running frequency rose with
 
 ## Fix
 
-Each load switch now stands just above its own segment's top, in a well of its own with its tie, and its gate and supply lines come down to it. The segment nodes carry 0.8 to 1.7 fF. The output buffer's pair in stage a moved 6.5 µm up to make room, and its bases are tapped onto the ring's hop drops of node a. On the extracted block at fast the ratio is 1.51 to 1.74 over the codes, the step from code 11 to 12 is 7.2% at −40 °C, and the sequencer picks 11 at −40 °C and at 125 °C (11.974 and 12.100 GHz). Code 11 held at −40 °C runs divide-by-3 free at 10.741 GHz (three times its frequency), 15% below 12.7 GHz, and locks static divide-by-3 beyond 13.3 GHz. `make prescaler-held` holds both codes beside the target at each end at the other end and gives 100% at tt, slow and fast. The ring decks now take VBN at the bias block's operating point.
+Each load switch now stands just above its own segment's top, in a well of its own with its tie, and its gate and supply lines come down to it. The segment nodes carry 0.8 to 1.7 fF. The output buffer's pair in stage a moved 6.5 µm up to make room, and its bases are tapped onto the ring's hop drops of node a. On the extracted block at fast the ratio is 1.51 to 1.70 over the codes at −40 °C and 1.53 to 1.74 at 125 °C, the step from code 11 to 12 is 7.2% at −40 °C, and the sequencer picks 11 at −40 °C and at 125 °C (11.974 and 12.100 GHz). Code 11 held at −40 °C runs divide-by-3 free at 10.741 GHz (three times its frequency), 15% below 12.7 GHz, and locks static divide-by-3 beyond 13.3 GHz. `make prescaler-held` holds both codes beside the target at each end at the other end and gives 100% at tt, slow and fast. The ring decks now take VBN at the bias block's operating point.
 
 The held divide-by-3 edge at 125 °C still lies between 12.7 and 12.9 GHz for code 8 at tt and code 4 at slow (extracted). Shorter loads and tail resistors on the added stages e and f widened it beyond 13.1 GHz on the wired schematic, but lost the swallow pattern at slow with code 3: at 11.7 GHz with 0.85 of every length, and at 11.6 GHz with 0.9 of them, where the layout without that balance locks at both. A divide-by-3 cycle that runs short of three input periods leaves the divide-by-2 cycles after it more phase to absorb at the low end, so the balance was not kept.
