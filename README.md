@@ -64,7 +64,7 @@ The VCO's varactor is split into four AC-coupled segments whose coupled nodes si
 
 The vco bench loads PS with the prescaler and its four clock loads and DR with the driver, all as transistors, and prints `kvco_ratio` over the window for every band that serves the output range. It solves one operating point of the loaded deck a corner, holds it in every point's deck, and reads the tank over a pair of cycles in a 0.78 ns run, which reads within −0.5 to +6.7 MHz of the earlier 1.6 ns run (`doc/failures/vco-bench-run-time.md`).
 
-The prescaler bench drives the prescaler through an exact copy of the VCO's follower at the tank swing that the VCO's own deck gives in a short run at VMID, in the band that serves 12.2 GHz, with the die at the corner's temperature, at −40 °C and at 125 °C (`benches/tank_swing.py`). It picks PTRIM by the sequencer's rule at each of the three temperatures, runs static ÷2 and ÷3 over 11.1 to 13.3 GHz at the corner's code, and holds the code picked at each end of −40 to 125 °C at the other end for both ratios. It runs the swallow pattern, four frames judged after the first, at every 0.1 GHz from 11.7 to 12.7 GHz and prints the least time between the select's crossing at the ring's input mux and any transition of the two mux inputs. The select is cut to half an output cycle in scount and the output is tapped on ring phase a, so exactly one d edge takes the e/f path in a swallow (`doc/failures/prescaler-swallow-excursion.md`). The swallow pattern and each held ÷3 are also run at 11.7, 12.0, 12.4 and 12.7 GHz at 0.8 of the swing of their temperature (`drive_margin_ok`).
+The prescaler bench drives the prescaler through an exact copy of the VCO's follower at the tank swing that the VCO's own deck gives in a short run at VMID, in the band that serves 12.2 GHz, with the die at the corner's temperature, at −40 °C and at 125 °C (`benches/tank_swing.py`). VBN is held at the bias block's operating point at each temperature, because the ring's runs last a few nanoseconds against the bias block's start of 30 to 60 ns and a deck with the prescaler powered has no operating point. The bias block's own 9.6 pF holds VBN there, and the top level's tails on it move that level by less than 0.6 mV. A VBN set for 0.5 mA in a unit tail had put the tails about 9% below the bias block's current at fast and 11% above it at slow. A ring deck that stalls under KLU is run again on the default solver (`doc/failures/prescaler-klu-stall.md`). It picks PTRIM by the sequencer's rule at each of the three temperatures, runs static ÷2 and ÷3 over 11.1 to 13.3 GHz at the corner's code, and holds the code picked at each end of −40 to 125 °C at the other end for both ratios. It runs the swallow pattern, four frames judged after the first, at every 0.1 GHz from 11.7 to 12.7 GHz and prints the least time between the select's crossing at the ring's input mux and any transition of the two mux inputs. The select is cut to half an output cycle in scount and the output is tapped on ring phase a, so exactly one d edge takes the e/f path in a swallow (`doc/failures/prescaler-swallow-excursion.md`). The swallow pattern and each held ÷3 are also run at 11.7, 12.0, 12.4 and 12.7 GHz at 0.8 of the swing of their temperature (`drive_margin_ok`).
 
 The ring's HBTs slow with heat, so at a fixed tail current the ring drifted by about −1150 ppm/°C and a code held over temperature lost ÷3. The ring's tails now take a current of the prescaler's own that rises 2.2 times from −40 to 125 °C, and the output buffer stays on VBN (`doc/failures/prescaler-ring-drift.md`). PTRIM has 16 codes, from 1 to 0.47 times the frequency of code 0. The divide-by-2 injection is in phase with the input, which keeps the swallow pattern locked at 0.8 of the swing at slow (`doc/failures/prescaler-drive.md`). In the CI run above the bench, on the wired schematic, gave these figures.
 
@@ -91,7 +91,7 @@ The prescaler's lock range predicted from its ISF is set beside the simulated on
 
 ### Drawn prescaler
 
-`layout/prescaler.py` draws the prescaler with klayout.db in the kit's KLayout set-up, from the kit's PCells for the MOS switches, rppd, rsil and cmim and the kit's own npn13G2 cell, with every wire a straight shape. The six stages stand in a row in the order c b d a e f at a 26 µm pitch, so that every ring hop, d to a and f to a included, spans at most two pitches. One function draws a stage: the five tail devices with their emitter resistors below them, the pair (two pairs and the select pair in stage a), the load resistors standing on each output's spine, and their switches above the 3.3 V rail. Each hop leaves its source and reaches its destination at the same offset from the two stage centres, so its p and n wires are of equal length, and no wire runs beside the other wire of its own node. A plain stage crosses its collectors on metal 4, so that its left output is OUTP like its left input INP. The injection networks sit over the stages that they feed, from INP and INN on TopMetal2 lines that enter at the west edge. The output buffer's pair sits in the middle of stage a below the rest of the buffer, with OUTP, OUTN, MCP and MCN at the north edge, and the tail bias and trim decode lie east of the ring with PT0 to PT3, VBN and VDD.
+`layout/prescaler.py` draws the prescaler with klayout.db in the kit's KLayout set-up, from the kit's PCells for the MOS switches, rppd, rsil and cmim and the kit's own npn13G2 cell, with every wire a straight shape. The six stages stand in a row in the order c b d a e f at a 26 µm pitch, so that every ring hop, d to a and f to a included, spans at most two pitches. One function draws a stage: the five tail devices with their emitter resistors below them, the pair (two pairs and the select pair in stage a), the load resistors standing on each output's spine, and each load switch just above its own segment's top, in a well of its own with its tie. Wire on the node between a segment and its switch hangs on the ring node through the segment while the switch is off, and with the switches in a row above the 3.3 V rail it raised the ratio of the two loops' free-running frequencies from 1.52 at code 0 to 1.82 at code 15, so that a code picked at 125 °C at fast lost ÷3 at 12.7 GHz when held at −40 °C (`doc/failures/prescaler-switch-node-wire.md`). Each hop leaves its source and reaches its destination at the same offset from the two stage centres, so its p and n wires are of equal length, and no wire runs beside the other wire of its own node. A plain stage crosses its collectors on metal 4, so that its left output is OUTP like its left input INP. The injection networks sit over the stages that they feed, from INP and INN on TopMetal2 lines that enter at the west edge. The output buffer's pair sits in the middle of stage a above the seg2 switches and below the rest of the buffer, with OUTP, OUTN, MCP and MCN at the north edge, and the tail bias and trim decode lie east of the ring with PT0 to PT3, VBN and VDD.
 
 ![prescaler layout](doc/prescaler_layout.png)
 
@@ -108,9 +108,20 @@ The configuration's ring bench drives the extracted block behind the copy of the
 | `ring_cover` | 100% | 100% | 100% |
 | `bench_cpu_s` | 227 | 216 | 272 |
 
-The free-running frequency of every code at the three corners, extracted and on the schematic before and after the layout, is in `doc/prescaler_codes.md` (`make prescaler-codes`). Without its wiring the drawn ring's schematic runs 1.6 to 1.7 times as fast as the extracted block, which is why the loop's benches take the wired schematic rather than the bare one.
+The free-running frequency of every code at the three corners, extracted and on the schematic before and after the layout, is in `doc/prescaler_codes.md` (`make prescaler-codes`). Over the codes the ratio of the ÷2 to the ÷3 free-running frequency lies within 1.51 to 1.72 at every corner, and the steps grow from about 2% a code at the fast end to 7% at the slow end. Without its wiring the drawn ring's schematic runs 1.6 to 1.7 times as fast as the extracted block, which is why the loop's benches take the wired schematic rather than the bare one.
 
-The loop's benches cannot yet take the extracted block within their CPU budgets, so until they do they simulate the wired schematic: the schematic with the extraction's wiring from `layout/prescaler_wires.txt`, where every coupling of 0.2 fF or more between two ring nodes stays a coupling and the rest goes to ground (`tools/wired_netlist.py`, `make build/prescaler_wired.spice`). Its free-running frequencies lie within −0.7 to +3.2% of the extracted block's in ÷2 and within 0.8% in ÷3 around the picked codes, and it picks the extracted block's codes at the three corners (`doc/failures/prescaler-wired-schematic.md`). Run on the extracted block in development runs, the prescaler bench met `prescaler_low` and `prescaler_high` at every corner with PTRIM 8, 4 and 11 at every temperature, `drive_margin_ok` 1 at slow and fast and 0 at tt, and `isf_error_pct` 12.5% at tt; those runs took 3296, 1076 and 1187 CPU s (pending `prescaler_extracted_in_loop`).
+`make prescaler-held` holds each code that the sequencer can pick at one end of −40 to 125 °C at the other end, on the extracted block behind the copy of the VCO's follower at the VCO's own swing of the hold temperature, with VBN at the bias block's operating point. A code can be picked on either side of the target, since a shift of the ring's current by a few per cent moves the pick between the two codes beside it (at fast, 0.546 mA in a unit tail from the bias block against 0.5 mA flipped it from 11 to 12 before the switches moved), so both codes beside the target at each end are held. Each case runs static ÷2 and ÷3 at 11.7, 11.95, 12.2, 12.45 and 12.7 GHz. On commit 281de7b it gave the following.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| PTRIM picked at −40 °C and at 125 °C | 7, 7 | 4, 3 | 11, 11 |
+| codes held at the other end | 7 and 8 | 3 and 4 | 10 and 11 |
+| `ring_held_cover`, worst case | 100% | 100% | 100% |
+| `bench_cpu_s` | 1581 | 1601 | 1485 |
+
+At fast, code 11 held at −40 °C locks static ÷3 beyond 13.3 GHz. The held ÷3 edge at 125 °C lies between 12.7 and 12.9 GHz for code 8 at tt and code 4 at slow (development runs on the extracted block), so those are the held cases nearest the row.
+
+The loop's benches cannot yet take the extracted block within their CPU budgets, so until they do they simulate the wired schematic: the schematic with the extraction's wiring from `layout/prescaler_wires.txt`, where every coupling of 0.2 fF or more between two ring nodes stays a coupling and the rest goes to ground (`tools/wired_netlist.py`, `make build/prescaler_wired.spice`). `tools/wire_table.py` writes that table from the extraction (`make wires`), and `make test` stops where the committed table is not the one of the drawn layout. In development runs of the free-running deck, the wired schematic lies within −0.2 to +1.3% of the extracted block in ÷2 and within −1.4 to +0.7% in ÷3 at the codes around the picks at tt, slow and fast, and picks the extracted block's codes (`doc/failures/prescaler-wired-schematic.md`). The held codes are judged on the extracted block by `make prescaler-held` (above), while the prescaler bench's other cases were last run on the extracted block before the load switches moved (pending `prescaler_extracted_in_loop`).
 
 The filter was designed for an 8 MHz crossover with the zero at fc/5 and poles at 6 fc and 16 fc, for 59° to 62° of phase margin over 0.8 to 1.25 times the loop gain with 1.25 ns of sampling delay and 0.4 ns of path delay (`tools/filter_design.py`, model arithmetic). The loads on VCP and VTUNE cost about 3° of that, so the drawn lf departs from the design: C1 is the largest MIM pair, which moves the zero to 1.05 MHz, and C3 is 45 fF instead of 88 fF (`tools/filter_design.py` keeps both departures). The model bench measures the filter's transimpedance with the pump and the VCO's input in place, the pump's currents at every code, the PFD's reset pulse, the feedback path's delay and every serving band's tuning curve at the corner, and judges the margin and crossover over the whole window after the per-band pump trim.
 
@@ -155,7 +166,9 @@ Runs outside CI, with their results recorded here when they are made:
 | `make crossings` | the vco, prescaler, pump and driver benches at the crossings of the specification's ranges (`benches/crossings.toml`), then the loop bench at slow_cold, with results in `doc/crossings.md`, last run on commit 3099892, where the prescaler bench stopped at ff_wcs (its −40 °C swing run found no operating point) |
 | `make loop-full` | the closed loop with every block as transistors for 300 ns at typical, about 100 CPU minutes |
 | `make layout` | the prescaler's GDS (`build/gds/prescaler.gds`, never committed) and its picture `doc/prescaler_layout.png` |
-| `make prescaler-codes` | the drawn prescaler's free-running frequency at every PTRIM code at tt, slow and fast, extracted and schematic (`benches/prescaler_codes.toml`), last run on commit 6074991 (`doc/prescaler_codes.md`) |
+| `make prescaler-codes` | the drawn prescaler's free-running frequency at every PTRIM code at tt, slow and fast, extracted and schematic (`benches/prescaler_codes.toml`), last run on commit 281de7b (`doc/prescaler_codes.md`) |
+| `make prescaler-held` | the extracted prescaler with each code that the sequencer can pick at −40 °C held at 125 °C and the reverse, row `ring_held_cover` of `benches/prescaler_held.toml`, last run on commit 281de7b (results above) |
+| `make wires` | the prescaler's wire table from its extraction (`layout/prescaler_wires.txt`), after a change of the layout |
 
 ## Layout of the repository
 

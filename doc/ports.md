@@ -43,7 +43,7 @@ The CML tails of every 3.3 V block are biased from one line, VBN. At every corne
 | PSP, PSN | vco | followers to the prescaler's injection inputs, INP and INN |
 | DRP, DRN | vco | followers to the driver's inputs |
 | MCP, MCN | prescaler, scount | modulus control, CML, high asks for division by 3 |
-| PT0 to PT3 | prescaler | load trim PTRIM[3:0], code 0 is the fastest ring and code 15 the slowest, in 16 codes of about 5% over 0.7 to 1.5 times the delay |
+| PT0 to PT3 | prescaler | load trim PTRIM[3:0], code 0 is the fastest ring and code 15 the slowest, in 16 codes of 2 to 7% over 0.7 to 1.5 times the delay |
 | OUTP, OUTN | prescaler | divided clock (5.95 to 6.25 GHz), CML, to pcount and scount |
 | FBP, FBN | pcount | feedback clock at 400 MHz, CML, high for at least 1 ns |
 | FRP, FRN | pcount, scount | frame pulse, one prescaler cycle wide, CML |
