@@ -188,8 +188,11 @@ def deck(header, cells_text, divide, ptrim, nodes, stop, step, kick=None, drive=
 # changes with small edits. Decks start with a 1 Tohm shunt on every node, far below any conductance
 # that the ring sees at its frequency, and without the plain first Newton attempt, which gives NaN in
 # the HBT self-heating. The other sets are tried only where that operating point fails; a 100 Gohm
-# shunt is the only one that brings in the divide-by-3 probe at PTRIM 10 on the four-bit ring at tt.
-OPERATING_POINT_AIDS = (".options rshunt=1e12 noopiter", ".options rshunt=1e11 noopiter", "", ".options rshunt=1e12")
+# shunt is the only one that brings in the divide-by-3 probe at PTRIM 10 on the four-bit ring at tt. The
+# KLU solver, last, is the only one that brings in the divide-by-2 probe at PTRIM 8 at tt with VBN at the
+# bias block's operating point; there its node capacitances lie within 0.002% of a 10 Gohm shunt's.
+OPERATING_POINT_AIDS = (".options rshunt=1e12 noopiter", ".options rshunt=1e11 noopiter", "", ".options rshunt=1e12",
+                        ".options klu")
 OPERATING_POINT_FAILED = ("operating point could not be simulated", "transient op failed",
                           "ac operating point failed")
 

@@ -53,10 +53,10 @@ def test_other_failure_is_not_retried(monkeypatch, tmp_path):
 
 
 def test_operating_point_that_no_set_finds_fails(monkeypatch, tmp_path):
-    decks = fake_runs(monkeypatch, [FAILED_OP] * 4)
+    decks = fake_runs(monkeypatch, [FAILED_OP] * len(injection.OPERATING_POINT_AIDS))
     with pytest.raises(spice.SimulationError):
         injection.run(DECK, tmp_path)
-    assert len(decks) == 4
+    assert len(decks) == 5
 
 
 def test_failed_ac_operating_point_tries_the_next_set(monkeypatch, tmp_path):
@@ -107,6 +107,13 @@ def test_given_set_that_serves_is_the_only_run(monkeypatch, tmp_path):
     decks = fake_runs(monkeypatch, [("done", False)])
     assert injection.run(DECK, tmp_path, first=1) == "done"
     assert [option_set(deck) for deck in decks] == [1]
+
+
+def test_klu_is_tried_last(monkeypatch, tmp_path):
+    decks = fake_runs(monkeypatch, [FAILED_OP] * 4 + [("done", False)])
+    assert injection.run_aided(DECK, tmp_path) == ("done", 4)
+    assert "\n.options klu\n.control\n" in decks[-1]
+    assert all(".options klu" not in deck for deck in decks[:-1])
 
 
 def test_no_set_fails_after_every_one(monkeypatch, tmp_path):
