@@ -19,44 +19,44 @@ autosync-clockgen is a 12 GHz integer-N charge-pump LC PLL on IHP SG13G2 that cl
 
 ## Results
 
-The prescaler is drawn and extracted. `signoff/prescaler.toml` judges the extracted block alone (below), while the benches of `signoff/clockgen.toml` simulate the prescaler's schematic with its extraction's wire loads (the wired schematic, `build/prescaler_wired.spice`) and every other block's schematic with estimated wire loads. The table's figures come from `signoff run signoff/clockgen.toml` in a clean-clone CI run of commit 6074991 with an empty HOME (SIGNOFF OPEN for clockgen and SIGNOFF PASS for prescaler, exit 0), and each names its bench. The pump's ten mismatch samples run at tt, slow and fast. Rows that are not met stand on the pending list with their reason.
+The prescaler is drawn and extracted. `signoff/prescaler.toml` judges the extracted block alone (below), while the benches of `signoff/clockgen.toml` simulate the prescaler's schematic with its extraction's wire loads (the wired schematic, `build/prescaler_wired.spice`) and every other block's schematic with estimated wire loads. The table's figures come from `signoff run signoff/clockgen.toml` in a clean-clone CI run of commit 94ba0cb with an empty HOME, and each names its bench. That run was stopped after its spec group, where the prescaler bench at tt printed its lock figures and then stopped at the ISF comparison (`doc/failures/isf-probe-operating-point.md`), so signoff judged `prescaler_low` and `prescaler_high` at tt as errors there; `prescaler_isf` comes from the clean-clone CI of commit cbc3b6a, which mends that. The pump's ten mismatch samples run at tt, slow and fast. Rows that are not met stand on the pending list with their reason.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
-| range_low | ≤ 11.90 GHz | 11.101 | 10.599 | 11.647 | vco (prescaler as the wired schematic) |
-| range_high | ≥ 12.50 GHz | 13.394 | 12.827 | 13.937 | vco |
-| band_overlap | ≥ 30% of a step | 136.4 | 115.8 | 163.0 | vco |
-| prescaler_low | ≤ 11.7 GHz | 11.7 | 11.7 | 11.7 | prescaler (wired schematic), at the VCO's own swing, PTRIM 8, 4 and 11, with the code held both ways over −40 to 125 °C |
+| range_low | ≤ 11.90 GHz | 11.101 | 10.598 | 11.647 | vco (prescaler as the wired schematic) |
+| range_high | ≥ 12.50 GHz | 13.394 | 12.827 | 13.938 | vco |
+| band_overlap | ≥ 30% of a step | 136.4 | 115.8 | 163.1 | vco |
+| prescaler_low | ≤ 11.7 GHz | 11.7 | 11.7 | 11.7 | prescaler (wired schematic), at the VCO's own swing, PTRIM 8, 3 and 11, with the code held both ways over −40 to 125 °C |
 | prescaler_high | ≥ 12.7 GHz | 12.7 | 12.7 | 12.7 | prescaler, as above |
 | prescaler_isf (stretch) | ≤ 20% | 10.1 | | | prescaler (wired schematic), at tt only |
 | ref_spur | ≤ −42 dBc | −69.6 | −71.9 | −64.1 | spur |
 | static_phase_error | ≤ 20 ps | 29.0 (unmet) | 36.7 (unmet) | 26.0 (unmet) | pump, worst of 10 mismatch samples at each corner |
 | jitter | ≤ 1.5 ps rms | 0.421 | | | model, estimate |
-| phase_margin | ≥ 55° | 63.9 | 62.6 | 63.9 | model, worst over the window and the serving bands |
-| bandwidth | 6 to 10 MHz | 8.63 | 7.13 | 8.74 | model, the crossover nearer an end of the range |
+| phase_margin | ≥ 55° | 63.7 | 62.4 | 63.9 | model, worst over the window and the serving bands |
+| bandwidth | 6 to 10 MHz | 8.62 | 7.10 | 8.74 | model, the crossover nearer an end of the range |
 | lock_time | ≤ 50 µs | 38.82 | 38.82 | 38.82 | model, cold start with the logic through d_cosim |
-| lock_error | ≤ 5 ps | 0.000 | 3.186 | 0.000 | model, noiseless |
+| lock_error | ≤ 5 ps | 0.000 | 3.168 | 0.000 | model, noiseless |
 | lock_typical, lock_corners | locked | 1 | 1 | 1 | loop |
-| agreement | ≤ 20% | 7.64 | 9.83 | 3.63 | loop, 50 ps phase step |
+| agreement | ≤ 20% | 7.22 | 8.23 | 3.73 | loop, 50 ps phase step |
 | power | ≤ 140 mW | 115.1 | | | loop |
 | logic_bench, logic_reset | 0 | 0, 0 | | | logic, once |
 | flow rows | | not built | | | pending |
 
-In that run the loop bench made one transistor run at every corner, with PRESET released at 127.8, 125.9 and 125.6 ns at tt, slow and fast. At tt (band 10, ICP code 7, PTRIM 8) the error ran from +50.0 ps at the first counted edge to −115.9 ps at the last, with a count of 31 in all twelve cycles and 115.1 mW. The loop is released from VMID, about 65 MHz above the target in that band, so after the step the error keeps falling while the loop pulls the frequency in. At slow (band 13, PTRIM 4) it ran from +50.7 to +47.0 ps, and at fast (band 5, PTRIM 11) from +46.8 to +9.1 ps. The pump's charge per cycle follows the error with a correlation of 0.996, 0.864 and 0.979, each filter voltage read as its mean over five tank cycles (`doc/failures/loop-pump-sign-tank-ripple.md`). The crossover over the serving bands and the whole window lies within 7.54 to 8.63 MHz at tt, 7.13 to 8.51 MHz at slow and 7.52 to 8.74 MHz at fast, with at least 62.6° of margin, inside the 7 to 9 MHz and 58° of the architecture's Margins table. The temperature ramp held lock at every corner (`ramp_locked`).
+In that run the loop bench made one transistor run at every corner, with PRESET released at 127.8, 125.8 and 125.8 ns at tt, slow and fast. At tt (band 10, ICP code 7, PTRIM 8) the error ran from +49.9 ps at the first counted edge to −115.2 ps at the last, with a count of 31 in all twelve cycles and 115.1 mW. The loop is released from VMID, about 65 MHz above the target in that band, so after the step the error keeps falling while the loop pulls the frequency in. At slow (band 13, PTRIM 3) it ran from +50.8 to +48.2 ps, and at fast (band 5, PTRIM 11) from +47.2 to +9.6 ps. The pump's charge per cycle follows the error with a correlation of 0.996, 0.857 and 0.979, each filter voltage read as its mean over five tank cycles (`doc/failures/loop-pump-sign-tank-ripple.md`). The crossover over the serving bands and the whole window lies within 7.54 to 8.62 MHz at tt, 7.10 to 8.54 MHz at slow and 7.52 to 8.74 MHz at fast, with at least 62.4° of margin, inside the 7 to 9 MHz and 58° of the architecture's Margins table. The temperature ramp held lock at every corner (`ramp_locked`).
 
 ### Verification time
 
-That CI run took 2976 s of wall time on 8 cores and 18190 CPU seconds in all (`.ci/run` prints both, the CPU time from bash's `times` over every process that it waited for), against the 30 minutes and about 200 CPU minutes aimed at. The spec group of `signoff/clockgen.toml` took 2328 s and its faults group 601 s, where the lf and logic slips were caught and the coil and PFD reset-length slips were not (both on the pending list). `signoff/prescaler.toml` ran beside it and took 1009 s for its ring bench and 54 s for DRC. Every bench ran over its budget, as the table shows (`bench_cpu_s` a corner), and each stands on the pending list (spur aside). This machine is slower than the one of the earlier CI runs: the vco bench of commit e63d3ce, which took 181 CPU s at tt in its own clean-clone CI, took 308 s here run alone, against 278 s for this commit's.
+The clean-clone CI of commit 94ba0cb was stopped after the spec group of `signoff/clockgen.toml`, which took 4424 s of wall time on 8 cores; its faults group was not run there. Every bench took about 2 to 2.5 times the CPU time of the clean-clone CI of commit 6074991, with the same figures wherever the circuit had not changed, and every bench but spur ran over its budget, as the table shows (`bench_cpu_s` a corner); each stands on the pending list. Alone on an idle machine the vco bench of commit 331913e took 426 CPU s at tt against 833 there. The loop bench's transistor run at fast took more than the 60 minutes of wall time that its own time-out then gave it in the clean-clone CI of commit cec3126, so that time-out is now 150 minutes, inside the bench's 90 minutes times the configuration's patience of 2.
 
 | bench | tt | slow | fast | budget a corner |
 |---|---|---|---|---|
-| loop | 1886 (transistor run 1375) | 1777 (1273) | 2332 (1730) | 1500 (1200) |
-| prescaler | 1676 (ISF comparison 777) | 846 | 950 | 600, and 900 at tt (300 of it for the ISF) |
-| model | 852 | 719 | 804 | 480 |
-| vco | 375 | 495 | 369 | 240 |
-| spur | 51 | 50 | 51 | 120 |
-| ring (`signoff/prescaler.toml`) | 227 | 216 | 272 | about 240 |
-| pump | at most 34.5 a sample | | | 30 a sample |
+| loop | 4377 (transistor run 3132) | 4138 (2981) | 5382 (3768) | 1500 (1200) |
+| prescaler | 2750 (ISF comparison 690, stopped) | 1981 | 1910 | 600, and 900 at tt (300 of it for the ISF) |
+| model | 1816 | 1459 | 1706 | 480 |
+| vco | 833 | 1073 | 859 | 240 |
+| spur | 116 | 107 | 111 | 120 |
+| ring (`signoff/prescaler.toml`) | 551 | 517 | 645 | about 240 |
+| pump | at most 71.9 a sample | | | 30 a sample |
 
 signoff takes the benches in the order of the table's rows, one job for each bench and corner, and starts as many jobs at once as it is given cores. The loop bench, the longest run, comes after the block benches in that order, so in the earlier CI runs it started about 20 minutes after them. `make test` now gives signoff six jobs a core (`SIGNOFF_JOBS`), so that every bench of the table starts at once, and the block benches lower their own priority, so the loop bench keeps a core for its transistor run. Each bench keeps `CLOCKGEN_JOBS` ngspice runs going (a quarter of the cores, at least one). In development runs the model bench's path-delay and edge-noise runs cost about 120 to 150 CPU seconds at tt, where the edge-noise runs go, and about 65 at slow and fast. The loop bench's share of its path-delay run was not measured alone.
 
@@ -71,15 +71,15 @@ The ring's HBTs slow with heat, so at a fixed tail current the ring drifted by a
 | figure | tt | slow | fast |
 |---|---|---|---|
 | tank swing at the corner, −40 °C, 125 °C (V a side) | 0.305, 0.308, 0.295 | 0.265, 0.282, 0.265 | 0.339, 0.339, 0.327 |
-| PTRIM picked at the corner, −40 °C, 125 °C | 8, 8, 8 | 4, 5, 4 | 11, 11, 12 |
-| least distance of a picked code to an end of 0 to 15 | 7 | 4 | 3 |
-| `ring_drift_ppm_per_c` at the picked code | −43.1 | −152.6 | +140.3 |
+| PTRIM picked at the corner, −40 °C, 125 °C | 8, 8, 7 | 3, 4, 3 | 11, 11, 11 |
+| least distance of a picked code to an end of 0 to 15 | 7 | 3 | 4 |
+| `ring_drift_ppm_per_c` at the picked code | −67.4 | −156.6 (pending) | +87.1 |
 | lock, every case over 11.7 to 12.7 GHz (GHz) | 11.7 to 12.7 | 11.7 to 12.7 | 11.7 to 12.7 |
-| `drive_margin_ok` | 1 | 0 (pending) | 0 (pending) |
-| least swallow margin (ps) | 22.8 | 17.2 | 12.9 |
-| prescaler power (mW) | 12.69 | 15.93 | 11.20 |
+| `drive_margin_ok` | 0 (pending) | 0 (pending) | 1 |
+| least swallow margin (ps) | 23.5 | 15.7 | 13.1 |
+| prescaler power (mW) | 12.71 | 15.52 | 11.93 |
 
-The pump bench is a plain ngspice deck (`benches/pump.sp`) with refbuf, PFD, pump, filter and bias as transistors, at most 34.5 CPU seconds a sample in the CI run above. Without mismatch it gives 0.9, 9.1 and 8.5 ps at tt, slow and fast (worst over the window, `signoff sim`), so the row is missed on the spread between mismatch samples, which comes from the PFD, the steering stages and the pump's sources about equally once the PFD is made faster (`doc/failures/cmos-pump-mismatch-spread.md`).
+The pump bench is a plain ngspice deck (`benches/pump.sp`) with refbuf, PFD, pump, filter and bias as transistors, at most 71.9 CPU seconds a sample in the CI run above. Without mismatch it gives 0.9, 9.1 and 8.5 ps at tt, slow and fast (worst over the window, `signoff sim`), so the row is missed on the spread between mismatch samples, which comes from the PFD, the steering stages and the pump's sources about equally once the PFD is made faster (`doc/failures/cmos-pump-mismatch-spread.md`).
 
 The prescaler's lock range predicted from its ISF is set beside the simulated one below, at tt and PTRIM 8 on the wired schematic, both from the prescaler bench in the CI run above. The prediction sums the lock characteristics of every injected node from kicked ring runs, all nodes of a ratio kicked in turn in one transient, and the current that the bench's follower copy drives into each injection network at the measured swing. The simulated edges are the static edges, bisected to 50 MHz with the bench's deck and lock judgement. `isf_error_pct` is the larger edge difference as a share of the simulated range for the worse ratio. With the injection in phase and the ring on its own tail bias the error fell from 29.7% to 9.4% on the schematic before the layout, and it is 10.1% on the wired schematic. Near the high edges lock is not contiguous, so those edges are known to about 0.15 GHz. `make isf` and `make prescaler-edges` were not run on this ring, and run outside signoff they take the schematic of `ip/` without wire loads.
 
@@ -102,11 +102,11 @@ The configuration's ring bench drives the extracted block behind the copy of the
 | figure | tt | slow | fast |
 |---|---|---|---|
 | tank swing (V a side) | 0.305 | 0.265 | 0.339 |
-| PTRIM picked on the extracted block (on the schematic) | 8 (8) | 4 (3) | 11 (11) |
-| free-running ÷2 at the extracted block's code, extracted (schematic) (GHz) | 6.053 (6.039) | 6.015 (5.808) | 6.197 (6.168) |
+| PTRIM picked on the extracted block (on the schematic) | 8 (8) | 3 (3) | 11 (11) |
+| free-running ÷2 at the extracted block's code, extracted (schematic) (GHz) | 5.901 (6.039) | 6.169 (6.065) | 5.987 (6.168) |
 | static ÷2 and ÷3 locked at the five points | all | all | all |
 | `ring_cover` | 100% | 100% | 100% |
-| `bench_cpu_s` | 227 | 216 | 272 |
+| `bench_cpu_s` | 551 | 517 | 645 |
 
 The free-running frequency of every code at the three corners, extracted and on the schematic before and after the layout, is in `doc/prescaler_codes.md` (`make prescaler-codes`). Over the codes the ratio of the ÷2 to the ÷3 free-running frequency lies within 1.51 to 1.72 at every corner, and the steps grow from about 2% a code at the fast end to 7% at the slow end. Without its wiring the drawn ring's schematic runs 1.6 to 1.7 times as fast as the extracted block, which is why the loop's benches take the wired schematic rather than the bare one.
 
@@ -137,9 +137,9 @@ Agreement is judged on a phase step. Before the third REF edge after the first v
 
 ![lock transient at tt](doc/lock.png) ![tuning curves at tt](doc/tuning.png) ![phase noise by source at tt](doc/phase_noise.png)
 
-The three plots are drawn by `make` (`tools/plot_lock.py`, `tools/plot_tuning.py` and `model/noise.py plot`). `make` was run to its end on a clean clone with an empty HOME at commit b6d6cf6 (12 minutes 8 s on 8 cores, every plot drawn, each the same file as the one in `doc/`). The plots in `doc/` were drawn from the CI run above at tt (the loop, vco and model benches' outputs, with the same tools). The lock plot marks the reference's step and draws the settling run from its own start, and the phase-noise plot draws every source that its total holds.
+The three plots are drawn by `make` (`tools/plot_lock.py`, `tools/plot_tuning.py` and `model/noise.py plot`). `make` was run to its end on a clean clone with an empty HOME at commit b6d6cf6 (12 minutes 8 s on 8 cores, every plot drawn, each the same file as the one in `doc/`). The plots in `doc/` were drawn from the clean-clone CI run of commit 6074991 at tt (the loop, vco and model benches' outputs, with the same tools). The lock plot marks the reference's step and draws the settling run from its own start, and the phase-noise plot draws every source that its total holds.
 
-Power at tt by block is printed by the loop bench. In the CI run above it gave 115.1 mW at tt: on 3.3 V the VCO 22.9, prescaler 12.9, pcount 25.2, scount 9.9, cml2cmos 3.3, driver 34.6, bias 3.1 and pump 0.5 mW, and on 1.2 V the pump 2.1, PFD 0.5 and refbuf, cml2cmos and the two div4 0.2 mW together.
+Power at tt by block is printed by the loop bench. In the clean-clone CI run of commit 6074991 it gave 115.1 mW at tt (115.06 mW in that of 94ba0cb): on 3.3 V the VCO 22.9, prescaler 12.9, pcount 25.2, scount 9.9, cml2cmos 3.3, driver 34.6, bias 3.1 and pump 0.5 mW, and on 1.2 V the pump 2.1, PFD 0.5 and refbuf, cml2cmos and the two div4 0.2 mW together.
 
 ## Sign-off
 
