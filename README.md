@@ -19,7 +19,7 @@ autosync-clockgen is a 12 GHz integer-N charge-pump LC PLL on IHP SG13G2 that cl
 
 ## Results
 
-The prescaler is drawn and extracted. `signoff/prescaler.toml` judges the extracted block alone (below), while the benches of `signoff/clockgen.toml` simulate the prescaler's schematic with its extraction's wire loads (the wired schematic, `build/prescaler_wired.spice`) and every other block's schematic with estimated wire loads. The table's figures come from `signoff run signoff/clockgen.toml` in a clean-clone CI run of commit 94ba0cb with an empty HOME, and each names its bench. That run was stopped after its spec group, where the prescaler bench at tt printed its lock figures and then stopped at the ISF comparison (`doc/failures/isf-probe-operating-point.md`), so signoff judged `prescaler_low` and `prescaler_high` at tt as errors there; `prescaler_isf` comes from the clean-clone CI of commit cbc3b6a, which mends that. The pump's ten mismatch samples run at tt, slow and fast. Rows that are not met stand on the pending list with their reason.
+The prescaler is drawn and extracted. `signoff/prescaler.toml` judges the extracted block alone (below), while the benches of `signoff/clockgen.toml` simulate the prescaler's schematic with its extraction's wire loads (the wired schematic, `build/prescaler_wired.spice`) and every other block's schematic with estimated wire loads. The table's figures come from `signoff run signoff/clockgen.toml` in a clean-clone CI run of commit 94ba0cb with an empty HOME, and each names its bench. That run was stopped after its spec group, where the prescaler bench at tt printed its lock figures and then stopped at the ISF comparison (`doc/failures/isf-probe-operating-point.md`), so signoff judged `prescaler_low` and `prescaler_high` at tt as errors there. Commit cbc3b6a mends that, and its clean-clone CI was still running when this table was written. `prescaler_isf` is therefore the figure of the clean-clone CI of commit 6074991, before the ring decks took VBN at the bias block's operating point and the load switches moved. The pump's ten mismatch samples run at tt, slow and fast. Rows that are not met stand on the pending list with their reason.
 
 | row | limit | tt | slow | fast | bench |
 |---|---|---|---|---|---|
@@ -28,7 +28,7 @@ The prescaler is drawn and extracted. `signoff/prescaler.toml` judges the extrac
 | band_overlap | ≥ 30% of a step | 136.4 | 115.8 | 163.1 | vco |
 | prescaler_low | ≤ 11.7 GHz | 11.7 | 11.7 | 11.7 | prescaler (wired schematic), at the VCO's own swing, PTRIM 8, 3 and 11, with the code held both ways over −40 to 125 °C |
 | prescaler_high | ≥ 12.7 GHz | 12.7 | 12.7 | 12.7 | prescaler, as above |
-| prescaler_isf (stretch) | ≤ 20% | 10.1 | | | prescaler (wired schematic), at tt only |
+| prescaler_isf (stretch) | ≤ 20% | 10.1 | | | prescaler (wired schematic), at tt only, clean-clone CI of commit 6074991 |
 | ref_spur | ≤ −42 dBc | −69.6 | −71.9 | −64.1 | spur |
 | static_phase_error | ≤ 20 ps | 29.0 (unmet) | 36.7 (unmet) | 26.0 (unmet) | pump, worst of 10 mismatch samples at each corner |
 | jitter | ≤ 1.5 ps rms | 0.421 | | | model, estimate |
@@ -81,7 +81,7 @@ The ring's HBTs slow with heat, so at a fixed tail current the ring drifted by a
 
 The pump bench is a plain ngspice deck (`benches/pump.sp`) with refbuf, PFD, pump, filter and bias as transistors, at most 71.9 CPU seconds a sample in the CI run above. Without mismatch it gives 0.9, 9.1 and 8.5 ps at tt, slow and fast (worst over the window, `signoff sim`), so the row is missed on the spread between mismatch samples, which comes from the PFD, the steering stages and the pump's sources about equally once the PFD is made faster (`doc/failures/cmos-pump-mismatch-spread.md`).
 
-The prescaler's lock range predicted from its ISF is set beside the simulated one below, at tt and PTRIM 8 on the wired schematic, both from the prescaler bench in the CI run above. The prediction sums the lock characteristics of every injected node from kicked ring runs, all nodes of a ratio kicked in turn in one transient, and the current that the bench's follower copy drives into each injection network at the measured swing. The simulated edges are the static edges, bisected to 50 MHz with the bench's deck and lock judgement. `isf_error_pct` is the larger edge difference as a share of the simulated range for the worse ratio. With the injection in phase and the ring on its own tail bias the error fell from 29.7% to 9.4% on the schematic before the layout, and it is 10.1% on the wired schematic. Near the high edges lock is not contiguous, so those edges are known to about 0.15 GHz. `make isf` and `make prescaler-edges` were not run on this ring, and run outside signoff they take the schematic of `ip/` without wire loads.
+The prescaler's lock range predicted from its ISF is set beside the simulated one below, at tt and PTRIM 8 on the wired schematic, both from the prescaler bench in the clean-clone CI run of commit 6074991, before the ring decks took VBN at the bias block's operating point and the load switches moved. In the clean-clone CI of commit 94ba0cb the static edges at tt were 8.662 to 15.488 GHz in ÷2 and 7.819 to 13.831 GHz in ÷3, and the prediction was not made there. The prediction sums the lock characteristics of every injected node from kicked ring runs, all nodes of a ratio kicked in turn in one transient, and the current that the bench's follower copy drives into each injection network at the measured swing. The simulated edges are the static edges, bisected to 50 MHz with the bench's deck and lock judgement. `isf_error_pct` is the larger edge difference as a share of the simulated range for the worse ratio. With the injection in phase and the ring on its own tail bias the error fell from 29.7% to 9.4% on the schematic before the layout, and it is 10.1% on the wired schematic. Near the high edges lock is not contiguous, so those edges are known to about 0.15 GHz. `make isf` and `make prescaler-edges` were not run on this ring, and run outside signoff they take the schematic of `ip/` without wire loads.
 
 | ratio | predicted from the ISF (0.305 V a side) | simulated static edges | error |
 |---|---|---|---|
@@ -95,7 +95,7 @@ The prescaler's lock range predicted from its ISF is set beside the simulated on
 
 ![prescaler layout](doc/prescaler_layout.png)
 
-The ring's extracted wiring took the place of the delay capacitors, and only b keeps a 2.6 fF pair (design review R17). In the CI run above, `signoff run signoff/prescaler.toml` gave zero DRC errors, an LVS match, 1065 fF of extracted wiring (`prescaler.wiring_fF`) and 25913 µm² (`prescaler.area_um2`, 186 × 139 µm), and LVS caught the layout slip (one divide-by-3 injection resistor drawn onto bp instead of bn, `tests/faults/prescaler_injection_node.patch`). The published ring takes 30 × 15 µm² (Periodically Disturbed Oscillators, Section 9.4). This one is larger by two orders because its CML stages carry resistor loads and degenerated tails where the published ring has inverters, the 4-bit trim adds four switched segments and their switches to every load, and the injection networks are MIM capacitors, two of them 0.22 pF.
+The ring's extracted wiring took the place of the delay capacitors, and only b keeps a 2.6 fF pair (design review R17). In the clean-clone CI of commit cbc3b6a, `signoff run signoff/prescaler.toml` gave SIGNOFF PASS with zero DRC errors, an LVS match, 1082 fF of extracted wiring (`prescaler.wiring_fF`) and 25903 µm² (`prescaler.area_um2`, 186 × 139 µm), and LVS caught the layout slip (one divide-by-3 injection resistor drawn onto bp instead of bn, `tests/faults/prescaler_injection_node.patch`). The published ring takes 30 × 15 µm² (Periodically Disturbed Oscillators, Section 9.4). This one is larger by two orders because its CML stages carry resistor loads and degenerated tails where the published ring has inverters, the 4-bit trim adds four switched segments and their switches to every load, and the injection networks are MIM capacitors, two of them 0.22 pF.
 
 The configuration's ring bench drives the extracted block behind the copy of the VCO's follower at the VCO's own swing, loaded by the counters' clock inputs, picks PTRIM by the sequencer's rule and judges static ÷2 and ÷3 at 11.7, 11.95, 12.2, 12.45 and 12.7 GHz. The VCO's deck that sets the swing takes the schematics of the vco, bias and drv beside the extracted prescaler. In the CI run above it gave the following, set beside the schematic before the layout (development run of the same bench on the schematic of commit e63d3ce).
 
