@@ -63,9 +63,8 @@ def main():
     # The transistor run goes first, the feedback path's delay run, the model's block runs and the settling
     # run beside it. The settling run starts from the error that the placement aims at, since the transistor
     # run's own start is known only at its pause. The delay run is queued ahead of the two that wait for it.
-    # The transistor run's own time-out only catches a hung deck inside the bench's (90 minutes times the
-    # configuration's patience of 2): with the eight cores shared by both configurations' benches, its run at
-    # fast took more than 60 minutes of wall time in the clean-clone CI of commit cec3126.
+    # The transistor run's own time-out only catches a hung deck, inside the bench's 90 minutes times the
+    # configuration's patience of 2, since the run at fast takes over an hour with the cores shared in CI.
     with ThreadPoolExecutor(max_workers=spice.jobs()) as pool:
         transistor = pool.submit(wholedeck.run, corner, cells, codes, core, CYCLES, "loop_transistor", 150)
         delay = pool.submit(step.path_delay, N, F_REF, ptrim)
